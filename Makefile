@@ -1,0 +1,26 @@
+# ABISH: fully differential bootstrapped track-and-hold, IHP SG13G2.
+#   make setup     install what the project uses (apt and pip packages)
+#   make channel   the main job: the whole channel at typical, its held samples and SFDR
+#   make test      the pytest cases, then signoff run on every configuration in signoff/
+# Longer sweeps are their own targets; their results are recorded in docs/.
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup channel test pytest signoff pending
+
+setup:
+	bash .ci/setup
+
+channel:
+	signoff sim signoff/abish.toml sine --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (unmet rows and parts not built yet)"; cat signoff/pending
+
+test: pytest signoff pending

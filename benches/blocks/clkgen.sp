@@ -1,0 +1,123 @@
+* clkgen: abish_clkgen phase timing (p1-p1d delay, non-overlap gaps), worst edge, vddl drop running and static, input-stage stress, supply current
+* Supply ramps from 0 to vdd in 1 us; clk (0..VDD through 50 ohm, 0.5 ns edges, 5 MHz) runs to
+* 4.15 us, is then held high to 5 us and held low to 6 us. Timing is read on the cycle at 3.1 us,
+* at vddl/2 (vddl as measured while running); edges are 10-90 % of 0..vddl.
+.include ../../cells/abish_clkgen.sp
+
+VDD vdd 0 PWL(0 0 1u {vdd})
+* unit clock: rises at 100 ns + k 200 ns (clk high = hold), 0.5 ns edges
+VCKU cku 0 PULSE(0 1 100n 0.5n 0.5n 99.5n 200n)
+* en stops the clock at 4.15 us while clk is high; hold keeps it high to 5 us, then low
+VEN en 0 PWL(0 1 4.15u 1 4.1505u 0)
+VHOLD hold 0 PWL(0 0 4.15u 0 4.1505u 1 5u 1 5.0005u 0)
+BCLK ckbench 0 V = v(vdd) * (v(en) * v(cku) + v(hold))
+RSRC ckbench clk 50
+
+XC clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
+* gate loads, estimates for this bench (S3, S5, CMFB switches and the bootstraps)
+CP1 p1 0 60f
+CP1B p1b 0 30f
+CP1D p1d 0 60f
+CP1DB p1db 0 60f
+CP2 p2 0 80f
+CP2B p2b 0 80f
+
+.options method=gear reltol=1e-4
+.tran 10p 6u 0 40p
+
+.control
+run
+meas tran vddl_run avg v(vddl) from=2u to=4u
+meas tran vdd_run avg v(vdd) from=2u to=4u
+meas tran vddl_hi avg v(vddl) from=4.7u to=5u
+meas tran vddl_lo avg v(vddl) from=5.7u to=6u
+meas tran idd_run avg i(VDD) from=2u to=4u
+meas tran idd_lo avg i(VDD) from=5.7u to=6u
+let vh = vddl_run / 2
+let v10 = vddl_run * 0.1
+let v90 = vddl_run * 0.9
+* clk rises at 3.1 us (track to hold), falls at 3.2 us
+meas tran tp1f when v(p1)=$&vh fall=1 td=3.05u
+meas tran tp1df when v(p1d)=$&vh fall=1 td=3.05u
+meas tran tp2r when v(p2)=$&vh rise=1 td=3.05u
+meas tran tp2f when v(p2)=$&vh fall=1 td=3.15u
+meas tran tp1r when v(p1)=$&vh rise=1 td=3.15u
+meas tran tp1dr when v(p1d)=$&vh rise=1 td=3.15u
+let t_p1_p1d_ns = (tp1df - tp1f) * 1e9
+let t_p1d_p2_ns = (tp2r - tp1df) * 1e9
+let t_p2_p1_ns = (tp1r - tp2f) * 1e9
+let t_p2_p1d_ns = (tp1dr - tp2f) * 1e9
+* 10-90 % edges of every phase, both directions, on the same cycle
+let edge_ns = 0
+let edge_min_ns = 100
+foreach ph p1 p1b p1d p1db p2 p2b
+  meas tran er1 when v($ph)=$&v10 rise=1 td=3.05u
+  meas tran er9 when v($ph)=$&v90 rise=1 td=3.05u
+  meas tran ef9 when v($ph)=$&v90 fall=1 td=3.05u
+  meas tran ef1 when v($ph)=$&v10 fall=1 td=3.05u
+  let er = (er9 - er1) * 1e9
+  let ef = (ef1 - ef9) * 1e9
+  echo "edge_rise_$ph = $&er"
+  echo "edge_fall_$ph = $&ef"
+  if er gt edge_ns
+    let edge_ns = er
+  end
+  if ef gt edge_ns
+    let edge_ns = ef
+  end
+  if er lt edge_min_ns
+    let edge_min_ns = er
+  end
+  if ef lt edge_min_ns
+    let edge_min_ns = ef
+  end
+end
+* complements: crossing skew of each pair (true rising vs complement falling), ns
+meas tran c1 when v(p1)=$&vh rise=1 td=3.15u
+meas tran c1b when v(p1b)=$&vh fall=1 td=3.15u
+meas tran c2 when v(p2)=$&vh rise=1 td=3.05u
+meas tran c2b when v(p2b)=$&vh fall=1 td=3.05u
+meas tran c3 when v(p1d)=$&vh fall=1 td=3.05u
+meas tran c3b when v(p1db)=$&vh rise=1 td=3.05u
+let skew_p1_ns = (c1b - c1) * 1e9
+let skew_p2_ns = (c2b - c2) * 1e9
+let skew_p1d_ns = (c3b - c3) * 1e9
+* clk input stage: worst voltage across the pass device and on the first inverter's gate
+let vin_ds = abs(v(clk) - v(xc.cin))
+let vin_gd = abs(v(vddl) - v(clk))
+meas tran vpass_ds_max max vin_ds from=1u to=6u
+meas tran vpass_gd_max max vin_gd from=1u to=6u
+meas tran vcin_max max v(xc.cin) from=1u to=6u
+meas tran vddl_max max v(vddl) from=0 to=6u
+let vddl_drop_mv = (vdd_run - vddl_run) * 1000
+let vddl_static_high_mv = (vdd_run - vddl_hi) * 1000
+let vddl_static_low_mv = (vdd_run - vddl_lo) * 1000
+let vddl_static_drop_mv = vddl_static_high_mv
+if vddl_static_low_mv lt vddl_static_drop_mv
+  let vddl_static_drop_mv = vddl_static_low_mv
+end
+let idd_run_ua = -idd_run * 1e6
+let idd_static_ua = -idd_lo * 1e6
+let idd_dyn_ua = idd_run_ua - idd_static_ua
+echo "t_p1_p1d_ns = $&t_p1_p1d_ns"
+echo "t_p1d_p2_ns = $&t_p1d_p2_ns"
+echo "t_p2_p1_ns = $&t_p2_p1_ns"
+echo "t_p2_p1d_ns = $&t_p2_p1d_ns"
+echo "edge_ns = $&edge_ns"
+echo "edge_min_ns = $&edge_min_ns"
+echo "skew_p1_ns = $&skew_p1_ns"
+echo "skew_p1d_ns = $&skew_p1d_ns"
+echo "skew_p2_ns = $&skew_p2_ns"
+echo "vddl_drop_mv = $&vddl_drop_mv"
+echo "vddl_static_high_mv = $&vddl_static_high_mv"
+echo "vddl_static_low_mv = $&vddl_static_low_mv"
+echo "vddl_static_drop_mv = $&vddl_static_drop_mv"
+echo "vddl_max_v = $&vddl_max"
+echo "vpass_ds_max_v = $&vpass_ds_max"
+echo "vpass_gd_max_v = $&vpass_gd_max"
+echo "vcin_max_v = $&vcin_max"
+echo "idd_run_ua = $&idd_run_ua"
+echo "idd_static_ua = $&idd_static_ua"
+echo "idd_dyn_ua = $&idd_dyn_ua"
+.endc
+.end

@@ -1,0 +1,85 @@
+abish loop: phase margin of the differential and the common-mode loop in the hold configuration
+* Whole channel on transistors, clock held high (hold: p2 on, S4 closes voutp -> ap -> Cs -> xp),
+* loaded by the next stage's 1 pF per side. The loop is broken at each OTA output by Tian's
+* method: a series voltage source from the OTA output (ota_op) to the channel output (voutp) and a
+* shunt current source into ota_op, both driven differentially (DM) or in common (CM).
+*   Tv = -v(ota_op)/v(voutp) with the voltage source on;  Ti = -(1 - i(V))/i(V) with the current on
+*   T  = (Tv*Ti - 1)/(Tv + Ti + 2);  phase margin = 180 deg + arg T at |T| = 1
+* (Middlebrook's general result, as used by Tian et al., "Striving for small-signal stability",
+* IEEE Circuits and Devices Magazine, 2001). This deck connects the channel's blocks as
+* cells/abish_th.sp does, with the two injection points added; keep the two in step.
+* DC paths (this deck only, 1 Gohm, nothing moves above 1 kHz): x to plate a shifted by the
+* charge Cs holds at zero input (vcmi - 0.55 V); Cb of each S4 bootstrap to vddl; cmfb to the
+* level the SC CMFB settles to (vbcm + output CM - vocm). Without them the hold operating point
+* has floating nodes.
+Vdd vdd 0 {vdd}
+Vck clk 0 {vdd}
+Vsp vinp 0 0.55
+Vsn vinn 0 0.55
+Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
+Xbias ibias vcmi vocm vdd 0 abish_bias
+Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_core
+Xota xn xp ota_op ota_on cmfb vbcm ibias vdd 0 abish_ota
+Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd 0 abish_cmfb
+Cw_xp xp 0 3f
+Cw_xn xn 0 3f
+Cw_op voutp 0 6f
+Cw_on voutn 0 6f
+XCLp voutp 0 cap_cmim w=25.8u l=25.8u
+XCLn voutn 0 cap_cmim w=25.8u l=25.8u
+* Tian injection: sv selects the voltage run (1) or the current run (0); cm = +1 for CM, -1 for DM
+.param sv = 1 cm = -1
+Vip ota_op voutp DC 0 AC {sv}
+Vin ota_on voutn DC 0 AC {sv*cm}
+Iip 0 ota_op DC 0 AC {1 - sv}
+Iin 0 ota_on DC 0 AC {(1 - sv)*cm}
+* DC paths
+Rdxp xp xpd 1G
+Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55
+Rdxn xn xnd 1G
+Bdxn xnd 0 V = v(xcore.an) + v(vcmi) - 0.55
+Rdbp xcore.xs4p.top dbp 1G
+Bdbp dbp 0 V = v(xcore.xs4p.bot) + v(vddl)
+Rdbn xcore.xs4n.top dbn 1G
+Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
+Rdcm cmfb dcm 1G
+Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
+.control
+op
+echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"
+foreach mode -1 1
+  alterparam cm = $mode
+  alterparam sv = 1
+  reset
+  ac dec 40 1k 10g
+  alterparam sv = 0
+  reset
+  ac dec 40 1k 10g
+end
+* plots: ac1 ac2 = DM (voltage, current), ac3 ac4 = CM
+let tv_dm = -ac1.v(ota_op)/ac1.v(voutp)
+let ti_dm = -(1 - ac2.i(vip))/ac2.i(vip)
+let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
+let tv_cm = -ac3.v(ota_op)/ac3.v(voutp)
+let ti_cm = -(1 - ac4.i(vip))/ac4.i(vip)
+let t_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
+let dm_db = db(t_dm)
+let dm_ph = 180/pi*cph(t_dm)
+let cm_db = db(t_cm)
+let cm_ph = 180/pi*cph(t_cm)
+let f = frequency
+meas ac f_dm when dm_db=0 fall=1
+meas ac ph_dm find dm_ph at=f_dm
+meas ac f_cm when cm_db=0 fall=1
+meas ac ph_cm find cm_ph at=f_cm
+let pm = 180 + ph_dm
+let cmpm = 180 + ph_cm
+let a0_dm = dm_db[0]
+let a0_cm = cm_db[0]
+let fu_dm = f_dm/1e6
+let fu_cm = f_cm/1e6
+echo "# DM loop: low-frequency gain $&a0_dm dB, unity at $&fu_dm MHz; CM loop: $&a0_cm dB, unity at $&fu_cm MHz"
+echo "pm_deg = $&pm"
+echo "cm_pm_deg = $&cmpm"
+.endc
+.end

@@ -1,0 +1,75 @@
+* abish_cmfb: switched-capacitor common-mode feedback for abish_ota.
+*
+* What it does
+*   Sense caps CSP/CSN tie outp and outn to cmfb at all times, so cmfb follows the
+*   output CM with a gain near +1 (less the attenuation by the OTA's cmfb gate
+*   capacitance).  Refresh caps CRP/CRN are charged to vocm - vbcm in hold (p2)
+*   and put in parallel with the sense caps in track (p1).  In steady state the
+*   sense caps hold vocm - vbcm, so the output CM is vocm when cmfb = vbcm (the
+*   OTA's replica makes vbcm the cmfb voltage for output CM = vocm).
+*   Why the refresh caps meet the outputs in track and not in hold: the hold phase
+*   then carries only the sense caps as load, the kick of the charge sharing and
+*   the switch charge onto the outputs fall in track, and the output-side switches
+*   see the outputs near vocm (an ideal S5) or at most about vocm +/- 0.2 V (a
+*   long-L S5 of kilohms: the OTA is open loop in track and its stage 1 remembers
+*   the last hold), not the full hold swing.
+*   The CM loop stays closed in both phases through the sense caps.
+*   Output-side switches: long-L NMOS plus PMOS (at ss, -40 C an NMOS with its gate
+*   at 1.04 V does not conduct above about 0.65 V; the PMOS takes the high side).
+*   Their channel charge goes to the outputs (low impedance) or to a refresh cap
+*   that is recharged in p2; but a large gate couples its whole edge into the
+*   0.15 pF refresh plate while the channel drains: at 2u/5u the plate dipped to
+*   -0.4 V on every p1 edge (1.54 V across the PMOS). Hence W/L = 0.5u/1u: a
+*   twentieth of the gate, and L = 1 um still gives the NMOS a lower threshold
+*   than a minimum device.
+*   Only the sum of the charges on cmfb sets the CM, so a split output in track
+*   only moves differential charge through the outputs.
+*   vocm-side switches: long-L NMOS (vocm is 0.54..0.66 V).
+*   cmfb/vbcm-side switches: long-L NMOS plus long-L PMOS: vbcm runs from about
+*   0.53 V (ss, -40 C) to 0.94 V (ff, 125 C); the NMOS conducts at the low end, the
+*   PMOS at the high end, and their opposite channel charges partly cancel.
+*   Both plates of a refresh cap are switched off together by small devices, so
+*   most of the injection at the end of p2 moves the floating cap's CM, not its
+*   voltage.
+*
+* Ports: outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd vss
+*   p1/p2 high = on for NMOS; p1b/p2b their complements for the PMOS; swing 0..vddl.
+*
+* Sized to: sense 0.25 pF per side (load budget), refresh 0.15 pF per side
+*   (about 40 % of the sense charge moved each period, converges in about 15 periods),
+*   cmfb/vbcm/vocm-side switches W/L = 0.5u/5u: Ron about 170 kohm at ss, -40 C
+*   near 0.55 V (RC 26 ns with the refresh cap, in a 95 ns phase; incomplete
+*   sharing only slows the convergence, not its end point).  Why not the 20 kohm of the budget: the charge
+*   a switch leaves on cmfb at the end of p1 shifts the held output CM by
+*   (charge)/(sense caps), and the net charge per period by (charge)/(refresh cap);
+*   W/L = 2u/10u there gave -35..-80 mV of CM error at tt, 0.5u/5u a few mV.
+*
+.subckt abish_cmfb outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd vss
+
+* sense caps, 0.25 pF each (12.9 um x 12.9 um at 1.5 fF/um2)
+XCSP outp cmfb cap_cmim w=12.9u l=12.9u
+XCSN outn cmfb cap_cmim w=12.9u l=12.9u
+
+* refresh caps, 0.15 pF each (10 um x 10 um); top plate trp/trn, bottom brp/brn
+XCRP trp brp cap_cmim w=10u l=10u
+XCRN trn brn cap_cmim w=10u l=10u
+
+* p1 (track): refresh caps across outp/outn and cmfb
+XS1P outp p1 trp vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS1N outn p1 trn vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS1PP outp p1b trp vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XS1NP outn p1b trn vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XS2P brp p1 cmfb vss sg13_lv_nmos w=0.5u l=5u ng=1
+XS2N brn p1 cmfb vss sg13_lv_nmos w=0.5u l=5u ng=1
+XS2PP brp p1b cmfb vdd sg13_lv_pmos w=0.5u l=5u ng=1
+XS2NP brn p1b cmfb vdd sg13_lv_pmos w=0.5u l=5u ng=1
+
+* p2 (hold): refresh caps charged to vocm - vbcm
+XS3P vocm p2 trp vss sg13_lv_nmos w=0.5u l=5u ng=1
+XS3N vocm p2 trn vss sg13_lv_nmos w=0.5u l=5u ng=1
+XS4P brp p2 vbcm vss sg13_lv_nmos w=0.5u l=5u ng=1
+XS4N brn p2 vbcm vss sg13_lv_nmos w=0.5u l=5u ng=1
+XS4PP brp p2b vbcm vdd sg13_lv_pmos w=0.5u l=5u ng=1
+XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=5u ng=1
+
+.ends abish_cmfb

@@ -1,0 +1,120 @@
+* abish_ota: fully differential two-stage Miller OTA for the ABISH hold loop.
+*
+* What it does
+*   outp = A * (inp - inn).
+*   Stage 1: PMOS pair (XM1/XM2, bulk on the tail) into NMOS current-source loads,
+*   with a weak cross-coupled NMOS pair (XMXP/XMXN) that cancels about 60 % of the
+*   stage-1 output conductance (stage-1 gain about 2.5 x higher), and
+*   neutralisation caps (XCNP/XCNN) across the pair's gate-drain overlap.
+*   Stage 2: NMOS common source (XM5P/XM5N) with PMOS current sources (XM7P/XM7N)
+*   whose gates are the pin `cmfb`: a rise of cmfb lowers the output CM, so the
+*   switched-capacitor CMFB (cmfb = vbcm + output CM - vocm) closes a negative loop.
+*   Miller compensation: Cc in series with a nulling resistor Rz from each
+*   stage-1 output (g5p/g5n) to the output it drives.
+*   Stage-1 CM: each load is a fixed part (XM3A/XM4A, 40 uA, mirrored from ibias)
+*   and a controlled part (XM3B/XM4B, about 18 uA) driven from a sense pair
+*   (XM6P/XM6N, gates on g5p/g5n, drains summed) through XMP6 -> XMP7 -> XMN7.
+*   Differential signals cancel in the sense sum, so the loads stay high-impedance
+*   for them; only a third of the load current is in that loop, which keeps its
+*   gain (and so its bandwidth) below the differential one.  The loop settles
+*   where the sense devices, 1/80 copies of XM5 (same L, 1 um fingers), carry the
+*   current of XMN7: so the output-stage current is a fixed ratio (about 10 x the
+*   controlled load part) of the bias.
+*   vbcm: half-circuit replica.  XM6RP/XM6RN (1/80 of each XM5) sink from node
+*   rep; XM7R (1/40 of XM7, 3 um fingers as XM7) sources into rep with its gate on
+*   vbcm.  A small NMOS-input amplifier (XA1..XA5) holds rep at vref = VDD/2
+*   (rppd divider) by moving vbcm; so vbcm is the cmfb voltage at which the real
+*   output stage sits at VDD/2 with its real current and drain voltage.  RLIM ties
+*   rep to vref (no DC current at balance) and sets the replica loop gain.
+*
+* Ports: inp inn outp outn cmfb vbcm ibias vdd vss
+*   ibias: the diode PMOS XMB0 (10 uA at tt, sunk by abish_bias).
+*   vbcm: output, a quiet DC level (2 pF on chip) for the CMFB refresh caps.
+*
+* Sized to (tt, 10 uA bias): tail 118 uA, gm1 0.83 mS per side, output stage
+*   200 uA per side, Cc 1.6 pF, Rz 1.3 kohm, load per side 1 pF + 0.46 pF + 0.25 pF
+*   sense cap; total 0.55 mA.  Input CM 0.26..0.44 V; output 0.29..0.91 V.
+*   Simulated at tt: DC gain 71.8 dB at +/-0.5 V out, GBW 80 MHz, hold-loop PM
+*   80 deg, CM-loop PM 111 deg; input offset sigma 0.5 mV (ss, -40 C).
+*
+.subckt abish_ota inp inn outp outn cmfb vbcm ibias vdd vss
+
+* ---- bias input (fixed interface) ----
+XMB0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+
+* ---- stage 1 ----
+* tail: 12 x XMB0 (same L and finger width) = 120 uA at tt; slew 120 uA / 1.6 pF
+XM0 tail ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=24
+* input pair: wide for low Vsg (headroom at 0.44 V input, 1.08 V, ss, -40 C);
+* bulk on the tail removes body effect; gm about 0.8 mS at 60 uA
+XM1 g5p inp tail tail sg13_lv_pmos w=80u l=0.75u ng=20
+XM2 g5n inn tail tail sg13_lv_pmos w=80u l=0.75u ng=20
+* fixed load part: 4 x XMN8 = 40 uA (L = 4 um for output resistance)
+XM3A g5p vbnf vss vss sg13_lv_nmos w=16u l=4u ng=8
+XM4A g5n vbnf vss vss sg13_lv_nmos w=16u l=4u ng=8
+* controlled load part: 3.5 x XMN7, about 18 uA
+XM3B g5p vbn vss vss sg13_lv_nmos w=14u l=4u ng=8
+XM4B g5n vbn vss vss sg13_lv_nmos w=14u l=4u ng=8
+* neutralisation of the pair's gate-drain overlap (about 31 fF at every corner):
+* the opposite stage-1 output drives each input gate through an equal cap, so a
+* differential step of g5p/g5n puts no charge on x.  Without it the g5 state left
+* by S5 in track (kicked through Cc, relaxing slowly) moved about 5 fC per side
+* onto x: +0.6 % of held error at tt.  21 um2 of MIM, top plate on the gate.
+XCNP inp g5n cap_cmim w=4.55u l=4.55u
+XCNN inn g5p cap_cmim w=4.55u l=4.55u
+* cross-coupled pair: -gm_x per side for differential signals (about 0.6 of the
+* g5 node conductance at tt, 0.5 hot, 0.7 cold; kept well below 1 so stage 1
+* can not latch), +gm_x for CM; about 1.7 uA each, a share of the load current
+XMXP g5p g5n vss vss sg13_lv_nmos w=0.7u l=2u ng=1
+XMXN g5n g5p vss vss sg13_lv_nmos w=0.7u l=2u ng=1
+* fixed-load bias: 1 x XMB0 = 10 uA into the NMOS diode
+XMP8 vbnf ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMN8 vbnf vbnf vss vss sg13_lv_nmos w=4u l=4u ng=2
+
+* ---- stage-1 CM loop ----
+* sense pair: each 1/80 of XM5 (same L, 1 um finger), 2.5 uA each at tt
+XM6P vp g5p vss vss sg13_lv_nmos w=1u l=2u ng=1
+XM6N vp g5n vss vss sg13_lv_nmos w=1u l=2u ng=1
+XMP6 vp vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMP7 vbn vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMN7 vbn vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
+
+* ---- stage 2 ----
+* NMOS common source: 200 uA, weak/moderate inversion for a low Vdsat (0.18 V)
+* at 0.29 V output; L = 2 um for gain; 1 um fingers, the unit of XM6*/XM6R*
+XM5P outp g5p vss vss sg13_lv_nmos w=80u l=2u ng=80
+XM5N outn g5n vss vss sg13_lv_nmos w=80u l=2u ng=80
+* PMOS current sources, gates on cmfb: 40 x XM7R (3 um fingers, as XM7R);
+* L = 0.5 um keeps the cmfb gate load (0.39 pF each) low against the sense caps
+XM7P outp cmfb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=40
+XM7N outn cmfb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=40
+* Miller compensation: Cc 1.6 pF (33 um x 33 um, 1.5 fF/um2) with Rz 1.3 kohm
+* (rppd 260 ohm/sq, 5 squares): the zero sits near the output pole gm5/CL
+* (2 mS / 1.9 pF); 0.8 kohm gave 59 deg PM at ff, 125 C
+XRZP g5p zp vss rppd w=2u l=10u
+XRZN g5n zn vss rppd w=2u l=10u
+XCCP zp outp cap_cmim w=33u l=33u
+XCCN zn outn cap_cmim w=33u l=33u
+
+* ---- vbcm replica ----
+* replica of the output stage at 1/40: a copy on both g5 nodes, PMOS on vbcm
+XM6RP rep g5p vss vss sg13_lv_nmos w=1u l=2u ng=1
+XM6RN rep g5n vss vss sg13_lv_nmos w=1u l=2u ng=1
+XM7R rep vbcm vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+* VDD/2 reference: two equal rppd (100 kohm each, 6 uA at 1.2 V)
+XRD1 vdd vref vss rppd w=0.5u l=192u
+XRD2 vref vss vss rppd w=0.5u l=192u
+* rep to vref: 50 kohm; carries no current at balance, limits the replica loop gain
+XRLIM rep vref vss rppd w=0.5u l=96u
+* amplifier: rep up -> vbcm up -> XM7R sources less -> rep down (negative)
+XA1 da1 rep ta vss sg13_lv_nmos w=2u l=1u ng=1
+XA2 vbcm vref ta vss sg13_lv_nmos w=2u l=1u ng=1
+XA3 da1 da1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XA4 vbcm da1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+* amplifier tail: about 1.2 uA from vbnf (weak gm: replica loop unity gain
+* well below the pole of node rep)
+XA5 ta vbnf vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* vbcm hold and dominant pole of the replica loop: 2 pF (37 um x 37 um)
+XCB vbcm vss cap_cmim w=37u l=37u
+
+.ends abish_ota
