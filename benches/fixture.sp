@@ -12,4 +12,4 @@ Rsn srcn vinn 500
 XCLp voutp 0 cap_cmim w=25.8u l=25.8u
 XCLn voutn 0 cap_cmim w=25.8u l=25.8u
 Xdut vinp vinn voutp voutn clk vdd 0 abish_th
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-13

@@ -70,4 +70,8 @@ XRD4 vcmi vss vss rppd w=1u l=57.7u b=0
 * decoupling: 4 pF each (52 x 52 um cmim), holds the levels while S3 and the CMFB draw charge
 XCVCMI vcmi vss cap_cmim w=52u l=52u
 XCVOCM vocm vss cap_cmim w=52u l=52u
+* the start-up nodes are tiny (0.15 um devices); without their wiring capacitance msu swung to
+* -0.9 V during the 1 us ramp at ff_cold (1.37 V across XMSP)
+Cw_msu msu vss 2f   ; wire load, estimate; dropped once drawn
+Cw_su su vss 2f     ; wire load, estimate; dropped once drawn
 .ends abish_bias

@@ -7,31 +7,47 @@
 * steadier than gate delays); p1-to-p1d is a short RC plus two inverters. The phases swing
 * 0..vddl; each driver has rppd resistors in its sources so that the 10-90 % edges at the
 * switch gates stay within 0.2 to 1 ns at every corner.
-* vddl: rppd from vdd (1 kOhm) with a static rppd load to vss (33 kOhm), so vddl sits 3 % below VDD
-* (38 mV at 1.32 V) whether the clock runs or not; the logic's own current adds a few mV.
+* vddl: rppd from vdd (1 kOhm) with a static rppd load to vss (22.8 kOhm), so vddl sits 4.2 % below
+* VDD (55 mV at 1.32 V) whether the clock runs or not; the logic's own current adds a few mV.
+* (At a 2.9 % drop, 38 mV, the Miller kicks of the phase edges put 1.32 to 1.33 V across logic
+* devices at ff_cold in the channel.)
 * Decoupled on cap_cmim. Every device sees at most vddl (1.28 V at VDD = 1.32 V) plus the
 * gate-drain kicks of fast edges (about 20 mV; 1.302 V worst, ff); clk reaches the logic through
 * an NMOS pass device gated by vddl, so the input stage sees at most vddl too.
 * Ports: clk p1 p1b p1d p1db p2 p2b vddl vdd vss
 * Budget: about 0.05 mA dynamic together with the bootstraps (this block alone 4 to 5 uA at
-* 5 MHz); the vddl rail with its static load draws 36 uA at 1.2 V.
+* 5 MHz); the vddl rail with its static load draws 50 uA at 1.2 V.
 * Loads sized for: p1 0.5 pF, p1b 0.45 pF, p1d 60 fF, p1db 60 fF, p2 80 fF, p2b 80 fF.
 .subckt abish_clkgen clk p1 p1b p1d p1db p2 p2b vddl vdd vss
 
 * --- local rail vddl
 * series rppd: 1 kOhm (3.85 sq), 4 um wide for the 40 uA average and the current pulses
 XRL vdd vddl vss rppd w=4u l=15.4u b=0
-* static load: 33 kOhm (127 sq); the ratio 1k/34k sets the drop to 2.9 % of VDD at any corner
-XRLD vddl vss vss rppd w=0.5u l=63.5u b=0
+* static load: 22.8 kOhm (88 sq); the ratio 1k/23.8k sets the drop to 4.2 % of VDD at any corner
+XRLD vddl vss vss rppd w=0.5u l=43.9u b=0
 * decoupling 10 pF (82 x 82 um): an 80 fF phase edge dips vddl by about 10 mV
 XCL vddl vss cap_cmim w=82u l=82u
 
-* --- clk input: NMOS pass device (gate vddl) clips clk to vddl - Vt, the keeper XMKP restores
+* --- clk input: series resistor, then an NMOS pass device (gate vddl) clips clk to vddl - Vt, the keeper XMKP restores
 * cin to vddl; no device sees more than vddl across it once clk has settled.
-XMIN clk vddl cin vss sg13_lv_nmos w=1u l=0.13u ng=1
+* XRIN: 8 kohm of rppd in series with the pin: with the first stage's 40 fF it sets a 0.6 to
+* 0.8 ns edge on cin. At 500 ohm cin fell 0.6 V in 0.1 ns and the Miller kick through the
+* first inverter put ckb 75 mV below ground (1.34 V across XMKP at ff_cold); at 4 kohm, 47 mV.
+XRIN clk clkr vss rppd w=1u l=30.8u b=0
+XMIN clkr vddl cin vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMKP cin ckb vddl vddl sg13_lv_pmos w=0.15u l=0.5u ng=1
-XMI1N ckb cin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI1P ckb cin vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+* first inverter with a low threshold: the pass device lifts cin only to vddl - Vt(body), about
+* 0.5 V at ss_cold, where a minimum-L NMOS (Vt about 0.5 V cold) switched over several ns and
+* left each rising edge to the keeper (ngspice then stopped with "timestep too small"). XMI1N
+* is L = 1 um, whose threshold in this kit is about 0.2 V lower (0.33 V at ss_cold), 2 um wide
+* against a 1.5 um PMOS: cin = 0.5 V is then a firm high at every corner.
+XMI1N ckb cin vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMI1P ckb cin vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1
+* XMCKB/XMCKBP: about 15 fF on ckb at either level (NMOS on when ckb is high, PMOS when low):
+* the gate-drain capacitance of XMI1N's long gate kicks ckb on every clk edge; with a 4u/1u XMI1N
+* and a 0.5 um pull-up ckb overshot vddl by 0.12 V and undershot ground by 0.08 V at ff_cold.
+XMCKB vss ckb vss vss sg13_lv_nmos w=1u l=1u ng=1
+XMCKBP vddl ckb vddl vddl sg13_lv_pmos w=1u l=1u ng=1
 XMI2N ckt ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI2P ckt ckb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -116,6 +132,7 @@ XMF2AN f2a p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMF2AP f2a p2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 XRF2 f2a f2r vss rppd w=0.5u l=21.2u b=0
 XCF2 f2r vss cap_cmim w=8.2u l=8.2u
-XMF2BN fb2 f2r vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMF2BP fb2 f2r vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1
+* (fb2 drives the wider NOR A: 2u/4u keeps its kick below 20 mV)
+XMF2BN fb2 f2r vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMF2BP fb2 f2r vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2
 .ends abish_clkgen

@@ -21,7 +21,11 @@
 *   0.15 pF refresh plate while the channel drains: at 2u/5u the plate dipped to
 *   -0.4 V on every p1 edge (1.54 V across the PMOS). Hence W/L = 0.5u/1u: a
 *   twentieth of the gate, and L = 1 um still gives the NMOS a lower threshold
-*   than a minimum device.
+*   than a minimum device. The same holds for every switch on a refresh plate: the
+*   two plates float together in the gaps, so a gate edge moves them almost by its
+*   whole swing (0.5u/5u gave -0.37 V and 1.66 V across a switch at ff_cold). All
+*   switches are 0.5u/1u, each with its complementary half, so that their channel
+*   charges partly cancel and each conducts at both ends of its range.
 *   Only the sum of the charges on cmfb sets the CM, so a split output in track
 *   only moves differential charge through the outputs.
 *   vocm-side switches: long-L NMOS (vocm is 0.54..0.66 V).
@@ -37,12 +41,12 @@
 *
 * Sized to: sense 0.25 pF per side (load budget), refresh 0.15 pF per side
 *   (about 40 % of the sense charge moved each period, converges in about 15 periods),
-*   cmfb/vbcm/vocm-side switches W/L = 0.5u/5u: Ron about 170 kohm at ss, -40 C
-*   near 0.55 V (RC 26 ns with the refresh cap, in a 95 ns phase; incomplete
-*   sharing only slows the convergence, not its end point).  Why not the 20 kohm of the budget: the charge
-*   a switch leaves on cmfb at the end of p1 shifts the held output CM by
-*   (charge)/(sense caps), and the net charge per period by (charge)/(refresh cap);
-*   W/L = 2u/10u there gave -35..-80 mV of CM error at tt, 0.5u/5u a few mV.
+*   every switch a 0.5u/1u NMOS with a 0.5u/1u PMOS beside it (see above). The Ron
+*   budget of 20 kohm is not met near 0.55 V at ss, -40 C (both halves near
+*   threshold); incomplete sharing only slows the convergence, not its end point.
+*   Larger switches were worse: the charge a switch leaves on cmfb shifts the held
+*   output CM by (charge)/(sense caps); W/L = 2u/10u there gave -35..-80 mV of CM
+*   error at tt.
 *
 .subckt abish_cmfb outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd vss
 
@@ -59,17 +63,19 @@ XS1P outp p1 trp vss sg13_lv_nmos w=0.5u l=1u ng=1
 XS1N outn p1 trn vss sg13_lv_nmos w=0.5u l=1u ng=1
 XS1PP outp p1b trp vdd sg13_lv_pmos w=0.5u l=1u ng=1
 XS1NP outn p1b trn vdd sg13_lv_pmos w=0.5u l=1u ng=1
-XS2P brp p1 cmfb vss sg13_lv_nmos w=0.5u l=5u ng=1
-XS2N brn p1 cmfb vss sg13_lv_nmos w=0.5u l=5u ng=1
-XS2PP brp p1b cmfb vdd sg13_lv_pmos w=0.5u l=5u ng=1
-XS2NP brn p1b cmfb vdd sg13_lv_pmos w=0.5u l=5u ng=1
+XS2P brp p1 cmfb vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS2N brn p1 cmfb vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS2PP brp p1b cmfb vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XS2NP brn p1b cmfb vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
 * p2 (hold): refresh caps charged to vocm - vbcm
-XS3P vocm p2 trp vss sg13_lv_nmos w=0.5u l=5u ng=1
-XS3N vocm p2 trn vss sg13_lv_nmos w=0.5u l=5u ng=1
-XS4P brp p2 vbcm vss sg13_lv_nmos w=0.5u l=5u ng=1
-XS4N brn p2 vbcm vss sg13_lv_nmos w=0.5u l=5u ng=1
-XS4PP brp p2b vbcm vdd sg13_lv_pmos w=0.5u l=5u ng=1
-XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=5u ng=1
+XS3P vocm p2 trp vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS3N vocm p2 trn vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS3PP vocm p2b trp vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XS3NP vocm p2b trn vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XS4P brp p2 vbcm vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS4N brn p2 vbcm vss sg13_lv_nmos w=0.5u l=1u ng=1
+XS4PP brp p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
 .ends abish_cmfb

@@ -1,0 +1,65 @@
+# ABISH design failures
+
+One note a failure met while building the channel: what failed, its cause, its fix. Block-level
+notes come from the block benches in benches/blocks/ (schematic, run with `signoff sim` on a
+private configuration listing the block); channel notes from the channel benches of
+signoff/abish.toml. Figures are from the schematic.
+
+## Channel (first cut)
+
+**F1. p1d fell before p1 in the channel; held values 2 to 4 % low.** The clock generator met its
+timing on its own bench with 60 fF on p1, but in the channel p1 carries S3, S5's NMOS (24u/1u)
+and the CMFB's track switches: about 0.8 pF of gate. p1 then fell 0.4 ns after p1d (tt), S3 was
+still on when the input switch opened, and the input switch's turn-off kick on plate a was
+sampled (a gain error of -2.3 % at ss_cold, -4 % at tt in one run). Fix: p1d is now made from the
+p1 pin itself (inverter, RC, two inverters), so it falls after p1 whatever p1's load; the p1/p1b
+drivers were enlarged for the real load. p1 now falls 0.85 ns before p1d at tt.
+
+**F2. 1.54 V, then 1.66 V across CMFB switches.** The refresh capacitors' plates float between
+phases; a gate edge of a large long-L switch (2u/5u, then 0.5u/5u) moved the floating plate pair
+almost by its whole swing, to -0.4 V (1.54 V Vgs at tt, 1.66 V Vgd at ff_cold, `stress` bench).
+Fix: every CMFB switch is a 0.5u/1u NMOS with a 0.5u/1u PMOS beside it (a twentieth of the gate;
+opposite channel charges partly cancel). The Ron budget of 20 kohm near 0.55 V at ss_cold is not
+met; it only slows the CMFB's convergence.
+
+**F3. The channel was dead at ss_cold for the first 4 us; the step bench read 116 mV.** The bias
+start-up met its row (20 us after the ramp), but its cascode gate node carried 14 pF of L = 4 um
+cascodes, charged by a 0.2 uA pull-up, and the start-up injector had only 0.34 V of drive at
+ss_cold: the bias started about 4 us after the ramp, while the channel benches start their
+records there. Without bias the OTA's output CM rose, pushed the x nodes' CM up in hold, starved
+the input pair's tail and latched. Fix: cascodes at L = 1 um (W/L kept), a 1 uA pull-up on their
+gate, and a second injector (XMS2, vgp to ground while `su` is high). The start-up bench now also
+prints the error 4 us after a 1 us ramp: 0 % at every corner.
+
+**F4. ngspice stopped at ss_cold with "timestep too small" on the clock pin** at clock edges
+(track and step benches). Neither a series resistor at the pin nor a larger pin wire load nor
+chgtol = 1e-15 helped; abstol = 1e-13 (from 1e-12) did, at about 1.5x the run time. It is set in
+[spice] options and in benches/fixture.sp. The series resistor stayed as a realistic pin resistor.
+
+## Blocks (first cuts, block benches)
+
+**F5. Bootstrap: gate released before Cb's bottom plate was grounded.** The top-plate charging
+PMOS then saw vin + vddl, up to 2.2 V. Fix: the pull-down of the gate waits for NOR(ck, delayed
+ck) while the bottom-plate switch (NAND of the same) grounds the plate at once; the transient
+shows the plate grounded first by 0.24 to 0.84 ns.
+
+**F6. Bootstrap: bottom plate floating at turn-on** was pulled to -0.2 to -0.3 V. Fix: the
+bottom-plate switch stays on until the delayed clock rises.
+
+**F7. Bootstrap: the textbook M7 held vin + Vt across it** (over 1.36 V at ff_cold). Fix: XM14
+lifts the M7/M10 node to vddl while the switch is on.
+
+**F8. Long-L NMOS switches do not conduct at 0.79 V at ss_cold** (233 kohm at 0.6 V, 100 Mohm at
+0.79 V with the gate at 1.04 V). S5 and the CMFB switches got PMOS halves.
+
+**F9. OTA: stage 1 remembered the last hold through Cc** (S5 kicks the stage-1 outputs; the
+open-loop stage relaxes in about 0.5 us against a 95 ns track), +0.6 % in the held value.
+Fix: 31 fF neutralising capacitors across the input pair's gate-drain overlap.
+
+**F10. Bias: line sensitivity 45 %/V with long-L devices alone** (near-threshold NMOS lose 14 to
+20 %/V to DIBL even at L = 4 to 10 um). Fix: NMOS cascodes in the core and the output, their gate
+tracking the core's resistor drop.
+
+**F11. Clock generator: a series resistor at a clock pin slowed its edge to 1.7 ns** and left
+the driver's drain lightly loaded, kicked 35 mV above vddl. Fix: resistors in the drivers'
+sources.
