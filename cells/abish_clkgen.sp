@@ -43,11 +43,11 @@ XMKP cin ckb vddl vddl sg13_lv_pmos w=0.15u l=0.5u ng=1
 * against a 1.5 um PMOS: cin = 0.5 V is then a firm high at every corner.
 XMI1N ckb cin vss vss sg13_lv_nmos w=2u l=1u ng=1
 XMI1P ckb cin vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1
-* XMCKB/XMCKBP: about 15 fF on ckb at either level (NMOS on when ckb is high, PMOS when low):
+* XMCKB/XMCKBP: 15 fF on ckb when high (NMOS), 60 fF when low (PMOS; the undershoot side):
 * the gate-drain capacitance of XMI1N's long gate kicks ckb on every clk edge; with a 4u/1u XMI1N
 * and a 0.5 um pull-up ckb overshot vddl by 0.12 V and undershot ground by 0.08 V at ff_cold.
 XMCKB vss ckb vss vss sg13_lv_nmos w=1u l=1u ng=1
-XMCKBP vddl ckb vddl vddl sg13_lv_pmos w=1u l=1u ng=1
+XMCKBP vddl ckb vddl vddl sg13_lv_pmos w=2u l=2u ng=1
 XMI2N ckt ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI2P ckt ckb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 
