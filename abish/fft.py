@@ -11,14 +11,13 @@ DC (bin 0) is neither signal nor distortion.  Powers are one-sided: bins
 1..N/2-1 count twice against bin N/2, which cancels in both ratios except for
 the Nyquist bin, which is weighted once as it should be.
 """
-import argparse
 import math
 import sys
 
 import numpy as np
 
 from abish import WaveformError
-from abish.waveform import read_wrdata, sample_at
+from abish.waveform import held_times, record_cli, sample_at
 
 
 def bin_powers(samples):
@@ -71,28 +70,27 @@ def worst_spur_bin(samples, cycles):
 
 def held_samples(t, v, t0, period, n):
     """The held value at t0 + k*period, k = 0..n-1 (t0: a time late in the first hold)."""
-    return sample_at(t, v, t0 + period * np.arange(n))
+    return sample_at(t, v, held_times(t0, period, n))
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="SFDR and SNDR of the held samples of a coherent record")
-    ap.add_argument("table", help="ngspice wrdata file: time and the differential output")
+def _args(ap):
     ap.add_argument("--t0", type=float, required=True, help="time of the first held sample, s")
     ap.add_argument("--period", type=float, required=True, help="sample period, s")
     ap.add_argument("--n", type=int, required=True, help="points in the record")
     ap.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
-    a = ap.parse_args(argv)
-    try:
-        t, (v,) = read_wrdata(a.table, nvec=1)
-        x = held_samples(t, v, a.t0, a.period, a.n)
-        print(f"sfdr_db = {sfdr_db(x, a.cycles):.3f}")
-        print(f"sndr_db = {sndr_db(x, a.cycles):.3f}")
-        print(f"# worst spur in bin {worst_spur_bin(x, a.cycles)}; held samples (V): "
-              + " ".join(f"{s:.5f}" for s in x))
-    except WaveformError as e:
-        print(f"abish.fft: {e}", file=sys.stderr)
-        return 2
-    return 0
+
+
+def _report(t, v, a):
+    x = held_samples(t, v, a.t0, a.period, a.n)
+    yield f"sfdr_db = {sfdr_db(x, a.cycles):.3f}"
+    yield f"sndr_db = {sndr_db(x, a.cycles):.3f}"
+    yield (f"# worst spur in bin {worst_spur_bin(x, a.cycles)}; held samples (V): "
+           + " ".join(f"{s:.5f}" for s in x))
+
+
+def main(argv=None):
+    return record_cli("abish.fft", "SFDR and SNDR of the held samples of a coherent record",
+                      _args, _report, argv)
 
 
 if __name__ == "__main__":

@@ -8,11 +8,10 @@ long.  The longer hold's final value stands for the settled value, so
 
 for each step direction, and the figure is the worse of the two.
 """
-import argparse
 import sys
 
 from abish import WaveformError
-from abish.waveform import read_wrdata, sample_at
+from abish.waveform import record_cli, sample_at
 
 
 def settle_error(t, v, pairs):
@@ -27,21 +26,19 @@ def settle_error(t, v, pairs):
     return errs[k], k
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="settling error of held values")
-    ap.add_argument("table", help="ngspice wrdata file: time and the differential output")
+def _args(ap):
     ap.add_argument("--pair", nargs=2, type=float, action="append", required=True,
                     metavar=("T_NORMAL", "T_LONG"), help="end of a normal hold and of its long twin, s")
-    a = ap.parse_args(argv)
-    try:
-        t, (v,) = read_wrdata(a.table, nvec=1)
-        err, k = settle_error(t, v, a.pair)
-        print(f"settle_err_mv = {err * 1e3:.4f}")
-        print(f"# worst of {len(a.pair)} directions: pair {k + 1}")
-    except WaveformError as e:
-        print(f"abish.settle: {e}", file=sys.stderr)
-        return 2
-    return 0
+
+
+def _report(t, v, a):
+    err, k = settle_error(t, v, a.pair)
+    yield f"settle_err_mv = {err * 1e3:.4f}"
+    yield f"# worst of {len(a.pair)} directions: pair {k + 1}"
+
+
+def main(argv=None):
+    return record_cli("abish.settle", "settling error of held values", _args, _report, argv)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,10 @@ No. Points:) and then the points, as text (filetype=ascii: an index line and
 one value a line) or as little-endian doubles (binary).  Both readers refuse a file that is missing,
 empty, truncated, non-numeric or whose time does not increase.
 """
+import argparse
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -148,3 +150,26 @@ def sample_at(t, v, times):
             f"sample time outside the record ({times.min():.4g}..{times.max():.4g} s "
             f"against {t[0]:.4g}..{t[-1]:.4g} s)")
     return np.interp(times, t, v)
+
+
+def held_times(t0, period, n):
+    """The instants t0 + k*period, k = 0..n-1, at which held values are read."""
+    return t0 + period * np.arange(n)
+
+
+def record_cli(prog, description, add_args, report, argv=None):
+    """The shape every post script shares: parse the arguments, read the table of the
+    differential output (one wrdata vector), print report(t, v, args) line by line.
+    A missing, truncated or garbled table prints the reason and returns 2."""
+    ap = argparse.ArgumentParser(prog=prog, description=description)
+    ap.add_argument("table", help="ngspice wrdata file: time and the differential output")
+    add_args(ap)
+    a = ap.parse_args(argv)
+    try:
+        t, (v,) = read_wrdata(a.table, nvec=1)
+        for line in report(t, v, a):
+            print(line)
+    except WaveformError as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 2
+    return 0
