@@ -44,6 +44,10 @@ Rdbn xcore.xs4n.top dbn 1G
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
 Rdcm cmfb dcm 1G
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
+* the clock generator's latch and input stage have more than one DC solution near the held
+* level at ss_cold: start the operating point from the hold state (clk high: p2 on, p1 and p1d off)
+.nodeset v(p1)=0 v(p1d)=0 v(p1b)={0.95*vdd} v(p1db)={0.95*vdd} v(p2)={0.95*vdd} v(p2b)=0
+.nodeset v(xclk.cin)={0.95*vdd} v(xclk.ckb)=0 v(xclk.ckt)={0.95*vdd} v(xclk.n1)=0 v(xclk.n2)={0.95*vdd}
 .control
 op
 echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"

@@ -32,34 +32,57 @@ gate, and a second injector (XMS2, vgp to ground while `su` is high). The start-
 prints the error 4 us after a 1 us ramp: 0 % at every corner.
 
 **F4. ngspice stopped at ss_cold with "timestep too small" on the clock pin** at clock edges
-(track and step benches). Neither a series resistor at the pin nor a larger pin wire load nor
-chgtol = 1e-15 helped; abstol = 1e-13 (from 1e-12) did, at about 1.5x the run time. It is set in
-[spice] options and in benches/fixture.sp. The series resistor stayed as a realistic pin resistor.
+(track, sine and 33 of 40 offset seeds). abstol = 1e-13 (from 1e-12) let the track bench
+through but not the sine and offset runs; a series resistor at the pin, a larger pin wire load,
+chgtol = 1e-15, itl4 = 100 and trtol = 3 did not help. Cause, found by saving every node up to
+the failing edge: the clock input stage. Its NMOS pass device (gate on vddl) lifts cin only to
+vddl - Vt(body), about 0.5 V at ss_cold, right at the first inverter's threshold; each rising
+clk edge crawled through the inverter's high-gain region for several ns until the keeper
+finished it (clk to p1 took 7.4 ns at ss_cold). Fix: the first inverter's NMOS is L = 1 um (this
+kit's longer devices have a threshold about 0.2 V lower) against a PMOS pull-up, so 0.5 V is a
+firm high; clk to p1 is now 3 to 4 ns at ss_cold. abstol = 1e-13 stays in [spice] options and
+benches/fixture.sp.
+
+**F5. The new input stage then kicked ckb 0.12 V above vddl and 0.08 V below ground at
+ff_cold** (1.34 to 1.38 V across the keeper and the next gates, `stress` bench): the fast cin edge
+through the pass device coupled through the first inverter's gate-drain capacitance. Fix: an
+8 kohm rppd in series with the pin (a 0.6 to 0.8 ns edge on cin), a 1.5 um pull-up and MOS
+capacitors on ckb. Worst device voltage since: 1.2955 V at ff_cold, 1.3005 V at ff_hot.
+
+**F6. Logic devices saw 1.32 to 1.33 V at ff_cold with vddl 38 mV below VDD:** the Miller kicks
+of the phase edges (p2's drivers, the non-overlap feedback node fb2, which drives the NOR that the fix of F1
+had widened) lifted inner nodes 40 to 50 mV above vddl. Fix: vddl's static load lowered to 22.8
+kohm (4.2 % of VDD below VDD, 55 mV at 1.32 V, within the 30 to 60 mV of the plan) and the fb2
+inverter widened.
+
+**F7. The bias start-up's inner node msu swung to -0.9 V during the 1 us ramp at ff_cold**
+(1.37 V across XMSP): the node sits between two 0.15 um devices and carried no capacitance in the
+schematic. Fix: its wiring capacitance (2 fF, marked as an estimate) on msu and su.
 
 ## Blocks (first cuts, block benches)
 
-**F5. Bootstrap: gate released before Cb's bottom plate was grounded.** The top-plate charging
+**F8. Bootstrap: gate released before Cb's bottom plate was grounded.** The top-plate charging
 PMOS then saw vin + vddl, up to 2.2 V. Fix: the pull-down of the gate waits for NOR(ck, delayed
 ck) while the bottom-plate switch (NAND of the same) grounds the plate at once; the transient
 shows the plate grounded first by 0.24 to 0.84 ns.
 
-**F6. Bootstrap: bottom plate floating at turn-on** was pulled to -0.2 to -0.3 V. Fix: the
+**F9. Bootstrap: bottom plate floating at turn-on** was pulled to -0.2 to -0.3 V. Fix: the
 bottom-plate switch stays on until the delayed clock rises.
 
-**F7. Bootstrap: the textbook M7 held vin + Vt across it** (over 1.36 V at ff_cold). Fix: XM14
+**F10. Bootstrap: the textbook M7 held vin + Vt across it** (over 1.36 V at ff_cold). Fix: XM14
 lifts the M7/M10 node to vddl while the switch is on.
 
-**F8. Long-L NMOS switches do not conduct at 0.79 V at ss_cold** (233 kohm at 0.6 V, 100 Mohm at
+**F11. Long-L NMOS switches do not conduct at 0.79 V at ss_cold** (233 kohm at 0.6 V, 100 Mohm at
 0.79 V with the gate at 1.04 V). S5 and the CMFB switches got PMOS halves.
 
-**F9. OTA: stage 1 remembered the last hold through Cc** (S5 kicks the stage-1 outputs; the
+**F12. OTA: stage 1 remembered the last hold through Cc** (S5 kicks the stage-1 outputs; the
 open-loop stage relaxes in about 0.5 us against a 95 ns track), +0.6 % in the held value.
 Fix: 31 fF neutralising capacitors across the input pair's gate-drain overlap.
 
-**F10. Bias: line sensitivity 45 %/V with long-L devices alone** (near-threshold NMOS lose 14 to
+**F13. Bias: line sensitivity 45 %/V with long-L devices alone** (near-threshold NMOS lose 14 to
 20 %/V to DIBL even at L = 4 to 10 um). Fix: NMOS cascodes in the core and the output, their gate
 tracking the core's resistor drop.
 
-**F11. Clock generator: a series resistor at a clock pin slowed its edge to 1.7 ns** and left
+**F14. Clock generator: a series resistor at a clock pin slowed its edge to 1.7 ns** and left
 the driver's drain lightly loaded, kicked 35 mV above vddl. Fix: resistors in the drivers'
 sources.

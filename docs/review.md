@@ -7,7 +7,7 @@ schematic; their figures are in the README's results table. A state says only wh
 
 | finding | what | fix in the design | test or run that shows it | state |
 |---|---|---|---|---|
-| DR1 (serious) | mid-rail switches do not conduct at ss_cold | S4 is a bootstrapped switch; S5 and the CMFB switches are NMOS with a PMOS half (a long-L NMOS alone does not conduct at 0.79 V at ss_cold: docs/failures.md F8) | benches/blocks/switch_ron.sp at ss_cold and ss_hot (Ron of the bootstrap, S4, S3, S5); `function` and `offset` rows at ss_cold in signoff run | handled for the bootstrap, S3, S4, S5 (block bench figures in README); the CMFB switches miss their 20 kohm Ron budget near 0.55 V at ss_cold (slower CMFB convergence only) |
+| DR1 (serious) | mid-rail switches do not conduct at ss_cold | S4 is a bootstrapped switch; S5 and the CMFB switches are NMOS with a PMOS half (a long-L NMOS alone does not conduct at 0.79 V at ss_cold: docs/failures.md F11) | benches/blocks/switch_ron.sp at ss_cold and ss_hot (Ron of the bootstrap, S4, S3, S5); `function` and `offset` rows at ss_cold in signoff run | handled for the bootstrap, S3, S4, S5 (block bench figures in README); the CMFB switches miss their 20 kohm Ron budget near 0.55 V at ss_cold (slower CMFB convergence only) |
 | DR2 (serious) | 1.32 V device limit has no margin at 1.32 V | vddl 4.2 % below VDD; bottom plate of Cb grounded before the gate is released; clock input stage behind a pass device and 8 kohm | `stress` bench at all five corners (signoff run), naming the worst device and terminal pair | see README: worst device and pair at ff_cold and ff_hot |
 | DR3 (serious) | start-up row at ff measures line sensitivity | cascoded core and output; read time from the parameters; final = mean of the last 10 us | `startup` bench at all five corners and both ramps, printing line_sens_pct_per_v beside ibias_err_pct | row met; line sensitivity 7 to 13 %/V misses its 10 %/V budget at ss_hot and ff_hot (not a row) |
 | DR4 (serious) | OTA output stage sized for too small a load | output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met; slew 41 V/us differential (about 20 V/us a side) at ss_cold in the OTA block bench, against a 40 V/us budget a side |
