@@ -13,6 +13,8 @@ setup:
 
 channel:
 	signoff sim signoff/abish.toml sine --corner tt
+	@echo "== the 64 held samples of that run (abish.fft, from its post log)"
+	@grep -h 'held samples' build/signoff/abish.sim.sine/spec/sine/tt/post.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -43,7 +43,54 @@ The clock logic and bootstrap charging run from vddl, a local rail 4 % below VDD
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and from one run: `.ci/run`
+on a clean clone of commit "Loop bench: start the hold operating point from the hold state",
+which ran `signoff run signoff/abish.toml` (verdict SIGNOFF OPEN: only the model's two rows are
+open). Its report is build/signoff/abish/spec/table.md and values.csv.
+
+| row | limit | worst figure | unit | every corner | from |
+|---|---|---|---|---|---|
+| function_tt | <= 5 | 0.1308 at tt | mV | tt: 0.1308 | schematic |
+| function | <= 5 | 0.7132 at ss_hot | mV | tt: 0.1308, ss_cold: 0.4414, ss_hot: 0.7132, ff_cold: 0.2999, ff_hot: 0.2852 | schematic |
+| sfdr | >= 62 | 79.98 at ff_cold | dB | tt: 100.7, ss_cold: 87.11, ss_hot: 80.97, ff_cold: 79.98, ff_hot: 90.31 | schematic |
+| settling | <= 0.5 | 0.0448 at ss_cold | mV | tt: 0.0075, ss_cold: 0.0448, ss_hot: 0.0188, ff_cold: 0.0012, ff_hot: 0.002 | schematic |
+| offset | 3 sigma within +-9 | mean -0.05, sigma 0.69: -2.11 to +2.02 (mean -+ 3 sigma) | mV | ss_cold, 40 seeds (seed spread -1.63 to +1.24) | schematic |
+| startup | <= 5 | 2.418 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.9092, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.446, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.418 | schematic |
+| supply_current | <= 1.2 | 0.6804 at tt | mA | tt: 0.6804 | schematic |
+| device_voltage | <= 1.32 | 1.3 at ff_hot | V | tt: 1.183, ss_cold: 1.071, ss_hot: 1.076, ff_cold: 1.296, ff_hot: 1.3 | schematic |
+| stability | >= 60 | 96.27 at ff_hot | deg | tt: 106.2, ss_cold: 109.3, ss_hot: 108.9, ff_cold: 103.6, ff_hot: 96.27 | schematic |
+| cm_stability | >= 45 | 124 at ff_cold | deg | tt: 126.3, ss_cold: 127.2, ss_hot: 132.1, ff_cold: 124, ff_hot: 143.8 | schematic |
+| sfdr_stretch | >= 66 (stretch) | 79.98 at ff_cold | dB | tt: 100.7, ss_cold: 87.11, ss_hot: 80.97, ff_cold: 79.98, ff_hot: 90.31 | schematic |
+| startup_working_current | <= 10 (project row) | 3.142 at ff_hot tramp=1e-06 | % | tt tramp=1e-06: 0.9028, tt tramp=0.001: 0.9028, ss_cold tramp=1e-06: 0.4378, ss_cold tramp=0.001: 0.4378, ss_hot tramp=1e-06: 0.293, ss_hot tramp=0.001: 0.293, ff_cold tramp=1e-06: 1.29, ff_cold tramp=0.001: 1.289, ff_hot tramp=1e-06: 3.142, ff_hot tramp=0.001: 3.142 | schematic |
+| vddl_static_drop | >= 30 (project row) | 46.69 at ss_hot | mV | tt: 51.97, ss_cold: 46.76, ss_hot: 46.69, ff_cold: 57.29, ff_hot: 57.47 | schematic |
+| noise | <= 200 at ss_hot | not measured: the model bench is not built | uVrms | | signoff/pending |
+| model_sfdr | <= 3 at tt | not measured: the model bench is not built | dB | | signoff/pending |
+| sndr_model | >= 58 (stretch) | not measured: the model bench is not built | dB | | signoff/pending |
+
+Worst device voltage (abish.stress on the same run): 1.3005 V, Vgs of the clock input's keeper
+xdut.xclk.xmkp at ff_hot; 1.2955 V, Vgd of the delay inverter xdut.xcore.xs4n.xmd1n in an S4
+bootstrap at ff_cold. The planted fault (OTA summing nodes swapped) fails function_tt: caught.
+
+Budgets of the plan that the same run or a block bench shows missed (no limit row):
+- bias line sensitivity 12.6 %/V at ss_hot and 11.6 %/V at ff_hot against 10 %/V (startup
+  bench, printed beside its row);
+- clock generator alone (its bench in signoff run, with the loads estimated before the channel
+  was assembled: 60 fF on p1): p1 to p1d 1.75 ns at ss_cold against 1.5 ns; fastest edge 0.07 to
+  0.15 ns against 0.2 ns, because the p1 drivers are sized for the channel's 0.5 pF; vddl 63 to
+  64 mV below VDD at 1.32 V while running, against 60 mV;
+- OTA slew 41 V/us differential (about 20 V/us a side) at ss_cold against 40 V/us a side, and DC
+  gain 62.9 dB at ff_hot and 65.6 dB at ss_hot against 68 dB (OTA block bench, first cut, before
+  the CMFB switches were resized);
+- CMFB switch Ron near 0.55 V at ss_cold far above 20 kohm (docs/failures.md F2).
+
+Switches, block bench benches/blocks/switch_ron.sp (`signoff sim` on a private configuration
+listing abish_core; vddl = VDD - 40 mV): bootstrapped switch Ron 46 to 58 ohm at ss_cold and 54
+to 63 ohm at ss_hot over 0.3 to 0.8 V (spread 12 and 10 ohm); S4 at most 61 and 66 ohm; S3 233
+and 205 ohm; S5 at most 1.65 and 1.35 kohm; sampling time constant 1.58 and 1.54 ns.
+
+Run time (the same CI run, 8 cores): 1040 s wall in all; spec check 938 s (80 runs, 120
+CPU-minutes), fault 98 s. One sine run 268 to 297 s (budget 360); track 108 to 113 s and an
+offset seed up to 111 s, over their 90 s budget with eight runs sharing the machine.
 
 ## Commands
 
