@@ -1,8 +1,8 @@
 # ABISH: fully differential bootstrapped track-and-hold, IHP SG13G2.
-#   make setup     install what the project uses (apt and pip packages)
 #   make channel   the main job: the whole channel at typical, its held samples and SFDR
 #   make test      the pytest cases, then signoff run on every configuration in signoff/
-# Longer sweeps are their own targets; their results are recorded in docs/.
+# Both first run `make setup`, which installs what the project uses (apt and pip packages),
+# so that either works on a fresh machine.
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	bash .ci/setup
 
-channel:
+channel: setup
 	signoff sim signoff/abish.toml sine --corner tt
 	@echo "== the 64 held samples of that run (abish.fft, from its post log)"
 	@grep -h 'held samples' build/signoff/abish.sim.sine/spec/sine/tt/post.log
@@ -25,4 +25,7 @@ signoff:
 pending:
 	@echo "== signoff/pending (unmet rows and parts not built yet)"; cat signoff/pending
 
-test: pytest signoff pending
+test: setup
+	@$(MAKE) --no-print-directory pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status

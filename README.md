@@ -44,7 +44,7 @@ The clock logic and bootstrap charging run from vddl, a local rail 4 % below VDD
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from one run: `.ci/run`
-on a clean clone of commit "Loop bench: start the hold operating point from the hold state",
+on a clean clone, 2026-12-25, of the circuits and benches of the commit that wrote this table,
 which ran `signoff run signoff/abish.toml` (verdict SIGNOFF OPEN: only the model's two rows are
 open). Its report is build/signoff/abish/spec/table.md and values.csv.
 
@@ -94,19 +94,19 @@ offset seed up to 111 s, over their 90 s budget with eight runs sharing the mach
 
 ## Commands
 
-Set up a fresh machine (Debian packages and Python packages; ngspice, the kit under $PDK_ROOT
-and `signoff` come with the machine and are checked):
-
-    make setup
-
-The main job, the whole channel at typical: the sine bench prints its 64 held samples and SFDR.
+Two commands, each of which first sets up a fresh machine (`make setup`: Debian and Python
+packages; ngspice, the kit under $PDK_ROOT and `signoff` come with the machine and are checked):
 
     make channel
 
-The tests: the pytest cases of the product code, then `signoff run` on every configuration in
-signoff/, then the list of what is not met yet (signoff/pending). `.ci/run` calls this.
+runs the main job, the whole channel at typical: the sine bench prints its SFDR and supply
+current, then its 64 held samples.
 
     make test
+
+passes the tests: the pytest cases of the product code, then `signoff run` on every
+configuration in signoff/, then the list of what is not met or not built yet (signoff/pending).
+`.ci/run` calls it and prints the wall time and the run times.
 
 The project needs `signoff`, the sign-off command installed on the machine: it runs the benches
 at every corner and holds each figure to the specification. Its last line is the verdict: only
