@@ -88,9 +88,9 @@ listing abish_core; vddl = VDD - 40 mV): bootstrapped switch Ron 46 to 58 ohm at
 to 63 ohm at ss_hot over 0.3 to 0.8 V (spread 12 and 10 ohm); S4 at most 61 and 66 ohm; S3 233
 and 205 ohm; S5 at most 1.65 and 1.35 kohm; sampling time constant 1.58 and 1.54 ns.
 
-Run time (the same CI run, 8 cores): 1040 s wall in all; spec check 938 s (80 runs, 120
-CPU-minutes), fault 98 s. One sine run 268 to 297 s (budget 360); track 108 to 113 s and an
-offset seed up to 111 s, over their 90 s budget with eight runs sharing the machine.
+Run time (the same CI run, 8 cores): 1103 s wall in all; spec check 996 s (80 runs, 127
+CPU-minutes), fault 100 s. One sine run 266 to 308 s (budget 360); track 120 to 126 s and an
+offset seed up to 124 s, over their 90 s budget with eight runs sharing the machine.
 
 ## Commands
 
