@@ -14,7 +14,7 @@
 *   long-L S5 of kilohms: the OTA is open loop in track and its stage 1 remembers
 *   the last hold), not the full hold swing.
 *   The CM loop stays closed in both phases through the sense caps.
-*   Output-side switches: long-L NMOS plus PMOS (at ss, -40 C an NMOS with its gate
+*   Output-side switches: NMOS plus PMOS (at ss, -40 C an NMOS with its gate
 *   at 1.04 V does not conduct above about 0.65 V; the PMOS takes the high side).
 *   Their channel charge goes to the outputs (low impedance) or to a refresh cap
 *   that is recharged in p2; but a large gate couples its whole edge into the
@@ -28,8 +28,8 @@
 *   charges partly cancel and each conducts at both ends of its range.
 *   Only the sum of the charges on cmfb sets the CM, so a split output in track
 *   only moves differential charge through the outputs.
-*   vocm-side switches: long-L NMOS (vocm is 0.54..0.66 V).
-*   cmfb/vbcm-side switches: long-L NMOS plus long-L PMOS: vbcm runs from about
+*   vocm-side switches: NMOS plus PMOS (vocm is 0.54..0.66 V).
+*   cmfb/vbcm-side switches: NMOS plus PMOS: vbcm runs from about
 *   0.53 V (ss, -40 C) to 0.94 V (ff, 125 C); the NMOS conducts at the low end, the
 *   PMOS at the high end, and their opposite channel charges partly cancel.
 *   Both plates of a refresh cap are switched off together by small devices, so
