@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending
+.PHONY: setup channel test pytest signoff pending layout
 
 setup:
 	bash .ci/setup
@@ -15,6 +15,12 @@ channel: setup
 	signoff sim signoff/abish.toml sine --corner tt
 	@echo "== the 64 held samples of that run (abish.fft, from its post log)"
 	@grep -h 'held samples' build/signoff/abish.sim.sine/spec/sine/tt/post.log
+
+# the drawn core from its script (klayout.db and the kit's PCells); no machine set-up, relative paths
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py build/layout/abish_core.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -87,6 +87,4 @@ XMP4 m4g ckd vddl vdd sg13_lv_pmos w=0.5u l=0.13u
 * falls at a controlled slope (g must follow it through XM8) and clock edges do not kick m4g.
 XMC5 vss m4g vss vss sg13_lv_nmos w=1u l=1u
 
-Cwg  g vss 5f   ; wire load, estimate; dropped once drawn
-Cwt  top vss 5f ; wire load, estimate; dropped once drawn
 .ends abish_bootstrap

@@ -53,8 +53,4 @@ XM3N xn p1 vcmi vss sg13_lv_nmos w=12u l=0.13u ng=4
 XM5N voutp p1 voutn vss sg13_lv_nmos w=24u l=1u ng=4
 XM5P voutp p1b voutn vdd sg13_lv_pmos w=24u l=1u ng=4
 
-Cwap ap vss 20f ; wire load, estimate; dropped once drawn
-Cwan an vss 20f ; wire load, estimate; dropped once drawn
-Cwxp xp vss 10f ; wire load, estimate; dropped once drawn
-Cwxn xn vss 10f ; wire load, estimate; dropped once drawn
 .ends abish_core
