@@ -12,10 +12,25 @@ Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd vss abish
 * polarity: xp (Cs whose plate a flips onto voutp) drives the inverting input inn, xn drives inp
 Xota xn xp voutp voutn cmfb vbcm ibias vdd vss abish_ota
 Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd vss abish_cmfb
-* nets between blocks, about 30 um each
-Cw_xp xp vss 3f      ; wire load, estimate; dropped once drawn
-Cw_xn xn vss 3f      ; wire load, estimate; dropped once drawn
-Cw_clk clk vss 20f   ; wire load, estimate (clock pin to the clock generator); dropped once drawn
-Cw_op voutp vss 6f   ; wire load, estimate; dropped once drawn
-Cw_on voutn vss 6f   ; wire load, estimate; dropped once drawn
+* nets between blocks: wire-load estimates at 0.2 fF/um from the floorplan's lengths
+* (clock generator and bias in a column on the left, the drawn core about 150 x 140 um in
+* the centre, OTA and CMFB on the right). They stay in every run, the extracted core's too:
+* these nets lie between blocks, outside the drawn core.
+Cw_xp xp vss 3f        ; wire load, estimate: core to OTA input, about 15 um
+Cw_xn xn vss 3f        ; wire load, estimate: core to OTA input, about 15 um
+Cw_clk clk vss 20f     ; wire load, estimate: clock pin to the clock generator, about 100 um
+Cw_op voutp vss 6f     ; wire load, estimate: OTA output to core and CMFB, about 30 um
+Cw_on voutn vss 6f     ; wire load, estimate: OTA output to core and CMFB, about 30 um
+Cw_p1 p1 vss 80f       ; wire load, estimate: clock generator across the core to the CMFB, about 400 um
+Cw_p1b p1b vss 80f     ; wire load, estimate: same route as p1, about 400 um
+Cw_p1d p1d vss 30f     ; wire load, estimate: clock generator to the two input switches, about 150 um
+Cw_p1db p1db vss 30f   ; wire load, estimate: same route as p1d, about 150 um
+Cw_p2 p2 vss 60f       ; wire load, estimate: clock generator to S4 and the CMFB, about 300 um
+Cw_p2b p2b vss 60f     ; wire load, estimate: same route as p2, about 300 um
+Cw_vddl vddl vss 60f   ; wire load, estimate: clock generator to the four bootstraps, about 300 um
+Cw_vcmi vcmi vss 40f   ; wire load, estimate: bias to the core's S3 and bottom plates, about 200 um
+Cw_vocm vocm vss 60f   ; wire load, estimate: bias across the core to the CMFB, about 300 um
+Cw_cmfb cmfb vss 10f   ; wire load, estimate: CMFB to the OTA beside it, about 50 um
+Cw_vbcm vbcm vss 10f   ; wire load, estimate: OTA replica to the CMFB beside it, about 50 um
+Cw_ibias ibias vss 50f ; wire load, estimate: bias across the core to the OTA, about 250 um
 .ends abish_th
