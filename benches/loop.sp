@@ -7,7 +7,9 @@ abish loop: phase margin of the differential and the common-mode loop in the hol
 *   T  = (Tv*Ti - 1)/(Tv + Ti + 2);  phase margin = 180 deg + arg T at |T| = 1
 * (Middlebrook's general result, as used by Tian et al., "Striving for small-signal stability",
 * IEEE Circuits and Devices Magazine, 2001). This deck connects the channel's blocks as
-* cells/abish_th.sp does, with the two injection points added; keep the two in step.
+* cells/abish_th.sp does, with the two injection points added and the wire loads copied:
+* tests/test_benches.py compares the two files' instance and wire-load lines and fails on any
+* difference other than those injection points. benches/inner_loops.py reuses this circuit.
 * DC paths (this deck only, 1 Gohm, nothing moves above 1 kHz): x to plate a shifted by the
 * charge Cs holds at zero input (vcmi - 0.55 V); Cb of each S4 bootstrap to vddl; cmfb to the
 * level the SC CMFB settles to (vbcm + output CM - vocm). Without them the hold operating point
@@ -21,18 +23,34 @@ Xbias ibias vcmi vocm vdd 0 abish_bias
 Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_core
 Xota xn xp ota_op ota_on cmfb vbcm ibias vdd 0 abish_ota
 Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd 0 abish_cmfb
+* wire loads, as in cells/abish_th.sp
 Cw_xp xp 0 3f
 Cw_xn xn 0 3f
+Cw_clk clk 0 20f
 Cw_op voutp 0 6f
 Cw_on voutn 0 6f
+Cw_p1 p1 0 80f
+Cw_p1b p1b 0 80f
+Cw_p1d p1d 0 30f
+Cw_p1db p1db 0 30f
+Cw_p2 p2 0 60f
+Cw_p2b p2b 0 60f
+Cw_vddl vddl 0 60f
+Cw_vcmi vcmi 0 40f
+Cw_vocm vocm 0 60f
+Cw_cmfb cmfb 0 10f
+Cw_vbcm vbcm 0 10f
+Cw_ibias ibias 0 50f
 XCLp voutp 0 cap_cmim w=25.8u l=25.8u
 XCLn voutn 0 cap_cmim w=25.8u l=25.8u
 * Tian injection: sv selects the voltage run (1) or the current run (0); cm = +1 for CM, -1 for DM
 .param sv = 1 cm = -1
-Vip ota_op voutp DC 0 AC {sv}
-Vin ota_on voutn DC 0 AC {sv*cm}
-Iip 0 ota_op DC 0 AC {1 - sv}
-Iin 0 ota_on DC 0 AC {(1 - sv)*cm}
+* main = 0 silences these sources while benches/inner_loops.py probes the OTA's inner loops
+.param main = 1
+Vip ota_op voutp DC 0 AC {main*sv}
+Vin ota_on voutn DC 0 AC {main*sv*cm}
+Iip 0 ota_op DC 0 AC {main*(1 - sv)}
+Iin 0 ota_on DC 0 AC {main*(1 - sv)*cm}
 * DC paths
 Rdxp xp xpd 1G
 Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55

@@ -70,8 +70,12 @@ XRD4 vcmi vss vss rppd w=1u l=57.7u b=0
 * decoupling: 4 pF each (52 x 52 um cmim), holds the levels while S3 and the CMFB draw charge
 XCVCMI vcmi vss cap_cmim w=52u l=52u
 XCVOCM vocm vss cap_cmim w=52u l=52u
-* the start-up nodes are tiny (0.15 um devices); without their wiring capacitance msu swung to
-* -0.9 V during the 1 us ramp at ff_cold (1.37 V across XMSP)
-Cw_msu msu vss 2f   ; wire load, estimate; dropped once drawn
-Cw_su su vss 2f     ; wire load, estimate; dropped once drawn
+* the start-up nodes are tiny (0.15 um devices): with nothing on them msu swung to -0.9 V during
+* the 1 us ramp at ff_cold (1.37 V across XMSP, docs/failures.md F7), pulled down through XMSP2
+* by su, which the injectors' gate-drain capacitance drags down as vgp falls at start-up.
+* Each gets a small MIM capacitor to vdd (about 25 fF, ten times the devices' own capacitance):
+* tied to vdd, not vss, both nodes ride up with the supply ramp, which turns the injectors on
+* at once (start-up helped, not slowed), and msu cannot fall below su. Bottom plate on vdd.
+XCMSU msu vdd cap_cmim w=4u l=4u
+XCSU su vdd cap_cmim w=4u l=4u
 .ends abish_bias

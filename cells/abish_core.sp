@@ -13,7 +13,8 @@
 *   p2 p2b       hold phase (S4)
 *   vddl vdd vss local clock rail, supply, ground
 * Budget it was sized to: (500 ohm + Ron + R_S3) x Cs <= 2 ns with Cs = 2 pF per side;
-* S3 Ron <= 500 ohm at vcmi = 0.27 V, ss_cold; S5 Ron <= 2 kohm at ss_cold over 0.29..0.79 V;
+* S3 Ron <= 500 ohm at vcmi = 0.27 V, ss_cold (the plan's budget; S3 is sized for 300 ohm, below);
+* S5 Ron <= 2 kohm at ss_cold over 0.29..0.79 V;
 * S4 Ron <= 200 ohm at ss_cold.
 * Cs orientation: the MIM top plate (PLUS) faces x, the bottom plate (MINUS) faces a. The bottom
 * plate lies over the lower metal and substrate and carries the larger parasitic; on a (driven
@@ -41,9 +42,10 @@ XCN2 xn an cap_cmim w=18.26u l=18.26u
 XCN3 xn an cap_cmim w=18.26u l=18.26u
 XCN4 xn an cap_cmim w=18.26u l=18.26u
 
-* --- S3: x to vcmi on p1. W set by Ron <= 300 ohm at vcmi = 0.27 V, Vgs = vddl - 0.27 = 0.77 V
-* at ss_cold (keeps 500 + Ron + R_S3 below 1 kohm); minimum L: its charge is signal independent
-* (vcmi fixed), so it only shifts the common mode and cancels between the pair.
+* --- S3: x to vcmi on p1. W set for Ron <= 300 ohm (within the 500 ohm budget) at vcmi = 0.27 V,
+* Vgs = vddl - 0.27 = 0.77 V at ss_cold (keeps 500 + Ron + R_S3 below 1 kohm); minimum L: its
+* charge is signal independent (vcmi fixed), so it only shifts the common mode and cancels
+* between the pair.
 XM3P xp p1 vcmi vss sg13_lv_nmos w=12u l=0.13u ng=4
 XM3N xn p1 vcmi vss sg13_lv_nmos w=12u l=0.13u ng=4
 

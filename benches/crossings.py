@@ -1,0 +1,134 @@
+"""Run each block's shortest bench at the crossings, and write docs/crossings.md from the runs.
+
+    python3 benches/crossings.py [--jobs 2]        (make crossings)
+
+The crossings are the corners of benches/crossings.toml; each run is `signoff sim
+benches/crossings.toml BENCH --corner C` in its own folder under build/crossings/. The figures
+each run prints are judged against the specification's rows (signoff's own "row" lines) and
+against the plan's block budgets below (Architecture, "Levels and timing" and "Budgets"). A run
+that fails, or a figure that is missing, is written down as such: nothing is skipped.
+"""
+import argparse
+import concurrent.futures
+import datetime
+import os
+import re
+import subprocess
+import sys
+
+CONFIG = "benches/crossings.toml"
+OUT = "docs/crossings.md"
+
+EXTREMES = ["ss_cold_bcs", "ff_hot_lv_bcs", "ff_hot_lv_wcs", "ss_hot_hv", "ff_cold_wcs"]
+RATIOED = ["sf_cold_lv", "fs_cold_lv", "sf_hot_hv", "fs_hot_hv"]
+BLOCKS = ["bias_startup", "clkgen", "switch_ron", "switch_stress", "core_sample", "ota_ac", "inner_loops"]
+
+PLAN = ([(b, c) for b in BLOCKS for c in EXTREMES]
+        + [(b, c) for b in ("clkgen", "switch_stress", "switch_ron") for c in RATIOED]
+        + [(b, c) for b in ("track", "step", "stress") for c in ("ff_hot_lv_bcs", "ss_hot_hv")])
+
+# block budgets of the plan: figure -> (min, max, what); None is no bound
+BUDGETS = {
+    "bias_startup": {"ibias_err_pct": (None, 5.0, "start-up row's figure, 1 us ramp"),
+                     "ibias_band_ok": (1.0, None, "final current inside the corner's working band")},
+    "clkgen": {"t_p1_p1d_ns": (0.3, 1.5, "p1 falls before p1d"),
+               "t_p1d_p2_ns": (1.0, 4.0, "non-overlap p1d-p2"),
+               "t_p2_p1_ns": (1.0, 4.0, "non-overlap p2-p1"),
+               "edge_min_ns": (0.2, None, "fastest edge at the switch gates"),
+               "edge_ns": (None, 1.0, "slowest edge at the switch gates"),
+               "vddl_static_drop_mv": (30.0, None, "project row vddl_static_drop")},
+    "switch_ron": {"tau_ns": (None, 2.0, "sampling time constant"),
+                   "ron_max_ohm": (None, 100.0, "bootstrap Ron over 0.3..0.8 V (budget at ss_hot)")},
+    "switch_stress": {"vmax_v": (None, 1.32, "device voltage, one bootstrap")},
+    "ota_ac": {"pm_deg": (60.0, None, "hold-loop phase margin"),
+               "cm_pm_deg": (45.0, None, "CM-loop phase margin"),
+               "dc_gain_db": (68.0, None, "DC gain at the swing ends (budget)")},
+    "inner_loops": {"s1cm_pm_deg": (45.0, None, "project row stage1_cm_stability"),
+                    "rep_pm_deg": (45.0, None, "project row replica_stability")},
+}
+
+
+def run(bench, corner):
+    out = os.path.join("build", "crossings", f"{bench}.{corner}")
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    return bench, corner, p.returncode, p.stdout + p.stderr
+
+
+def figures(text, bench, corner):
+    m = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.M)
+    if not m:
+        return None
+    figs = {}
+    for item in m.group(1).split(", "):
+        if "=" in item:
+            k, v = item.split("=", 1)
+            try:
+                figs[k.strip()] = float(v)
+            except ValueError:
+                figs[k.strip()] = v.strip()
+    return figs
+
+
+def judge(bench, figs, text):
+    """[(ok, words)] for each budget and each row that the run printed."""
+    out = []
+    for name, (lo, hi, what) in BUDGETS.get(bench, {}).items():
+        v = figs.get(name) if figs else None
+        if not isinstance(v, float):
+            out.append((False, f"{name} not printed ({what})"))
+            continue
+        ok = (lo is None or v >= lo) and (hi is None or v <= hi)
+        bound = " ".join(s for s in (f">= {lo:g}" if lo is not None else "",
+                                     f"<= {hi:g}" if hi is not None else "") if s)
+        out.append((ok, f"{name} = {v:.4g} against {bound} ({what})"))
+    for line in text.splitlines():
+        m = re.match(r"^row (\S+), (met|missed|not met|failed)\b(.*)$", line)
+        if m:
+            out.append((m.group(2) == "met", f"row {m.group(1)}: {m.group(2)}{m.group(3)}"))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
+    a = ap.parse_args(argv)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
+        results = list(pool.map(lambda bc: run(*bc), PLAN))
+    rows, misses = [], 0
+    for bench, corner, rc, text in results:
+        figs = figures(text, bench, corner)
+        verdicts = judge(bench, figs, text)
+        if rc != 0 or figs is None:
+            last = text.strip().splitlines()[-1] if text.strip() else "no output"
+            verdicts.insert(0, (False, f"run failed (exit {rc}): {last}"))
+        bad = [w for ok, w in verdicts if not ok]
+        misses += bool(bad)
+        shown = ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
+                          for k, v in (figs or {}).items())
+        state = "MISS: " + "; ".join(bad) if bad else "met (" + str(len(verdicts)) + " judged)"
+        rows.append(f"| {bench} | {corner} | {state} | {shown} |")
+    lines = [
+        "# ABISH crossings",
+        "",
+        f"Generated by `make crossings` (benches/crossings.py) on {started:%Y-%m-%d %H:%M} UTC, from the",
+        "circuits in the working tree; do not edit by hand. Each line is one `signoff sim "
+        f"{CONFIG} BENCH --corner C` run on the schematic; its folder is build/crossings/BENCH.C/.",
+        "Corners (benches/crossings.toml): " + ", ".join(EXTREMES + RATIOED) + ".",
+        "A line is judged against the rows that signoff prints for its bench and against the plan's",
+        "block budgets listed in benches/crossings.py; MISS names what missed.",
+        "",
+        f"{len(results)} runs, {misses} with a miss.",
+        "",
+        "| bench | corner | state | figures |",
+        "|---|---|---|---|",
+    ] + rows
+    with open(OUT, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    print(f"crossings: {len(results)} runs, {misses} with a miss; written to {OUT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,202 @@
+"""abish inner loops: phase margins of the OTA's two inner feedback loops (command bench).
+
+The OTA holds two loops inside its cell (cells/abish_ota.sp):
+  stage-1 common mode: g5p/g5n -> sense pair XM6P/XM6N -> vp -> XMP7 -> vbn (XMN7's diode)
+                       -> controlled loads XM3B/XM4B -> g5p/g5n
+  vbcm replica:        rep -> amplifier XA1..XA5 -> vbcm -> XM7R -> rep
+Each is broken where one node drives gates: vbn (driven by XMP7 into XMN7's diode) drives the
+gates of XM3B/XM4B, and vbcm (driven by XA4/XA2, held by XCB) drives the gate of XM7R. A probed
+copy of the OTA, made from the very netlist signoff supplies ($SIGNOFF_NETLIST), moves those
+gates to a new node and joins it to the driver through Tian's series voltage source, with a
+shunt current source into the driver node (the method and formulas of benches/loop.sp).
+
+The circuit around the OTA is the hold configuration of benches/loop.sp, read from that file
+(its instance lines up to .control), so both benches share one copy of the channel's wiring;
+loop.sp's own injection sources are silenced (main = 0). The other blocks come from their
+schematics in cells/ (the inner loops lie inside the OTA; the core's wiring only loads x).
+
+Prints s1cm_pm_deg and rep_pm_deg. Fails (non-zero exit) when a file, a gate to move, the
+simulation or a measurement is missing.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OTHER_CELLS = ["abish_clkgen", "abish_bias", "abish_core", "abish_bootstrap", "abish_cmfb"]
+
+# (loop, driven node, gate node, parameter, expected number of gates moved)
+LOOPS = (("s1cm", "vbn", "vbn_l", "s1", 2), ("rep", "vbcm", "vbcm_l", "rp", 1))
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set (run this through signoff)")
+    return value
+
+
+def subckt(text, name):
+    """The lines of .subckt NAME ... .ends in a netlist, with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    start = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            return lines[start:i + 1]
+    raise BenchError(f"no complete .subckt {name} in the netlist")
+
+
+def probed_ota(lines):
+    """A copy of abish_ota named abish_ota_probed, with each loop broken at its gate node."""
+    out = []
+    moved = {loop: 0 for loop, *_ in LOOPS}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = "abish_ota_probed"
+            out.append(" ".join(words))
+            continue
+        # a MOS instance: X<name> d g s b model ...; move its gate unless it drives the node itself
+        if words and words[0][0] in "xXmM" and len(words) >= 6 and re.search(r"(nmos|pmos)", words[5], re.I):
+            for loop, node, gate, _, _ in LOOPS:
+                if words[2] == node and words[1] != node:
+                    words[2] = gate
+                    moved[loop] += 1
+            out.append(" ".join(words))
+            continue
+        if words and words[0].lower() == ".ends":
+            for loop, node, gate, par, _ in LOOPS:
+                out.append(f"V{loop} {node} {gate} DC 0 AC {{{par}*sv}}")
+                out.append(f"I{loop} 0 {node} DC 0 AC {{{par}*(1 - sv)}}")
+        out.append(line)
+    for loop, node, _, _, count in LOOPS:
+        if moved[loop] != count:
+            raise BenchError(f"loop {loop}: {moved[loop]} gates on {node} moved, {count} expected")
+    return out
+
+
+def channel_circuit():
+    """benches/loop.sp from its second line up to .control, with the probed OTA in place."""
+    path = os.path.join(ROOT, "benches", "loop.sp")
+    with open(path) as fh:
+        lines = fh.read().splitlines()[1:]
+    body = []
+    swapped = 0
+    for line in lines:
+        if line.strip().lower().startswith(".control"):
+            break
+        words = line.split()
+        if words and words[0].lower() == "xota" and words[-1] == "abish_ota":
+            line = " ".join(words[:-1] + ["abish_ota_probed"])
+            swapped += 1
+        body.append(line)
+    if swapped != 1:
+        raise BenchError(f"{path}: expected one 'Xota ... abish_ota' line, found {swapped}")
+    return body
+
+
+CONTROL = """.param s1 = 0 rp = 0
+.control
+set num_threads = 1
+alterparam main = 0
+op
+foreach lp s1 rp
+  alterparam s1 = 0
+  alterparam rp = 0
+  alterparam $lp = 1
+  alterparam sv = 1
+  reset
+  ac dec 40 100 10g
+  alterparam sv = 0
+  reset
+  ac dec 40 100 10g
+end
+* plots: ac1 ac2 = stage-1 CM loop (voltage, current), ac3 ac4 = replica loop; vbcm is an OTA
+* port, so its node is the top-level vbcm
+let tv_s1 = -ac1.v(xota.vbn)/ac1.v(xota.vbn_l)
+let ti_s1 = -(1 - ac2.i(v.xota.vs1cm))/ac2.i(v.xota.vs1cm)
+let t_s1 = (tv_s1*ti_s1 - 1)/(tv_s1 + ti_s1 + 2)
+let tv_rp = -ac3.v(vbcm)/ac3.v(xota.vbcm_l)
+let ti_rp = -(1 - ac4.i(v.xota.vrep))/ac4.i(v.xota.vrep)
+let t_rp = (tv_rp*ti_rp - 1)/(tv_rp + ti_rp + 2)
+let s1_db = db(t_s1)
+let s1_ph = 180/pi*cph(t_s1)
+let rp_db = db(t_rp)
+let rp_ph = 180/pi*cph(t_rp)
+let f = frequency
+meas ac f_s1 when s1_db=0 fall=1
+meas ac ph_s1 find s1_ph at=f_s1
+meas ac f_rp when rp_db=0 fall=1
+meas ac ph_rp find rp_ph at=f_rp
+let s1pm = 180 + ph_s1
+let rppm = 180 + ph_rp
+let a0_s1 = s1_db[0]
+let a0_rp = rp_db[0]
+let fu_s1 = f_s1/1e6
+let fu_rp = f_rp/1e6
+echo "# stage-1 CM loop: low-frequency gain $&a0_s1 dB, unity at $&fu_s1 MHz"
+echo "# vbcm replica loop: low-frequency gain $&a0_rp dB, unity at $&fu_rp MHz"
+echo "s1cm_pm_deg = $&s1pm"
+echo "rep_pm_deg = $&rppm"
+.endc
+.end
+"""
+
+
+def build_deck():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    with open(netlist) as fh:
+        ota = subckt(fh.read(), "abish_ota")
+    deck = ["abish inner loops: stage-1 CM loop and vbcm replica loop of the OTA, hold configuration",
+            f".include {header}", f".include {netlist}"]
+    for cell in OTHER_CELLS:
+        deck.append(f".include {os.path.join(ROOT, 'cells', cell + '.sp')}")
+    deck += probed_ota(ota)
+    deck += channel_circuit()
+    return "\n".join(deck) + "\n" + CONTROL
+
+
+def main():
+    try:
+        rundir = env("SIGNOFF_DIR")
+        deck = os.path.join(rundir, "inner_loops.sp")
+        with open(deck, "w") as fh:
+            fh.write(build_deck())
+        run = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True)
+        with open(os.path.join(rundir, "inner_loops.log"), "w") as fh:
+            fh.write(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise BenchError(f"ngspice exited {run.returncode} (see inner_loops.log)")
+        figures = {}
+        for line in run.stdout.splitlines():
+            m = re.match(r"^(s1cm_pm_deg|rep_pm_deg) = (\S+)$", line.strip())
+            if m:
+                figures[m.group(1)] = float(m.group(2))
+            elif line.startswith("# "):
+                print(line)
+        for name in ("s1cm_pm_deg", "rep_pm_deg"):
+            if name not in figures:
+                raise BenchError(f"{name} was not printed (see inner_loops.log)")
+            print(f"{name} = {figures[name]:.2f}")
+    except (BenchError, OSError, ValueError) as e:
+        print(f"inner_loops: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+"""benches/loop.sp repeats the channel's wiring of cells/abish_th.sp (it breaks the loop at the
+OTA outputs, which a subcircuit instance can not do). These cases hold the two files in step:
+the same instances and wire loads, with the ground node 0 for vss, differing only at the
+injection points (the OTA's outputs ota_op/ota_on, which the Tian sources join to voutp/voutn).
+"""
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def element_lines(path, only_subckt=None):
+    """{name: nodes and model} for each X and C element (outside .control; inside a subckt if named)."""
+    out = {}
+    inside = only_subckt is None
+    with open(os.path.join(ROOT, path)) as fh:
+        for raw in fh:
+            line = raw.split(";")[0].strip()
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt" and only_subckt and words[1] == only_subckt:
+                inside = True
+                continue
+            if key == ".ends" and only_subckt:
+                inside = False
+            if key == ".control":
+                break
+            if inside and key[0] in "xc" and not key.startswith("xcl"):
+                out[key] = " ".join(w if w != "vss" else "0" for w in words[1:])
+    return out
+
+
+def test_loop_deck_wires_the_channel_as_abish_th():
+    th = element_lines("cells/abish_th.sp", "abish_th")
+    loop = element_lines("benches/loop.sp")
+    # the one intended difference: the OTA drives ota_op/ota_on, the injection points
+    assert loop.pop("xota") == th.pop("xota").replace("voutp voutn", "ota_op ota_on", 1)
+    assert loop == th
+
+
+def test_loop_deck_check_sees_a_wiring_slip(tmp_path):
+    # a slip in the channel top (two phases swapped on the CMFB) must show as a difference
+    th = element_lines("cells/abish_th.sp", "abish_th")
+    th["xcmfb"] = th["xcmfb"].replace("p1 p1b p2 p2b", "p2 p2b p1 p1b")
+    loop = element_lines("benches/loop.sp")
+    loop.pop("xota")
+    th.pop("xota")
+    assert loop != th
