@@ -4,7 +4,9 @@ wrdata writes one row a time point: for each vector a pair (time, value), so
 a table of k vectors has 2k columns.  `write` writes a raw file: a header (Variables:,
 No. Points:) and then the points, as text (filetype=ascii: an index line and
 one value a line) or as little-endian doubles (binary).  Both readers refuse a file that is missing,
-empty, truncated, non-numeric or whose time does not increase.
+empty, truncated, non-numeric, not UTF-8 text (binary data apart) or whose time does not increase.
+A text table or ASCII raw file must end with a complete line: newline-terminated, with its full
+count of columns or values; a file cut inside its last number (0.3 written, 3.0 read) fails.
 """
 import argparse
 import math
@@ -25,6 +27,26 @@ def _check_time(t, path):
         raise WaveformError(f"{path}: time does not increase")
 
 
+def _ends_with_newline(blob, path):
+    if not blob.endswith(b"\n"):
+        raise WaveformError(f"{path}: the last line has no newline (truncated?)")
+
+
+def _text(blob, path, what="file"):
+    try:
+        return blob.decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise WaveformError(f"{path}: {what} is not UTF-8 text (byte {e.start})")
+
+
+def _count(line, path):
+    """The number after the colon of a raw header line such as 'No. Points: 1201'."""
+    try:
+        return int(line.split(":", 1)[1])
+    except ValueError:
+        raise WaveformError(f"{path}: garbled count in {line.strip()[:60]!r}")
+
+
 def read_wrdata(path, nvec=None):
     """Read an ngspice wrdata table; return (time, [vector, ...]).
 
@@ -34,24 +56,27 @@ def read_wrdata(path, nvec=None):
         raise WaveformError(f"{path}: no such file")
     rows = []
     ncol = None
-    with open(path) as fh:
-        for lineno, line in enumerate(fh, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                vals = [float(w) for w in words]
-            except ValueError:
-                raise WaveformError(f"{path}:{lineno}: not a number in {line.strip()[:60]!r}")
-            if ncol is None:
-                ncol = len(vals)
-                if ncol % 2:
-                    raise WaveformError(f"{path}:{lineno}: odd column count {ncol}")
-            elif len(vals) != ncol:
-                raise WaveformError(f"{path}:{lineno}: {len(vals)} columns where {ncol} were")
-            if not all(math.isfinite(v) for v in vals):
-                raise WaveformError(f"{path}:{lineno}: non-finite value")
-            rows.append(vals)
+    with open(path, "rb") as fh:
+        blob = fh.read()
+    if blob:
+        _ends_with_newline(blob, path)
+    for lineno, line in enumerate(_text(blob, path).split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            vals = [float(w) for w in words]
+        except ValueError:
+            raise WaveformError(f"{path}:{lineno}: not a number in {line.strip()[:60]!r}")
+        if ncol is None:
+            ncol = len(vals)
+            if ncol % 2:
+                raise WaveformError(f"{path}:{lineno}: odd column count {ncol}")
+        elif len(vals) != ncol:
+            raise WaveformError(f"{path}:{lineno}: {len(vals)} columns where {ncol} were")
+        if not all(math.isfinite(v) for v in vals):
+            raise WaveformError(f"{path}:{lineno}: non-finite value")
+        rows.append(vals)
     if not rows:
         raise WaveformError(f"{path}: empty")
     data = np.array(rows)
@@ -85,12 +110,12 @@ def read_raw(path):
         try:
             line = blob[pos:end].decode("ascii").rstrip("\r")
         except UnicodeDecodeError:
-            raise WaveformError(f"{path}: garbled header")
+            raise WaveformError(f"{path}: garbled header (a line that is not ASCII text)")
         pos = end + 1
         if line.startswith("No. Variables:"):
-            nvars = int(line.split(":")[1])
+            nvars = _count(line, path)
         elif line.startswith("No. Points:"):
-            npoints = int(line.split(":")[1])
+            npoints = _count(line, path)
         elif line.startswith("Flags:") and "complex" in line:
             raise WaveformError(f"{path}: complex data; a transient was expected")
         elif line.startswith("Variables:"):
@@ -100,7 +125,7 @@ def read_raw(path):
                 end = blob.find(b"\n", pos)
                 if end < 0:
                     raise WaveformError(f"{path}: truncated in the variable list")
-                parts = blob[pos:end].decode("ascii", "replace").split()
+                parts = _text(blob[pos:end], path, "the variable list").split()
                 pos = end + 1
                 if len(parts) < 3 or parts[0] != str(k):
                     raise WaveformError(f"{path}: garbled variable line {parts!r}")
@@ -122,7 +147,8 @@ def read_raw(path):
             raise WaveformError(f"{path}: {have} bytes of data where {need} were expected (truncated?)")
         arr = np.frombuffer(blob, dtype="<f8", count=npoints * nvars, offset=pos).reshape(npoints, nvars)
     else:
-        body = blob[pos:].decode("ascii", "replace").split()
+        _ends_with_newline(blob, path)
+        body = _text(blob[pos:], path, "the Values section").split()
         need = npoints * (nvars + 1)
         if len(body) != need:
             raise WaveformError(f"{path}: {len(body)} numbers where {need} were expected (truncated?)")

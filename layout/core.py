@@ -413,7 +413,8 @@ def ring(cell, x1, y1, x2, y2, w, net):
 # ---------------------------------------------------------------------------------------------
 # abish_core
 UNIT = 18.26                 # Cs unit: 0.5 pF MIM square
-PITCH = UNIT + 3 * 0.6       # Metal5 enclosure 0.6 on each unit, 0.6 between bottom plates
+PITCH = UNIT + 2 * 0.6 + 0.8  # Metal5 enclosure 0.6 on each unit; 0.8 between bottom plates,
+#                              0.2 um above Mn.f (0.6 um beside plates wider than 10 um)
 
 
 def core(boot, bi):
