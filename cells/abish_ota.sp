@@ -27,9 +27,10 @@
 *   output stage sits at VDD/2 with its real current and drain voltage.  RLIM ties
 *   rep to vref (no DC current at balance) and sets the replica loop gain.
 *
-* Ports: inp inn outp outn cmfb vbcm ibias vdd vss
+* Ports: inp inn outp outn cmfb vbcm ibias p1 vdd vss
 *   ibias: the diode PMOS XMB0 (10 uA at tt, sunk by abish_bias).
 *   vbcm: output, a quiet DC level (2 pF on chip) for the CMFB refresh caps.
+*   p1: the track phase (0..vddl); it resets stage 1 (XMRS) while the channel tracks.
 *
 * Sized to (tt, 10 uA bias): tail 118 uA, gm1 0.83 mS per side, output stage
 *   200 uA per side, Cc 1.6 pF, Rz 1.3 kohm, load per side 1 pF + 0.46 pF + 0.25 pF
@@ -37,7 +38,7 @@
 *   Simulated at tt: DC gain 71.8 dB at +/-0.5 V out, GBW 80 MHz, hold-loop PM
 *   80 deg, CM-loop PM 111 deg; input offset sigma 0.5 mV (ss, -40 C).
 *
-.subckt abish_ota inp inn outp outn cmfb vbcm ibias vdd vss
+.subckt abish_ota inp inn outp outn cmfb vbcm ibias p1 vdd vss
 
 * ---- bias input (fixed interface) ----
 XMB0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
@@ -95,6 +96,18 @@ XRZP g5p zp vss rppd w=2u l=10u
 XRZN g5n zn vss rppd w=2u l=10u
 XCCP zp outp cap_cmim w=33u l=33u
 XCCN zn outn cap_cmim w=33u l=33u
+
+* ---- stage-1 reset in track ----
+* XMRS shorts g5p to g5n while p1 is high. Without it stage 1 kept the differential state of
+* the last hold through track (the cross-coupled pair makes the g5 nodes' differential
+* resistance high, so that state relaxes over microseconds), and the input pair's Cgd, which
+* the fixed XCNP/XCNN neutralise only at one bias, carried it onto x: the held value depended
+* on the previous sample by 0.78 mV at ss_cold (step bench, docs/failures.md F15). With the
+* reset every hold starts from the same stage-1 state. L = 1 um for the lower threshold of the
+* longer device (g5 sits at 0.35 to 0.5 V, gate at vddl); W = 4 um gives a few kohm, a
+* differential time constant of about 10 ns against the 96 ns track. It opens with S3 at p1's
+* fall; its charge lands equally on g5p and g5n, common mode, which the stage-1 CM loop takes.
+XMRS g5p p1 g5n vss sg13_lv_nmos w=4u l=1u ng=1
 
 * ---- vbcm replica ----
 * replica of the output stage at 1/40: a copy on both g5 nodes, PMOS on vbcm

@@ -33,7 +33,8 @@ I3 ib3 0 {ibias}
 
 * ---------------- X1: open loop ----------------
 Vd1 vdd1 0 {vdd}
-X1 in1p in1n o1p o1n cm1 vbcm1 ib1 vdd1 0 abish_ota
+* p1 = 0: the stage-1 reset (track only) stays open in these open-loop and hold measurements
+X1 in1p in1n o1p o1n cm1 vbcm1 ib1 0 vdd1 0 abish_ota
 C1pa o1p 0 {cload}
 C1pb o1p 0 {cser}
 C1na o1n 0 {cload}
@@ -55,7 +56,7 @@ Ck1n a1n in1n 1
 
 * ---------------- X2: hold loop ----------------
 Vd2 vdd2 0 {vdd}
-X2 g2p g2n o2p o2n cm2 vbcm2 ib2 vdd2 0 abish_ota
+X2 g2p g2n o2p o2n cm2 vbcm2 ib2 0 vdd2 0 abish_ota
 C2pl o2p 0 {cload}
 C2nl o2n 0 {cload}
 XCS2P o2p cm2 cap_cmim w=12.9u l=12.9u
@@ -77,7 +78,7 @@ Vi2n g2p x2n dc 0 ac -0.5
 
 * ---------------- X3: CM loop ----------------
 Vd3 vdd3 0 {vdd}
-X3 g3p g3n o3p o3n cm3 vbcm3 ib3 vdd3 0 abish_ota
+X3 g3p g3n o3p o3n cm3 vbcm3 ib3 0 vdd3 0 abish_ota
 C3pl o3p 0 {cload}
 C3nl o3n 0 {cload}
 C3sp o3p x3p {cs}

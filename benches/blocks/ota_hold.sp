@@ -48,7 +48,7 @@ Rp2b p2bs p2b 50
 Vinp vinp 0 PULSE(0.3 0.8 1.5u 0.5n 0.5n 199n 400n)
 Vinn vinn 0 PULSE(0.8 0.3 1.5u 0.5n 0.5n 199n 400n)
 
-XOTA xn xp outp outn cmfb vbcm ib vddo 0 abish_ota
+XOTA xn xp outp outn cmfb vbcm ib p1 vddo 0 abish_ota
 XCMFB outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd 0 abish_cmfb
 CLP outp 0 1p
 CLN outn 0 1p
