@@ -48,10 +48,18 @@ BUDGETS = {
 }
 
 
-def run(bench, corner):
+def run(bench, corner, reuse=False):
+    """One `signoff sim` run; its output and exit status are kept beside its folder."""
     out = os.path.join("build", "crossings", f"{bench}.{corner}")
+    kept = out + ".txt"
+    if reuse and os.path.exists(kept):
+        with open(kept) as fh:
+            rc, text = fh.read().split("\n", 1)
+        return bench, corner, int(rc), text
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
     p = subprocess.run(cmd, capture_output=True, text=True)
+    with open(kept, "w") as fh:
+        fh.write(f"{p.returncode}\n{p.stdout + p.stderr}")
     return bench, corner, p.returncode, p.stdout + p.stderr
 
 
@@ -92,10 +100,27 @@ def judge(bench, figs, text):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="read a run's kept output (build/crossings/BENCH.CORNER.txt) instead of running it again")
+    ap.add_argument("--benches", help="run only these benches (commas); the others are read if kept")
     a = ap.parse_args(argv)
+    only = set(a.benches.split(",")) if a.benches else None
     started = datetime.datetime.now(datetime.timezone.utc)
+    os.makedirs(os.path.join("build", "crossings"), exist_ok=True)
+    plan = [(b, c) for b, c in PLAN if only is None or b in only]
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
-        results = list(pool.map(lambda bc: run(*bc), PLAN))
+        results = list(pool.map(lambda bc: run(*bc, reuse=a.reuse), plan))
+    if only is not None:
+        # the document covers the whole plan: the other runs are read from their kept output
+        done = {(b, c) for b, c, _, _ in results}
+        for b, c in PLAN:
+            if (b, c) not in done:
+                if not os.path.exists(os.path.join("build", "crossings", f"{b}.{c}.txt")):
+                    results.append((b, c, 1, "not run yet"))
+                else:
+                    results.append(run(b, c, reuse=True))
+        order = {bc: i for i, bc in enumerate(PLAN)}
+        results.sort(key=lambda r: order[(r[0], r[1])])
     rows, misses = [], 0
     for bench, corner, rc, text in results:
         figs = figures(text, bench, corner)

@@ -57,7 +57,11 @@ inverter widened.
 
 **F7. The bias start-up's inner node msu swung to -0.9 V during the 1 us ramp at ff_cold**
 (1.37 V across XMSP): the node sits between two 0.15 um devices and carried no capacitance in the
-schematic. Fix: its wiring capacitance (2 fF, marked as an estimate) on msu and su.
+schematic. First fix: a 2 fF ideal capacitor (a wiring estimate) on msu and su; but abish_bias is
+not drawn in this plan and two 0.15 um devices give the node a fraction of a fF, so the estimate
+stood for nothing real. Fix now: a kit MIM capacitor (4 x 4 um, about 25 fF) from each node to
+vdd, so both ride up with the ramp; XMSP then holds at most 1.03 V at ff_cold (channel stress
+bench, `signoff sim ... stress --corner ff_cold`, 2026-12-25) and the start-up rows hold.
 
 ## Blocks (first cuts, block benches)
 
@@ -86,3 +90,15 @@ tracking the core's resistor drop.
 **F14. Clock generator: a series resistor at a clock pin slowed its edge to 1.7 ns** and left
 the driver's drain lightly loaded, kicked 35 mV above vddl. Fix: resistors in the drivers'
 sources.
+
+## Corners closed and the drawn core (after the first cut)
+
+**F15. The held value remembered the previous sample: 0.78 mV at ss_cold.** The step bench's new
+pairs (the same full-scale sample after the opposite and after the same previous sample) read
++0.50032 V after -FS and +0.49955 V after +FS at ss_cold (0.04 mV at tt), against a 0.5 mV row;
+the old pairs compared holds after the same previous sample, where it cancels. Cause: F12's
+mechanism once more. Stage 1 kept the last hold's differential state through track, and the
+fixed 31 fF neutraliser matches the input pair's Cgd only at one bias. Fix: a stage-1 reset,
+XMRS between g5p and g5n on p1 (the OTA gained the port p1). The step bench at ss_cold then
+read 0.0006 mV on the schematic (`signoff sim` on a copy of the project, 2026-12-25).
+
