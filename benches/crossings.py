@@ -29,8 +29,9 @@ PLAN = ([(b, c) for b in BLOCKS for c in EXTREMES]
 
 # block budgets of the plan: figure -> (min, max, what); None is no bound
 BUDGETS = {
-    "bias_startup": {"ibias_err_pct": (None, 5.0, "start-up row's figure, 1 us ramp"),
-                     "ibias_band_ok": (1.0, None, "final current inside the corner's working band")},
+    # (its band check, ibias_band_ok, compares with the designed current of the five named
+    # corners, so it does not apply at a crossing; the current is listed with the figures)
+    "bias_startup": {"ibias_err_pct": (None, 5.0, "start-up row's figure, 1 us ramp")},
     "clkgen": {"t_p1_p1d_ns": (0.3, 1.5, "p1 falls before p1d"),
                "t_p1d_p2_ns": (1.0, 4.0, "non-overlap p1d-p2"),
                "t_p2_p1_ns": (1.0, 4.0, "non-overlap p2-p1"),
@@ -72,7 +73,9 @@ def figures(text, bench, corner):
         if "=" in item:
             k, v = item.split("=", 1)
             try:
-                figs[k.strip()] = float(v)
+                # a figure printed more than once reads "least..greatest"
+                lo, _, hi = v.partition("..")
+                figs[k.strip()] = (float(lo), float(hi or lo))
             except ValueError:
                 figs[k.strip()] = v.strip()
     return figs
@@ -83,15 +86,16 @@ def judge(bench, figs, text):
     out = []
     for name, (lo, hi, what) in BUDGETS.get(bench, {}).items():
         v = figs.get(name) if figs else None
-        if not isinstance(v, float):
+        if not isinstance(v, tuple):
             out.append((False, f"{name} not printed ({what})"))
             continue
-        ok = (lo is None or v >= lo) and (hi is None or v <= hi)
+        ok = (lo is None or v[0] >= lo) and (hi is None or v[1] <= hi)
+        v = v[1] if hi is not None else v[0]           # the one nearer the bound
         bound = " ".join(s for s in (f">= {lo:g}" if lo is not None else "",
                                      f"<= {hi:g}" if hi is not None else "") if s)
         out.append((ok, f"{name} = {v:.4g} against {bound} ({what})"))
     for line in text.splitlines():
-        m = re.match(r"^row (\S+), (met|missed|not met|failed)\b(.*)$", line)
+        m = re.match(r"^row (\S+), (met|missed|not met|not measured|failed)\b(.*)$", line)
         if m:
             out.append((m.group(2) == "met", f"row {m.group(1)}: {m.group(2)}{m.group(3)}"))
     return out
@@ -130,8 +134,8 @@ def main(argv=None):
             verdicts.insert(0, (False, f"run failed (exit {rc}): {last}"))
         bad = [w for ok, w in verdicts if not ok]
         misses += bool(bad)
-        shown = ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
-                          for k, v in (figs or {}).items())
+        shown = ", ".join(f"{k} {v[0]:.4g}" + (f"..{v[1]:.4g}" if v[1] != v[0] else "")
+                          if isinstance(v, tuple) else f"{k} {v}" for k, v in (figs or {}).items())
         state = "MISS: " + "; ".join(bad) if bad else "met (" + str(len(verdicts)) + " judged)"
         rows.append(f"| {bench} | {corner} | {state} | {shown} |")
     lines = [
