@@ -6,12 +6,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout crossings
+.PHONY: setup channel test pytest signoff pending layout crossings ripple
 
 setup:
 	bash .ci/setup
 
-channel: setup
+channel: setup layout
 	signoff sim signoff/abish.toml sine --corner tt
 	@echo "== the 64 held samples of that run (abish.fft, from its post log)"
 	@grep -h 'held samples' build/signoff/abish.sim.sine/spec/sine/tt/post.log
@@ -24,15 +24,32 @@ layout:
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 # (benches/crossings.toml), about 60 runs on two threads; writes docs/crossings.md
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py --jobs 2
+
+# outside CI: the sine record with 10 mV of 1 MHz ripple on VDD (benches/ripple.toml) at ss_cold
+# and tt, one thread each; the runs stay under build/ripple/, their figures go in docs/ripple.md
+ripple: layout
+	@mkdir -p build/ripple; status=0; for c in ss_cold tt; do \
+	  signoff sim benches/ripple.toml ripple --corner $$c --out build/ripple/$$c -j 1 \
+	    > build/ripple/$$c.log 2>&1 || status=1; done; \
+	  { echo "# SFDR with 10 mV of 1 MHz ripple on VDD"; echo; \
+	    echo "Made by \`make ripple\` (benches/ripple.toml, benches/ripple.sp; the whole channel with the"; \
+	    echo "extracted core). Each run's printed figures, as signoff sim wrote them:"; echo; \
+	    for c in ss_cold tt; do echo "- $$c: $$(grep -h '^ripple' build/ripple/$$c.log || echo 'no figures (run failed, see build/ripple/'$$c'.log)')"; done; \
+	  } > docs/ripple.md; cat docs/ripple.md; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, whatever an earlier one said; the target fails at the end if any failed
-signoff:
-	@failed=""; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || failed="$$failed $$c"; done; \
+# every configuration runs, side by side (abish on 7 cores, the small core block on 1), whatever
+# another said; each one's output is printed in turn and the target fails at the end if any failed
+signoff: layout
+	@mkdir -p build; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  case $$n in abish) j=7;; *) j=1;; esac; \
+	  (signoff run -j $$j $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc) & done; wait; \
+	  failed=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/signoff-$$n.log; [ "$$(cat build/signoff-$$n.rc)" = 0 ] || failed="$$failed $$c"; done; \
 	  if [ -n "$$failed" ]; then echo "== signoff failed:$$failed"; exit 1; fi
 
 pending:

@@ -62,10 +62,12 @@ Rdbn xcore.xs4n.top dbn 1G
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
 Rdcm cmfb dcm 1G
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
-* the clock generator's latch and input stage have more than one DC solution near the held
-* level at ss_cold: start the operating point from the hold state (clk high: p2 on, p1 and p1d off)
+* start the operating point from the hold state (clk high: p2 on, p1 and p1d off); the clock
+* generator's gates are set by clk alone there, the nodeset only shortens the search (its node
+* names are those of cells/abish_clkgen.sp: cin the divided clk, ckb, x = p1's logic, v the
+* delayed clk, n2 = p2's logic)
 .nodeset v(p1)=0 v(p1d)=0 v(p1b)={0.95*vdd} v(p1db)={0.95*vdd} v(p2)={0.95*vdd} v(p2b)=0
-.nodeset v(xclk.cin)={0.95*vdd} v(xclk.ckb)=0 v(xclk.ckt)={0.95*vdd} v(xclk.n1)=0 v(xclk.n2)={0.95*vdd}
+.nodeset v(xclk.cin)={0.8*vdd} v(xclk.ckb)=0 v(xclk.x)={0.95*vdd} v(xclk.v)=0 v(xclk.n2)={0.95*vdd}
 .control
 op
 echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"

@@ -5,10 +5,7 @@ abish sine: SFDR of 31 cycles in a 64-point coherent record at 5 MS/s, and the s
 * the mean supply current over the record (5.1 to 17.9 us).
 .include ../cells/abish_th.sp
 .include fixture.sp
-Vck ckdrv 0 PULSE(0 {vdd} 1.3u 0.5n 0.5n 99.5n 200n)
-.param fin = '31/64*5e6'
-Vsp srcp 0 SIN(0.55 0.25 {fin})
-Vsn srcn 0 SIN(0.55 -0.25 {fin})
+.include sine_input.sp
 .save v(voutp) v(voutn) i(vdd)
 .control
 tran 0.5n 17.92u 0 1n uic

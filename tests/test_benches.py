@@ -47,3 +47,35 @@ def test_loop_deck_check_sees_a_wiring_slip(tmp_path):
     loop.pop("xota")
     th.pop("xota")
     assert loop != th
+
+
+def subckt_nodes(path, name):
+    """Every node named on an element line inside subcircuit `name`."""
+    nodes, inside = set(), False
+    with open(os.path.join(ROOT, path)) as fh:
+        for raw in fh:
+            words = raw.split("*")[0].split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt" and words[1] == name:
+                inside = True
+                nodes.update(words[2:])
+            elif key == ".ends":
+                inside = False
+            elif inside and key[0] in "xmrc":
+                nodes.update(w for w in words[1:] if "=" not in w)
+    return nodes
+
+
+def test_loop_deck_nodesets_name_nodes_of_the_clock_generator():
+    # a nodeset on a node that no longer exists is dropped by ngspice without a word
+    clk = subckt_nodes("cells/abish_clkgen.sp", "abish_clkgen")
+    named = []
+    with open(os.path.join(ROOT, "benches/loop.sp")) as fh:
+        for line in fh:
+            if line.lower().startswith(".nodeset"):
+                named += [w.split(")")[0] for w in line.split("v(xclk.")[1:]]
+    assert named, "loop.sp sets no clock-generator node"
+    missing = [n for n in named if n not in clk]
+    assert not missing, missing

@@ -1,7 +1,14 @@
-* clkgen: abish_clkgen phase timing (p1-p1d delay, non-overlap gaps), worst edge, vddl drop running and static, input-stage stress, supply current
+* clkgen: abish_clkgen phase timing (clk to p1, p1-p1d delay, non-overlap gaps, clk's fall to p2's), worst edge, vddl drop running and static, input-stage levels, supply current
 * Supply ramps from 0 to vdd in 1 us; clk (0..VDD through 50 ohm, 0.5 ns edges, 5 MHz) runs to
 * 4.15 us, is then held high to 5 us and held low to 6 us. Timing is read on the cycle at 3.1 us,
 * at vddl/2 (vddl as measured while running); edges are 10-90 % of 0..vddl.
+* Loads: linear capacitors with the charge that each phase net takes in the channel (whole
+* channel, extracted core, tt: the charge through each driver over an edge divided by vddl,
+* measured with series probes on a copy of this cell under build/), wire loads of abish_th and
+* the drawn core's coupling included. The gate loads are non-linear and vddl sags in the
+* channel (the bootstraps recharge from it), so the channel bench benches/timing.sp, not this
+* one, gives the phase timing of the circuit that exists; this bench isolates the block and
+* keeps the static rail figures.
 .include ../../cells/abish_clkgen.sp
 
 VDD vdd 0 PWL(0 0 1u {vdd})
@@ -14,13 +21,14 @@ BCLK ckbench 0 V = v(vdd) * (v(en) * v(cku) + v(hold))
 RSRC ckbench clk 50
 
 XC clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
-* gate loads, estimates for this bench (S3, S5, CMFB switches and the bootstraps)
-CP1 p1 0 60f
-CP1B p1b 0 30f
-CP1D p1d 0 60f
-CP1DB p1db 0 60f
-CP2 p2 0 80f
-CP2B p2b 0 80f
+* channel loads (see the header): gates of the four bootstraps, S3, S5 and the CMFB switches,
+* the wire loads of abish_th and the drawn core's coupling
+CP1 p1 0 290f
+CP1B p1b 0 220f
+CP1D p1d 0 140f
+CP1DB p1db 0 31f
+CP2 p2 0 167f
+CP2B p2b 0 68f
 
 .options method=gear reltol=1e-4
 .tran 10p 6u 0 40p
@@ -36,13 +44,18 @@ meas tran idd_lo avg i(VDD) from=5.7u to=6u
 let vh = vddl_run / 2
 let v10 = vddl_run * 0.1
 let v90 = vddl_run * 0.9
-* clk rises at 3.1 us (track to hold), falls at 3.2 us
+* clk rises at 3.1 us (track to hold), falls at 3.2 us; clk's middle is VDD/2 (its source's swing)
+let vch = vdd_run / 2
+meas tran tckr when v(clk)=$&vch rise=1 td=3.05u
+meas tran tckf when v(clk)=$&vch fall=1 td=3.15u
 meas tran tp1f when v(p1)=$&vh fall=1 td=3.05u
 meas tran tp1df when v(p1d)=$&vh fall=1 td=3.05u
 meas tran tp2r when v(p2)=$&vh rise=1 td=3.05u
 meas tran tp2f when v(p2)=$&vh fall=1 td=3.15u
 meas tran tp1r when v(p1)=$&vh rise=1 td=3.15u
 meas tran tp1dr when v(p1d)=$&vh rise=1 td=3.15u
+let t_clk_p1_ns = (tp1f - tckr) * 1e9
+let t_clkf_p2_ns = (tp2f - tckf) * 1e9
 let t_p1_p1d_ns = (tp1df - tp1f) * 1e9
 let t_p1d_p2_ns = (tp2r - tp1df) * 1e9
 let t_p2_p1_ns = (tp1r - tp2f) * 1e9
@@ -82,12 +95,10 @@ meas tran c3b when v(p1db)=$&vh rise=1 td=3.05u
 let skew_p1_ns = (c1b - c1) * 1e9
 let skew_p2_ns = (c2b - c2) * 1e9
 let skew_p1d_ns = (c3b - c3) * 1e9
-* clk input stage: worst voltage across the pass device and on the first inverter's gate
-let vin_ds = abs(v(clk) - v(xc.cin))
-let vin_gd = abs(v(vddl) - v(clk))
-meas tran vpass_ds_max max vin_ds from=1u to=6u
-meas tran vpass_gd_max max vin_gd from=1u to=6u
+* clk input stage: the divider's output (0.8 x clk) and the first inverter's output
 meas tran vcin_max max v(xc.cin) from=1u to=6u
+meas tran vckb_max max v(xc.ckb) from=1u to=6u
+meas tran vckb_min min v(xc.ckb) from=1u to=6u
 meas tran vddl_max max v(vddl) from=0 to=6u
 let vddl_drop_mv = (vdd_run - vddl_run) * 1000
 let vddl_static_high_mv = (vdd_run - vddl_hi) * 1000
@@ -99,6 +110,8 @@ end
 let idd_run_ua = -idd_run * 1e6
 let idd_static_ua = -idd_lo * 1e6
 let idd_dyn_ua = idd_run_ua - idd_static_ua
+echo "t_clk_p1_ns = $&t_clk_p1_ns"
+echo "t_clkf_p2_ns = $&t_clkf_p2_ns"
 echo "t_p1_p1d_ns = $&t_p1_p1d_ns"
 echo "t_p1d_p2_ns = $&t_p1d_p2_ns"
 echo "t_p2_p1_ns = $&t_p2_p1_ns"
@@ -113,9 +126,9 @@ echo "vddl_static_high_mv = $&vddl_static_high_mv"
 echo "vddl_static_low_mv = $&vddl_static_low_mv"
 echo "vddl_static_drop_mv = $&vddl_static_drop_mv"
 echo "vddl_max_v = $&vddl_max"
-echo "vpass_ds_max_v = $&vpass_ds_max"
-echo "vpass_gd_max_v = $&vpass_gd_max"
 echo "vcin_max_v = $&vcin_max"
+echo "vckb_max_v = $&vckb_max"
+echo "vckb_min_v = $&vckb_min"
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_static_ua = $&idd_static_ua"
 echo "idd_dyn_ua = $&idd_dyn_ua"

@@ -102,3 +102,25 @@ fixed 31 fF neutraliser matches the input pair's Cgd only at one bias. Fix: a st
 XMRS between g5p and g5n on p1 (the OTA gained the port p1). The step bench at ss_cold then
 read 0.0006 mV on the schematic (`signoff sim` on a copy of the project, 2026-12-25).
 
+
+**F16. The sampling instant moved with the supply: 24 ps/mV at ss_cold.** clk reached p1's fall
+through a pass device clipping at vddl - Vt, a keeper and an L = 1 um inverter: 4.1 ns at ss_cold,
+with a relative sensitivity of about 6 per volt, and vddl follows VDD. With 10 mV of 1 MHz ripple
+on VDD the sine at ss_cold read 58 dB SFDR (design review). Fix: a new clock input stage, a 4:1
+rppd divider (the first gate sees 0.8 x clk, no device holds the pin's swing) into a
+minimum-length inverter and a NAND, so that clk -> p1 is three gates and the p1 driver. The
+channel's timing bench (benches/timing.sp) reads 0.82 ns and 0.78 ps/mV at ss_cold, 0.60 ns and
+0.34 ps/mV at tt (`signoff sim` on a private configuration, extracted core, 2026-12-25).
+
+**F17. The clock generator's block bench timed a circuit that did not exist.** It loaded p1 with
+60 fF; in the channel p1 carries 0.29 pF, and vddl sags 0.10 to 0.16 V at each edge while the
+bootstraps recharge Cb from it. In the channel p1 -> p1d was 1.85 ns at ss_cold (budget 1.5 ns)
+and, with the first 11 kOhm feedback RC and a weaker p2 driver, p1d -> p2 4.3 ns (budget 4 ns);
+with the source resistors first chosen, p1b, p1db and p2b, lighter than p1, had 0.21 to 0.23 ns
+edges at ff_cold against 0.2 ns (figures from runs made during the redesign and quoted in
+cells/abish_clkgen.sp; those runs were not kept). Fixes: the block bench carries the channel's
+charge per edge as its loads; p1d taken from the p1 pin through two stages fewer; 8 kOhm
+feedback RCs and 2u/4.4u p2 drivers; 200 to 1500 ohm source resistors sized per phase. The
+channel's timing bench is the one that gates (rows p1d_after_p1 to gate_edge_slowest): at the
+five corners p1 -> p1d reads 0.53 to 1.28 ns, the gaps 1.25 to 3.62 ns and the edges 0.25 to
+0.90 ns (`signoff sim`, private configuration, extracted core, 2026-12-25).

@@ -1,21 +1,44 @@
 # ABISH review table
 
-Each finding of the design review of the plan ("Design review of the plan", DR1 to DR10) and
-each case of the second review of the plan (R2-1, R2-2), with the test or run that shows it
-handled and its state. Runs named "signoff run" are `signoff run signoff/abish.toml` on the
-schematic; their figures are in the README's results table. A state says only what was run.
+Each finding of a review of ABISH, with the fix in the design, the test or run that shows it
+handled, and its state. Findings come from three readings:
+- the document "Design review of the plan", sections DR1 to DR10 (cited by their section);
+- the document "Design review of the plan", section "Review of the work after the first cut"
+  (its items W2 to W5; W1 concerns the model, which is not built yet);
+- the project's own findings, under IDs that name what they guard: two from the first cut,
+  and those of the design review of the first cut (the repairs made while closing the corners
+  and drawing the core).
+
+Runs named "signoff run" are `signoff run signoff/abish.toml` and `signoff run
+signoff/abish_core.toml` of the CI run that the README's results table names; their figures are
+in that table. "signoff sim" runs are single benches on a private configuration that includes
+signoff/abish.toml, named with their corner and date. A state says only what was run.
 
 | finding | what | fix in the design | test or run that shows it | state |
 |---|---|---|---|---|
-| DR1 (serious) | mid-rail switches do not conduct at ss_cold | S4 is a bootstrapped switch; S5 and the CMFB switches are NMOS with a PMOS half (a long-L NMOS alone does not conduct at 0.79 V at ss_cold: docs/failures.md F11) | benches/blocks/switch_ron.sp at ss_cold and ss_hot (Ron of the bootstrap, S4, S3, S5); `function` and `offset` rows at ss_cold in signoff run | handled for the bootstrap, S3, S4, S5 (block bench figures in README); the CMFB switches miss their 20 kohm Ron budget near 0.55 V at ss_cold (slower CMFB convergence only) |
-| DR2 (serious) | 1.32 V device limit has no margin at 1.32 V | vddl 4.2 % below VDD; bottom plate of Cb grounded before the gate is released; clock input stage behind a pass device and 8 kohm | `stress` bench at all five corners (signoff run), naming the worst device and terminal pair | see README: worst device and pair at ff_cold and ff_hot |
-| DR3 (serious) | start-up row at ff measures line sensitivity | cascoded core and output; read time from the parameters; final = mean of the last 10 us | `startup` bench at all five corners and both ramps, printing line_sens_pct_per_v beside ibias_err_pct | row met; line sensitivity 7 to 13 %/V misses its 10 %/V budget at ss_hot and ff_hot (not a row) |
-| DR4 (serious) | OTA output stage sized for too small a load | output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met; slew 41 V/us differential (about 20 V/us a side) at ss_cold in the OTA block bench, against a 40 V/us budget a side |
+| DR1 (serious) | mid-rail switches do not conduct at ss_cold | S4 is a bootstrapped switch; S5 and the CMFB switches are NMOS with a PMOS half (a long-L NMOS alone does not conduct at 0.79 V at ss_cold: docs/failures.md F11) | benches/blocks/switch_ron.sp at ss_cold and ss_hot and at the crossings (docs/crossings.md); `function` and `offset` rows at ss_cold in signoff run | handled for the bootstrap, S3, S4, S5; the CMFB switches miss their 20 kohm Ron budget near 0.55 V at ss_cold (slower CMFB convergence only) |
+| DR2 (serious) | 1.32 V device limit has no margin at 1.32 V | vddl 4.2 % below VDD; bottom plate of Cb grounded before the gate is released; clock input stage protected | `stress` bench at all five corners (signoff run) and `core_stress` on the extracted core, each naming the worst device and terminal pair | see README: worst device and pair |
+| DR3 (serious) | start-up row at ff measures line sensitivity | cascoded core and output; read time from the parameters; final = mean of the last 10 us | `startup` bench at all five corners and both ramps, printing line_sens_pct_per_v beside ibias_err_pct | row met; line sensitivity misses its 10 %/V budget at ss_hot and ff_hot (not a row) |
+| DR4 (serious) | OTA output stage sized for too small a load | output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met |
 | DR5 (serious) | model bench cannot make two of its figures as planned | own sine run at tt; noiseless DC paths | the model bench | open: not built (signoff/pending) |
 | DR6 (serious) | CI run time over budget | per-run caps; the fault on the short function_tt row; records from 4 us after the ramp | .ci/run prints its wall time, each check's time and the longest runs | see README (times of the last CI run) |
 | DR7 | SFDR split added harmonics in power | in-phase terms summed linearly | the model's per-term harmonic table | open: the model is not built |
 | DR8 | offset split missed its own total | OTA input sigma 0.48 mV in its block bench (12 seeds, ss_cold) | `offset` row, 40 seeds at ss_cold | see README: mean and 3 sigma |
 | DR9 | sampled noise is 2kT/(beta Cs) | hold noise <= 135 uV, Cc >= 1.6 pF (Cc = 1.63 pF) | a model test with a known beta | open: the model is not built |
-| DR10 | sampling time constant budget | <= 2 ns including S3 | benches/blocks/switch_ron.sp prints tau | 1.22 to 1.58 ns over the corners (block bench) |
-| R2-1 | the start-up bench passes a bias that never starts | the bench prints the final current's distance from the corner's designed working current; the project's row `startup_working_current` (at most 10 %, both ramps) fails a bias stuck at zero current | `startup` bench, all corners, both ramps (signoff run); with the start-up injector removed the bias stays dead at ss_cold and the band check reads 0 (block bench, first cut) | handled |
-| R2-2 | vddl has no margin before the clock runs | static rppd load on vddl (1 k / 22.8 k: 4.2 % of VDD with no clock current); `stress` holds the clock until 5.1 us, after the supply and vddl settle, and records the first edges | project row `vddl_static_drop` (clkgen bench, clock held high and held low, at least 30 mV); `stress` bench | handled |
+| DR10 | sampling time constant budget | <= 2 ns including S3 | benches/blocks/switch_ron.sp prints tau | 1.22 to 1.59 ns over the corners and crossings (block bench, docs/crossings.md) |
+| W2 (serious) | a layout fault is never drawn | the core's configuration rebuilds the GDS for the fault: `build = "make layout"`, `fails = "lvs"` | signoff run signoff/abish_core.toml, check faults: tests/faults/layout_missing_cb_via.patch (a Via4 left out under each Cb) | caught by LVS |
+| W3 (serious) | ideal capacitors in the LVS reference | the core's and the bootstrap's wire-load estimates removed; the nets between blocks keep theirs in abish_th | signoff run signoff/abish_core.toml, check lvs | LVS matches (128 devices, 16 ports) |
+| W4 (serious) | CI time on the extracted core | one extracted run timed against the schematic right after the first extraction | `signoff sim` track at tt, extracted core: 93 s one thread; the README gives the extracted and schematic run times | see README (run times) |
+| W5 (serious) | the sampling-instant target had an impossible route (filtering vddl) | a shorter clk-to-p1-fall path (see supply-timing) | `timing` bench | see supply-timing |
+| dead-bias | the start-up bench passed a bias that never starts | the bench prints the final current's distance from the corner's designed working current; the project's row `startup_working_current` (at most 10 %, both ramps) fails a bias stuck at zero current | `startup` bench, all corners, both ramps (signoff run); with the start-up injector removed the bias stays dead at ss_cold and the band check reads 0 (block bench, first cut) | handled |
+| clock-before-supply | vddl had no margin before the clock runs | static rppd load on vddl (4.2 % of VDD with no clock current); `stress` holds the clock until 5.1 us, after the supply and vddl settle, and records the first edges | project row `vddl_static_drop` (clkgen bench, clock held high and held low, at least 30 mV); `stress` bench | handled |
+| startup-nodes | the bias start-up's over-voltage fix rested on two ideal 2 fF capacitors on nodes that no layout supplies | a 4 x 4 um cap_cmim from msu and from su to vdd (docs/failures.md F7) | `signoff sim` stress at ff_cold (1.2909 V worst device, XMSP 1.03 V) and ff_hot (1.3004 V), startup at ss_cold and ff_cold, 2026-12-25; signoff run (stress, startup, all corners) | handled |
+| sample-memory | the settling figure could not see memory of the previous sample | step bench adds "+FS after -FS against +FS after +FS" and its mirror; settle_err_mv is the worst of four pairs. It found 0.78 mV at ss_cold (F15); fixed by a stage-1 reset in track (XMRS on p1 in the OTA) | signoff run (step, all corners); 8 mismatch seeds at ss_cold outside CI | handled: see README (settling; the 8 seeds) |
+| output-valid | the output-valid window after clk's falling edge was unstated, and 1.0 ns at ff_hot | see README and cells/abish_clkgen.sp | `timing` bench, project row `output_valid` (>= 1.5 ns, every corner) | see README |
+| kickback | each p1d fall kicks the input source | see README | `timing` bench prints kick_pc and kick_dip_mv | see README |
+| inner-loops | the OTA's stage-1 CM loop and the vbcm replica loop were never shown stable | benches/inner_loops.py breaks each inside a probed copy of the OTA, made from the netlist signoff supplies, in loop.sp's circuit; tests/test_benches.py holds loop.sp's wiring to cells/abish_th.sp | project rows `stage1_cm_stability` and `replica_stability` (>= 45 deg, every corner, signoff run) | met: see README |
+| wire-loads | the phases, vddl, vcmi, vocm, cmfb, vbcm and ibias carried no wire estimate | estimates in cells/abish_th.sp at 0.2 fF/um from a floorplan's lengths; they stay with the core drawn | every channel bench (signoff run) | handled |
+| clkgen-loads | the clock generator's bench described a circuit with 60 fF on p1 | see README and benches/blocks/clkgen.sp; the phase timing is read in the channel by the `timing` bench | `timing` and `clkgen` benches (signoff run) | see README |
+| reader-checks | readers took a cut last line; stress skipped `_psp_rf` models; tests that passed whatever the code did | readers fail unless the file ends with a complete line; every kit MOS model read, an unread MOS card fails; tests for every cut length, 30-cycle coherence, truncation times inside the file, negative offset, Nyquist-bin spur, garbled count, non-UTF-8 | pytest (make test) | handled |
+| all-configs | the Makefile stopped at the first failing configuration and a pytest failure skipped the pending list | every configuration runs, the target fails at the end; pending always printed | make test in .ci/run | handled |
+| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | see README and cells/abish_clkgen.sp | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV) | see README |
