@@ -1,0 +1,7 @@
+# SFDR with 10 mV of 1 MHz ripple on VDD
+
+Made by `make ripple` (benches/ripple.toml, benches/ripple.sp; the whole channel with the
+extracted core). Each run's printed figures, as signoff sim wrote them:
+
+- ss_cold: ripple ss_cold: sfdr_db=70.321, sndr_db=67.302
+- tt: ripple tt: sfdr_db=81.544, sndr_db=79.04
