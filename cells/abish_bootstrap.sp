@@ -13,7 +13,10 @@
 *   vss   ground, p-substrate
 * Budget it was sized to: Ron <= 100 ohm at ss_hot over vin 0.3..0.8 V, Ron spread <= 25 ohm;
 * k*vddl <= 1.25 V at VDD = 1.32 V; no |Vgs|, |Vgd|, |Vds| above 1.30 V on any device at
-* 1.32 V over vin 0.29..0.91 V in every phase, including the edges.
+* 1.32 V over vin 0.29..0.91 V in every phase, including the edges. As simulated: the block
+* bench (benches/blocks/switch_stress.sp, ideal 50 ohm clock) reads up to 1.307 to 1.312 V,
+* XM4's Vgd as the bottom plate dips about 40 mV below ground when g is released, within the
+* 1.32 V limit but over this budget; in the channel the core's devices stay at 1.2915 V (ff_cold).
 * Turn-off order (the reliability point): XM4 grounds the bottom plate at once, while the
 * gate pull-down (XM7/XM10) waits for pd = NOR(ck, delayed ck). The top plate thus falls from
 * vin + k*vddl to about k*vddl before g is released, and XM3 (top-plate charging PMOS, gate on g)
@@ -26,9 +29,13 @@
 * XM11: W set by Ron <= 100 ohm at ss_hot with Vgs = k*vddl (about 0.95 V) and 0.8 V of source
 * bulk bias (63 ohm simulated, margin for layout); minimum L for the lowest Ron per gate charge.
 XM11 out g in vss sg13_lv_nmos w=24u l=0.13u ng=6
-* XM9: ties Cb's bottom plate to the input when on. Wide enough that the bottom plate keeps up
-* with g at turn-on; no wider, since it fights XM4 at turn-off and loads the input then.
-XM9  bot g in vss sg13_lv_nmos w=4u l=0.13u ng=2
+* XM9: ties Cb's bottom plate to the input when on. It only has to lift the bottom plate (and
+* g through Cb) from ground to vin at turn-on: at 0.5 um the bottom plate is within 4 mV of vin
+* 3 ns after ck rises (ss_cold, vin 0.91 V; 0.3 um lags by 48 mV). No wider: at turn-off it stays
+* fully on (Vgs = Vcb) until g is released, so with XM4 it pulls the input toward ground. At 4 um
+* the input behind 500 ohm dipped by 230..460 mV and drew 0.54..0.73 pC per sample; at 0.5 um
+* 43..103 mV and 0.10..0.11 pC (timing bench, ss_cold, ff_cold, ff_hot).
+XM9  bot g in vss sg13_lv_nmos w=0.5u l=0.13u
 * XM4: grounds the bottom plate in the off phase. Gate m4g = NAND(ck, ckd): on one gate delay
 * after ck falls (before g is released), but held on at turn-on until ckd rises, so the bottom
 * plate stays grounded while Cb first charges g (else it is pulled below ground, floating).
@@ -61,7 +68,7 @@ XMC3 vss n7 vss vss sg13_lv_nmos w=3u l=1u
 
 * --- pull-down enable pd = NOR(ck, ckd); ckd = ck delayed by a starved inverter into MOS load
 * capacitors (XMC1/XMC2, about 25 fF) and a restoring inverter. The delay is the time the bottom
-* plate gets to reach ground before g is released: 0.25 ns (ff) to 0.8 ns (ss_cold) between the
+* plate gets to reach ground before g is released: 0.25 ns (ff) to 0.65 ns (ss_cold) between the
 * bottom plate below 0.1 V and g leaving the top plate. Short-L drivers with
 * a heavy load keep the Miller kick of the 0.5 ns clock edges off the internal nodes.
 XMD1N ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -83,8 +90,10 @@ XMN3 m4g ckd m4m vss sg13_lv_nmos w=2u l=0.13u
 XMN4 m4m ck vss vss sg13_lv_nmos w=2u l=0.13u
 XMP3 m4g ck vddl vdd sg13_lv_pmos w=1u l=0.13u
 XMP4 m4g ckd vddl vdd sg13_lv_pmos w=0.5u l=0.13u
-* XMC5: about 10 fF on m4g; with the small pull-ups it sets a 0.2 ns rise, so the bottom plate
-* falls at a controlled slope (g must follow it through XM8) and clock edges do not kick m4g.
-XMC5 vss m4g vss vss sg13_lv_nmos w=1u l=1u
+* XMC5: about 40 fF on m4g; with XMP3 it sets a 0.4 ns (ff) to 0.7 ns (ss_cold) rise, so the
+* bottom plate falls at a controlled slope (g must follow it through XM8: with 10 fF here and
+* the narrow XM9 no longer loading the fall, |Vgd| of XM9 reached 1.33 V at ff_cold_wcs) and
+* clock edges do not kick m4g.
+XMC5 vss m4g vss vss sg13_lv_nmos w=4u l=1u
 
 .ends abish_bootstrap

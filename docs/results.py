@@ -78,6 +78,18 @@ def main(argv):
                     return 1
         for spec in rows_of(name):
             print(line(spec, got.get(spec["name"], [])))
+    # which netlists the runs simulated: signoff keeps them in the run's netlists/ folder, a
+    # schematic one as CELL.schematic.spice, an extracted one as CELL.spice; its values.csv says
+    # "schematic" for a row whose runs held any schematic cell
+    print()
+    for run in runs:
+        files = sorted(os.listdir(os.path.join(run, "netlists"))) if os.path.isdir(os.path.join(run, "netlists")) else []
+        ext = [f[:-len(".spice")] for f in files if f.endswith(".spice") and not f.endswith(".schematic.spice")]
+        sch = [f[:-len(".schematic.spice")] for f in files if f.endswith(".schematic.spice")]
+        if not files:
+            print(f"results: {run}/netlists is missing or empty", file=sys.stderr)
+            return 1
+        print(f"Netlists of {run}: extracted {', '.join(ext) or 'none'}; schematic {', '.join(sch) or 'none'}.")
     return 0
 
 

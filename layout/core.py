@@ -282,7 +282,7 @@ def bootstrap():
         ("TB1", tap("ptap1"), ["vss"], 0.4),
         ("XMN4", mos(N, 2.0, 0.13), mos_nets("m4m", "ck", "vss", 1), 0.7),
         ("XMN3", mos(N, 2.0, 0.13), mos_nets("m4g", "ckd", "m4m", 1), 0.0),
-        ("XMC5", mos(N, 1.0, 1.0), mos_nets("vss", "m4g", "vss", 1), 0.0),
+        ("XMC5", mos(N, 4.0, 1.0), mos_nets("vss", "m4g", "vss", 1), 0.0),
         ("XM12", mos(N, 1.0, 0.13), mos_nets("n8g", "ck", "bot", 1), 0.0),
         ("XM13", mos(N, 0.3, 0.13), mos_nets("n8g", "g", "bot", 1), 0.0),
         ("XM7", mos(N, 8.0, 0.13, 2), mos_nets("g", "vddl", "n7", 2), 0.0),
@@ -332,7 +332,7 @@ def bootstrap():
     rowC = [
         ("TC1", tap("ptap1"), ["vss"], 0.0),
         ("XM4", mos(N, 16.0, 0.13, 4), mos_nets("bot", "m4g", "vss", 4), 0.4),
-        ("XM9", mos(N, 4.0, 0.13, 2), mos_nets("bot", "g", "in", 2), 0.0),
+        ("XM9", mos(N, 0.5, 0.13), mos_nets("bot", "g", "in", 1), 0.0),
         ("XM11", mos(N, 24.0, 0.13, 6), mos_nets("out", "g", "in", 6), 0.0),
         ("TC2", tap("ptap1"), ["vss"], 0.4),
     ]

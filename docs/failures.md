@@ -100,7 +100,11 @@ the old pairs compared holds after the same previous sample, where it cancels. C
 mechanism once more. Stage 1 kept the last hold's differential state through track, and the
 fixed 31 fF neutraliser matches the input pair's Cgd only at one bias. Fix: a stage-1 reset,
 XMRS between g5p and g5n on p1 (the OTA gained the port p1). The step bench at ss_cold then
-read 0.0006 mV on the schematic (`signoff sim` on a copy of the project, 2026-12-25).
+read 0.0006 mV on the schematic (`signoff sim` on a copy of the project, 2026-12-25). The same
+bench over 8 mismatch seeds at ss_cold, outside CI (a private configuration with the row
+settling at samples = 8, extracted core): 0.76 to 0.83 mV before the reset, all 8 seeds
+missing the 0.5 mV row; 0.0004 to 0.0016 mV with it, all met (that run's clock generator was
+an intermediate version of the one committed; the README gives the run on the committed one).
 
 
 **F16. The sampling instant moved with the supply: 24 ps/mV at ss_cold.** clk reached p1's fall
@@ -124,3 +128,16 @@ feedback RCs and 2u/4.4u p2 drivers; 200 to 1500 ohm source resistors sized per 
 channel's timing bench is the one that gates (rows p1d_after_p1 to gate_edge_slowest): at the
 five corners p1 -> p1d reads 0.53 to 1.28 ns, the gaps 1.25 to 3.62 ns and the edges 0.25 to
 0.90 ns (`signoff sim`, private configuration, extracted core, 2026-12-25).
+
+**F18. Each sample kicked 0.54 to 0.73 pC back into the input source.** At p1d's fall the turn-off
+order that protects XM3 (F8) grounds Cb's bottom plate through XM4 while g still rides on the
+top plate, so XM9 stays fully on (Vgs = Vcb) and, with XM4, pulls the input node behind the
+500 ohm source down: 233 mV at ss_cold, 460 mV at ff_cold (timing bench, extracted core). Fix:
+XM9 from 4 um (ng = 2) to 0.5 um; it only has to lift the bottom plate to vin at turn-on, which
+0.5 um does within 4 mV 3 ns after ck rises (ss_cold, vin 0.91 V; 0.3 um lags by 48 mV). With
+XM9 narrow the bottom plate fell faster than g could follow through XM8, and XM9's |Vgd| reached
+1.328 V at the fast, cold, wcs crossing (switch_stress block bench); XMC5 from 1 to 4 um slows
+m4g's rise back (2 and 3 um still gave 1.321 and 1.318 V; a weaker XMP3 cut the turn-off order's
+margin to 0.21 ns). After both: 0.10 to 0.11 pC and a 43 to 103 mV dip at ss_cold, ff_cold and
+ff_hot; sine at ss_cold 95.0 dB (was 92.2). All these figures are from `signoff sim` runs on a
+copy of the project, 2026-12-25; the README gives the CI run's.

@@ -28,17 +28,17 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | DR10 | sampling time constant budget | <= 2 ns including S3 | benches/blocks/switch_ron.sp prints tau | 1.22 to 1.59 ns over the corners and crossings (block bench, docs/crossings.md) |
 | W2 (serious) | a layout fault is never drawn | the core's configuration rebuilds the GDS for the fault: `build = "make layout"`, `fails = "lvs"` | signoff run signoff/abish_core.toml, check faults: tests/faults/layout_missing_cb_via.patch (a Via4 left out under each Cb) | caught by LVS |
 | W3 (serious) | ideal capacitors in the LVS reference | the core's and the bootstrap's wire-load estimates removed; the nets between blocks keep theirs in abish_th | signoff run signoff/abish_core.toml, check lvs | LVS matches (128 devices, 16 ports) |
-| W4 (serious) | CI time on the extracted core | one extracted run timed against the schematic right after the first extraction | `signoff sim` track at tt, extracted core: 93 s one thread; the README gives the extracted and schematic run times | see README (run times) |
-| W5 (serious) | the sampling-instant target had an impossible route (filtering vddl) | a shorter clk-to-p1-fall path (see supply-timing) | `timing` bench | see supply-timing |
+| W4 (serious) | CI time on the extracted core | extracted runs timed against schematic ones | `signoff sim` sine at tt and an offset run at ss_cold, one thread each, extracted and `--schematic` side by side, 2026-12-25: sine 286 s against 233 s (1.23), offset 93 s against 79 s (1.18); CI's run times in the README | ratio 1.2; CI time in the README |
+| W5 (serious) | the sampling-instant target had an impossible route (filtering vddl) | a shorter clk-to-p1-fall path, vddl left as it was (see supply-timing) | `timing` bench | handled: see supply-timing |
 | dead-bias | the start-up bench passed a bias that never starts | the bench prints the final current's distance from the corner's designed working current; the project's row `startup_working_current` (at most 10 %, both ramps) fails a bias stuck at zero current | `startup` bench, all corners, both ramps (signoff run); with the start-up injector removed the bias stays dead at ss_cold and the band check reads 0 (block bench, first cut) | handled |
 | clock-before-supply | vddl had no margin before the clock runs | static rppd load on vddl (4.2 % of VDD with no clock current); `stress` holds the clock until 5.1 us, after the supply and vddl settle, and records the first edges | project row `vddl_static_drop` (clkgen bench, clock held high and held low, at least 30 mV); `stress` bench | handled |
 | startup-nodes | the bias start-up's over-voltage fix rested on two ideal 2 fF capacitors on nodes that no layout supplies | a 4 x 4 um cap_cmim from msu and from su to vdd (docs/failures.md F7) | `signoff sim` stress at ff_cold (1.2909 V worst device, XMSP 1.03 V) and ff_hot (1.3004 V), startup at ss_cold and ff_cold, 2026-12-25; signoff run (stress, startup, all corners) | handled |
-| sample-memory | the settling figure could not see memory of the previous sample | step bench adds "+FS after -FS against +FS after +FS" and its mirror; settle_err_mv is the worst of four pairs. It found 0.78 mV at ss_cold (F15); fixed by a stage-1 reset in track (XMRS on p1 in the OTA) | signoff run (step, all corners); 8 mismatch seeds at ss_cold outside CI | handled: see README (settling; the 8 seeds) |
-| output-valid | the output-valid window after clk's falling edge was unstated, and 1.0 ns at ff_hot | see README and cells/abish_clkgen.sp | `timing` bench, project row `output_valid` (>= 1.5 ns, every corner) | see README |
+| sample-memory | the settling figure could not see memory of the previous sample | step bench adds "+FS after -FS against +FS after +FS" and its mirror; settle_err_mv is the worst of four pairs. It found 0.78 mV at ss_cold (F15); fixed by a stage-1 reset in track (XMRS on p1 in the OTA) | signoff run (step, all corners); outside CI, `signoff sim` step at ss_cold with `--samples 8` (extracted core, 2026-12-25): 0.0005 to 0.0015 mV, all 8 met (0.76 to 0.83 mV before the reset, docs/failures.md F15) | handled |
+| output-valid | the output-valid window after clk's falling edge was unstated, and 1.0 ns at ff_hot | p2's fall waits for clk's fall through an rppd/MIM RC (2.2 ns at ff to 4.5 ns at ss_cold after clk's mid-fall, cells/abish_clkgen.sp); S4's turn-off order, which protects XM3 (F8), is unchanged; the window is stated in cells/abish_th.sp's header and the README | `timing` bench (DC +FS input), project row `output_valid` (>= 1.5 ns, every corner, signoff run) and at two channel crossings (docs/crossings.md) | met: see README |
 | kickback | each p1d fall kicks the input source | see README | `timing` bench prints kick_pc and kick_dip_mv | see README |
 | inner-loops | the OTA's stage-1 CM loop and the vbcm replica loop were never shown stable | benches/inner_loops.py breaks each inside a probed copy of the OTA, made from the netlist signoff supplies, in loop.sp's circuit; tests/test_benches.py holds loop.sp's wiring to cells/abish_th.sp | project rows `stage1_cm_stability` and `replica_stability` (>= 45 deg, every corner, signoff run) | met: see README |
 | wire-loads | the phases, vddl, vcmi, vocm, cmfb, vbcm and ibias carried no wire estimate | estimates in cells/abish_th.sp at 0.2 fF/um from a floorplan's lengths; they stay with the core drawn | every channel bench (signoff run) | handled |
-| clkgen-loads | the clock generator's bench described a circuit with 60 fF on p1 | see README and benches/blocks/clkgen.sp; the phase timing is read in the channel by the `timing` bench | `timing` and `clkgen` benches (signoff run) | see README |
+| clkgen-loads | the clock generator's bench described a circuit with 60 fF on p1 | the block bench carries the channel's charge per edge as its loads; the gating timing is read in the channel (docs/failures.md F17) | project rows `p1d_after_p1` to `gate_edge_slowest` on the `timing` bench (signoff run, five corners); the block bench at the crossings (docs/crossings.md) | met: see README |
 | reader-checks | readers took a cut last line; stress skipped `_psp_rf` models; tests that passed whatever the code did | readers fail unless the file ends with a complete line; every kit MOS model read, an unread MOS card fails; tests for every cut length, 30-cycle coherence, truncation times inside the file, negative offset, Nyquist-bin spur, garbled count, non-UTF-8 | pytest (make test) | handled |
 | all-configs | the Makefile stopped at the first failing configuration and a pytest failure skipped the pending list | every configuration runs, the target fails at the end; pending always printed | make test in .ci/run | handled |
-| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | see README and cells/abish_clkgen.sp | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV) | see README |
+| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | a 4:1 rppd divider into three gates and the p1 driver: clk to p1's fall 0.49 to 0.82 ns (docs/failures.md F16) | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run); `make ripple` (10 mV at 1 MHz on VDD, outside CI): SFDR 70.3 dB at ss_cold, 81.5 dB at tt (docs/ripple.md, 2026-12-25) | met: see README |
