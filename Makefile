@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout crossings ripple
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple
 
 setup:
 	bash .ci/setup
@@ -21,6 +21,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py build/layout/abish_core.gds
+
+# the README's picture of the drawn core (docs/layout.png), rendered by klayout from the GDS
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/abish_core.gds docs/layout.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 # (benches/crossings.toml), about 60 runs on two threads; writes docs/crossings.md

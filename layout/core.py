@@ -21,10 +21,9 @@ XM8, XM3) each with an ntap1, row C the switch devices XM4, XM9, XM11 with chann
 1.2 um wide) above them. The clock and supplies leave at the bottom on Metal4, in/out at the top.
 Row C has room to its right for a wider XM11/XM9/XM4; rows A and B are nearly full.
 
-What was run on the output of this script (2026-12-25, layout as drawn here):
-    signoff run signoff/abish_core.toml --only drc,lvs     drc 0 errors, lvs match
-    signoff run signoff/abish_core.toml --only faults      layout_missing_cb_via caught by lvs
-    N+ to substrate tie distance (build/h1 scratch script): all N+ within 12.75 um of a tie
+What was run on the output of this script: `signoff run signoff/abish_core.toml` in CI (DRC,
+LVS, extraction, the core_stress row, layout/rules.py's margins and the planted layout fault);
+the README names the run and its figures. `make layout-png` renders docs/layout.png from it.
 """
 import os
 import sys
