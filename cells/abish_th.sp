@@ -1,6 +1,16 @@
 * abish_th: the ABISH channel top, a fully differential bootstrapped track-and-hold
 * Ports: vinp vinn voutp voutn clk vdd vss
-* clk low = track (p1, p1d high), clk high = hold (p2 high); output valid at the end of each hold.
+* clk low = track (p1, p1d high), clk high = hold (p2 high).
+* Sampling instant: p1's mid-fall, 0.49 ns (ff) to 0.83 ns (ss_cold) after clk's mid-rise; it
+* moves by under 1 ps per mV of VDD (row sampling_sensitivity, at most 8 ps/mV).
+* Output valid: the held differential output is settled at the end of each hold and stays within
+* 0.1 mV until 2.4 ns (ff) to 5.0 ns (ss_cold) after clk's mid-fall, when S4's turn-off (p2 falls
+* 2.2 to 4.5 ns after clk's mid-fall) moves it; the next stage samples on clk's falling edge
+* (row output_valid, at least 1.5 ns; benches/timing.sp, DC +FS input; the README gives each
+* corner's figure).
+* Input kickback: at each p1d fall the input switches draw about 0.1 pC a side from the source
+* and the input node behind the fixture's 500 ohm dips by 43 mV (ss_cold) to 103 mV (ff_cold)
+* for about 0.5 ns (timing bench, printed figures kick_pc and kick_dip_mv).
 * Not a signoff cell: every channel deck includes this file; its children are the listed leaf cells.
 .subckt abish_th vinp vinn voutp voutn clk vdd vss
 * phases and the local rail vddl for the clock logic and bootstrap charging
