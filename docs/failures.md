@@ -104,7 +104,9 @@ read 0.0006 mV on the schematic (`signoff sim` on a copy of the project, 2026-12
 bench over 8 mismatch seeds at ss_cold, outside CI (a private configuration with the row
 settling at samples = 8, extracted core): 0.76 to 0.83 mV before the reset, all 8 seeds
 missing the 0.5 mV row; 0.0004 to 0.0016 mV with it, all met (that run's clock generator was
-an intermediate version of the one committed; the README gives the run on the committed one).
+an intermediate version of the one committed). On the committed circuits (bootstrap with the
+0.5 um XM9, F18), `signoff sim signoff/abish.toml step --corner ss_cold --samples 8`: 0.0024 to
+0.0039 mV, all met.
 
 
 **F16. The sampling instant moved with the supply: 24 ps/mV at ss_cold.** clk reached p1's fall

@@ -33,7 +33,7 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | dead-bias | the start-up bench passed a bias that never starts | the bench prints the final current's distance from the corner's designed working current; the project's row `startup_working_current` (at most 10 %, both ramps) fails a bias stuck at zero current | `startup` bench, all corners, both ramps (signoff run); with the start-up injector removed the bias stays dead at ss_cold and the band check reads 0 (block bench, first cut) | handled |
 | clock-before-supply | vddl had no margin before the clock runs | static rppd load on vddl (4.2 % of VDD with no clock current); `stress` holds the clock until 5.1 us, after the supply and vddl settle, and records the first edges | project row `vddl_static_drop` (clkgen bench, clock held high and held low, at least 30 mV); `stress` bench | handled |
 | startup-nodes | the bias start-up's over-voltage fix rested on two ideal 2 fF capacitors on nodes that no layout supplies | a 4 x 4 um cap_cmim from msu and from su to vdd (docs/failures.md F7) | `signoff sim` stress at ff_cold (1.2909 V worst device, XMSP 1.03 V) and ff_hot (1.3004 V), startup at ss_cold and ff_cold, 2026-12-25; signoff run (stress, startup, all corners) | handled |
-| sample-memory | the settling figure could not see memory of the previous sample | step bench adds "+FS after -FS against +FS after +FS" and its mirror; settle_err_mv is the worst of four pairs. It found 0.78 mV at ss_cold (F15); fixed by a stage-1 reset in track (XMRS on p1 in the OTA) | signoff run (step, all corners); outside CI, `signoff sim` step at ss_cold with `--samples 8` (extracted core, 2026-12-25): 0.0005 to 0.0015 mV, all 8 met (0.76 to 0.83 mV before the reset, docs/failures.md F15) | handled |
+| sample-memory | the settling figure could not see memory of the previous sample | step bench adds "+FS after -FS against +FS after +FS" and its mirror; settle_err_mv is the worst of four pairs. It found 0.78 mV at ss_cold (F15); fixed by a stage-1 reset in track (XMRS on p1 in the OTA) | signoff run (step, all corners); outside CI, `signoff sim signoff/abish.toml step --corner ss_cold --samples 8` (extracted core, 2026-12-25): 0.0024 to 0.0039 mV, all 8 met (0.76 to 0.83 mV before the reset, docs/failures.md F15) | handled |
 | output-valid | the output-valid window after clk's falling edge was unstated, and 1.0 ns at ff_hot | p2's fall waits for clk's fall through an rppd/MIM RC (2.2 ns at ff to 4.5 ns at ss_cold after clk's mid-fall, cells/abish_clkgen.sp); S4's turn-off order, which protects XM3 (F8), is unchanged; the window is stated in cells/abish_th.sp's header and the README | `timing` bench (DC +FS input), project row `output_valid` (>= 1.5 ns, every corner, signoff run) and at two channel crossings (docs/crossings.md) | met: see README |
 | kickback | each p1d fall kicks the input source | see README | `timing` bench prints kick_pc and kick_dip_mv | see README |
 | inner-loops | the OTA's stage-1 CM loop and the vbcm replica loop were never shown stable | benches/inner_loops.py breaks each inside a probed copy of the OTA, made from the netlist signoff supplies, in loop.sp's circuit; tests/test_benches.py holds loop.sp's wiring to cells/abish_th.sp | project rows `stage1_cm_stability` and `replica_stability` (>= 45 deg, every corner, signoff run) | met: see README |
