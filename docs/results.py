@@ -6,7 +6,8 @@ For each configuration it reads the rows (signoff/NAME.limits.toml and signoff/N
 and the run's spec/values.csv (row, where, value, unit, netlist), and prints one table line a
 row: limit, worst figure and its corner, every corner's figure, the netlist the figures came
 from, and the worst margin (distance to the limit, positive when met). A row with samples and
-statistic "3sigma" is judged on mean -+ 3 sigma. A row with no value says so. The README says
+statistic "3sigma" is judged on mean -+ 3 sigma (signoff writes those two ends; per-seed
+values, where a run gives them, are reduced here). A row with no value says so. The README says
 which run the table comes from; this script only types it.
 """
 import csv
@@ -38,6 +39,14 @@ def line(spec, values):
     if not values:
         return f"| {spec['name']} | {limit} | no value in this run | {unit} | | | |"
     netlists = sorted({n for _, _, n in values})
+    if spec.get("statistic") == "3sigma" and all("3sigma of" in w for w, _, _ in values):
+        # signoff writes the two ends, mean - 3 sigma and mean + 3 sigma, at "CORNER, 3sigma of N samples"
+        low, high = min(v for _, v, _ in values), max(v for _, v, _ in values)
+        m, s = (low + high) / 2, (high - low) / 6
+        margin = min(hi - high if hi is not None else float("inf"),
+                     low - lo if lo is not None else float("inf"))
+        return (f"| {spec['name']} | 3 sigma within {limit} | mean {m:+.3f}, sigma {s:.3f}: {low:+.3f} to "
+                f"{high:+.3f} | {unit} | {values[0][0]} | {', '.join(netlists)} | {fmt(margin)} |")
     if spec.get("statistic") == "3sigma":
         vs = [v for _, v, _ in values]
         m, s = statistics.mean(vs), statistics.stdev(vs)
