@@ -143,3 +143,9 @@ m4g's rise back (2 and 3 um still gave 1.321 and 1.318 V; a weaker XMP3 cut the 
 margin to 0.21 ns). After both: 0.10 to 0.11 pC and a 43 to 103 mV dip at ss_cold, ff_cold and
 ff_hot; sine at ss_cold 95.0 dB (was 92.2). All these figures are from `signoff sim` runs on a
 copy of the project, 2026-12-25; the README gives the CI run's.
+
+**F19. The channel's planted fault stopped applying.** The patch that swaps the OTA's summing
+nodes carried the channel top's old lines as context; the OTA's new p1 port (F15) and the wire
+loads moved them, and the CI run of 2026-12-25 ended with the fault check in error ("1 out of 1
+hunk FAILED"), every spec row met. Fix: the patch remade against cells/abish_th.sp, and a pytest
+case (tests/test_faults.py) that applies every planted patch to the tree with `patch --dry-run`.
