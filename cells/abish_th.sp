@@ -1,7 +1,7 @@
 * abish_th: the ABISH channel top, a fully differential bootstrapped track-and-hold
 * Ports: vinp vinn voutp voutn clk vdd vss
 * clk low = track (p1, p1d high), clk high = hold (p2 high).
-* Sampling instant: p1's mid-fall, 0.49 ns (ff) to 0.83 ns (ss_cold) after clk's mid-rise; it
+* Sampling instant: p1's mid-fall, 0.49 ns (ff) to 0.82 ns (ss_cold) after clk's mid-rise; it
 * moves by under 1 ps per mV of VDD (row sampling_sensitivity, at most 8 ps/mV).
 * Output valid: the held differential output is settled at the end of each hold and stays within
 * 0.1 mV until 2.4 ns (ff) to 5.0 ns (ss_cold) after clk's mid-fall, when S4's turn-off (p2 falls
