@@ -40,5 +40,8 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | wire-loads | the phases, vddl, vcmi, vocm, cmfb, vbcm and ibias carried no wire estimate | estimates in cells/abish_th.sp at 0.2 fF/um from a floorplan's lengths; they stay with the core drawn | every channel bench (signoff run) | handled |
 | clkgen-loads | the clock generator's bench described a circuit with 60 fF on p1 | the block bench carries the channel's charge per edge as its loads; the gating timing is read in the channel (docs/failures.md F17) | project rows `p1d_after_p1` to `gate_edge_slowest` on the `timing` bench (signoff run, five corners); the block bench at the crossings (docs/crossings.md) | met: see README |
 | reader-checks | readers took a cut last line; stress skipped `_psp_rf` models; tests that passed whatever the code did | readers fail unless the file ends with a complete line; every kit MOS model read, an unread MOS card fails; tests for every cut length, 30-cycle coherence, truncation times inside the file, negative offset, Nyquist-bin spur, garbled count, non-UTF-8 | pytest (make test) | handled |
-| all-configs | the Makefile stopped at the first failing configuration and a pytest failure skipped the pending list | every configuration runs, the target fails at the end; pending always printed | make test in .ci/run | handled |
+| all-configs | the Makefile stopped at the first failing configuration and a pytest failure skipped the pending list; requirements.txt listed packages nothing imports | every configuration runs (side by side), the target fails at the end; pending always printed; requirements.txt holds numpy, pytest and klayout, the packages the project's Python imports | make test in .ci/run | handled |
+| planning-names | project files named planning items ("second review, case 1") instead of what a row or finding guards | each row's comment and `about` says what it guards; documents cited by title and section | `grep` of signoff/, cells/, benches/, docs/ for planning names (none left, 2026-12-25) | handled |
+| comment-drift | comments disagreed with the circuit: vddl 1.28 V at 1.32 V in abish_clkgen (1.263 V simulated), S3's 300 ohm budget against abish_core's 500 ohm header, the README's switch Ron on an ideal VDD - 40 mV | abish_clkgen's header quotes its bench figures; abish_core's S3 sized within 500 ohm; the README's switch figures are on vddl as the clock generator makes it | clkgen bench (signoff run, vddl_static_drop); switch_ron block bench at the crossings (docs/crossings.md) | handled |
+| stale-fault | the channel's planted patch stopped applying when the channel top's lines moved, so its fault check errored | patch remade; tests/test_faults.py applies every planted patch with `patch --dry-run` (docs/failures.md F19) | pytest (make test); check faults in signoff run | handled |
 | supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | a 4:1 rppd divider into three gates and the p1 driver: clk to p1's fall 0.49 to 0.82 ns (docs/failures.md F16) | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run); `make ripple` (10 mV at 1 MHz on VDD, outside CI): SFDR 70.3 dB at ss_cold, 81.5 dB at tt (docs/ripple.md, 2026-12-25) | met: see README |
