@@ -49,9 +49,17 @@ BUDGETS = {
 }
 
 
+RUNS = os.path.join("build", "crossings")
+
+
+def out_dir(bench, corner):
+    """A run's folder; its printed output and exit status are kept in the same name + .txt."""
+    return os.path.join(RUNS, f"{bench}.{corner}")
+
+
 def run(bench, corner, reuse=False):
     """One `signoff sim` run; its output and exit status are kept beside its folder."""
-    out = os.path.join("build", "crossings", f"{bench}.{corner}")
+    out = out_dir(bench, corner)
     kept = out + ".txt"
     if reuse and os.path.exists(kept):
         with open(kept) as fh:
@@ -74,7 +82,7 @@ def figures(text, bench, corner):
     from the run's own logs (the deck's run.log and the post script's post.log), each line
     "name = number"; the summary line is read only where no log is kept.
     """
-    run_dir = os.path.join("build", "crossings", f"{bench}.{corner}", "spec", bench, corner)
+    run_dir = os.path.join(out_dir(bench, corner), "spec", bench, corner)
     logs = [os.path.join(run_dir, f) for f in ("run.log", "post.log")]
     logs = [f for f in logs if os.path.exists(f)]
     figs = {}
@@ -132,7 +140,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     only = set(a.benches.split(",")) if a.benches else None
     started = datetime.datetime.now(datetime.timezone.utc)
-    os.makedirs(os.path.join("build", "crossings"), exist_ok=True)
+    os.makedirs(RUNS, exist_ok=True)
     plan = [(b, c) for b, c in PLAN if only is None or b in only]
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
         results = list(pool.map(lambda bc: run(*bc, reuse=a.reuse), plan))
@@ -141,7 +149,7 @@ def main(argv=None):
         done = {(b, c) for b, c, _, _ in results}
         for b, c in PLAN:
             if (b, c) not in done:
-                if not os.path.exists(os.path.join("build", "crossings", f"{b}.{c}.txt")):
+                if not os.path.exists(out_dir(b, c) + ".txt"):
                     results.append((b, c, 1, "not run yet"))
                 else:
                     results.append(run(b, c, reuse=True))
@@ -159,7 +167,7 @@ def main(argv=None):
         shown = ", ".join(f"{k} {v[0]:.4g}" + (f"..{v[1]:.4g}" if v[1] != v[0] else "")
                           if isinstance(v, tuple) else f"{k} {v}" for k, v in (figs or {}).items())
         state = "MISS: " + "; ".join(bad) if bad else "met (" + str(len(verdicts)) + " judged)"
-        kept = os.path.join("build", "crossings", f"{bench}.{corner}.txt")
+        kept = out_dir(bench, corner) + ".txt"
         when = (datetime.datetime.fromtimestamp(os.path.getmtime(kept), datetime.timezone.utc)
                 .strftime("%Y-%m-%d %H:%M") if os.path.exists(kept) else "not run")
         rows.append(f"| {bench} | {corner} | {when} | {state} | {shown} |")

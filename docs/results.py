@@ -39,24 +39,23 @@ def line(spec, values):
     if not values:
         return f"| {spec['name']} | {limit} | no value in this run | {unit} | | | |"
     netlists = sorted({n for _, _, n in values})
-    if spec.get("statistic") == "3sigma" and all("3sigma of" in w for w, _, _ in values):
-        # signoff writes the two ends, mean - 3 sigma and mean + 3 sigma, at "CORNER, 3sigma of N samples"
-        low, high = min(v for _, v, _ in values), max(v for _, v, _ in values)
-        m, s = (low + high) / 2, (high - low) / 6
-        margin = min(hi - high if hi is not None else float("inf"),
-                     low - lo if lo is not None else float("inf"))
-        return (f"| {spec['name']} | 3 sigma within {limit} | mean {m:+.3f}, sigma {s:.3f}: {low:+.3f} to "
-                f"{high:+.3f} | {unit} | {values[0][0]} | {', '.join(netlists)} | {fmt(margin)} |")
     if spec.get("statistic") == "3sigma":
         vs = [v for _, v, _ in values]
-        m, s = statistics.mean(vs), statistics.stdev(vs)
-        low, high = m - 3 * s, m + 3 * s
+        if all("3sigma of" in w for w, _, _ in values):
+            # signoff writes the two ends, mean - 3 sigma and mean + 3 sigma, at "CORNER, 3sigma of N samples"
+            low, high = min(vs), max(vs)
+            m, s = (low + high) / 2, (high - low) / 6
+            where = values[0][0]
+        else:
+            # one value a seed
+            m, s = statistics.mean(vs), statistics.stdev(vs)
+            low, high = m - 3 * s, m + 3 * s
+            where = (f"{values[0][0].split()[0]}, {len(vs)} seeds "
+                     f"(spread {min(vs):+.3f} to {max(vs):+.3f})")
         margin = min(hi - high if hi is not None else float("inf"),
                      low - lo if lo is not None else float("inf"))
-        where = values[0][0].split()[0]
         return (f"| {spec['name']} | 3 sigma within {limit} | mean {m:+.3f}, sigma {s:.3f}: {low:+.3f} to "
-                f"{high:+.3f} | {unit} | {where}, {len(vs)} seeds (spread {min(vs):+.3f} to {max(vs):+.3f}) "
-                f"| {', '.join(netlists)} | {fmt(margin)} |")
+                f"{high:+.3f} | {unit} | {where} | {', '.join(netlists)} | {fmt(margin)} |")
     margins = []
     for where, v, _ in values:
         m = min(v - lo if lo is not None else float("inf"), hi - v if hi is not None else float("inf"))

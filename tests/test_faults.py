@@ -17,6 +17,12 @@ def touched(patch):
         return [line.split()[1][2:] for line in fh if line.startswith("+++ b/")]
 
 
+def dry_run(patch, cwd):
+    with open(patch) as fh:
+        return subprocess.run(["patch", "-p1", "--dry-run", "--batch"], stdin=fh, cwd=cwd,
+                              capture_output=True, text=True)
+
+
 def test_there_are_planted_faults():
     assert PATCHES
 
@@ -28,9 +34,7 @@ def test_planted_fault_applies(patch, tmp_path):
     for rel in files:
         os.makedirs(tmp_path / os.path.dirname(rel), exist_ok=True)
         shutil.copy(os.path.join(ROOT, rel), tmp_path / rel)
-    with open(patch) as fh:
-        p = subprocess.run(["patch", "-p1", "--dry-run", "--batch"], stdin=fh, cwd=tmp_path,
-                           capture_output=True, text=True)
+    p = dry_run(patch, tmp_path)
     assert p.returncode == 0, p.stdout + p.stderr
 
 
@@ -41,7 +45,4 @@ def test_a_drifted_patch_is_seen(tmp_path):
     with open(os.path.join(ROOT, "cells", "abish_th.sp")) as fh:
         text = fh.read().replace("Xota xn xp", "Xota xn  xp")
     (tmp_path / "cells" / "abish_th.sp").write_text(text)
-    with open(patch) as fh:
-        p = subprocess.run(["patch", "-p1", "--dry-run", "--batch"], stdin=fh, cwd=tmp_path,
-                           capture_output=True, text=True)
-    assert p.returncode != 0
+    assert dry_run(patch, tmp_path).returncode != 0
