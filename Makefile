@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple model-all datasheet
 
 setup:
 	bash .ci/setup
@@ -43,6 +43,22 @@ ripple: layout
 	    for c in ss_cold tt; do echo "- $$c: $$(grep -h '^ripple' build/ripple/$$c.log || echo 'no figures (run failed, see build/ripple/'$$c'.log)')"; done; \
 	  } > docs/ripple.md; cat docs/ripple.md; exit $$status
 
+# outside CI: the model bench at all five corners, side by side (one thread each); the runs stay
+# under build/model/, their tables and figures go in docs/model.md with the command that made them
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model-all: layout
+	@mkdir -p build/model; for c in $(MODEL_CORNERS); do \
+	  (signoff sim signoff/abish.toml model --corner $$c --out build/model/$$c -j 1 \
+	    > build/model/$$c.log 2>&1; echo $$? > build/model/$$c.rc) & done; wait; \
+	  status=0; { echo "# The error and noise model at every corner"; echo; \
+	    echo "Made by \`make model-all\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes'):"; \
+	    echo "\`signoff sim signoff/abish.toml model --corner C\` for each corner (benches/model.py; the core"; \
+	    echo "extracted, the other blocks schematic; figures from the model). Each run's notes and figures, as printed:"; \
+	    for c in $(MODEL_CORNERS); do echo; echo "## $$c"; echo; echo '```'; \
+	      if [ "$$(cat build/model/$$c.rc)" = 0 ]; then grep -h -E '^(# |[a-z_0-9]+ = )' build/model/$$c/spec/model/$$c/command.log; \
+	      else echo "run failed (exit $$(cat build/model/$$c.rc)); see build/model/$$c.log"; tail -3 build/model/$$c.log; fi; \
+	      echo '```'; [ "$$(cat build/model/$$c.rc)" = 0 ] || status=1; done; } > docs/model.md; exit $$status
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -55,6 +71,10 @@ signoff: layout
 	  failed=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/signoff-$$n.log; [ "$$(cat build/signoff-$$n.rc)" = 0 ] || failed="$$failed $$c"; done; \
 	  if [ -n "$$failed" ]; then echo "== signoff failed:$$failed"; exit 1; fi
+
+# the datasheet's plots and figures table (docs/datasheet/) from the folders of the last `make signoff`
+datasheet:
+	$(PYTHON) docs/datasheet.py build/signoff/abish build/signoff/abish_core
 
 pending:
 	@echo "== signoff/pending (unmet rows and parts not built yet)"; cat signoff/pending

@@ -156,6 +156,11 @@ echo "rep_pm_deg = $&rppm"
 """
 
 
+def principal_margin(pm):
+    """A phase margin (deg) read from a continuous phase, taken in (-180, 180]."""
+    return 180.0 - ((180.0 - pm) % 360.0)
+
+
 def build_deck():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -191,7 +196,13 @@ def main():
         for name in ("s1cm_pm_deg", "rep_pm_deg"):
             if name not in figures:
                 raise BenchError(f"{name} was not printed (see inner_loops.log)")
-            print(f"{name} = {figures[name]:.2f}")
+            # ngspice's continuous phase (cph) may start a turn away from the principal value:
+            # the margin is 180 deg + the phase at unity gain, taken in (-180, 180]
+            pm = figures[name]
+            wrapped = principal_margin(pm)
+            if wrapped != pm:
+                print(f"# {name}: {pm:.2f} deg read from the continuous phase, {wrapped:.2f} deg as a margin")
+            print(f"{name} = {wrapped:.2f}")
     except (BenchError, OSError, ValueError) as e:
         print(f"inner_loops: {e}", file=sys.stderr)
         return 1

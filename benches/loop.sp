@@ -10,10 +10,15 @@ abish loop: phase margin of the differential and the common-mode loop in the hol
 * cells/abish_th.sp does, with the two injection points added and the wire loads copied:
 * tests/test_benches.py compares the two files' instance and wire-load lines and fails on any
 * difference other than those injection points. benches/inner_loops.py reuses this circuit.
-* DC paths (this deck only, 1 Gohm, nothing moves above 1 kHz): x to plate a shifted by the
-* charge Cs holds at zero input (vcmi - 0.55 V); Cb of each S4 bootstrap to vddl; cmfb to the
-* level the SC CMFB settles to (vbcm + output CM - vocm). Without them the hold operating point
-* has floating nodes.
+* DC paths (this deck and benches/model.py, which reuses its circuit; noiseless, noisy=0): x to
+* plate a shifted by the charge Cs holds at the sampled input 0.55 V +- sd/2 (vcmi - 0.55 V at
+* sd = 0, as here); Cb of each S4 bootstrap to vddl; cmfb to the level the SC CMFB settles to
+* (vbcm + output CM - vocm). Without them the hold operating point has floating nodes. Their
+* values are set against leakage and corner: x 100 Mohm (corner with the 2.6 pF on x about
+* 600 Hz; about 60 pA of leakage on x moves it 6 mV), cmfb 10 Mohm (the output PMOS gates'
+* 1.5 pF: corner about 11 kHz, CM only, three decades below the CM loop's unity gain). At
+* 1 Gohm the output PMOS gates' tunnelling current (about 0.14 nA) held cmfb near vbcm and put
+* the output CM of the operating point at 0.46 V in place of vocm = 0.6 V (tt).
 Vdd vdd 0 {vdd}
 Vck clk 0 {vdd}
 Vsp vinp 0 0.55
@@ -51,16 +56,17 @@ Vip ota_op voutp DC 0 AC {main*sv}
 Vin ota_on voutn DC 0 AC {main*sv*cm}
 Iip 0 ota_op DC 0 AC {main*(1 - sv)}
 Iin 0 ota_on DC 0 AC {main*(1 - sv)*cm}
-* DC paths
-Rdxp xp xpd 1G
-Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55
-Rdxn xn xnd 1G
-Bdxn xnd 0 V = v(xcore.an) + v(vcmi) - 0.55
-Rdbp xcore.xs4p.top dbp 1G
+* DC paths; sd is the sampled differential input they stand for (0 here; benches/model.py sweeps it)
+Vsd sd 0 0
+Rdxp xp xpd 100Meg noisy=0
+Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55 - v(sd)/2
+Rdxn xn xnd 100Meg noisy=0
+Bdxn xnd 0 V = v(xcore.an) + v(vcmi) - 0.55 + v(sd)/2
+Rdbp xcore.xs4p.top dbp 1G noisy=0
 Bdbp dbp 0 V = v(xcore.xs4p.bot) + v(vddl)
-Rdbn xcore.xs4n.top dbn 1G
+Rdbn xcore.xs4n.top dbn 1G noisy=0
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
-Rdcm cmfb dcm 1G
+Rdcm cmfb dcm 10Meg noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
 * start the operating point from the hold state (clk high: p2 on, p1 and p1d off); the clock
 * generator's gates are set by clk alone there, the nodeset only shortens the search (its node

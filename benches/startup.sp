@@ -28,6 +28,7 @@ VPSTOP pstop 0 {tstop}
 
 .control
 run
+set tplot = $curplot
 let tr = v(pread)[0]
 let t2 = v(pstop)[0]
 let t1 = t2 - 10e-6
@@ -69,5 +70,19 @@ let i11 = i(VM)[0]
 let i132 = i(VM)[1]
 let line_sens_pct_per_v = (i132 - i11) / i11 / 0.22 * 100
 echo "line_sens_pct_per_v = $&line_sens_pct_per_v"
+* the start-up waveform for the datasheet (docs/datasheet.py): i(VM) and v(vdd) of the transient,
+* interpolated linearly onto 8001 equal steps from 0 to tstop (the 1 us ramp's run holds about
+* 42,000 points, 3 MB as wrdata), written as startup.dat in the run folder; nothing above reads it
+setplot $tplot
+let ivm = i(VM)
+let vsup = v(vdd)
+let tlast = time[length(time)-1]
+set polydegree = 1
+setplot new
+let tgrid = vector(8001) * {$tplot}.tlast / 8000
+setscale tgrid
+let ibias_a = interpolate({$tplot}.ivm)
+let vdd_v = interpolate({$tplot}.vsup)
+wrdata startup.dat ibias_a vdd_v
 .endc
 .end

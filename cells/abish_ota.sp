@@ -3,40 +3,61 @@
 * What it does
 *   outp = A * (inp - inn).
 *   Stage 1: PMOS pair (XM1/XM2, bulk on the tail) into NMOS current-source loads,
-*   with a weak cross-coupled NMOS pair (XMXP/XMXN) that cancels about 60 % of the
-*   stage-1 output conductance (stage-1 gain about 2.5 x higher), and
+*   with a weak cross-coupled NMOS pair (XMXP/XMXN) that cancels part of the
+*   stage-1 output conductance (about 40 % at tt with the loads widened for the
+*   noise change, 60 % before; stage-1 gain about 1.7 x higher), and
 *   neutralisation caps (XCNP/XCNN) across the pair's gate-drain overlap.
 *   Stage 2: NMOS common source (XM5P/XM5N) with PMOS current sources (XM7P/XM7N)
 *   whose gates are the pin `cmfb`: a rise of cmfb lowers the output CM, so the
 *   switched-capacitor CMFB (cmfb = vbcm + output CM - vocm) closes a negative loop.
 *   Miller compensation: Cc in series with a nulling resistor Rz from each
 *   stage-1 output (g5p/g5n) to the output it drives.
-*   Stage-1 CM: each load is a fixed part (XM3A/XM4A, 40 uA, mirrored from ibias)
-*   and a controlled part (XM3B/XM4B, about 18 uA) driven from a sense pair
+*   Stage-1 CM: each load is a fixed part (XM3A/XM4A, 60 uA, mirrored from ibias)
+*   and a controlled part (XM3B/XM4B, about 27 uA) driven from a sense pair
 *   (XM6P/XM6N, gates on g5p/g5n, drains summed) through XMP6 -> XMP7 -> XMN7.
 *   Differential signals cancel in the sense sum, so the loads stay high-impedance
 *   for them; only a third of the load current is in that loop, which keeps its
 *   gain (and so its bandwidth) below the differential one.  The loop settles
 *   where the sense devices, 1/80 copies of XM5 (same L, 1 um fingers), carry the
-*   current of XMN7: so the output-stage current is a fixed ratio (about 10 x the
+*   current of XMN7: so the output-stage current is a fixed ratio (about 7.6 x the
 *   controlled load part) of the bias.
 *   vbcm: half-circuit replica.  XM6RP/XM6RN (1/80 of each XM5) sink from node
-*   rep; XM7R (1/40 of XM7, 3 um fingers as XM7) sources into rep with its gate on
+*   rep; XM7R (1/40 of XM7, 1.5 um fingers as XM7) sources into rep with its gate on
 *   vbcm.  A small NMOS-input amplifier (XA1..XA5) holds rep at vref = VDD/2
 *   (rppd divider) by moving vbcm; so vbcm is the cmfb voltage at which the real
 *   output stage sits at VDD/2 with its real current and drain voltage.  RLIM ties
 *   rep to vref (no DC current at balance) and sets the replica loop gain.
+*
+* Noise (hold phase, the channel's noise row): above the loop's unity gain the
+* output stage's own channel noise (XM5, XM7) sees the output impedance, about
+* (1 + Cg5/Cc)/gm5 in series with an inductive part Cg5*Rz/gm5, against the
+* load; so that part goes as kT/C_L times (1 + gm7/gm5)(1 + Cg5/Cc), plus a
+* resonance near 100 MHz set by Rz.  Below it the stage-1 noise goes as
+* kT/(beta*Cc).  Hence a low-gm XM7, Cc 2.7 pF with the tail raised to keep
+* GBW, Rz 650 ohm and 1.5 pF of load per side in this cell (XCLOP/XCLON).
 *
 * Ports: inp inn outp outn cmfb vbcm ibias p1 vdd vss
 *   ibias: the diode PMOS XMB0 (10 uA at tt, sunk by abish_bias).
 *   vbcm: output, a quiet DC level (2 pF on chip) for the CMFB refresh caps.
 *   p1: the track phase (0..vddl); it resets stage 1 (XMRS) while the channel tracks.
 *
-* Sized to (tt, 10 uA bias): tail 118 uA, gm1 0.83 mS per side, output stage
-*   200 uA per side, Cc 1.6 pF, Rz 1.3 kohm, load per side 1 pF + 0.46 pF + 0.25 pF
-*   sense cap; total 0.55 mA.  Input CM 0.26..0.44 V; output 0.29..0.91 V.
-*   Simulated at tt: DC gain 71.8 dB at +/-0.5 V out, GBW 80 MHz, hold-loop PM
-*   80 deg, CM-loop PM 111 deg; input offset sigma 0.5 mV (ss, -40 C).
+* Sized to (tt, 10 uA bias): tail 181 uA, gm1 1.09 mS per side, output stage
+*   200 uA per side (gm5 2.1 mS, gm7 1.4 mS), Cc 2.7 pF, Rz 650 ohm, load per side
+*   1 pF + 0.46 pF + 0.25 pF sense cap + 1.5 pF here; total about 0.62 mA.
+*   Input CM 0.26..0.44 V; output 0.29..0.91 V.
+*   Simulated in the hold deck of benches/model_blocks.py (run_hold, channel in
+*   hold, loop closed), after the noise change:
+*     hold noise 138 uV at tt, 170 uV at ss_hot; with 2kT/(beta*Cs) (Cs 2 pF,
+*     beta 0.78) 157 uV at tt and 190 uV at ss_hot (row limit 200 uV, ss_hot);
+*     loop unity gain 31.5 MHz at tt, 27.1 at ss_hot, 27.0 at ss_cold;
+*     loop PM 82 deg at tt, 74 at ss_hot, 85 at ss_cold, 79 at ff_hot;
+*     DC gain (vod over vxd) 67.6 dB at 0, 66 dB at +/-0.5 V out at tt,
+*     59.4 and 51.6 dB at ss_hot.
+*   Signoff benches after the change (signoff sim, one corner each): settling
+*     0.0013 mV at ss_cold; hold-loop PM 79 deg, CM-loop PM 115 deg at ff_hot;
+*     SFDR 98.8 dB and channel supply 0.74 mA at tt.
+*   Input offset sigma 0.5 mV (ss, -40 C) is from before the change (the pair is
+*   unchanged, its loads 1.5 x wider); not simulated since.
 *
 .subckt abish_ota inp inn outp outn cmfb vbcm ibias p1 vdd vss
 
@@ -44,18 +65,21 @@
 XMB0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * ---- stage 1 ----
-* tail: 12 x XMB0 (same L and finger width) = 120 uA at tt; slew 120 uA / 1.6 pF
-XM0 tail ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=24
+* tail: 18 x XMB0 (same L and finger width) = 180 uA at tt; raised from 12 x so
+* that gm1 (x 1.3) keeps the loop's unity gain with Cc x 1.7; slew 180 uA / 2.7 pF
+XM0 tail ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=36
 * input pair: wide for low Vsg (headroom at 0.44 V input, 1.08 V, ss, -40 C);
-* bulk on the tail removes body effect; gm about 0.8 mS at 60 uA
+* bulk on the tail removes body effect; gm about 1.1 mS at 90 uA (tt); not widened,
+* since its gate capacitance on x lowers beta (noise / beta, 2kT/(beta*Cs))
 XM1 g5p inp tail tail sg13_lv_pmos w=80u l=0.75u ng=20
 XM2 g5n inn tail tail sg13_lv_pmos w=80u l=0.75u ng=20
-* fixed load part: 4 x XMN8 = 40 uA (L = 4 um for output resistance)
-XM3A g5p vbnf vss vss sg13_lv_nmos w=16u l=4u ng=8
-XM4A g5n vbnf vss vss sg13_lv_nmos w=16u l=4u ng=8
-* controlled load part: 3.5 x XMN7, about 18 uA
-XM3B g5p vbn vss vss sg13_lv_nmos w=14u l=4u ng=8
-XM4B g5n vbn vss vss sg13_lv_nmos w=14u l=4u ng=8
+* fixed load part: 6 x XMN8 = 60 uA (L = 4 um for output resistance); scaled
+* with the tail, as is the controlled part, so the output-stage current stays 200 uA
+XM3A g5p vbnf vss vss sg13_lv_nmos w=24u l=4u ng=12
+XM4A g5n vbnf vss vss sg13_lv_nmos w=24u l=4u ng=12
+* controlled load part: 5.25 x XMN7, about 27 uA
+XM3B g5p vbn vss vss sg13_lv_nmos w=21u l=4u ng=12
+XM4B g5n vbn vss vss sg13_lv_nmos w=21u l=4u ng=12
 * neutralisation of the pair's gate-drain overlap (about 31 fF at every corner):
 * the opposite stage-1 output drives each input gate through an equal cap, so a
 * differential step of g5p/g5n puts no charge on x.  Without it the g5 state left
@@ -63,9 +87,11 @@ XM4B g5n vbn vss vss sg13_lv_nmos w=14u l=4u ng=8
 * onto x: +0.6 % of held error at tt.  21 um2 of MIM, top plate on the gate.
 XCNP inp g5n cap_cmim w=4.55u l=4.55u
 XCNN inn g5p cap_cmim w=4.55u l=4.55u
-* cross-coupled pair: -gm_x per side for differential signals (about 0.6 of the
-* g5 node conductance at tt, 0.5 hot, 0.7 cold; kept well below 1 so stage 1
-* can not latch), +gm_x for CM; about 1.7 uA each, a share of the load current
+* cross-coupled pair: -gm_x per side for differential signals (it was about 0.6
+* of the g5 node conductance at tt, 0.5 hot, 0.7 cold with the 40 + 18 uA loads;
+* with the loads 1.5 x wider the ratio is lower, about 0.4 at tt from the
+* operating point, which costs part of the stage-1 gain; kept well below 1 so
+* stage 1 can not latch), +gm_x for CM; about 1.7 uA each
 XMXP g5p g5n vss vss sg13_lv_nmos w=0.7u l=2u ng=1
 XMXN g5n g5p vss vss sg13_lv_nmos w=0.7u l=2u ng=1
 * fixed-load bias: 1 x XMB0 = 10 uA into the NMOS diode
@@ -85,17 +111,28 @@ XMN7 vbn vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
 * at 0.29 V output; L = 2 um for gain; 1 um fingers, the unit of XM6*/XM6R*
 XM5P outp g5p vss vss sg13_lv_nmos w=80u l=2u ng=80
 XM5N outn g5n vss vss sg13_lv_nmos w=80u l=2u ng=80
-* PMOS current sources, gates on cmfb: 40 x XM7R (3 um fingers, as XM7R);
-* L = 0.5 um keeps the cmfb gate load (0.39 pF each) low against the sense caps
-XM7P outp cmfb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=40
-XM7N outn cmfb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=40
-* Miller compensation: Cc 1.6 pF (33 um x 33 um, 1.5 fF/um2) with Rz 1.3 kohm
-* (rppd 260 ohm/sq, 5 squares): the zero sits near the output pole gm5/CL
-* (2 mS / 1.9 pF); 0.8 kohm gave 59 deg PM at ff, 125 C
-XRZP g5p zp vss rppd w=2u l=10u
-XRZN g5n zn vss rppd w=2u l=10u
-XCCP zp outp cap_cmim w=33u l=33u
-XCCN zn outn cap_cmim w=33u l=33u
+* PMOS current sources, gates on cmfb: 40 x XM7R (1.5 um fingers, as XM7R).
+* W/L 60 at L = 1 um (was 240 at 0.5 um): gm 1.4 mS in place of 2.4 mS at the same
+* 200 uA, so less channel noise into the output; Vdsat 0.25 V at tt against
+* 0.29 V of Vsd at the top of the swing (0.79 V out, 1.08 V); the gate area is the
+* same, the cmfb gate load 0.47 pF each (0.39 before) against the sense caps
+XM7P outp cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
+XM7N outn cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
+* Miller compensation: Cc 2.7 pF (42.4 um x 42.4 um, 1.5 fF/um2): the stage-1
+* noise goes as kT/(beta*Cc); the loop's unity gain stays 27 MHz at ss_cold.
+* Rz 650 ohm (rppd 260 ohm/sq, 2.5 squares): its own noise reaches the output
+* above the loop's unity gain, and Cg5*Rz/gm5 is the inductive part of the output
+* impedance that peaked the noise near 100 MHz; 1.3 kohm gave 13 uV more at ss_hot.
+* With this Rz the hold-loop PM is 74 deg at ss_hot, 79 at ff_hot.
+XRZP g5p zp vss rppd w=2u l=5u
+XRZN g5n zn vss rppd w=2u l=5u
+XCCP zp outp cap_cmim w=42.4u l=42.4u
+XCCN zn outn cap_cmim w=42.4u l=42.4u
+* output load, 1.5 pF per side (31.6 um x 31.6 um): the output stage's noise above
+* the loop's unity gain goes as kT/C_L; 1 pF took the hold noise at ss_hot from
+* 212 to 187 uV, 1.5 pF (with Cc 2.7 pF) to 170 uV
+XCLOP outp vss cap_cmim w=31.6u l=31.6u
+XCLON outn vss cap_cmim w=31.6u l=31.6u
 
 * ---- stage-1 reset in track ----
 * XMRS shorts g5p to g5n while p1 is high. Without it stage 1 kept the differential state of
@@ -111,9 +148,10 @@ XMRS g5p p1 g5n vss sg13_lv_nmos w=4u l=1u ng=1
 
 * ---- vbcm replica ----
 * replica of the output stage at 1/40: a copy on both g5 nodes, PMOS on vbcm
+* (XM7R one finger of XM7: 1.5 um, L = 1 um)
 XM6RP rep g5p vss vss sg13_lv_nmos w=1u l=2u ng=1
 XM6RN rep g5n vss vss sg13_lv_nmos w=1u l=2u ng=1
-XM7R rep vbcm vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+XM7R rep vbcm vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1
 * VDD/2 reference: two equal rppd (100 kohm each, 6 uA at 1.2 V)
 XRD1 vdd vref vss rppd w=0.5u l=192u
 XRD2 vref vss vss rppd w=0.5u l=192u

@@ -79,3 +79,15 @@ def test_loop_deck_nodesets_name_nodes_of_the_clock_generator():
     assert named, "loop.sp sets no clock-generator node"
     missing = [n for n in named if n not in clk]
     assert not missing, missing
+
+
+def test_inner_loop_margin_is_taken_in_its_principal_range():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("inner_loops", os.path.join(ROOT, "benches", "inner_loops.py"))
+    il = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(il)
+    # 462.5 deg: the continuous phase started a turn up (seen at tt after the OTA's noise change)
+    assert il.principal_margin(462.53) == 102.53 or abs(il.principal_margin(462.53) - 102.53) < 1e-9
+    assert il.principal_margin(116.7) == 116.7
+    assert il.principal_margin(-10.0) == -10.0
+    assert abs(il.principal_margin(-350.0) - 10.0) < 1e-9

@@ -149,3 +149,44 @@ nodes carried the channel top's old lines as context; the OTA's new p1 port (F15
 loads moved them, and the CI run of 2026-12-25 ended with the fault check in error ("1 out of 1
 hunk FAILED"), every spec row met. Fix: the patch remade against cells/abish_th.sp, and a pytest
 case (tests/test_faults.py) that applies every planted patch to the tree with `patch --dry-run`.
+
+**F20. The hold operating point sat at the wrong output common mode.** The loop deck's DC paths
+were 1 Gohm. At cmfb the output PMOS gates' tunnelling current (about 0.14 nA) outweighed that
+path and held cmfb near vbcm, so the operating point of the hold configuration had its output CM
+at 0.46 V in place of vocm = 0.6 V (tt; the loop bench's own operating-point line), and about
+60 pA of leakage on x moved x 57 mV from the level its path stands for. Found while the model's
+hold deck, which reuses that circuit, swept the OTA over its output swing. Fix: x paths 100 Mohm
+(corner about 600 Hz with the 2.6 pF on x), cmfb 10 Mohm (CM only, corner about 11 kHz), all
+noiseless (noisy=0) for the noise analysis; output CM 0.5986 V and x 0.354 V (target 0.35) at tt,
+PM 106.5 deg (was 106.3) and CM PM 126.7 deg (was 127.2), `signoff sim ... loop --corner tt`,
+2026-12-25.
+
+**F21. The output noise row was missed by 40 %.** The model's first run (hold deck: the channel
+held in hold, loop closed, DC paths noiseless, output noise integrated 1 kHz to 10 GHz) read
+212.6 uV of hold-phase noise at tt and 267 uV at ss_hot; with the sampled charge 2kT/(beta Cs)
+(79 uV) 280 uV at ss_hot against the 200 uV limit (budget 160, hold 135). Cause: the OTA sized for
+speed alone. Above the loop's unity gain (31 MHz at ss_hot) the output stage's own channel noise
+(XM5, and XM7 with W/L 240 at 200 uA: gm7 2.4 mS, 90 uV each at tt) sees an output impedance of
+about (1 + Cg5/Cc)/gm5 with an inductive part Cg5 Rz/gm5 that resonates with the 1.7 pF load near
+100 MHz (12 nV/rtHz to 30 MHz, 16.7 at 100 MHz); below it the input pair's noise goes as
+kT/(beta Cc). Attempts, each with the hold deck at ss_hot (hold / total), by a helper on a copy of
+the project, 2026-12-25:
+1. XM7 W/L 240 to 60 at L = 1 um, the same gate area (gm7 to 1.4 mS): 245 / 259 uV; with Rz
+   1.3 kohm to 650 ohm against the peak and its own noise: 232 / 247 uV (PM 81 deg at ss_hot).
+2. Also Cc 1.6 to 2.4 pF, the tail 120 to 180 uA and the stage-1 loads 1.5 x (unity gain kept):
+   212 / 228 uV.
+3. Also 1 pF of load a side inside the OTA (the output stage's kT/C_L): 187 / 205 uV; with Cc
+   2.7 pF and 1.5 pF a side: 170 / 190 uV, PM 74 deg at ss_hot, 85 at ss_cold, 79 at ff_hot,
+   unity gain 27 MHz at ss_hot and ss_cold.
+Adopted: attempt 3 (cells/abish_ota.sp), the row met with its noise split missing the
+architecture's budgets (hold 170 against 135, total 190 against 160; listed in the README). It
+costs OTA gain: the hold loop's DC gain is 51 dB at the swing ends at ss_hot (was 58), so the
+OTA's gain over the swing is the largest distortion term there (-78.9 dBc, budget -76); supply
+0.74 mA at tt (was 0.68). Checks run on the change (signoff sim, one corner each): settling
+0.0013 mV at ss_cold, loop PM 79 deg and CM PM 115 deg at ff_hot, SFDR 98.8 dB and 0.744 mA at
+tt (the helper's runs); inner loops at tt, ss_hot, ss_cold, ff_hot; function 0.96 mV at ss_hot.
+
+**F22. The inner-loop margin read 462 deg.** After F21 the stage-1 CM loop's continuous phase
+(ngspice's cph) started a turn up, and benches/inner_loops.py printed 180 + 282.5 deg: a met row
+on a meaningless figure (the margin is 102.5 deg). Fix: the bench takes the margin in its
+principal range (-180, 180] and says when it wrapped; a pytest case holds the wrap.

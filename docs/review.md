@@ -4,7 +4,7 @@ Each finding of a review of ABISH, with the fix in the design, the test or run t
 handled, and its state. Findings come from three readings:
 - the document "Design review of the plan", sections DR1 to DR10 (cited by their section);
 - the document "Design review of the plan", section "Review of the work after the first cut"
-  (its items W2 to W5; W1 concerns the model, which is not built yet);
+  (its items W1 to W5);
 - the project's own findings, under IDs that name what they guard: two from the first cut,
   and those of the design review of the first cut (the repairs made while closing the corners
   and drawing the core).
@@ -20,12 +20,13 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | DR2 (serious) | 1.32 V device limit has no margin at 1.32 V | vddl 4.2 % below VDD; bottom plate of Cb grounded before the gate is released; clock input stage protected | `stress` bench at all five corners (signoff run) and `core_stress` on the extracted core, each naming the worst device and terminal pair | see README: worst device and pair |
 | DR3 (serious) | start-up row at ff measures line sensitivity | cascoded core and output; read time from the parameters; final = mean of the last 10 us | `startup` bench at all five corners and both ramps, printing line_sens_pct_per_v beside ibias_err_pct | row met; line sensitivity misses its 10 %/V budget at ss_hot and ff_hot (not a row) |
 | DR4 (serious) | OTA output stage sized for too small a load | output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met |
-| DR5 (serious) | model bench cannot make two of its figures as planned | own sine run at tt; noiseless DC paths | the model bench | open: not built (signoff/pending) |
+| DR5 (serious) | model bench cannot make two of its figures as planned | the model bench runs benches/sine.sp itself at tt (benches/model.py run_sine); the hold deck's DC paths are noiseless (noisy=0 on the 100 Mohm, 10 Mohm and 1 Gohm paths of benches/loop.sp, which the hold deck reuses), the noise integral from 1 kHz | signoff run: the model bench at tt prints transistor_sfdr_db beside model_sfdr64_db and sfdr_gap_db; its hold deck's noise table lists no DC-path resistor (noisy=0); tests/test_model.py test_sampled_charge_noise_is_2kT_over_beta_cs (the noise sum's sampled term with a known answer) | see README: model_sfdr and noise rows |
 | DR6 (serious) | CI run time over budget | per-run caps; the fault on the short function_tt row; records from 4 us after the ramp | .ci/run prints its wall time, each check's time and the longest runs | see README (times of the last CI run) |
-| DR7 | SFDR split added harmonics in power | in-phase terms summed linearly | the model's per-term harmonic table | open: the model is not built |
+| DR7 | SFDR split added harmonics in power | in-phase terms summed linearly | the model bench's distortion table (each term alone on the 64-point record, its third harmonic against its budget; OTA gain, slewing and the sampler's static residual summed linearly, Ron(vin) tracking added in power), printed at tt and ss_hot in signoff run and at all five corners by `make model-all` (docs/model.md); tests/test_model.py checks each term's third harmonic against its closed form | see README and docs/model.md |
 | DR8 | offset split missed its own total | OTA input sigma 0.48 mV in its block bench (12 seeds, ss_cold) | `offset` row, 40 seeds at ss_cold | see README: mean and 3 sigma |
-| DR9 | sampled noise is 2kT/(beta Cs) | hold noise <= 135 uV, Cc >= 1.6 pF (Cc = 1.63 pF) | a model test with a known beta | open: the model is not built |
+| DR9 | sampled noise is 2kT/(beta Cs) | the model's sampled term is 2kT/(beta Cs) with beta of the hold loop and Cs from the device deck; hold noise: the OTA re-sized for noise (docs/failures.md F21), Cc 2.7 pF | tests/test_model.py test_sampled_charge_noise_is_2kT_over_beta_cs (known Cs and beta, fails on a missing factor 2 or beta); the noise row at ss_hot in signoff run | noise row met; the hold-phase budget (135 uV) is missed (README) |
 | DR10 | sampling time constant budget | <= 2 ns including S3 | benches/blocks/switch_ron.sp prints tau | 1.22 to 1.59 ns over the corners and crossings (block bench, docs/crossings.md) |
+| W1 (serious) | a model-moving fault in the core cannot be caught | the fault is aimed at the OTA, which stays schematic: tests/faults/ota_cc_cut.patch (Cc cut to half) with fails = "spec:noise" | signoff run signoff/abish.toml, check faults: the noise row at ss_hot under the patch; a model run on the patched netlist read 263.6 uV with every fit in range | caught (see README) |
 | W2 (serious) | a layout fault is never drawn | the core's configuration rebuilds the GDS for the fault: `build = "make layout"`, `fails = "lvs"` | signoff run signoff/abish_core.toml, check faults: tests/faults/layout_missing_cb_via.patch (a Via4 left out under each Cb) | caught by LVS |
 | W3 (serious) | ideal capacitors in the LVS reference | the core's and the bootstrap's wire-load estimates removed; the nets between blocks keep theirs in abish_th | signoff run signoff/abish_core.toml, check lvs | LVS matches (128 devices, 16 ports) |
 | W4 (serious) | CI time on the extracted core | extracted runs timed against schematic ones | `signoff sim` sine at tt and an offset run at ss_cold, one thread each, extracted and `--schematic` side by side, 2026-12-25: sine 286 s against 233 s (1.23), offset 93 s against 79 s (1.18); CI's run times in the README | ratio 1.2; CI time in the README |
@@ -45,3 +46,6 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | comment-drift | comments disagreed with the circuit: vddl 1.28 V at 1.32 V in abish_clkgen (1.263 V simulated), S3's 300 ohm budget against abish_core's 500 ohm header, the README's switch Ron on an ideal VDD - 40 mV | abish_clkgen's header quotes its bench figures; abish_core's S3 sized within 500 ohm; the README's switch figures are on vddl as the clock generator makes it | clkgen bench (signoff run, vddl_static_drop); switch_ron block bench at the crossings (docs/crossings.md) | handled |
 | stale-fault | the channel's planted patch stopped applying when the channel top's lines moved, so its fault check errored | patch remade; tests/test_faults.py applies every planted patch with `patch --dry-run` (docs/failures.md F19) | pytest (make test); check faults in signoff run | handled |
 | supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | a 4:1 rppd divider into three gates and the p1 driver: clk to p1's fall 0.49 to 0.82 ns (docs/failures.md F16) | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run); `make ripple` (10 mV at 1 MHz on VDD, outside CI): SFDR 70.3 dB at ss_cold, 81.5 dB at tt (docs/ripple.md, 2026-12-25) | met: see README |
+| hold-op-cm | the hold configuration's operating point (loop and model decks) sat at an output CM of 0.46 V in place of vocm: gate tunnelling outweighed the 1 Gohm DC path at cmfb | DC paths 100 Mohm at x, 10 Mohm at cmfb, all noiseless (docs/failures.md F20) | the loop bench prints its operating point; the model's hold deck prints vout_cm_v beside vocm_v | output CM within 1.4 mV of vocm at tt, 10 mV at ss_hot (model bench notes) |
+| noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Rz 650 ohm, Cc 2.7 pF, 1.5 pF of output load a side | the noise row at ss_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | row met; the hold and total budgets (135 and 160 uV) missed (README) |
+| margin-wrap | an inner loop's margin read 462 deg from ngspice's continuous phase | the bench takes the margin in (-180, 180] and says when it wrapped (docs/failures.md F22) | tests/test_benches.py test_inner_loop_margin_is_taken_in_its_principal_range | handled |
