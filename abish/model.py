@@ -14,7 +14,10 @@ References (cited by title and section):
 
 The chain for one held sample, input vd(t_s) with slope vd'(t_s) at the sampling instant:
   1. sampling network:  s = G(vd) - tau(vd) vd'
-       G: the sampler's static transfer (pedestal and static residual; gain near 1)
+       G: the static transfer referred to the sampled value (gain near 1): the whole channel's,
+          from its DC staircase through the loop equation of step 2, s = vout - f(vout)/beta;
+          the sampler's own (pedestal and static residual, read with an ideal readout) is the
+          'sampler' term, the rest the 'channel' term
        tau(vd) = a + C_eff (Ron(vcm + vd/2) + Ron(vcm - vd/2))/2, the lag of the source, the
        input switch and S3 charging Cs; Ron(v) of the bootstrapped switch [AH]
   2. hold loop, charge on x conserved: vout = s + f(vout)/beta
@@ -114,9 +117,10 @@ class Model:
     sampling: levels, directions, s (sampled differential values), lag offsets dt = t_s - t_c,
       slope (V/s), Ron per side (arrays over the ramp samples) and the per-side input levels.
     hold: dc_vod, dc_vxd (the OTA's transfer in the hold loop), beta, sr, tau_s, t_hold.
+    channel (optional): level, vout, the whole channel's held value at each DC level.
     """
 
-    def __init__(self, sampling, hold, vcm=0.55):
+    def __init__(self, sampling, hold, vcm=0.55, channel=None):
         lv = np.asarray(sampling["level"], float)
         d = np.asarray(sampling["direction"], int)
         s = np.asarray(sampling["s"], float)
@@ -154,6 +158,17 @@ class Model:
         self.sr = in_range(float(hold["sr"]), 10e6, 2e9, "slew rate (V/s)")
         self.tau_s = in_range(float(hold["tau_s"]), 0.2e-9, 20e-9, "hold settling time constant")
         self.t_hold = in_range(float(hold["t_hold"]), 50e-9, 100e-9, "settling time in hold")
+        # the static transfer: the sampler's alone (above, the sampling bench's ideal readout) and,
+        # when the whole channel's DC staircase is given, the channel's referred back through the
+        # loop equation to the sampled value, s = vout - f(vout)/beta; the model then holds the
+        # channel's static transfer, and the part beyond the sampler and the OTA's DC sweep is a
+        # term of its own
+        self.g_sampler = self.g
+        if channel is not None:
+            vout = np.asarray(channel["vout"], float)
+            s_ch = vout - np.polyval(self.f, vout) / self.beta
+            self.g = fit_poly(channel["level"], s_ch, 5, "the channel's static transfer, referred to the sampled value")
+            in_range(self.g[-2], 0.9, 1.1, "the channel's gain dvout/dvd")
         self.delay = float(sampling.get("delay", 0.0))
         self.mismatch = {"ron_p": 0.0, "ron_n": 0.0, "offset": 0.0}
 
@@ -171,11 +186,26 @@ class Model:
         rn = np.polyval(self.ron, self.vcm - vd / 2) * (1 + self.mismatch["ron_n"])
         return self.a + self.c_eff * (rp + rn) / 2
 
+    def static_poly(self, terms):
+        """The static transfer with the terms asked for: 'static' the whole of it; 'sampler' the
+        sampler's curvature alone; 'channel' the channel's beyond the sampler's; else linear."""
+        def curvature(p):
+            p = np.array(p, float)
+            p[-2] = 0.0
+            return p
+        if "static" in terms:
+            return self.g
+        out = np.array([self.g[-2], 0.0])
+        if "sampler" in terms:
+            out = np.polyadd(out, curvature(self.g_sampler))
+        if "channel" in terms:
+            out = np.polyadd(out, curvature(np.polysub(self.g, self.g_sampler)))
+        return out
+
     def held(self, vd, dvd, terms=("static", "ron", "ota", "settle")):
         vd = np.asarray(vd, float)
         dvd = np.asarray(dvd, float)
-        g = self.g if "static" in terms else np.array([0, 0, self.g[-2], 0])
-        s = np.polyval(g, vd) - self.tau(vd, "ron" in terms) * dvd
+        s = np.polyval(self.static_poly(terms), vd) - self.tau(vd, "ron" in terms) * dvd
         f = self.f if "ota" in terms else np.array([0, 0, 0, 0, self.f[-2], 0])
         v = s.copy()
         for _ in range(8):                      # vout = s + f(vout)/beta, a contraction
@@ -222,7 +252,9 @@ def db(x):
 DISTORTION_BUDGET = [
     ("ota", "OTA gain over the swing", -76.0, "in phase"),
     ("settle", "slewing and settling", -86.0, "in phase"),
-    ("static", "static residual of the sampler (injection, MIM, junctions)", -86.0, "in phase"),
+    ("sampler", "static residual of the sampler (injection, MIM, junctions)", -86.0, "in phase"),
+    ("channel", "the channel's static transfer beyond the sampler and the OTA's DC sweep "
+                "(not split further; under the static budget)", -86.0, "in phase"),
     ("ron", "Ron(vin) tracking (sampling phase)", -78.0, "quadrature"),
 ]
 

@@ -6,6 +6,8 @@ signoff supplies, so the drawn core is characterised extracted:
   sampling   the core with the clock generator and bias, sampling DC levels and ramps, read out
              in hold by an ideal source: static transfer, lag, Ron(vin), pedestal, clock edges
   device     S3 and the input switch (the netlist's own fingers): beta, VT, charges; Cs
+  channel    the whole channel (cells/abish_th.sp, benches/fixture.sp) sampling a DC staircase:
+             its static transfer, from which the sampler's static term in the chain is referred
   hold       the channel held in hold (benches/loop.sp's circuit): .noise with the loop closed,
              the OTA's input over the output swing, beta and the loop's unity gain, a slew step
   offset     each OTA device's threshold sensitivity (gate-resistor noise at 1 Hz)
@@ -34,6 +36,7 @@ from abish.fft import bin_powers, held_samples, sfdr_db     # noqa: E402
 from abish.waveform import read_wrdata                      # noqa: E402
 
 LEVELS = np.linspace(-0.5, 0.5, 7)    # sampled differential levels, -FS..+FS
+CHANNEL_LEVELS = np.linspace(-0.5, 0.5, 9)   # the channel's DC staircase (a degree-5 fit)
 RAMP = 1.5e7                          # V/s differential, twice the tone's largest slope
 FS = 5e6
 AMPLITUDE = 0.5                       # differential amplitude of the specification's tone
@@ -122,6 +125,7 @@ def main():
     boot = float(np.mean(np.concatenate([smp["boot_p"][~ramps], smp["boot_n"][~ramps]])))
     dev = mb.run_devices(rundir, netlist, smp["p1_high"], vcmi, boot, [0.3, 0.55, 0.8])
     hold = mb.run_hold(rundir, netlist)
+    chan = mb.run_channel(rundir, CHANNEL_LEVELS)
     sens = mb.run_offset(rundir, netlist, temp)
     sr, tau_s = slew_and_tau(hold)
     t_hold = T_READ - float(np.mean(smp["t_p2"] - smp["t_rise"]))
@@ -131,7 +135,8 @@ def main():
          "vin_p": smp["vin_p"][ramps], "vin_n": smp["vin_n"][ramps],
          "ron_p": smp["ron_p"][ramps], "ron_n": smp["ron_n"][ramps], "delay": delay},
         {"dc_vod": hold["dc_vod"], "dc_vxd": hold["dc_vxd"], "beta": hold["beta_hold"],
-         "sr": sr, "tau_s": tau_s, "t_hold": t_hold})
+         "sr": sr, "tau_s": tau_s, "t_hold": t_hold},
+        channel=chan)
 
     # --- parameters
     note(f"model of corner {corner}: parameters from this run's block simulations "
@@ -147,8 +152,14 @@ def main():
              f"{am.ron_triode(c['beta'], c['vgs'], c['vt']):.1f} ohm (beta {c['beta'] * 1e3:.2f} mA/V2, "
              f"VT {c['vt']:.3f} V, Vgs {c['vgs']:.3f} V); in circuit {np.polyval(model.ron, lv):.1f} ohm")
     g = model.g
-    note(f"static transfer G(vd) = {g[3] * 1e3:+.4f} mV + {g[2]:.6f} vd {g[1] * 1e3:+.4f}e-3 vd^2 "
-         f"{g[0] * 1e3:+.4f}e-3 vd^3")
+    g = model.g_sampler
+    note(f"the sampler's static transfer (sampling bench) G(vd) = {g[3] * 1e3:+.4f} mV + {g[2]:.6f} vd "
+         f"{g[1] * 1e3:+.4f}e-3 vd^2 {g[0] * 1e3:+.4f}e-3 vd^3")
+    fit_err = chan["vout"] - model.held(chan["level"], 0 * chan["level"], ("static", "ota"))
+    note("the channel's DC staircase (channel bench, read as the sine bench reads): held - input at "
+         + ", ".join(f"{lv:+.3f}" for lv in chan["level"]) + " V: "
+         + ", ".join(f"{(v - lv) * 1e3:+.4f}" for lv, v in zip(chan["level"], chan["vout"]))
+         + f" mV; the model's static chain meets them within {np.abs(fit_err).max() * 1e6:.2f} uV")
     note(f"hold loop: beta {model.beta:.4f}, unity gain {hold['f_u_hz'] / 1e6:.1f} MHz, PM "
          f"{hold['pm_deg']:.1f} deg, output CM {hold['vout_cm_v']:.4f} V (vocm {hold['vocm_v']:.4f}); "
          f"slew {sr / 1e6:.0f} V/us, settling tau {tau_s * 1e9:.2f} ns, {t_hold * 1e9:.1f} ns to the read")

@@ -172,7 +172,8 @@ def sampling_schedule(levels, slope, t_off=1.5e-9, t_pre=15e-9, t_post=5e-9):
 
     Returns (samples, pwl lines, tstop): samples is a list of (period, level, direction) and
     direction 0, +1 or -1; the ramp runs at `slope` V/s (differential) from t_pre before to t_post
-    after clk's rising edge + t_off. Levels change in mid-hold, when the input is not sampled."""
+    after clk's rising edge + t_off. Each level (or ramp start) is set 50 ns before clk's rising
+    edge, in the middle of the track phase: some 30 time constants of the sampling network."""
     samples = [(0, 0.0, 0), (1, 0.0, 0), (2, 0.0, 0)]             # warm-up: bootstraps, bias
     k = 3
     for level in levels:
@@ -183,7 +184,7 @@ def sampling_schedule(levels, slope, t_off=1.5e-9, t_pre=15e-9, t_post=5e-9):
     for period, level, direction in samples:
         t_rise = T_CLK0 + period * PERIOD
         t_c = t_rise + t_off
-        t_move = t_rise - PERIOD / 2 + 50e-9        # mid-hold of the period before
+        t_move = t_rise - PERIOD / 2 + 50e-9        # mid-track, 50 ns before the sampling edge
         start = level - direction * slope * t_pre
         end = level + direction * slope * t_post
         if t_move > pts[-1][0]:
@@ -478,3 +479,48 @@ def run_offset(rundir, netlist, temp_c):
             raise BenchError(f"hold_offset.sp: no noise line {key}")
         sens.append((name, w, l, pol, table[key] / (4 * kt * 1.0 * band) ** 0.5))
     return sens
+
+
+# --- the whole channel at DC ----------------------------------------------------------------------
+
+FIRST_HOLD = 19          # the sine record's first hold (benches/sine.sp: 5.198 us = 1.3 us + 19 periods + 98 ns)
+T_READ = 98e-9           # read 98 ns into each hold, as the sine bench
+
+
+def channel_schedule(levels):
+    """The staircase of benches/model/channel.sp: level j held from 5 ns into the track phase
+    before hold FIRST_HOLD + j to the next level; the input sits at the first level before.
+    Returns (read times, pwl lines, tstop)."""
+    pts = [(0.0, float(levels[0]))]
+    reads = []
+    for j, level in enumerate(levels):
+        t_rise = T_CLK0 + (FIRST_HOLD + j) * PERIOD
+        if j:
+            t_move = t_rise - PERIOD / 2 + 5e-9
+            pts += [(t_move, pts[-1][1]), (t_move + 1e-9, float(level))]
+        reads.append(t_rise + T_READ)
+    tstop = reads[-1] + 2e-9
+    pts.append((tstop, pts[-1][1]))
+
+    def pwl(scale):
+        return " ".join(f"{t:.6e} {VCM_IN + scale * v:.9f}" for t, v in pts)
+
+    lines = ["* input staircase of benches/model/channel.sp, typed out by benches/model_blocks.py",
+             f"Vsp srcp 0 PWL({pwl(0.5)})", f"Vsn srcn 0 PWL({pwl(-0.5)})"]
+    return np.array(reads), lines, tstop
+
+
+def run_channel(rundir, levels):
+    reads, lines, tstop = channel_schedule(levels)
+    write(rundir, "channel_input.sp", "\n".join(lines) + "\n")
+    deck = write(rundir, "channel.sp", deck_text("benches/model/channel.sp", {
+        "SIGNOFF_HEADER": env("SIGNOFF_HEADER"), "SIGNOFF_NETLIST": env("SIGNOFF_NETLIST"),
+        "THTOP": os.path.join(ROOT, "cells", "abish_th.sp"),
+        "FIXTURE": os.path.join(ROOT, "benches", "fixture.sp"), "TSTOP": f"{tstop:.6e}"}))
+    run_ngspice(deck, "channel.log")
+    try:
+        t, (vd,) = read_wrdata(os.path.join(rundir, "channel.dat"), nvec=1)
+        held = sample_at(t, vd, reads)
+    except WaveformError as e:
+        raise BenchError(str(e))
+    return {"level": np.asarray(levels, float), "vout": np.asarray(held, float)}

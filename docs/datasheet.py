@@ -7,6 +7,7 @@ build/signoff/abish_core (told apart by their names). It reads, under RUN:
   spec/values.csv                      rows sfdr, settling, offset (row, where, value, unit, netlist)
   spec/sine/tt/sine.dat                the 64 held samples, through abish.fft  -> spectrum.png
   spec/model/tt/model_spectrum.csv     the model's 4096-point spectrum         -> spectrum.png
+  spec/model/*/model_table.md          the model's split against its budgets  -> figures.md
   spec/step/ss_cold/step.dat           differential output of the step bench   -> settling.png
   spec/offset/*_sample_*/post.log      one offset_mv a seed                    -> offset_hist.png
   spec/startup/*_tramp_*/startup.dat   bias current and VDD                    -> startup.png
@@ -21,8 +22,8 @@ report.json, and the list of plots with docs/layout.png beside them.
 The numbers drawn from a data file are checked against values.csv where a row holds them (SFDR
 at tt, settling at ss_cold, offset mean and sigma), so a folder that mixes runs stops here.
 A missing or garbled folder or file stops the script with its reason and exit status 1; the
-model's file too, unless --allow-missing-model is given, when spectrum.png shows the transistor
-panel alone and says so. The files are made in a temporary folder and replace those in OUT only
+model's files too, unless --allow-missing-model is given, when spectrum.png shows the transistor
+panel alone and figures.md says that the model's table is missing. The files are made in a temporary folder and replace those in OUT only
 when all of them are made.
 """
 import argparse
@@ -437,7 +438,30 @@ def inputs_against_tree(inputs):
     return same, differ, absent
 
 
-def write_figures(runs, made, out, final_out):
+def model_tables(run, allow_missing_model):
+    """The model bench's table (spec/model/CORNER/model_table.md, as the bench wrote it) at each
+    corner the run modelled: every error term against its budget, the noise and offset split."""
+    folders = sorted(glob.glob(os.path.join(run, "spec", "model", "*", "model_table.md")))
+    if not folders:
+        if allow_missing_model:
+            return ["## The model's split against the error budget", "",
+                    "No model table in this run (spec/model/*/model_table.md is missing).", ""]
+        raise DatasheetError(f"{run}: no spec/model/*/model_table.md: the model bench is not in this run "
+                             "(--allow-missing-model makes the rest and says so)")
+    lines = ["## The model's split against the error budget", "",
+             "The model bench's table at each corner it ran (benches/model.py; figures from the model, "
+             "its parameters from block simulations with the core extracted), as written in the run:", ""]
+    for path in folders:
+        corner = os.path.basename(os.path.dirname(path))
+        with open(path) as fh:
+            body = fh.read().rstrip()
+        if not body:
+            raise DatasheetError(f"{path}: empty")
+        lines += [f"### {corner}", "", "```", body, "```", ""]
+    return lines
+
+
+def write_figures(runs, made, out, final_out, allow_missing_model=False):
     table = io.StringIO()
     errors = io.StringIO()
     whole = [os.path.abspath(runs[name]) for name in ("abish", "abish_core")]
@@ -463,6 +487,7 @@ def write_figures(runs, made, out, final_out):
         if absent:
             text += f"; not in this tree: {', '.join(absent)}"
         lines += [text + ".", ""]
+    lines += model_tables(runs["abish"], allow_missing_model)
     lines += ["## Plots", ""]
     for name, what in made:
         lines.append(f"- [{name}]({name}): {what}")
@@ -488,7 +513,7 @@ def make(runs, tmp, out, allow_missing_model):
     made.append(("settling.png", plot_settling(run, values, tmp)))
     made.append(("offset_hist.png", plot_offset(run, values, tmp)))
     made.append(("startup.png", plot_startup(run, tmp)))
-    write_figures(runs, made, tmp, out)
+    write_figures(runs, made, tmp, out, allow_missing_model)
     return note
 
 

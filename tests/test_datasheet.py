@@ -82,6 +82,8 @@ def make_run(top):
     write(os.path.join(run, "spec", "model", "tt", "model_spectrum.csv"),
           "# the model's 4096-point spectrum (made by tests/test_datasheet.py)\nbin,dbc\n"
           + "".join(f"{b},{d}\n" for b, d in enumerate(dbc)))
+    write(os.path.join(run, "spec", "model", "tt", "model_table.md"),
+          "model of corner tt (made by tests/test_datasheet.py)\n  OTA gain over the swing: H3 -102.3 dBc (budget -76)\n")
     write(os.path.join(run, "spec", "values.csv"), "\n".join(values) + "\n")
     write(os.path.join(run, "report.json"), json.dumps({"verdict": "OPEN", "inputs": {}}))
     write(os.path.join(run, "netlists", "abish_core.spice"), "")
@@ -124,6 +126,19 @@ def test_plots_and_table_from_a_small_run(made):
     assert "| lu_b_margin | >= 0 | 11 at tt |" in md
     assert "| noise | <= 200 | no value in this run |" in md
     assert "note" not in done.stdout
+    assert "### tt\n\n```\nmodel of corner tt (made by tests/test_datasheet.py)\n  OTA gain over the swing: H3 -102.3 dBc (budget -76)\n```" in md
+
+
+def test_missing_model_table_fails_unless_allowed(tmp_path):
+    run = make_run(str(tmp_path))
+    os.remove(os.path.join(run, "spec", "model", "tt", "model_table.md"))
+    done = datasheet(tmp_path)
+    assert done.returncode == 1
+    assert "no spec/model/*/model_table.md" in done.stderr
+    done = datasheet(tmp_path, "--allow-missing-model")
+    assert done.returncode == 0, done.stderr
+    with open(tmp_path / "sheet" / "figures.md") as fh:
+        assert "No model table in this run" in fh.read()
 
 
 def test_missing_run_folder_fails(tmp_path):

@@ -89,7 +89,8 @@ FS, N, C = 5e6, 4096, 1983
 A = 0.5
 
 
-def synthetic(r0=45.0, r1=20.0, r2=40.0, c_eff=2.0e-12, a=0.5e-9, g3=0.0, f3=0.0, shuffle=False):
+def synthetic(r0=45.0, r1=20.0, r2=40.0, c_eff=2.0e-12, a=0.5e-9, g3=0.0, f3=0.0, shuffle=False,
+              channel=None):
     """Block-bench data of a channel whose Ron(v) = r0 + r1 (v - vcm) + r2 (v - vcm)^2, lag
     a + c_eff Ron, static transfer vd + g3 vd^3 and OTA input f(v) = -v/3000 + f3 v^3."""
     vcm, k = 0.55, 1.5e7
@@ -125,7 +126,7 @@ def synthetic(r0=45.0, r1=20.0, r2=40.0, c_eff=2.0e-12, a=0.5e-9, g3=0.0, f3=0.0
             smp[key] = smp[key][o2]
         o3 = np.random.default_rng(5).permutation(vod.size)
         hold["dc_vod"], hold["dc_vxd"] = hold["dc_vod"][o3], hold["dc_vxd"][o3]
-    return am.Model(smp, hold)
+    return am.Model(smp, hold, channel=channel)
 
 
 def test_fit_recovers_the_network():
@@ -171,6 +172,47 @@ def test_ota_cubic_gives_its_third_harmonic():
     m = synthetic(f3=-2e-4)
     _, h3 = am.term_dbc(m, N, C, A, FS, 0.0, ("ota",))
     assert am.db(h3) == pytest.approx(20 * math.log10(2e-4 * A ** 2 / (4 * 0.78)), abs=0.1)
+
+
+def chain_static(m, levels):
+    return m.held(levels, 0 * levels, ("static", "ota"))
+
+
+def test_a_channel_staircase_that_the_blocks_explain_adds_no_term():
+    # the staircase the sampler and the OTA alone would give: the 'channel' term stays silent
+    # and the whole record is the one without the staircase
+    base = synthetic(g3=3e-5, f3=-2e-4)
+    levels = np.linspace(-0.5, 0.5, 9)
+    m = synthetic(g3=3e-5, f3=-2e-4, channel={"level": levels, "vout": chain_static(base, levels)})
+    spur, _ = am.term_dbc(m, N, C, A, FS, 0.0, ("channel",))
+    assert spur < -160
+    assert m.record(N, C, A, FS) == pytest.approx(base.record(N, C, A, FS), abs=1e-9)
+
+
+def test_a_channel_cubic_beyond_the_blocks_is_its_own_term():
+    # the channel holds e3 vd^3 more than the blocks explain: the 'channel' term's third harmonic
+    # is e3 A^2 / 4 against the tone
+    base = synthetic(f3=-2e-4)
+    levels = np.linspace(-0.5, 0.5, 9)
+    e3 = -1e-4
+    m = synthetic(f3=-2e-4, channel={"level": levels, "vout": chain_static(base, levels) + e3 * levels ** 3})
+    _, h3 = am.term_dbc(m, N, C, A, FS, 0.0, ("channel",))
+    assert am.db(h3) == pytest.approx(20 * math.log10(1e-4 * A ** 2 / 4), abs=0.05)
+
+
+def test_a_channel_staircase_too_short_for_its_fit_fails():
+    levels = np.linspace(-0.5, 0.5, 5)
+    with pytest.raises(am.ModelError):
+        synthetic(channel={"level": levels, "vout": levels})
+
+
+def test_channel_staircase_reads_where_the_sine_bench_reads():
+    reads, lines, tstop = mb.channel_schedule([-0.5, 0.0, 0.5])
+    assert reads == pytest.approx([5.198e-6, 5.398e-6, 5.598e-6], abs=1e-15)
+    assert tstop > reads[-1]
+    # the second level (0 V) arrives 5 ns into the track phase before its hold (5.3 us)
+    assert "5.205000e-06 0.300000000 5.206000e-06 0.550000000" in lines[1]
+    assert "5.205000e-06 0.800000000 5.206000e-06 0.550000000" in lines[2]
 
 
 def test_a_lag_fit_out_of_range_fails():

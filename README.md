@@ -10,8 +10,10 @@ no gate-source, gate-drain or drain-source voltage exceeds 1.32 V at any corner.
 
 State: the corners are closed (the five named corners and the crossings, docs/crossings.md) and
 the core is drawn (layout/core.py): every channel row below is simulated with the drawn core
-extracted, the other blocks on their schematics. The Python error and noise model and the
-datasheet are not built yet; their rows stand in signoff/pending.
+extracted, the other blocks on their schematics. The Python error and noise model
+(abish/model.py) is fitted by the model bench (benches/model.py) from block simulations at the
+corner, the core extracted; it makes the noise row, the model's agreement with the transistors
+and the SNDR stretch row.
 
 ## Block diagram
 
@@ -207,7 +209,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
 ranges, docs/crossings.md), `make ripple` (the sine record with 10 mV of 1 MHz ripple on VDD,
-docs/ripple.md), `make layout-png` (docs/layout.png).
+docs/ripple.md), `make model-all` (the model bench at all five corners, docs/model.md),
+`make datasheet` (the datasheet's plots and figures, docs/datasheet/, from the folders of the
+last `make signoff` or `make test`), `make layout-png` (docs/layout.png).
 
 ## Layout of the repository
 
@@ -218,9 +222,10 @@ docs/ripple.md), `make layout-png` (docs/layout.png).
   timing, core_stress, ripple), benches/fixture.sp (supply ramp, source impedance, clock
   resistor, next-stage loads), benches/inner_loops.py (the OTA's inner loops);
   benches/blocks/: the block benches; benches/crossings.toml and ripple.toml: configurations
-  outside CI.
+  outside CI; benches/model.py, the model bench (a command bench), with its block simulations
+  in benches/model_blocks.py and their decks in benches/model/.
 - abish/: product code called by the benches' post scripts (FFT, settling, offset, device
-  stress, clock-phase timing, waveform readers); tests/: their pytest cases, inputs in
+  stress, clock-phase timing, waveform readers) and the error and noise model (model.py); tests/: their pytest cases, inputs in
   tests/cases/ (written by tests/cases/make_cases.py), the planted faults in tests/faults/.
 - signoff/: abish.limits.toml and abish_core.limits.toml (equal copies of the locked limits),
   abish.toml and abish_core.toml (benches, cells, faults, the project's own rows), pending.

@@ -190,3 +190,29 @@ tt (the helper's runs); inner loops at tt, ss_hot, ss_cold, ff_hot; function 0.9
 (ngspice's cph) started a turn up, and benches/inner_loops.py printed 180 + 282.5 deg: a met row
 on a meaningless figure (the margin is 102.5 deg). Fix: the bench takes the margin in its
 principal range (-180, 180] and says when it wrapped; a pytest case holds the wrap.
+
+**F23. The model missed the transistors' SFDR by 3.5 dB at tt.** The model bench's first build
+took the static transfer from its block benches alone: the sampler's (sampling bench, an ideal
+readout in place of the OTA) and the OTA's input over the output swing (hold deck, a DC sweep of
+the sampled value with cmfb tied through 10 Mohm to the level an ideal SC CMFB settles to). It read 102.24 dB on the
+64-point, 31-cycle record against the transistors' 98.76 dB (the bench's own sine run, bin 29),
+a gap of 3.48 dB against the 3 dB limit (`signoff sim signoff/abish.toml model --corner tt`,
+2026-12-25). Cause: the channel's static transfer is more curved than the two blocks' together.
+The track bench's five held levels at tt gave a cubic near -1.6e-4 /V^2 (about -100 dBc of third
+harmonic), the blocks' chain -1.2e-4 (-102.3 dBc); the transistors' third harmonic sits within 2
+deg of the OTA term's phase, so it is a static, in-phase term. The sampling bench with the real
+OTA and CMFB in place of its readout showed why the chain can not stand in for it: its output
+common mode climbs from 0.22 V to 0.60 V over the first 20 periods through the switched-capacitor
+CMFB, so the hold loop's curvature depends on where that settles. Fix: a channel bench
+(benches/model/channel.sp): the whole channel, started as the sine bench starts it, samples a
+nine-level DC staircase from the sine record's first hold and is read as the sine bench reads.
+The model refers those held values back through the loop equation to the sampled value, so the
+chain holds the channel's static transfer, and the part the sampler and the OTA's DC sweep do
+not explain is its own term in the table (-112.1 dBc at tt, -91.1 dBc at ss_hot). With it the
+model reads 99.88 dB at tt (gap 1.12 dB; run outside signoff with signoff's tt files, the
+transistors' 98.76 dB from the run above) and 77.03 dB at ss_hot (`signoff sim ... model
+--corner ss_hot`, 2026-12-25). It costs the bench 1.6 min at tt and 1.7 min at ss_hot (4.0 min
+there in all, against 5). The transistors' figure, checked once at a tighter tolerance (the
+sine deck with reltol 1e-5 in place of 1e-4, through ngspice with signoff's tt files, 9.0 min on
+one thread, 2026-12-25): 100.00 dB, 1.24 dB above the 1e-4 run; the model's 99.88 dB lies 0.12 dB
+from it. The model bench and CI keep reltol 1e-4, so the row compares figures made alike.
