@@ -44,7 +44,9 @@ ripple: layout
 	  } > docs/ripple.md; cat docs/ripple.md; exit $$status
 
 # outside CI: the model bench at all five corners, side by side (one thread each); the runs stay
-# under build/model/, their tables and figures go in docs/model.md with the command that made them
+# under build/model/, their tables and figures go in docs/model.md with the command that made them.
+# A corner counts as run when the bench printed its figures: signoff sim's own exit status also
+# reflects rows that belong to other corners (model_sfdr is a tt row)
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-all: layout
 	@mkdir -p build/model; for c in $(MODEL_CORNERS); do \
@@ -55,9 +57,10 @@ model-all: layout
 	    echo "\`signoff sim signoff/abish.toml model --corner C\` for each corner (benches/model.py; the core"; \
 	    echo "extracted, the other blocks schematic; figures from the model). Each run's notes and figures, as printed:"; \
 	    for c in $(MODEL_CORNERS); do echo; echo "## $$c"; echo; echo '```'; \
-	      if [ "$$(cat build/model/$$c.rc)" = 0 ]; then grep -h -E '^(# |[a-z_0-9]+ = )' build/model/$$c/spec/model/$$c/command.log; \
-	      else echo "run failed (exit $$(cat build/model/$$c.rc)); see build/model/$$c.log"; tail -3 build/model/$$c.log; fi; \
-	      echo '```'; [ "$$(cat build/model/$$c.rc)" = 0 ] || status=1; done; } > docs/model.md; exit $$status
+	      log=build/model/$$c/spec/model/$$c/command.log; \
+	      if grep -q '^noise_uvrms = ' $$log 2>/dev/null; then grep -h -E '^(# |[a-z_0-9]+ = )' $$log; \
+	      else echo "the model bench failed (signoff sim exit $$(cat build/model/$$c.rc)); see build/model/$$c.log"; tail -3 build/model/$$c.log; status=1; fi; \
+	      echo '```'; done; } > docs/model.md; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

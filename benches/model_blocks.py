@@ -25,6 +25,9 @@ class BenchError(Exception):
     pass
 
 
+OP_FALLBACKS = []        # decks whose operating point came from ngspice's transient fallback
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -40,13 +43,24 @@ def run_ngspice(deck_path, log_name):
         fh.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"ngspice exited {run.returncode} on {os.path.basename(deck_path)} (see {log_name})")
-    text = run.stdout + run.stderr
-    for bad in ("Transient op started", "Error:", "doAnalyses:", "simulation(s) aborted",
+    judge_output(run.stdout + run.stderr, os.path.basename(deck_path), log_name)
+    return run.stdout
+
+
+def judge_output(text, deck, log_name):
+    """ngspice's output of one deck: any error or failed analysis raises BenchError."""
+    if "Transient op started" in text:
+        # ngspice's last resort for an operating point: it ramps the sources in a transient; the
+        # point it reaches is used when it says so, and the bench notes it (as signoff does)
+        if "Transient op finished successfully" not in text:
+            raise BenchError(f"{deck}: ngspice's transient operating point did not "
+                             f"finish (see {log_name})")
+        OP_FALLBACKS.append(deck)
+    for bad in ("Error:", "doAnalyses:", "simulation(s) aborted",
                 "Timestep too small", "timestep too small", "solution failed", "operating point failed",
                 " failed!"):
         if bad in text:
-            raise BenchError(f"{os.path.basename(deck_path)}: ngspice said '{bad}' (see {log_name})")
-    return run.stdout
+            raise BenchError(f"{deck}: ngspice said '{bad}' (see {log_name})")
 
 
 def figures(stdout, names, deck):

@@ -251,3 +251,21 @@ def test_non_finite_fit_data_fails():
 def test_too_few_points_fail():
     with pytest.raises(am.ModelError):
         am.fit_poly([0, 1, 1], [0, 1, 1], 2, "test")
+
+
+def test_a_transient_operating_point_is_used_only_when_it_finished():
+    mb.OP_FALLBACKS.clear()
+    done = ("Warning: source stepping failed\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\n")
+    mb.judge_output(done, "hold_offset.sp", "hold_offset.log")
+    assert mb.OP_FALLBACKS == ["hold_offset.sp"]
+    with pytest.raises(mb.BenchError):
+        mb.judge_output("Warning: source stepping failed\nNote: Transient op started\n", "hold.sp", "hold.log")
+    mb.OP_FALLBACKS.clear()
+
+
+@pytest.mark.parametrize("said", ["Error: no such vector vod", "doAnalyses: TRAN:  Timestep too small",
+                                  "simulation(s) aborted"])
+def test_an_ngspice_error_fails_the_deck(said):
+    with pytest.raises(mb.BenchError):
+        mb.judge_output(f"Note: something\n{said}\n", "channel.sp", "channel.log")
