@@ -216,3 +216,19 @@ there in all, against 5). The transistors' figure, checked once at a tighter tol
 sine deck with reltol 1e-5 in place of 1e-4, through ngspice with signoff's tt files, 9.0 min on
 one thread, 2026-12-25): 100.00 dB, 1.24 dB above the 1e-4 run; the model's 99.88 dB lies 0.12 dB
 from it. The model bench and CI keep reltol 1e-4, so the row compares figures made alike.
+
+**F24. The first clock edge after a stopped clock puts 1.3148 V on two CMFB switches (open).**
+The CI run of b30b76e (after the OTA of F21) read the device_voltage row at 1.3148 V at ff_hot
+(row 1.32 V, met; design budget 1.30 V, missed): |Vgs| of the CMFB's PMOS refresh switches
+XS3PP/XS3NP at 5101.24 ns, the first clk edge of the `stress` bench, which holds the clock in
+track until 5.1 us. Read from that run's stress.raw: through the stopped clock the output common
+mode rests at 0.164 V (cmfb 0.704 V against vbcm 0.644 V from 1.5 us on, steady, so not a
+leak but the state power-up left: without clock edges the switched-capacitor CMFB has no DC
+information), the refresh plate trp sits at the output, and the p1 edge kicks it below ground
+while p2b is still at vddl. With the earlier OTA the stress bench's worst device was 1.2905 V in
+the core, so the output stage of F21 moved that resting state. Cause: nothing defines the output
+common mode while the clock is stopped. Not mended in this release (the row is met, its margin 5
+mV); the fix in view is a DC definition of cmfb with the clock stopped (for example cmfb to vbcm
+in track, where the OTA's replica makes vbcm the level for output CM = vocm), which changes the
+CMFB's operation and needs the whole channel re-run. The datasheet lists it under the limits of
+this release.

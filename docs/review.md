@@ -50,3 +50,4 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Rz 650 ohm, Cc 2.7 pF, 1.5 pF of output load a side | the noise row at ss_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | row met; the hold and total budgets (135 and 160 uV) missed (README) |
 | margin-wrap | an inner loop's margin read 462 deg from ngspice's continuous phase | the bench takes the margin in (-180, 180] and says when it wrapped (docs/failures.md F22) | tests/test_benches.py test_inner_loop_margin_is_taken_in_its_principal_range | handled |
 | model-static | the model's static transfer came from two block benches (sampler with an ideal readout, the OTA's DC sweep with cmfb tied to an ideal CMFB's level) and missed the channel's by 2.2 dB of third harmonic, putting the model 3.5 dB from the transistors at tt | the model bench's channel bench samples a nine-level DC staircase with the whole channel; the model holds its static transfer and prints the part the blocks do not explain as its own term (docs/failures.md F23) | tests/test_model.py (a staircase the blocks explain adds no term; a cubic beyond them is its own term; a staircase too short for its fit fails; the staircase is read where the sine bench reads); the model bench at tt in signoff run (sfdr_gap_db) | see README |
+| stopped-clock | with the clock held in track through power-up the output CM rests at 0.16 V at ff_hot, and the first clock edge puts 1.3148 V on the CMFB's PMOS refresh switches (design budget 1.30 V) | open: a DC definition of cmfb with the clock stopped (docs/failures.md F24) | `stress` bench, all corners (signoff run): row device_voltage, 1.3148 V at ff_hot | row met with 5 mV margin; budget missed (README, datasheet) |
