@@ -65,11 +65,13 @@ model-all: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, side by side (abish on 7 cores, the small core block on 1), whatever
-# another said; each one's output is printed in turn and the target fails at the end if any failed
+# every configuration runs, side by side (abish on 8 cores, the small core block on 1 beside it
+# for its first 6 minutes), whatever another said; each one's output is printed in turn and the
+# target fails at the end if any failed. abish had 7 cores until the CI runs of b30b76e and
+# 143f036 (1849 and 1903 s wall): the core's one core then idled for 20 minutes
 signoff: layout
 	@mkdir -p build; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  case $$n in abish) j=7;; *) j=1;; esac; \
+	  case $$n in abish) j=8;; *) j=1;; esac; \
 	  (signoff run -j $$j $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc) & done; wait; \
 	  failed=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/signoff-$$n.log; [ "$$(cat build/signoff-$$n.rc)" = 0 ] || failed="$$failed $$c"; done; \
