@@ -21,7 +21,7 @@ OUT = "docs/crossings.md"
 
 EXTREMES = ["ss_cold_bcs", "ff_hot_lv_bcs", "ff_hot_lv_wcs", "ss_hot_hv", "ff_cold_wcs"]
 RATIOED = ["sf_cold_lv", "fs_cold_lv", "sf_hot_hv", "fs_hot_hv"]
-BLOCKS = ["bias_startup", "clkgen", "switch_ron", "switch_stress", "core_sample", "ota_ac", "inner_loops"]
+BLOCKS = ["bias_startup", "clkgen", "switch_ron", "switch_stress", "core_sample", "ota_ac", "inner_loops", "loop"]
 
 PLAN = ([(b, c) for b in BLOCKS for c in EXTREMES]
         + [(b, c) for b in ("clkgen", "switch_stress", "switch_ron") for c in RATIOED]

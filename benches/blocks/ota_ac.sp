@@ -119,6 +119,11 @@ let t2ph = 180/PI*cph(t2)
 meas ac loop_ugf when t2db=0 cross=last
 meas ac ph_at find t2ph at=loop_ugf
 let pm_deg = 180 + ph_at
+* margins in their principal range (-180, 180]: ngspice's continuous phase may start a turn up
+* (docs/failures.md F22), which read 447.6 deg for a CM margin of 87.6 at a crossing
+if pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
 let beta_lf = mag(t2)/mag(a1)
 meas ac beta_est find beta_lf at=1k
 let t3 = -(v(o3p)+v(o3n))/(v(o3pi)+v(o3ni))
@@ -128,6 +133,9 @@ meas ac cm_ugf when t3db=0 cross=last
 meas ac cmph_at find t3ph at=cm_ugf
 meas ac cm_dc_db find t3db at=1k
 let cm_pm_deg = 180 + cmph_at
+if cm_pm_deg > 180
+  let cm_pm_deg = cm_pm_deg - 360
+end
 let lugf = loop_ugf/1e6
 let cugf = cm_ugf/1e6
 echo "gbw_mhz = $&gbw_mhz"
