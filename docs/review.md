@@ -45,9 +45,10 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | planning-names | project files named planning items ("second review, case 1") instead of what a row or finding guards | each row's comment and `about` says what it guards; documents cited by title and section | `grep` of signoff/, cells/, benches/, docs/ for planning names (none left, 2026-12-25) | handled |
 | comment-drift | comments disagreed with the circuit: vddl 1.28 V at 1.32 V in abish_clkgen (1.263 V simulated), S3's 300 ohm budget against abish_core's 500 ohm header, the README's switch Ron on an ideal VDD - 40 mV | abish_clkgen's header quotes its bench figures; abish_core's S3 sized within 500 ohm; the README's switch figures are on vddl as the clock generator makes it | clkgen bench (signoff run, vddl_static_drop); switch_ron block bench at the crossings (docs/crossings.md) | handled |
 | stale-fault | the channel's planted patch stopped applying when the channel top's lines moved, so its fault check errored | patch remade; tests/test_faults.py applies every planted patch with `patch --dry-run` (docs/failures.md F19) | pytest (make test); check faults in signoff run | handled |
-| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | a 4:1 rppd divider into three gates and the p1 driver: clk to p1's fall 0.49 to 0.82 ns (docs/failures.md F16) | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run); `make ripple` (10 mV at 1 MHz on VDD, outside CI): SFDR 70.3 dB at ss_cold, 81.5 dB at tt (docs/ripple.md, 2026-12-25) | met: see README |
+| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | a 4:1 rppd divider into three gates and the p1 driver: clk to p1's fall 0.49 to 0.82 ns (docs/failures.md F16) | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run); `make ripple` (10 mV at 1 MHz on VDD, outside CI): SFDR 70.3 dB at ss_cold, 81.6 dB at tt (docs/ripple.md, re-run 2026-12-26 on the OTA of F21) | met: see README |
 | hold-op-cm | the hold configuration's operating point (loop and model decks) sat at an output CM of 0.46 V in place of vocm: gate tunnelling outweighed the 1 Gohm DC path at cmfb | DC paths 100 Mohm at x, 10 Mohm at cmfb, all noiseless (docs/failures.md F20) | the loop bench prints its operating point; the model's hold deck prints vout_cm_v beside vocm_v | output CM within 1.4 mV of vocm at tt, 10 mV at ss_hot (model bench notes) |
 | noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Rz 650 ohm, Cc 2.7 pF, 1.5 pF of output load a side | the noise row at ss_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | row met; the hold and total budgets (135 and 160 uV) missed (README) |
 | margin-wrap | an inner loop's margin read 462 deg from ngspice's continuous phase | the bench takes the margin in (-180, 180] and says when it wrapped (docs/failures.md F22) | tests/test_benches.py test_inner_loop_margin_is_taken_in_its_principal_range | handled |
 | model-static | the model's static transfer came from two block benches (sampler with an ideal readout, the OTA's DC sweep with cmfb tied to an ideal CMFB's level) and missed the channel's by 2.2 dB of third harmonic, putting the model 3.5 dB from the transistors at tt | the model bench's channel bench samples a nine-level DC staircase with the whole channel; the model holds its static transfer and prints the part the blocks do not explain as its own term (docs/failures.md F23) | tests/test_model.py (a staircase the blocks explain adds no term; a cubic beyond them is its own term; a staircase too short for its fit fails; the staircase is read where the sine bench reads); the model bench at tt in signoff run (sfdr_gap_db) | see README |
 | stopped-clock | with the clock held in track through power-up the output CM rests at 0.16 V at ff_hot, and the first clock edge puts 1.3148 V on the CMFB's PMOS refresh switches (design budget 1.30 V) | open: a DC definition of cmfb with the clock stopped (docs/failures.md F24) | `stress` bench, all corners (signoff run): row device_voltage, 1.3148 V at ff_hot | row met with 5 mV margin; budget missed (README, datasheet) |
+| records-after-redesign | docs/crossings.md and docs/ripple.md were made before the OTA of F21, and the OTA block bench printed a CM margin of 447.6 deg at a crossing | both re-run on the new OTA (2026-12-26); the loop bench added to the crossings; the block bench's margins taken in (-180, 180] | `make crossings` (then `benches/crossings.py --benches ota_ac`), `make ripple` | see README: channel benches met at every crossing; OTA block bench misses its DC gain budget |
