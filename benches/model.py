@@ -35,7 +35,8 @@ from abish import model as am                               # noqa: E402
 from abish.fft import bin_powers, held_samples, sfdr_db     # noqa: E402
 from abish.waveform import read_wrdata                      # noqa: E402
 
-LEVELS = np.linspace(-0.5, 0.5, 7)    # sampled differential levels, -FS..+FS
+LEVELS = np.linspace(-0.5, 0.5, 5)    # sampled differential levels, -FS..+FS (a cubic and a
+                                      # line need 5; 7 until CI's run time was cut, 2026-12-26)
 CHANNEL_LEVELS = np.linspace(-0.5, 0.5, 9)   # the channel's DC staircase (a degree-5 fit)
 RAMP = 1.5e7                          # V/s differential, twice the tone's largest slope
 FS = 5e6
