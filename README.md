@@ -13,7 +13,10 @@ the core is drawn (layout/core.py): every channel row below is simulated with th
 extracted, the other blocks on their schematics. The Python error and noise model
 (abish/model.py) is fitted by the model bench (benches/model.py) from block simulations at the
 corner, the core extracted; it makes the noise row, the model's agreement with the transistors
-and the SNDR stretch row.
+and the SNDR stretch row. Every row of the specification is built and met (table below); the
+datasheet is docs/datasheet.md. signoff/pending holds no row. What this release leaves open is in
+the datasheet's "Limits of this release": the device-voltage margin after a stopped clock
+(docs/failures.md F24) first.
 
 ## Block diagram
 
@@ -52,8 +55,8 @@ cells/") by p1, added for the stage-1 reset (docs/failures.md F15).
 ## Results
 
 Every figure in this section comes from one run unless it names another: `.ci/run` on a clean
-clone of commit 2426dcc (2026-12-25), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF OPEN: only
-the model's two rows are open) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Its
+clone of commit 61cc90b (2026-12-26), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
+PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Its
 reports are build/signoff/abish/ and build/signoff/abish_core/ (spec/table.md, values.csv);
 the table is typed from them by `python3 docs/results.py`.
 
@@ -62,39 +65,43 @@ of the run holds abish_core's extracted netlist) and the other blocks on their s
 signoff's values.csv calls such a row "schematic", since some of its cells are. The abish_core
 rows ("layout") are the extracted core alone, driven by the channel's other blocks. The rows
 below `sndr_model` are the project's own (signoff/abish.toml, signoff/abish_core.toml); the
-worst margin is the distance to the limit at the worst corner, positive when met.
+worst margin is the distance to the limit at the worst corner, positive when met. The rows
+noise, model_sfdr and sndr_model come from the model (benches/model.py; its parameters from
+block simulations with the core extracted, at the row's corner); model_sfdr compares it with
+the transistors' SFDR from the model bench's own sine run. The datasheet (docs/datasheet.md)
+gives the same run's figures with the pins, timing and the model's split against the budgets.
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.1899 at tt | mV | tt: 0.1899 | schematic | 4.81 |
-| function | <= 5 | 0.6356 at ff_hot | mV | tt: 0.1899, ss_cold: 0.1292, ss_hot: 0.6301, ff_cold: 0.1782, ff_hot: 0.6356 | schematic | 4.364 |
-| sfdr | >= 62 | 86.76 at ss_hot | dB | tt: 104.2, ss_cold: 95.27, ss_hot: 86.76, ff_cold: 108.4, ff_hot: 94.72 | schematic | 24.76 |
-| settling | <= 0.5 | 0.007 at ss_hot | mV | tt: 0.001, ss_cold: 0.0027, ss_hot: 0.007, ff_cold: 0.0006, ff_hot: 0.0004 | schematic | 0.493 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.056, sigma 0.679: -1.980 to +2.092 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.908 |
+| function_tt | <= 5 | 0.3201 at tt | mV | tt: 0.3201 | schematic | 4.68 |
+| function | <= 5 | 0.9617 at ss_hot | mV | tt: 0.3201, ss_cold: 0.2655, ss_hot: 0.9617, ff_cold: 0.2783, ff_hot: 0.8201 | schematic | 4.038 |
+| sfdr | >= 62 | 76.69 at ss_hot | dB | tt: 98.76, ss_cold: 94.61, ss_hot: 76.69, ff_cold: 105.2, ff_hot: 85.02 | schematic | 14.69 |
+| settling | <= 0.5 | 0.034 at ss_hot | mV | tt: 0.0007, ss_cold: 0.0013, ss_hot: 0.034, ff_cold: 0.0007, ff_hot: 0.0007 | schematic | 0.466 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.053, sigma 0.695: -2.031 to +2.136 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.864 |
 | startup | <= 5 | 2.418 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.9092, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.446, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.418 | schematic | 2.582 |
-| noise | <= 200 | no value in this run | uVrms | | | |
-| supply_current | <= 1.2 | 0.6766 at tt | mA | tt: 0.6766 | schematic | 0.5234 |
-| device_voltage | <= 1.32 | 1.292 at ff_cold | V | tt: 1.179, ss_cold: 1.072, ss_hot: 1.067, ff_cold: 1.292, ff_hot: 1.29 | schematic | 0.0279 |
-| stability | >= 60 | 96.85 at ff_hot | deg | tt: 106.3, ss_cold: 103.5, ss_hot: 109.2, ff_cold: 103.8, ff_hot: 96.85 | schematic | 36.85 |
-| cm_stability | >= 45 | 125 at ff_cold | deg | tt: 127.2, ss_cold: 129.7, ss_hot: 132.9, ff_cold: 125, ff_hot: 144.6 | schematic | 79.97 |
-| model_sfdr | <= 3 | no value in this run | dB | | | |
-| sfdr_stretch | >= 66 (stretch) | 86.76 at ss_hot | dB | tt: 104.2, ss_cold: 95.27, ss_hot: 86.76, ff_cold: 108.4, ff_hot: 94.72 | schematic | 20.76 |
-| sndr_model | >= 58 (stretch) | no value in this run | dB | | | |
-| stage1_cm_stability | >= 45 | 115 at ss_hot | deg | tt: 116.7, ss_cold: 117, ss_hot: 115, ff_cold: 117.5, ff_hot: 126.4 | schematic | 70 |
-| replica_stability | >= 45 | 88.79 at ff_cold | deg | tt: 89.83, ss_cold: 90.66, ss_hot: 90.77, ff_cold: 88.79, ff_hot: 88.93 | schematic | 43.79 |
+| noise | <= 200 | 187.9 at ss_hot | uVrms | ss_hot: 187.9 | schematic | 12.08 |
+| supply_current | <= 1.2 | 0.7439 at tt | mA | tt: 0.7439 | schematic | 0.4561 |
+| device_voltage | <= 1.32 | 1.315 at ff_hot | V | tt: 1.179, ss_cold: 1.072, ss_hot: 1.102, ff_cold: 1.292, ff_hot: 1.315 | schematic | 0.0052 |
+| stability | >= 60 | 73.95 at ss_hot | deg | tt: 82.42, ss_cold: 85.06, ss_hot: 73.95, ff_cold: 81.61, ff_hot: 79.19 | schematic | 13.95 |
+| cm_stability | >= 45 | 107.7 at ff_cold | deg | tt: 109.3, ss_cold: 109.9, ss_hot: 124.8, ff_cold: 107.7, ff_hot: 115.3 | schematic | 62.67 |
+| model_sfdr | <= 3 | 1.13 at tt | dB | tt: 1.13 | schematic | 1.87 |
+| sfdr_stretch | >= 66 (stretch) | 76.69 at ss_hot | dB | tt: 98.76, ss_cold: 94.61, ss_hot: 76.69, ff_cold: 105.2, ff_hot: 85.02 | schematic | 10.69 |
+| sndr_model | >= 58 (stretch) | 65.14 at ss_hot | dB | ss_hot: 65.14 | schematic | 7.137 |
+| stage1_cm_stability | >= 45 | 61.69 at ss_hot | deg | tt: 102.5, ss_cold: 101.9, ss_hot: 61.69, ff_cold: 108.8, ff_hot: 88.47 | schematic | 16.69 |
+| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.3, ss_hot: 93.37, ff_cold: 90.38, ff_hot: 91.11 | schematic | 45.38 |
 | startup_working_current | <= 10 | 3.142 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0.9028, tt tramp=0.001: 0.9028, ss_cold tramp=1e-06: 0.4378, ss_cold tramp=0.001: 0.4378, ss_hot tramp=1e-06: 0.293, ss_hot tramp=0.001: 0.293, ff_cold tramp=1e-06: 1.289, ff_cold tramp=0.001: 1.289, ff_hot tramp=1e-06: 3.142, ff_hot tramp=0.001: 3.142 | schematic | 6.858 |
 | vddl_static_drop | >= 30 | 46.69 at ss_hot | mV | tt: 51.97, ss_cold: 46.76, ss_hot: 46.69, ff_cold: 57.29, ff_hot: 57.57 | schematic | 16.69 |
-| output_valid | >= 1.5 | 2.427 at ff_cold | ns | tt: 3.233, ss_cold: 4.98, ss_hot: 4.404, ff_cold: 2.427, ff_hot: 2.428 | schematic | 0.9266 |
-| sampling_sensitivity | <= 8 | 0.8312 at ss_cold | ps/mV | tt: 0.3447, ss_cold: 0.8312, ss_hot: 0.619, ff_cold: 0.1542, ff_hot: 0.1012 | schematic | 7.169 |
-| p1d_after_p1 | >= 0.3 | 0.5273 at ff_hot | ns | tt: 0.7552, ss_cold: 1.223, ss_hot: 1.12, ff_cold: 0.5293, ff_hot: 0.5273 | schematic | 0.2273 |
-| p1d_after_p1_max | <= 1.5 | 1.283 at ss_cold | ns | tt: 0.7768, ss_cold: 1.283, ss_hot: 1.161, ff_cold: 0.5407, ff_hot: 0.5362 | schematic | 0.2166 |
-| gap_p1d_p2 | >= 1 | 1.346 at ff_cold | ns | tt: 1.979, ss_cold: 3.442, ss_hot: 3.013, ff_cold: 1.346, ff_hot: 1.376 | schematic | 0.3461 |
-| gap_p1d_p2_max | <= 4 | 3.631 at ss_cold | ns | tt: 2.033, ss_cold: 3.631, ss_hot: 3.129, ff_cold: 1.371, ff_hot: 1.395 | schematic | 0.3688 |
-| gap_p2_p1 | >= 1 | 1.25 at ff_cold | ns | tt: 1.835, ss_cold: 3.18, ss_hot: 2.806, ff_cold: 1.25, ff_hot: 1.293 | schematic | 0.2503 |
-| gap_p2_p1_max | <= 4 | 3.353 at ss_cold | ns | tt: 1.885, ss_cold: 3.353, ss_hot: 2.916, ff_cold: 1.274, ff_hot: 1.312 | schematic | 0.6467 |
-| gate_edge_fastest | >= 0.2 | 0.2472 at ff_cold | ns | tt: 0.3316, ss_cold: 0.4474, ss_hot: 0.4487, ff_cold: 0.2472, ff_hot: 0.2588 | schematic | 0.04718 |
-| gate_edge_slowest | <= 1 | 0.8995 at ss_cold | ns | tt: 0.6385, ss_cold: 0.8995, ss_hot: 0.8787, ff_cold: 0.4816, ff_hot: 0.5066 | schematic | 0.1005 |
-| core_device_voltage | <= 1.32 | 1.29 at ff_hot | V | tt: 1.173, ss_cold: 1.07, ff_hot: 1.29 | layout | 0.0295 |
+| output_valid | >= 1.5 | 2.44 at ff_cold | ns | tt: 3.262, ss_cold: 5.036, ss_hot: 4.46, ff_cold: 2.44, ff_hot: 2.45 | schematic | 0.9401 |
+| sampling_sensitivity | <= 8 | 0.8554 at ss_cold | ps/mV | tt: 0.3707, ss_cold: 0.8554, ss_hot: 0.619, ff_cold: 0.1692, ff_hot: 0.1176 | schematic | 7.145 |
+| p1d_after_p1 | >= 0.3 | 0.5269 at ff_hot | ns | tt: 0.755, ss_cold: 1.223, ss_hot: 1.119, ff_cold: 0.5293, ff_hot: 0.5269 | schematic | 0.2269 |
+| p1d_after_p1_max | <= 1.5 | 1.284 at ss_cold | ns | tt: 0.7771, ss_cold: 1.284, ss_hot: 1.161, ff_cold: 0.5406, ff_hot: 0.5357 | schematic | 0.2165 |
+| gap_p1d_p2 | >= 1 | 1.346 at ff_cold | ns | tt: 1.979, ss_cold: 3.442, ss_hot: 3.013, ff_cold: 1.346, ff_hot: 1.375 | schematic | 0.3457 |
+| gap_p1d_p2_max | <= 4 | 3.631 at ss_cold | ns | tt: 2.033, ss_cold: 3.631, ss_hot: 3.129, ff_cold: 1.371, ff_hot: 1.395 | schematic | 0.3693 |
+| gap_p2_p1 | >= 1 | 1.251 at ff_cold | ns | tt: 1.835, ss_cold: 3.18, ss_hot: 2.808, ff_cold: 1.251, ff_hot: 1.293 | schematic | 0.2508 |
+| gap_p2_p1_max | <= 4 | 3.354 at ss_cold | ns | tt: 1.885, ss_cold: 3.354, ss_hot: 2.92, ff_cold: 1.275, ff_hot: 1.312 | schematic | 0.6457 |
+| gate_edge_fastest | >= 0.2 | 0.2482 at ff_cold | ns | tt: 0.3282, ss_cold: 0.4476, ss_hot: 0.4485, ff_cold: 0.2482, ff_hot: 0.2593 | schematic | 0.04819 |
+| gate_edge_slowest | <= 1 | 0.9012 at ss_cold | ns | tt: 0.6392, ss_cold: 0.9012, ss_hot: 0.881, ff_cold: 0.4824, ff_hot: 0.5077 | schematic | 0.09883 |
+| core_device_voltage | <= 1.32 | 1.29 at ff_hot | V | tt: 1.173, ss_cold: 1.071, ff_hot: 1.29 | layout | 0.0299 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
 
@@ -102,11 +109,11 @@ Netlists of build/signoff/abish: extracted abish_core; schematic abish_bias, abi
 Netlists of build/signoff/abish_core: extracted abish_core; schematic none.
 
 Interface timing (the `timing` bench, whole channel with the extracted core, DC +FS input):
-- sampling instant: p1's mid-fall 0.49 ns (ff_cold) to 0.82 ns (ss_cold) after clk's mid-rise;
-  it moves by 0.10 to 0.83 ps per mV of VDD (row sampling_sensitivity, at most 8 ps/mV);
+- sampling instant: p1's mid-fall 0.49 ns (ff_cold) to 0.83 ns (ss_cold) after clk's mid-rise;
+  it moves by 0.12 to 0.86 ps per mV of VDD (row sampling_sensitivity, at most 8 ps/mV);
 - output valid: the held differential output stays within 0.1 mV of its value at clk's mid-fall
-  until 2.43 ns (ff_cold, ff_hot) to 4.98 ns (ss_cold) after it (row output_valid, at least 1.5
-  ns); then S4's turn-off, with p2 falling 2.19 to 4.34 ns after clk's mid-fall, moves it. The
+  until 2.44 ns (ff_cold) to 5.04 ns (ss_cold) after it (row output_valid, at least 1.5
+  ns); then S4's turn-off, with p2 falling 2.19 to 4.48 ns after clk's mid-fall, moves it. The
   next stage samples on clk's falling edge. The bench reads the +FS level; the turn-off's
   disturbance is largest at full scale;
 - the phase budgets (rows p1d_after_p1 to gate_edge_slowest) are met at every corner; from
@@ -119,11 +126,18 @@ Interface timing (the `timing` bench, whole channel with the extracted core, DC 
 - vddl sags by 101 to 161 mV at each clk edge while the bootstraps recharge Cb from it; its
   1 kohm x 10 pF rail filter has a 10 ns time constant against 100 ns between edges.
 
-Worst device voltage: 1.2921 V (|Vgs| of xdut.xclk.xmyn, the clock generator's y inverter, at
-ff_cold, `stress`); in the core 1.2905 V (|Vgd| and |Vgs| of two extracted devices of an S4
-bootstrap at ff_hot, `stress` and `core_stress`), against 1.32 V. The channel's planted fault
+Worst device voltage: 1.3148 V (|Vgs| of the CMFB's PMOS refresh switches XS3PP and XS3NP at
+ff_hot, `stress`, at the first clock edge after the clock was held in track through power-up),
+against 1.32 V: 5 mV of margin, and over the design budget of 1.30 V (docs/failures.md F24,
+open). The same edge puts 1.3095 V on XS1PP/XS1NP; every other device of the channel stays at or
+below 1.2901 V (an extracted device of the core), and the core alone reads 1.290 V at ff_hot
+(`core_stress`). The channel's planted fault
 (the OTA's summing nodes swapped, tests/faults/swapped_summing_nodes.patch) fails function_tt:
-caught (check faults: pass). The core's planted layout fault (a Via4 left out under each Cb,
+caught (check faults: pass). The model's planted fault (the OTA's Miller capacitors cut from 42.4 to 30 um square, 2.7 to 1.35 pF,
+tests/faults/ota_cc_cut.patch; the OTA stays schematic, so the model bench characterises the
+patched netlist) fails the noise row at ss_hot: caught (check faults: pass; a run of the model
+bench on the patched netlist by `signoff sim` read 263.6 uVrms with every fit in range,
+2026-12-25). The core's planted layout fault (a Via4 left out under each Cb,
 tests/faults/layout_missing_cb_via.patch, drawn by `make layout` in the fault's copy) fails LVS:
 caught (check faults: pass).
 
@@ -142,26 +156,48 @@ it; substrate ties along every row. Extracted, x carries 57.2 fF (xp) and 56.8 f
 ground and 17 fF between them (summed from the extracted netlist, once, while drawing).
 
 Outside CI, recorded (failures too):
-- crossings: 55 runs of the block benches and of the channel's track, step, stress and timing
-  benches at the crossings of the specification's ranges; all met but the OTA's DC gain budget
-  at fast, hot, 1.08 V (60.3 dB against 68 dB at the swing ends; not a row), docs/crossings.md;
+- the model at all five corners: `make model-all` on 6a73e60, docs/model.md (each corner's
+  notes and figures as the model bench printed them): noise 128.0 (ss_cold) to 201.5 uVrms
+  (ff_hot; the row holds at ss_hot only, 187.9 there), model SFDR within 0.4 dB of the CI run's
+  transistors at ss_hot, ff_cold and ff_hot and 3.6 dB above them at ss_cold (rows compare at tt
+  only), SNDR 64.8 to 68.8 dB;
+- the transistors' SFDR at a tighter tolerance, once: the sine deck with reltol 1e-5 through
+  ngspice with signoff's tt files read 100.00 dB against 98.76 dB at reltol 1e-4 (9.0 min on one
+  thread, 2026-12-25); the model's 99.88 dB lies 0.12 dB from it (docs/failures.md F23);
+- crossings: 60 runs of the block benches and of the channel's track, step, stress, timing and
+  loop benches at the crossings of the specification's ranges (`make crossings` on 9e471d1 with
+  the OTA of F21; then, on 2026-12-26, the loop bench added and the OTA block bench re-run with
+  its margins taken in their principal range), docs/crossings.md: the channel benches all
+  met (the channel's hold-loop margin 78.7 to 85.1 deg at the five extreme crossings); four
+  misses, all in the OTA's block bench: its DC gain budget at the swing ends (57.4 dB at fast,
+  hot, 1.08 V to 66.8 dB at ss_cold_bcs, against 68 dB; not a row) and, at ff_hot_lv_bcs, its
+  hold-loop margin estimate of 54.8 deg against 60 (the block bench's ideal feedback network;
+  the channel's loop bench at that crossing reads 78.7 deg);
 - settling over mismatch: `signoff sim signoff/abish.toml step --corner ss_cold --samples 8`,
   extracted core: 0.0024 to 0.0039 mV, all 8 seeds met (0.76 to 0.83 mV, all failed, before the
   OTA's stage-1 reset, docs/failures.md F15);
-- supply ripple: `make ripple`, 10 mV of 1 MHz ripple on VDD: SFDR 70.3 dB at ss_cold and 81.7
-  dB at tt (95.3 and 104.2 dB without ripple in the CI run), docs/ripple.md: the row's 62 dB is
-  met, the plan's 70 dB design budget only just;
+- supply ripple: `make ripple` on 9e471d1, 10 mV of 1 MHz ripple on VDD: SFDR 70.3 dB at
+  ss_cold and 81.6 dB at tt (94.6 and 98.8 dB without ripple in the CI run), docs/ripple.md: the
+  row's 62 dB is met, the plan's 70 dB design budget only just;
 - extracted against schematic run time: `signoff sim` of sine at tt and of the offset bench at
   ss_cold (nominal), one thread each, extracted and `--schematic` side by side (2026-12-25):
   sine 286 s against 233 s (1.23), offset 93 s against 79 s (1.18).
 
 Budgets of the plan that are missed (no limit row; the rows they feed are met):
+- device voltage 1.3148 V at ff_hot against 1.30 V (row 1.32 V): the first clock edge after a
+  stopped clock, above (docs/failures.md F24, open);
+- noise split at ss_hot (the model bench of the CI run): hold phase 170.4 uV against 135, total
+  187.9 uV against 160 (row 200); at tt 138.2 and 156.3 uV (docs/failures.md F21);
+- OTA gain over the swing: 51.2 dB at the swing ends at ss_hot and 66.0 dB at tt in the hold
+  loop (model bench) against 68 dB; its distortion term, -78.9 dBc at ss_hot, meets its -76 dBc;
 - bias line sensitivity 12.6 %/V at ss_hot and 11.6 %/V at ff_hot against 10 %/V (startup
   bench of the CI run, printed beside its row);
-- OTA DC gain at the swing ends 60.3 dB at the fast, hot, 1.08 V crossing and 62.9 dB at ff_hot
-  against 68 dB (benches/blocks/ota_ac.sp; docs/crossings.md and the first cut's block run): the
-  SFDR row, which this budget serves, reads 86.8 dB at its worst corner; OTA slew 41 V/us
-  differential (about 20 V/us a side) at ss_cold against 40 V/us a side (first cut's block run);
+- OTA DC gain at the swing ends in its block bench 57.4 dB at the fast, hot, 1.08 V crossings
+  to 66.8 dB at ss_cold_bcs against 68 dB (benches/blocks/ota_ac.sp, docs/crossings.md): the
+  SFDR row, which this budget serves, reads 76.7 dB at its worst corner; OTA slew 41 V/us
+  differential (about 20 V/us a side) at ss_cold against 40 V/us a side (first cut's block run,
+  before the OTA of F21; 46 to 48 V/us differential in the model bench's hold deck at tt and
+  ss_hot);
 - CMFB switch Ron near 0.55 V at ss_cold far above 20 kohm (docs/failures.md F2): the CMFB
   converges more slowly, the settling row is met;
 - bootstrap device voltage in its block bench (ideal 50 ohm clock) 1.307 to 1.312 V against the
@@ -173,16 +209,23 @@ not an ideal VDD - 40 mV): at the crossings (docs/crossings.md) the bootstrapped
 233 ohm, S5 at most 1.64 kohm, and the sampling time constant 1.22 to 1.58 ns; at ss_hot, the
 Ron budget's corner, the bootstrapped switch reads at most 61.6 ohm (`signoff sim`, 2026-12-25).
 
-Run time (the same CI run, 8 cores): 1514 s wall in all; abish's spec check 1395 s
-(85 runs, 156.1 CPU-minutes), abish_core's whole run beside it (check spec 248
-s, DRC 19 s, LVS 12 s, extraction 12 s). One sine run 312 to 388 s, over its 360 s budget at
-ss_cold and ff_cold with eight runs sharing the machine (a lone sine run at tt took 286 s,
-above); an offset seed 140 to 155 s, over its 90 s budget on the extracted core; a core_stress
-run 63 to 123 s. The planted faults took 96 s (channel) and 2 s (core).
+Run time (the same CI run, 8 cores): 1681 s wall in all; abish's spec check 1455 s (92 runs,
+150.5 CPU-minutes; abish on 8 cores since 9e471d1) and its planted faults 197 s; abish_core's
+whole run beside it (check spec 270 s, DRC 17 s, LVS 6 s, extraction 6 s). One sine run 318 to
+380 s with eight runs sharing the machine (a lone sine run at tt took 286 s, above); an offset
+seed 95 to 107 s (four holds since 61cc90b); the model bench 526 s at tt (with its own sine run)
+and 203 s at ss_hot; a core_stress run 78 to 141 s. signoff starts the runs in the order of the
+rows that need them, so the model's tt run, which model_sfdr needs, starts about 17 minutes in
+and runs alone for its last minutes. The faults took 111 s (the channel's, track at tt) and
+196 s (the model's, the model bench at ss_hot) side by side, and 3 s for the core's. The CI
+runs of 143f036 and e059148 took 1903 and 1872 s (offset over eight holds, the model's sampling
+bench over seven levels).
 
-signoff's notes on that run, beside the verdict: the `loop` bench's operating point converged
-only by ngspice's transient fallback ("a node may float or be unsettled"); its phase margins
-are the table's stability rows, and the operating point was not examined further here.
+signoff's notes on that run, beside the verdict: the two stretch rows met (sfdr_stretch 76.685
+dB at ss_hot, sndr_model 65.137 dB), the rows' reasons (which corner the specification sets), the cells simulated from their schematics, the project's own commands
+(model, inner_loops, rules), and for the core: wire resistance extracted only where asked,
+density and antenna rules not run, core_stress's kit devices that are in no layout, mismatch
+not simulated.
 
 ## Commands
 

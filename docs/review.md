@@ -19,10 +19,10 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | DR1 (serious) | mid-rail switches do not conduct at ss_cold | S4 is a bootstrapped switch; S5 and the CMFB switches are NMOS with a PMOS half (a long-L NMOS alone does not conduct at 0.79 V at ss_cold: docs/failures.md F11) | benches/blocks/switch_ron.sp at ss_cold and ss_hot and at the crossings (docs/crossings.md); `function` and `offset` rows at ss_cold in signoff run | handled for the bootstrap, S3, S4, S5; the CMFB switches miss their 20 kohm Ron budget near 0.55 V at ss_cold (slower CMFB convergence only) |
 | DR2 (serious) | 1.32 V device limit has no margin at 1.32 V | vddl 4.2 % below VDD; bottom plate of Cb grounded before the gate is released; clock input stage protected | `stress` bench at all five corners (signoff run) and `core_stress` on the extracted core, each naming the worst device and terminal pair | see README: worst device and pair |
 | DR3 (serious) | start-up row at ff measures line sensitivity | cascoded core and output; read time from the parameters; final = mean of the last 10 us | `startup` bench at all five corners and both ramps, printing line_sens_pct_per_v beside ibias_err_pct | row met; line sensitivity misses its 10 %/V budget at ss_hot and ff_hot (not a row) |
-| DR4 (serious) | OTA output stage sized for too small a load | output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met |
+| DR4 (serious) | OTA output stage sized for too small a load | first cut: output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF; since the noise redesign of docs/failures.md F21, tail 180 uA, Cc 2.7 pF and 1.5 pF of load a side inside the OTA | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met |
 | DR5 (serious) | model bench cannot make two of its figures as planned | the model bench runs benches/sine.sp itself at tt (benches/model.py run_sine); the hold deck's DC paths are noiseless (noisy=0 on the 100 Mohm, 10 Mohm and 1 Gohm paths of benches/loop.sp, which the hold deck reuses), the noise integral from 1 kHz | signoff run: the model bench at tt prints transistor_sfdr_db beside model_sfdr64_db and sfdr_gap_db; its hold deck's noise table lists no DC-path resistor (noisy=0); tests/test_model.py test_sampled_charge_noise_is_2kT_over_beta_cs (the noise sum's sampled term with a known answer) | see README: model_sfdr and noise rows |
 | DR6 (serious) | CI run time over budget | per-run caps; the fault on the short function_tt row; records from 4 us after the ramp | .ci/run prints its wall time, each check's time and the longest runs | see README (times of the last CI run) |
-| DR7 | SFDR split added harmonics in power | in-phase terms summed linearly | the model bench's distortion table (each term alone on the 64-point record, its third harmonic against its budget; OTA gain, slewing and the sampler's static residual summed linearly, Ron(vin) tracking added in power), printed at tt and ss_hot in signoff run and at all five corners by `make model-all` (docs/model.md); tests/test_model.py checks each term's third harmonic against its closed form | see README and docs/model.md |
+| DR7 | SFDR split added harmonics in power | in-phase terms summed linearly | the model bench's distortion table (each term alone on the 64-point record, its third harmonic against its budget; OTA gain, slewing, the sampler's static residual and the channel's static transfer beyond the blocks summed linearly, Ron(vin) tracking added in power), printed at tt and ss_hot in signoff run and at all five corners by `make model-all` (docs/model.md); tests/test_model.py checks each term's third harmonic against its closed form | see README and docs/model.md |
 | DR8 | offset split missed its own total | OTA input sigma 0.48 mV in its block bench (12 seeds, ss_cold) | `offset` row, 40 seeds at ss_cold | see README: mean and 3 sigma |
 | DR9 | sampled noise is 2kT/(beta Cs) | the model's sampled term is 2kT/(beta Cs) with beta of the hold loop and Cs from the device deck; hold noise: the OTA re-sized for noise (docs/failures.md F21), Cc 2.7 pF | tests/test_model.py test_sampled_charge_noise_is_2kT_over_beta_cs (known Cs and beta, fails on a missing factor 2 or beta); the noise row at ss_hot in signoff run | noise row met; the hold-phase budget (135 uV) is missed (README) |
 | DR10 | sampling time constant budget | <= 2 ns including S3 | benches/blocks/switch_ron.sp prints tau | 1.22 to 1.59 ns over the corners and crossings (block bench, docs/crossings.md) |
