@@ -12,7 +12,7 @@ Unless a line names another run, the run is `.ci/run` on a clean clone of commit
 `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Every row at every corner,
 as that run wrote it, and the model bench's tables are in
 [docs/datasheet/figures.md](datasheet/figures.md), made with the plots below by
-`make datasheet` (docs/datasheet.py) from the run's folders.
+docs/datasheet.py (the command `make datasheet` runs) from that run's folders.
 
 ## What it is
 
@@ -212,8 +212,8 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 
 ## Plots
 
-Made by `make datasheet` from the run above (docs/datasheet.py; each plot's title names its
-netlist and run folder):
+Made by docs/datasheet.py (what `make datasheet` runs) from the folders of the run above; each
+plot's title names its netlist and run folder:
 
 - SFDR at every corner (extracted): ![SFDR against corner](datasheet/sfdr_corner.png)
 - the transistors' 64-point spectrum at tt (extracted) beside the model's 4096-point one with
