@@ -58,7 +58,9 @@ Every figure in this section comes from one run unless it names another: `.ci/ru
 clone of commit 61cc90b (2026-12-26), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
 PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Its
 reports are build/signoff/abish/ and build/signoff/abish_core/ (spec/table.md, values.csv);
-the table is typed from them by `python3 docs/results.py`.
+the table is typed from them by `python3 docs/results.py`. `.ci/run` on a clean clone of
+201cfd9 (this README's results and the datasheet added, pending emptied) gave the same verdicts
+and an identical values.csv for both configurations, in 1679 s.
 
 Source: in the abish rows, the drawn core is simulated extracted (signoff's `netlists/` folder
 of the run holds abish_core's extracted netlist) and the other blocks on their schematics;
