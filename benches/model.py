@@ -43,7 +43,6 @@ FS = 5e6
 AMPLITUDE = 0.5                       # differential amplitude of the specification's tone
 N64, C64 = 64, 31                     # the sine bench's record
 N4K, C4K = 4096, 1983                 # the model's long record (1983 odd: coherent)
-T_READ = 98e-9                        # the sine bench reads each hold 98 ns after clk's rise
 SEED = 1
 
 
@@ -129,7 +128,7 @@ def main():
     chan = mb.run_channel(rundir, CHANNEL_LEVELS)
     sens = mb.run_offset(rundir, netlist, temp)
     sr, tau_s = slew_and_tau(hold)
-    t_hold = T_READ - float(np.mean(smp["t_p2"] - smp["t_rise"]))
+    t_hold = mb.T_READ - float(np.mean(smp["t_p2"] - smp["t_rise"]))
 
     model = am.Model(
         {"level": smp["level"], "direction": smp["direction"], "s": s, "dt": dt, "slope": RAMP,
@@ -152,7 +151,6 @@ def main():
         note(f"input switch at {lv:.2f} V: Ron from the triode equation 1/(beta (Vgs - VT)) = "
              f"{am.ron_triode(c['beta'], c['vgs'], c['vt']):.1f} ohm (beta {c['beta'] * 1e3:.2f} mA/V2, "
              f"VT {c['vt']:.3f} V, Vgs {c['vgs']:.3f} V); in circuit {np.polyval(model.ron, lv):.1f} ohm")
-    g = model.g
     g = model.g_sampler
     note(f"the sampler's static transfer (sampling bench) G(vd) = {g[3] * 1e3:+.4f} mV + {g[2]:.6f} vd "
          f"{g[1] * 1e3:+.4f}e-3 vd^2 {g[0] * 1e3:+.4f}e-3 vd^3")

@@ -23,8 +23,8 @@ The numbers drawn from a data file are checked against values.csv where a row ho
 at tt, settling at ss_cold, offset mean and sigma), so a folder that mixes runs stops here.
 A missing or garbled folder or file stops the script with its reason and exit status 1; the
 model's files too, unless --allow-missing-model is given, when spectrum.png shows the transistor
-panel alone and figures.md says that the model's table is missing. The files are made in a temporary folder and replace those in OUT only
-when all of them are made.
+panel alone and figures.md says that the model's table is missing. The files are made in a
+temporary folder and replace those in OUT only when all of them are made.
 """
 import argparse
 import csv
