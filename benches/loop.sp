@@ -27,7 +27,7 @@ Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
 Xbias ibias vcmi vocm vdd 0 abish_bias
 Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_core
 Xota xn xp ota_op ota_on cmfb vbcm ibias p1 vdd 0 abish_ota
-Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd 0 abish_cmfb
+Xcmfb voutp voutn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd 0 abish_cmfb
 * wire loads, as in cells/abish_th.sp
 Cw_xp xp 0 3f
 Cw_xn xn 0 3f

@@ -1,17 +1,18 @@
-abish stress: largest |Vgs|, |Vgd|, |Vds| of every MOS, from the supply ramp through the first edges
-* Whole channel on transistors. The supply ramps from 0 in 1 us with the clock held low (track);
-* the clock starts only at 5 us, after the supply and vddl have settled, so the first edges meet
-* a local rail that no clock current has pulled down yet. Inputs: +FS (0.80 / 0.30 V) for the
-* first samples, then -FS. Every node is saved; abish.stress reads stress.raw and the expanded
-* listing and prints vmax_v, naming the worst device and terminal pair.
+abish stress: largest |Vgs|, |Vgd|, |Vds| of every MOS, over power-up, alternating full scale, stops in both phases and a power cycle
+* Whole channel on transistors, under the events of benches/stress_drive.sp: power-up with clk
+* held high, full-scale samples alternating in sign, a stop in track and a stop in hold after
+* the clock has run, the supply falling to 0 and ramping up again with the clock running. Every
+* node is saved; abish.stress reads stress.raw and the expanded listing and prints vmax_v, naming
+* the worst device and terminal pair (rows device_voltage, 1.32 V, and device_voltage_budget,
+* 1.30 V). The longer stops (20 us in each phase) are the restart bench's.
 .include ../cells/abish_th.sp
 .include fixture.sp
-Vck ckdrv 0 PULSE(0 {vdd} 5.1u 0.5n 0.5n 99.5n 200n)
-Vsp srcp 0 PWL(0 0.80 5.605u 0.80 5.606u 0.30)
-Vsn srcn 0 PWL(0 0.30 5.605u 0.30 5.606u 0.80)
+.include stress_drive.sp
+.csparam vnom = {vdd}
 .control
 listing expand > listing.txt
-tran 0.2n 6.2u 0 0.5n uic
+alter @vdd[pwl] = [ 0 0 1u $&vnom 5.2u $&vnom 5.7u 0 5.9u 0 6.9u $&vnom ]
+tran 0.2n 7.5u 0 0.5n uic
 write stress.raw
 .endc
 .end

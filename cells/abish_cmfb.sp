@@ -36,8 +36,27 @@
 *   most of the injection at the end of p2 moves the floating cap's CM, not its
 *   voltage.
 *
-* Ports: outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd vss
+* Keeper (a clock that stops): the switched capacitors carry the only DC information
+*   about the output common mode, so with the clock stopped the cmfb node floats and
+*   leakage (about 0.14 nA of XM7's gate tunnelling at tt) walks the output CM off
+*   by 0.2 to 0.3 V a millisecond; the first edge after such a stop kicked a refresh
+*   plate below ground (1.36 V across XS3PP after 1 ms at ff_hot, docs/failures.md
+*   F24). The keeper is a micro-power continuous-time CM amplifier: its pair XK1/XK2
+*   senses the refresh caps' top plates trp/trn, its pair XK3/XK4 vocm, and its
+*   output sources (or sinks) current into cmfb. In track trp/trn sit on the outputs
+*   (S1 on; S5 shorts the outputs, so they carry the output CM), so the keeper closes
+*   a slow CM loop that holds the output CM at vocm for as long as the clock stops
+*   (track is the idle state: the clock generator forces it after a clock that
+*   stopped high). In hold trp/trn sit on vocm (S3 on), so the keeper sees no error
+*   and leaves the hold's CM loop to the sense caps alone. With the clock running it
+*   only adds its offset current (gm_k x offset, about 10 nA) to the refresh caps'
+*   average current (about 1.5 uS x the CM error), which moves the output CM by a
+*   few mV.
+*
+* Ports: outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss
 *   p1/p2 high = on for NMOS; p1b/p2b their complements for the PMOS; swing 0..vddl.
+*   ibias: the OTA's bias diode (PMOS, source on vdd, 10 uA at tt); the keeper
+*   copies it at about 1/64.
 *
 * Sized to: sense 0.25 pF per side (load budget), refresh 0.15 pF per side
 *   (about 40 % of the sense charge moved each period, converges in about 15 periods),
@@ -48,7 +67,7 @@
 *   output CM by (charge)/(sense caps); W/L = 2u/10u there gave -35..-80 mV of CM
 *   error at tt.
 *
-.subckt abish_cmfb outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd vss
+.subckt abish_cmfb outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss
 
 * sense caps, 0.25 pF each (12.9 um x 12.9 um at 1.5 fF/um2)
 XCSP outp cmfb cap_cmim w=12.9u l=12.9u
@@ -77,5 +96,22 @@ XS4P brp p2 vbcm vss sg13_lv_nmos w=0.5u l=1u ng=1
 XS4N brn p2 vbcm vss sg13_lv_nmos w=0.5u l=1u ng=1
 XS4PP brp p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
+
+* keeper: bias. XKB copies the OTA's diode (4u/1u, 10 uA at tt) at (0.5/8)/(4/1) = 1/64:
+* about 0.16 uA at tt into the diode XKD; the tail XKT repeats it. Long L: the copy's drain
+* sits near 0.4 V, 0.7 to 0.9 V below its source.
+XKB kbn ibias vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
+XKD kbn kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+XKT ktail kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* keeper: input pairs, 1u/2u each (weak inversion at 40 nA: gm about 1 uS each, offset
+* sigma a few mV); trp and trn together against vocm on two equal devices
+XK1 ka trp ktail vss sg13_lv_nmos w=1u l=2u ng=1
+XK2 ka trn ktail vss sg13_lv_nmos w=1u l=2u ng=1
+XK3 cmfb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
+XK4 cmfb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
+* keeper: PMOS mirror, output on cmfb (the OTA's output PMOS gates): a rise of the sensed CM
+* raises cmfb, which lowers the output CM (negative); L = 4 um for output resistance
+XKL1 ka ka vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+XKL2 cmfb ka vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 
 .ends abish_cmfb

@@ -21,7 +21,7 @@ Xbias ibias vcmi vocm vdd vss abish_bias
 Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd vss abish_core
 * polarity: xp (Cs whose plate a flips onto voutp) drives the inverting input inn, xn drives inp
 Xota xn xp voutp voutn cmfb vbcm ibias p1 vdd vss abish_ota
-Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd vss abish_cmfb
+Xcmfb voutp voutn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss abish_cmfb
 * nets between blocks: wire-load estimates at 0.2 fF/um from the floorplan's lengths
 * (clock generator and bias in a column on the left, the drawn core about 150 x 140 um in
 * the centre, OTA and CMFB on the right). They stay in every run, the extracted core's too:

@@ -49,7 +49,7 @@ Vinp vinp 0 PULSE(0.3 0.8 1.5u 0.5n 0.5n 199n 400n)
 Vinn vinn 0 PULSE(0.8 0.3 1.5u 0.5n 0.5n 199n 400n)
 
 XOTA xn xp outp outn cmfb vbcm ib p1 vddo 0 abish_ota
-XCMFB outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd 0 abish_cmfb
+XCMFB outp outn cmfb vocm vbcm ib p1 p1b p2 p2b vdd 0 abish_cmfb
 CLP outp 0 1p
 CLN outn 0 1p
 * x parasitics (switch junctions, Cs bottom plate): estimate
