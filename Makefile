@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple model-all datasheet
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long model-all datasheet
 
 setup:
 	bash .ci/setup
@@ -42,6 +42,26 @@ ripple: layout
 	    echo "extracted core). Each run's printed figures, as signoff sim wrote them:"; echo; \
 	    for c in ss_cold tt; do echo "- $$c: $$(grep -h '^ripple' build/ripple/$$c.log || echo 'no figures (run failed, see build/ripple/'$$c'.log)')"; done; \
 	  } > docs/ripple.md; cat docs/ripple.md; exit $$status
+
+# outside CI: the restart bench with 1 ms stops in track and in hold (ts = 1 ms, largest step 100 ns:
+# no edge falls inside a stop) at ff_hot and at fs, 1.32 V, 125 C (benches/crossings.toml's
+# fs_hot_hv), one thread each, side by side; the runs stay under build/idle/, their figures and the
+# worst devices go in docs/idle.md
+IDLE_RUNS := signoff/abish.toml:ff_hot benches/crossings.toml:fs_hot_hv
+idle-long: layout
+	@mkdir -p build/idle; for r in $(IDLE_RUNS); do cfg=$${r%%:*}; c=$${r##*:}; \
+	  (signoff sim $$cfg restart --corner $$c --at ts=1e-3 --at tmx=100e-9 --out build/idle/$$c -j 1 \
+	    > build/idle/$$c.log 2>&1; echo $$? > build/idle/$$c.rc) & done; wait; \
+	  status=0; { echo "# The clock stopped for 1 ms in track and in hold"; echo; \
+	    echo "Made by \`make idle-long\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes'):"; \
+	    echo "\`signoff sim CONFIG restart --corner C --at ts=1e-3 --at tmx=100e-9\` (benches/restart.sp with both"; \
+	    echo "stops 1 ms long; the core extracted, the other blocks schematic). Each run's figures and notes, as printed:"; \
+	    for r in $(IDLE_RUNS); do c=$${r##*:}; echo; echo "## $$c"; echo; echo '```'; \
+	      d=build/idle/$$c/spec/restart/$$c; \
+	      if grep -q '^restart_mv = ' $$d/run.log 2>/dev/null; then grep -h -E '^(# |restart_mv = )' $$d/run.log; \
+	        grep -h -E '^(# |vmax_v = )' $$d/post.log 2>/dev/null || echo "no device voltage (post failed)"; \
+	      else echo "the run failed (signoff sim exit $$(cat build/idle/$$c.rc)); see build/idle/$$c.log"; tail -3 build/idle/$$c.log; status=1; fi; \
+	      grep -h '^row ' build/idle/$$c.log; echo '```'; done; } > docs/idle.md; cat docs/idle.md; exit $$status
 
 # outside CI: the model bench at all five corners, side by side (one thread each); the runs stay
 # under build/model/, their tables and figures go in docs/model.md with the command that made them.

@@ -2,8 +2,8 @@ abish core_stress: largest |Vgs|, |Vgd|, |Vds| of every MOS of the drawn core, i
 * The drawn core (abish_core, extracted when its layout exists: signoff supplies it) in the
 * channel top cells/abish_th.sp, with the other blocks from their schematics in cells/ (they are
 * not drawn), under the same events as benches/stress.sp (benches/stress_drive.sp): power-up
-* with clk held high, alternating full-scale samples, stops in track and in hold, a power cycle
-* with the clock running.
+* with clk held high (clkup = 1) or with the clock running (clkup = 0), alternating full-scale
+* samples, stops in track and in hold.
 * abish.stress judges only the core's devices (names under xdut.xcore.).
 .include ../cells/abish_th.sp
 .include ../cells/abish_clkgen.sp
@@ -12,11 +12,9 @@ abish core_stress: largest |Vgs|, |Vgd|, |Vds| of every MOS of the drawn core, i
 .include ../cells/abish_cmfb.sp
 .include fixture.sp
 .include stress_drive.sp
-.csparam vnom = {vdd}
 .control
 listing expand > listing.txt
-alter @vdd[pwl] = [ 0 0 1u $&vnom 5.2u $&vnom 5.7u 0 5.9u 0 6.9u $&vnom ]
-tran 0.2n 7.5u 0 0.5n uic
+tran 0.2n 5.32u 0 0.5n uic
 write stress.raw
 .endc
 .end

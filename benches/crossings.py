@@ -25,7 +25,10 @@ BLOCKS = ["bias_startup", "clkgen", "switch_ron", "switch_stress", "core_sample"
 
 PLAN = ([(b, c) for b in BLOCKS for c in EXTREMES]
         + [(b, c) for b in ("clkgen", "switch_stress", "switch_ron") for c in RATIOED]
-        + [(b, c) for b in ("track", "step", "stress", "timing") for c in ("ff_hot_lv_bcs", "ss_hot_hv")])
+        + [(b, c) for b in ("track", "step", "stress", "timing") for c in ("ff_hot_lv_bcs", "ss_hot_hv")]
+        # the stress bench at the skewed corners at 1.32 V and 125 C (with ss_hot_hv above: the
+        # device-voltage budget where a ratioed stage or a kick is worst)
+        + [("stress", c) for c in ("sf_hot_hv", "fs_hot_hv")])
 
 # block budgets of the plan: figure -> (min, max, what); None is no bound
 BUDGETS = {
