@@ -10,10 +10,15 @@ copy of the OTA, made from the very netlist signoff supplies ($SIGNOFF_NETLIST),
 gates to a new node and joins it to the driver through Tian's series voltage source, with a
 shunt current source into the driver node (the method and formulas of benches/loop.sp).
 
-The circuit around the OTA is the hold configuration of benches/loop.sp, read from that file
-(its instance lines up to .control), so both benches share one copy of the channel's wiring;
-loop.sp's own injection sources are silenced (main = 0). The other blocks come from their
-schematics in cells/ (the inner loops lie inside the OTA; the core's wiring only loads x).
+The circuit around the OTA is benches/loop.sp's, read from that file (its instance lines up to
+.control), so both benches share one copy of the channel's wiring; loop.sp's own injection
+sources are silenced (main = 0). The other blocks come from their schematics in cells/ (the inner
+loops lie inside the OTA; the core's wiring only loads x).
+
+Phase: hold (clk held high) by default, as loop.sp; track (clk held low: S3 holds x, XMRS
+shorts stage 1, S5 the outputs) with --track or with SIGNOFF_TRK = 1, the environment parameter
+that signoff sets for a row's `at = {trk = 1}`. The phase is set by loop.sp's own parameter trk
+(its line ".param trk = 0" becomes ".param trk = 1"), which also sets its DC paths and nodesets.
 
 Prints s1cm_pm_deg and rep_pm_deg. Fails (non-zero exit) when a file, a gate to move, the
 simulation or a measurement is missing.
@@ -88,13 +93,17 @@ def probed_ota(lines):
     return out
 
 
-def channel_circuit():
-    """benches/loop.sp from its second line up to .control, with the probed OTA in place."""
+PHASE_LINE = ".param trk = 0"
+
+
+def channel_circuit(track=False):
+    """benches/loop.sp from its second line up to .control, with the probed OTA in place and,
+    in track, its phase parameter set to 1 (clk held low)."""
     path = os.path.join(ROOT, "benches", "loop.sp")
     with open(path) as fh:
         lines = fh.read().splitlines()[1:]
     body = []
-    swapped = 0
+    swapped = phased = 0
     for line in lines:
         if line.strip().lower().startswith(".control"):
             break
@@ -102,10 +111,29 @@ def channel_circuit():
         if words and words[0].lower() == "xota" and words[-1] == "abish_ota":
             line = " ".join(words[:-1] + ["abish_ota_probed"])
             swapped += 1
+        if line.strip() == PHASE_LINE:
+            line = f".param trk = {1 if track else 0}"
+            phased += 1
         body.append(line)
     if swapped != 1:
         raise BenchError(f"{path}: expected one 'Xota ... abish_ota' line, found {swapped}")
+    if phased != 1:
+        raise BenchError(f"{path}: expected one '{PHASE_LINE}' line, found {phased}")
     return body
+
+
+def track_phase(argv):
+    """True for the track phase: --track on the command line or SIGNOFF_TRK = 1 from signoff."""
+    if "--track" in argv:
+        return True
+    value = os.environ.get("SIGNOFF_TRK", "0")
+    try:
+        trk = float(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TRK = {value!r} is not a number")
+    if trk not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_TRK = {value!r}: 0 (hold) or 1 (track)")
+    return trk == 1.0
 
 
 CONTROL = """.param s1 = 0 rp = 0
@@ -113,6 +141,7 @@ CONTROL = """.param s1 = 0 rp = 0
 set num_threads = 1
 alterparam main = 0
 op
+echo "# operating point: clk $&v(clk) p1 $&v(p1) p2 $&v(p2) voutp $&v(voutp) voutn $&v(voutn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
 foreach lp s1 rp
   alterparam s1 = 0
   alterparam rp = 0
@@ -161,26 +190,30 @@ def principal_margin(pm):
     return 180.0 - ((180.0 - pm) % 360.0)
 
 
-def build_deck():
+def build_deck(track=False):
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     with open(netlist) as fh:
         ota = subckt(fh.read(), "abish_ota")
-    deck = ["abish inner loops: stage-1 CM loop and vbcm replica loop of the OTA, hold configuration",
+    phase = "track (clk held low)" if track else "hold (clk held high)"
+    deck = [f"abish inner loops: stage-1 CM loop and vbcm replica loop of the OTA, {phase}",
             f".include {header}", f".include {netlist}"]
     for cell in OTHER_CELLS:
         deck.append(f".include {os.path.join(ROOT, 'cells', cell + '.sp')}")
     deck += probed_ota(ota)
-    deck += channel_circuit()
+    deck += channel_circuit(track)
     return "\n".join(deck) + "\n" + CONTROL
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
+        track = track_phase(argv)
+        print(f"# phase: {'track' if track else 'hold'}")
         rundir = env("SIGNOFF_DIR")
         deck = os.path.join(rundir, "inner_loops.sp")
         with open(deck, "w") as fh:
-            fh.write(build_deck())
+            fh.write(build_deck(track))
         run = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True)
         with open(os.path.join(rundir, "inner_loops.log"), "w") as fh:
             fh.write(run.stdout + run.stderr)

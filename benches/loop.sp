@@ -1,6 +1,11 @@
-abish loop: phase margin of the differential and the common-mode loop in the hold configuration
-* Whole channel on transistors, clock held high (hold: p2 on, S4 closes voutp -> ap -> Cs -> xp),
-* loaded by the next stage's 1 pF per side. The loop is broken at each OTA output by Tian's
+abish loop: phase margins of the channel's differential and common-mode loops, in hold or in track
+* Whole channel on transistors with the clock held: trk = 0 holds clk high (hold: p2 on, S4 closes
+* voutp -> ap -> Cs -> xp), trk = 1 holds it low (track: p1, p1d on; S3 holds x at vcmi, the
+* input switches drive plate a, S5 shorts the outputs, the OTA's XMRS shorts stage 1 and the
+* CMFB's refresh caps sit beside its sense caps on cmfb). Loaded by the next stage's 1 pF per side.
+* In track no differential loop is closed (x is held by S3, the outputs are shorted): only the
+* CM loop is measured there. signoff sets trk by a row's `at`; the default is hold.
+* The loop is broken at each OTA output by Tian's
 * method: a series voltage source from the OTA output (ota_op) to the channel output (voutp) and a
 * shunt current source into ota_op, both driven differentially (DM) or in common (CM).
 *   Tv = -v(ota_op)/v(voutp) with the voltage source on;  Ti = -(1 - i(V))/i(V) with the current on
@@ -10,17 +15,29 @@ abish loop: phase margin of the differential and the common-mode loop in the hol
 * cells/abish_th.sp does, with the two injection points added and the wire loads copied:
 * tests/test_benches.py compares the two files' instance and wire-load lines and fails on any
 * difference other than those injection points. benches/inner_loops.py reuses this circuit.
-* DC paths (this deck and benches/model.py, which reuses its circuit; noiseless, noisy=0): x to
-* plate a shifted by the charge Cs holds at the sampled input 0.55 V +- sd/2 (vcmi - 0.55 V at
-* sd = 0, as here); Cb of each S4 bootstrap to vddl; cmfb to the level the SC CMFB settles to
+* CM margin: the CM sweep starts at 10 Hz, so that a slower CM loop of higher gain (a keeper
+* amplifier on cmfb) still crosses 0 dB inside it; the margin is read at the first and at the
+* last falling 0 dB crossing, both printed, and cm_pm_deg is the smaller (the same figure when
+* the gain crosses once). Each margin is taken in (-180, 180] deg.
+* DC paths (this deck and benches/model.py, which reuses its circuit; noiseless, noisy=0). Hold:
+* x to plate a shifted by the charge Cs holds at the sampled input 0.55 V +- sd/2 (vcmi - 0.55 V
+* at sd = 0, as here); Cb of each S4 bootstrap to vddl; cmfb to the level the SC CMFB settles to
 * (vbcm + output CM - vocm). Without them the hold operating point has floating nodes. Their
 * values are set against leakage and corner: x 100 Mohm (corner with the 2.6 pF on x about
 * 600 Hz; about 60 pA of leakage on x moves it 6 mV), cmfb 10 Mohm (the output PMOS gates'
 * 1.5 pF: corner about 11 kHz, CM only, three decades below the CM loop's unity gain). At
 * 1 Gohm the output PMOS gates' tunnelling current (about 0.14 nA) held cmfb near vbcm and put
 * the output CM of the operating point at 0.46 V in place of vocm = 0.6 V (tt).
+* Track: S3 drives x (its path is opened, 1e15 ohm) and the input switches drive plate a; the
+* input bootstraps are on, so their Cb floats as S4's does in hold: each gets the same 1 Gohm
+* path to vddl. Each bootstrap's path stays in the phase where it is off, since its XM3 then
+* holds the top plate at vddl and its XM4 the bottom plate at ground: the path sees 0 V and
+* carries nothing. cmfb floats in both phases (the refresh caps in track add capacitance only,
+* brp/brn joined to cmfb by S2): the same 10 Mohm path. The refresh caps' plates and plate a
+* are driven in both phases.
+.param trk = 0
 Vdd vdd 0 {vdd}
-Vck clk 0 {vdd}
+Vck clk 0 {vdd*(1-trk)}
 Vsp vinp 0 0.55
 Vsn vinn 0 0.55
 Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
@@ -58,58 +75,102 @@ Iip 0 ota_op DC 0 AC {main*(1 - sv)}
 Iin 0 ota_on DC 0 AC {main*(1 - sv)*cm}
 * DC paths; sd is the sampled differential input they stand for (0 here; benches/model.py sweeps it)
 Vsd sd 0 0
-Rdxp xp xpd 100Meg noisy=0
+Rdxp xp xpd r={trk > 0.5 ? 1e15 : 100Meg} noisy=0
 Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55 - v(sd)/2
-Rdxn xn xnd 100Meg noisy=0
+Rdxn xn xnd r={trk > 0.5 ? 1e15 : 100Meg} noisy=0
 Bdxn xnd 0 V = v(xcore.an) + v(vcmi) - 0.55 + v(sd)/2
+* Cb of S4's bootstraps (on in hold) and of the input switches' (on in track)
 Rdbp xcore.xs4p.top dbp 1G noisy=0
 Bdbp dbp 0 V = v(xcore.xs4p.bot) + v(vddl)
 Rdbn xcore.xs4n.top dbn 1G noisy=0
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
+Rdip xcore.xsip.top dip 1G noisy=0
+Bdip dip 0 V = v(xcore.xsip.bot) + v(vddl)
+Rdin xcore.xsin.top din 1G noisy=0
+Bdin din 0 V = v(xcore.xsin.bot) + v(vddl)
 Rdcm cmfb dcm 10Meg noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
-* start the operating point from the hold state (clk high: p2 on, p1 and p1d off); the clock
-* generator's gates are set by clk alone there, the nodeset only shortens the search (its node
-* names are those of cells/abish_clkgen.sp: cin the divided clk, ckb, x = p1's logic, v the
-* delayed clk, n2 = p2's logic)
-.nodeset v(p1)=0 v(p1d)=0 v(p1b)={0.95*vdd} v(p1db)={0.95*vdd} v(p2)={0.95*vdd} v(p2b)=0
-.nodeset v(xclk.cin)={0.8*vdd} v(xclk.ckb)=0 v(xclk.x)={0.95*vdd} v(xclk.v)=0 v(xclk.n2)={0.95*vdd}
+* start the operating point from the phase that clk holds; the clock generator's gates are set by
+* clk alone in either phase (its feedback loops are broken by ckb and by v), so the nodeset only
+* shortens the search, and it names the six phase pins alone (none of the generator's inner
+* nodes, whose names follow its input stage)
+.nodeset v(p1)={0.95*vdd*trk} v(p1d)={0.95*vdd*trk} v(p1b)={0.95*vdd*(1-trk)} v(p1db)={0.95*vdd*(1-trk)}
+.nodeset v(p2)={0.95*vdd*(1-trk)} v(p2b)={0.95*vdd*trk}
 .control
 op
-echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"
-foreach mode -1 1
-  alterparam cm = $mode
+echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"
+* the phase as held: clk low is track
+let track = v(clk) lt 0.5
+set hold = 1
+if track
+  set hold = 0
+end
+* CM loop, both phases: voltage run, current run
+alterparam cm = 1
+alterparam sv = 1
+reset
+ac dec 40 10 10g
+set pv = $curplot
+alterparam sv = 0
+reset
+ac dec 40 10 10g
+set pc = $curplot
+let tv_cm = -{$pv}.v(ota_op)/{$pv}.v(voutp)
+let ti_cm = -(1 - {$pc}.i(vip))/{$pc}.i(vip)
+let t_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
+let cm_db = db(t_cm)
+let cm_ph = 180/pi*cph(t_cm)
+let a0_cm = cm_db[0]
+echo "# CM loop: gain $&a0_cm dB at 10 Hz"
+meas ac f_cm1 when cm_db=0 fall=1
+meas ac ph_cm1 find cm_ph at=f_cm1
+meas ac f_cm2 when cm_db=0 fall=last
+meas ac ph_cm2 find cm_ph at=f_cm2
+let cmpm1 = 180 + ph_cm1
+while cmpm1 gt 180
+  let cmpm1 = cmpm1 - 360
+end
+while cmpm1 le -180
+  let cmpm1 = cmpm1 + 360
+end
+let cmpm2 = 180 + ph_cm2
+while cmpm2 gt 180
+  let cmpm2 = cmpm2 - 360
+end
+while cmpm2 le -180
+  let cmpm2 = cmpm2 + 360
+end
+let cmpm = cmpm1
+if cmpm2 lt cmpm1
+  let cmpm = cmpm2
+end
+let fu_cm1 = f_cm1/1e6
+let fu_cm2 = f_cm2/1e6
+echo "# CM loop: first 0 dB crossing at $&fu_cm1 MHz, margin $&cmpm1 deg; last at $&fu_cm2 MHz, margin $&cmpm2 deg"
+echo "cm_pm_deg = $&cmpm"
+* DM loop, hold only (in track S3 holds x and S5 shorts the outputs: no differential loop)
+if $hold eq 1
+  alterparam cm = -1
   alterparam sv = 1
   reset
   ac dec 40 1k 10g
+  set pv = $curplot
   alterparam sv = 0
   reset
   ac dec 40 1k 10g
+  set pc = $curplot
+  let tv_dm = -{$pv}.v(ota_op)/{$pv}.v(voutp)
+  let ti_dm = -(1 - {$pc}.i(vip))/{$pc}.i(vip)
+  let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
+  let dm_db = db(t_dm)
+  let dm_ph = 180/pi*cph(t_dm)
+  meas ac f_dm when dm_db=0 fall=1
+  meas ac ph_dm find dm_ph at=f_dm
+  let pm = 180 + ph_dm
+  let a0_dm = dm_db[0]
+  let fu_dm = f_dm/1e6
+  echo "# DM loop: low-frequency gain $&a0_dm dB at 1 kHz, unity at $&fu_dm MHz"
+  echo "pm_deg = $&pm"
 end
-* plots: ac1 ac2 = DM (voltage, current), ac3 ac4 = CM
-let tv_dm = -ac1.v(ota_op)/ac1.v(voutp)
-let ti_dm = -(1 - ac2.i(vip))/ac2.i(vip)
-let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
-let tv_cm = -ac3.v(ota_op)/ac3.v(voutp)
-let ti_cm = -(1 - ac4.i(vip))/ac4.i(vip)
-let t_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
-let dm_db = db(t_dm)
-let dm_ph = 180/pi*cph(t_dm)
-let cm_db = db(t_cm)
-let cm_ph = 180/pi*cph(t_cm)
-let f = frequency
-meas ac f_dm when dm_db=0 fall=1
-meas ac ph_dm find dm_ph at=f_dm
-meas ac f_cm when cm_db=0 fall=1
-meas ac ph_cm find cm_ph at=f_cm
-let pm = 180 + ph_dm
-let cmpm = 180 + ph_cm
-let a0_dm = dm_db[0]
-let a0_cm = cm_db[0]
-let fu_dm = f_dm/1e6
-let fu_cm = f_cm/1e6
-echo "# DM loop: low-frequency gain $&a0_dm dB, unity at $&fu_dm MHz; CM loop: $&a0_cm dB, unity at $&fu_cm MHz"
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cmpm"
 .endc
 .end

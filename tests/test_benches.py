@@ -68,24 +68,74 @@ def subckt_nodes(path, name):
     return nodes
 
 
-def test_loop_deck_nodesets_name_nodes_of_the_clock_generator():
-    # a nodeset on a node that no longer exists is dropped by ngspice without a word
-    clk = subckt_nodes("cells/abish_clkgen.sp", "abish_clkgen")
+def nodeset_names(path):
+    """The node names of a deck's .nodeset lines (v(NAME)=...)."""
     named = []
-    with open(os.path.join(ROOT, "benches/loop.sp")) as fh:
+    with open(os.path.join(ROOT, path)) as fh:
         for line in fh:
             if line.lower().startswith(".nodeset"):
-                named += [w.split(")")[0] for w in line.split("v(xclk.")[1:]]
-    assert named, "loop.sp sets no clock-generator node"
-    missing = [n for n in named if n not in clk]
+                named += [w.split(")")[0] for w in line.split("v(")[1:]]
+    return named
+
+
+def test_loop_deck_nodesets_name_nodes_of_the_clock_generator():
+    # a nodeset on a node that no longer exists is dropped by ngspice without a word; the deck
+    # sets the six phase pins and may name inner nodes of the clock generator, which must exist
+    named = nodeset_names("benches/loop.sp")
+    assert {"p1", "p1b", "p1d", "p1db", "p2", "p2b"} <= set(named)
+    clk = subckt_nodes("cells/abish_clkgen.sp", "abish_clkgen")
+    missing = [n[len("xclk."):] for n in named if n.startswith("xclk.") and n[len("xclk."):] not in clk]
     assert not missing, missing
 
 
-def test_inner_loop_margin_is_taken_in_its_principal_range():
+def test_loop_deck_defaults_to_hold_and_holds_clk_by_its_phase():
+    # the locked rows stability and cm_stability read the deck's default run: hold, clk high
+    with open(os.path.join(ROOT, "benches", "loop.sp")) as fh:
+        lines = [l.strip() for l in fh]
+    assert lines.count(".param trk = 0") == 1
+    assert "Vck clk 0 {vdd*(1-trk)}" in lines
+
+
+def load_inner_loops():
     import importlib.util
     spec = importlib.util.spec_from_file_location("inner_loops", os.path.join(ROOT, "benches", "inner_loops.py"))
     il = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(il)
+    return il
+
+
+def test_inner_loops_phase_switch(monkeypatch):
+    il = load_inner_loops()
+    monkeypatch.delenv("SIGNOFF_TRK", raising=False)
+    assert il.track_phase([]) is False
+    assert il.track_phase(["--track"]) is True
+    monkeypatch.setenv("SIGNOFF_TRK", "1.0")
+    assert il.track_phase([]) is True
+    monkeypatch.setenv("SIGNOFF_TRK", "0")
+    assert il.track_phase([]) is False
+    monkeypatch.setenv("SIGNOFF_TRK", "0.5")
+    try:
+        il.track_phase([])
+        assert False, "a phase between hold and track was taken"
+    except il.BenchError:
+        pass
+
+
+def test_inner_loops_deck_in_track_holds_clk_low(monkeypatch):
+    # the deck built in track sets trk = 1 once, so clk = vdd*(1 - trk) = 0; in hold trk = 0
+    il = load_inner_loops()
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(ROOT, "cells", "abish_ota.sp"))
+    for track, trk in ((True, 1.0), (False, 0.0)):
+        lines = [l.strip() for l in il.build_deck(track).splitlines()]
+        params = [l for l in lines if l.replace(" ", "").startswith(".paramtrk=")]
+        assert params == [f".param trk = {int(trk)}"]
+        assert "Vck clk 0 {vdd*(1-trk)}" in lines
+        assert lines[0].endswith("track (clk held low)" if track else "hold (clk held high)")
+
+
+def test_inner_loop_margin_is_taken_in_its_principal_range():
+    il = load_inner_loops()
     # 462.5 deg: the continuous phase started a turn up (seen at tt after the OTA's noise change)
     assert il.principal_margin(462.53) == 102.53 or abs(il.principal_margin(462.53) - 102.53) < 1e-9
     assert il.principal_margin(116.7) == 116.7
