@@ -28,13 +28,16 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * 1.5 pF: corner about 11 kHz, CM only, three decades below the CM loop's unity gain). At
 * 1 Gohm the output PMOS gates' tunnelling current (about 0.14 nA) held cmfb near vbcm and put
 * the output CM of the operating point at 0.46 V in place of vocm = 0.6 V (tt).
-* Track: S3 drives x (its path is opened, 1e15 ohm) and the input switches drive plate a; the
-* input bootstraps are on, so their Cb floats as S4's does in hold: each gets the same 1 Gohm
-* path to vddl. Each bootstrap's path stays in the phase where it is off, since its XM3 then
-* holds the top plate at vddl and its XM4 the bottom plate at ground: the path sees 0 V and
-* carries nothing. cmfb floats in both phases (the refresh caps in track add capacitance only,
-* brp/brn joined to cmfb by S2): the same 10 Mohm path. The refresh caps' plates and plate a
-* are driven in both phases.
+* Track: S3 drives x and the input switches drive plate a; the input bootstraps are on, so their
+* Cb floats as S4's does in hold: each gets the same 1 Gohm path to vddl. A bootstrap that is off
+* has its Cb driven (XM3 holds the top plate at vddl, XM4 the bottom plate at ground), so its
+* path is opened (1e15 ohm), as is x's in track: each phase has only the paths it needs, and the
+* hold circuit is the one the released figures came from. (With the input bootstraps' paths
+* left in hold, where they carry no current, ngspice took another hold operating point at
+* ss_cold: output CM 0.435 V in place of 0.537 V, S4's Cb at 0.63 V; hold margin 82.0 deg in
+* place of 85.1.) cmfb floats in both phases (in track the refresh caps, brp/brn joined to cmfb
+* by S2, add capacitance only): the same 10 Mohm path. The refresh caps' plates and plate a are
+* driven in both phases.
 .param trk = 0
 Vdd vdd 0 {vdd}
 Vck clk 0 {vdd*(1-trk)}
@@ -79,14 +82,15 @@ Rdxp xp xpd r={trk > 0.5 ? 1e15 : 100Meg} noisy=0
 Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55 - v(sd)/2
 Rdxn xn xnd r={trk > 0.5 ? 1e15 : 100Meg} noisy=0
 Bdxn xnd 0 V = v(xcore.an) + v(vcmi) - 0.55 + v(sd)/2
-* Cb of S4's bootstraps (on in hold) and of the input switches' (on in track)
-Rdbp xcore.xs4p.top dbp 1G noisy=0
+* Cb of S4's bootstraps (on in hold) and of the input switches' (on in track), each path opened
+* (1e15 ohm) in the phase where its bootstrap is off
+Rdbp xcore.xs4p.top dbp r={trk > 0.5 ? 1e15 : 1G} noisy=0
 Bdbp dbp 0 V = v(xcore.xs4p.bot) + v(vddl)
-Rdbn xcore.xs4n.top dbn 1G noisy=0
+Rdbn xcore.xs4n.top dbn r={trk > 0.5 ? 1e15 : 1G} noisy=0
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
-Rdip xcore.xsip.top dip 1G noisy=0
+Rdip xcore.xsip.top dip r={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdip dip 0 V = v(xcore.xsip.bot) + v(vddl)
-Rdin xcore.xsin.top din 1G noisy=0
+Rdin xcore.xsin.top din r={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdin din 0 V = v(xcore.xsin.bot) + v(vddl)
 Rdcm cmfb dcm 10Meg noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
@@ -98,7 +102,7 @@ Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
 .nodeset v(p2)={0.95*vdd*(1-trk)} v(p2b)={0.95*vdd*trk}
 .control
 op
-echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"
+echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) vocm $&v(vocm) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
 * the phase as held: clk low is track
 let track = v(clk) lt 0.5
 set hold = 1
