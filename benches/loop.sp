@@ -35,9 +35,12 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * hold circuit is the one the released figures came from. (With the input bootstraps' paths
 * left in hold, where they carry no current, ngspice took another hold operating point at
 * ss_cold: output CM 0.435 V in place of 0.537 V, S4's Cb at 0.63 V; hold margin 82.0 deg in
-* place of 85.1.) cmfb floats in both phases (in track the refresh caps, brp/brn joined to cmfb
-* by S2, add capacitance only): the same 10 Mohm path. The refresh caps' plates and plate a are
-* driven in both phases.
+* place of 85.1.) cmfb: in hold it floats on the sense caps (the CMFB's keeper senses trp/trn,
+* which sit on vocm in hold, so it holds no DC information there): the 10 Mohm path. In track the
+* keeper (cells/abish_cmfb.sp) drives cmfb from the output CM sensed on trp/trn, which is the DC
+* path that the circuit has: cmfb's path is opened (1e15 ohm), so the measured CM loop is the
+* keeper's together with the capacitive one. The refresh caps' plates and plate a are driven in
+* both phases.
 .param trk = 0
 Vdd vdd 0 {vdd}
 Vck clk 0 {vdd*(1-trk)}
@@ -92,7 +95,7 @@ Rdip xcore.xsip.top dip r={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdip dip 0 V = v(xcore.xsip.bot) + v(vddl)
 Rdin xcore.xsin.top din r={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdin din 0 V = v(xcore.xsin.bot) + v(vddl)
-Rdcm cmfb dcm 10Meg noisy=0
+Rdcm cmfb dcm r={trk > 0.5 ? 1e15 : 10Meg} noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
 * start the operating point from the phase that clk holds; the clock generator's gates are set by
 * clk alone in either phase (its feedback loops are broken by ckb and by v), so the nodeset only

@@ -47,11 +47,12 @@
 *   (S1 on; S5 shorts the outputs, so they carry the output CM), so the keeper closes
 *   a slow CM loop that holds the output CM at vocm for as long as the clock stops
 *   (track is the idle state: the clock generator forces it after a clock that
-*   stopped high). In hold trp/trn sit on vocm (S3 on), so the keeper sees no error
-*   and leaves the hold's CM loop to the sense caps alone. With the clock running it
-*   only adds its offset current (gm_k x offset, about 10 nA) to the refresh caps'
-*   average current (about 1.5 uS x the CM error), which moves the output CM by a
-*   few mV.
+*   stopped high). In hold its tail is switched off (XKS on p1), so it leaves the hold's
+*   CM loop to the sense caps alone. With the clock running it only adds, in track, its
+*   offset current (its gm of about 2 uS times its offset, plus its output conductance
+*   times its output's distance from its rest point: tens of nA at most) to the refresh
+*   caps' average current (about 1.5 uS times the CM error), which moves the output CM by
+*   a few mV.
 *
 * Ports: outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss
 *   p1/p2 high = on for NMOS; p1b/p2b their complements for the PMOS; swing 0..vddl.
@@ -102,16 +103,32 @@ XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 * sits near 0.4 V, 0.7 to 0.9 V below its source.
 XKB kbn ibias vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 XKD kbn kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
-XKT ktail kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+XKT kts kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* keeper: on in track only (p1). In hold trp/trn sit on vocm, so the keeper would see no error;
+* but its output is then a current of tens of nA (its output conductance, about 0.1 uS, against
+* a cmfb level that differs from its own rest point by 0.1 to 0.2 V), which the sense caps would
+* integrate into the held output CM. Off in hold, it leaves the hold's CM loop as it was.
+XKS ktail p1 kts vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * keeper: input pairs, 1u/2u each (weak inversion at 40 nA: gm about 1 uS each, offset
-* sigma a few mV); trp and trn together against vocm on two equal devices
+* sigma a few mV); trp and trn together against vocm on two equal devices. No input device
+* touches cmfb: with XK3/XK4's drains on cmfb (a first form) their sources floated with the tail
+* off in hold, and vdd reached cmfb through XKL1, XK1 and XK3 in series (the hold operating
+* point at ss_hot then settled with the outputs at 0.21 V); and at ss_hot cmfb (0.38 V) left
+* them only 0.14 V of drain-source voltage.
 XK1 ka trp ktail vss sg13_lv_nmos w=1u l=2u ng=1
 XK2 ka trn ktail vss sg13_lv_nmos w=1u l=2u ng=1
-XK3 cmfb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
-XK4 cmfb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
-* keeper: PMOS mirror, output on cmfb (the OTA's output PMOS gates): a rise of the sensed CM
-* raises cmfb, which lowers the output CM (negative); L = 4 um for output resistance
+XK3 kb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
+XK4 kb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
+* keeper: output, a PMOS mirror of the sensing side sources into cmfb (XKL1 -> XKL2), a PMOS
+* and an NMOS mirror of the reference side sink from it (XKL3 -> XKL4 -> XKN1 -> XKN2); so cmfb
+* meets only a PMOS drain from vdd and an NMOS drain from vss, each with its gate off while the
+* tail is off. A rise of the sensed CM raises cmfb, which lowers the output CM (negative).
+* L = 4 um for output resistance.
 XKL1 ka ka vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 XKL2 cmfb ka vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+XKL3 kb kb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+XKL4 kn kb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+XKN1 kn kn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+XKN2 cmfb kn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 .ends abish_cmfb
