@@ -193,7 +193,7 @@ def main():
     note(f"noise (estimate from .noise of the hold configuration and kT/C; transient devices are "
          f"silent): sampled charge 2kT/(beta Cs) {ktc * 1e6:.1f} uV (Cs {dev['cs'] * 1e12:.3f} pF, "
          f"beta {model.beta:.3f}, budget 81); hold phase {hold_n * 1e6:.1f} uV (1 kHz..10 GHz, budget "
-         f"135); total {total * 1e6:.1f} uV (budget 160, limit 200 at ss_hot)")
+         f"135); total {total * 1e6:.1f} uV (budget 160, limit 200 at ss_hot and ff_hot)")
 
     # --- offset
     coef = kit_mismatch()
