@@ -28,13 +28,17 @@
 *   output stage sits at VDD/2 with its real current and drain voltage.  RLIM ties
 *   rep to vref (no DC current at balance) and sets the replica loop gain.
 *
-* Noise (hold phase, the channel's noise row): above the loop's unity gain the
+* Noise (hold phase, the channel's noise rows): above the loop's unity gain the
 * output stage's own channel noise (XM5, XM7) sees the output impedance, about
 * (1 + Cg5/Cc)/gm5 in series with an inductive part Cg5*Rz/gm5, against the
 * load; so that part goes as kT/C_L times (1 + gm7/gm5)(1 + Cg5/Cc), plus a
 * resonance near 100 MHz set by Rz.  Below it the stage-1 noise goes as
 * kT/(beta*Cc).  Hence a low-gm XM7, Cc 2.7 pF with the tail raised to keep
-* GBW, Rz 650 ohm and 1.5 pF of load per side in this cell (XCLOP/XCLON).
+* GBW, Rz 1.0 kohm and 3.0 pF of load per side in this cell (XCLOP/XCLON).
+* Every term goes as kT over a MIM capacitance, not with the bias: the noise is
+* highest at ff_hot, where the MIM (bcs) holds 18 % less than at ss_hot (wcs);
+* there, all OTA currents cut by 1.4 (XMB0 1.4 x wider, hold deck) moved the
+* hold noise by 0.8 uV only, while Cc or C_L 1.25 x larger took 12 and 5 uV.
 *
 * Ports: inp inn outp outn cmfb vbcm ibias p1 vdd vss
 *   ibias: the diode PMOS XMB0 (10 uA at tt, sunk by abish_bias).
@@ -42,22 +46,31 @@
 *   p1: the track phase (0..vddl); it resets stage 1 (XMRS) while the channel tracks.
 *
 * Sized to (tt, 10 uA bias): tail 181 uA, gm1 1.09 mS per side, output stage
-*   200 uA per side (gm5 2.1 mS, gm7 1.4 mS), Cc 2.7 pF, Rz 650 ohm, load per side
-*   1 pF + 0.46 pF + 0.25 pF sense cap + 1.5 pF here; total about 0.62 mA.
+*   200 uA per side (gm5 2.1 mS, gm7 1.4 mS), Cc 2.7 pF, Rz 1.0 kohm, load per side
+*   1 pF + 0.46 pF + 0.25 pF sense cap + 3.0 pF here; total about 0.62 mA.
 *   Input CM 0.26..0.44 V; output 0.29..0.91 V.
-*   Simulated in the hold deck of benches/model_blocks.py (run_hold, channel in
-*   hold, loop closed), after the noise change:
-*     hold noise 138 uV at tt, 170 uV at ss_hot; with 2kT/(beta*Cs) (Cs 2 pF,
-*     beta 0.78) 157 uV at tt and 190 uV at ss_hot (row limit 200 uV, ss_hot);
-*     loop unity gain 31.5 MHz at tt, 27.1 at ss_hot, 27.0 at ss_cold;
-*     loop PM 82 deg at tt, 74 at ss_hot, 85 at ss_cold, 79 at ff_hot;
-*     DC gain (vod over vxd) 67.6 dB at 0, 66 dB at +/-0.5 V out at tt,
-*     59.4 and 51.6 dB at ss_hot.
-*   Signoff benches after the change (signoff sim, one corner each): settling
-*     0.0013 mV at ss_cold; hold-loop PM 79 deg, CM-loop PM 115 deg at ff_hot;
-*     SFDR 98.8 dB and channel supply 0.74 mA at tt.
-*   Input offset sigma 0.5 mV (ss, -40 C) is from before the change (the pair is
-*   unchanged, its loads 1.5 x wider); not simulated since.
+*   Model bench after the load change (signoff sim ... model --corner C, one
+*   corner each, 2026-12-26; its hold deck is benches/model_blocks.py's run_hold,
+*   channel in hold, loop closed):
+*     hold noise 124 uV at tt, 102 at ss_cold, 154 at ss_hot, 118 at ff_cold,
+*     162 at ff_hot; with 2kT/(beta*Cs) (Cs 1.8 to 2.2 pF over the MIM corners,
+*     beta 0.75 to 0.80) 144, 118, 173, 137 and 186 uV (rows noise at ss_hot and
+*     noise_fast at ff_hot, 200 uV; 188 and 201.5 uV with the 1.5 pF load);
+*     loop unity gain 31.9 MHz at tt, 27.4 at ss_cold, 27.2 at ss_hot, 40.2 at
+*     ff_hot; loop PM 84 deg at tt, 87 at ss_cold, 76 at ss_hot, 80 at ff_hot;
+*     slew 43 V/us at tt, 30 at ss_cold (48 and 33 with the 1.5 pF load);
+*     OTA gain (-dvout/dvin) 67.5 dB at 0, 66.0 dB at +/-0.5 V out at tt,
+*     58.9 and 51.2 dB at ss_hot (unchanged by the load).
+*   Signoff benches after the change (signoff sim, one corner each, 2026-12-26):
+*     hold-loop PM / CM-loop PM 75.6 / 124.7 deg at ss_hot, 80.0 / 115.8 at
+*     ff_hot, 82.3 / 108.3 at ff_cold; stage-1 CM loop 63.9 deg and replica loop
+*     93.4 deg at ss_hot; settling 0.0018 mV at ss_cold; SFDR 99.7 dB and channel
+*     supply 0.744 mA at tt, 77.0 dB at ss_hot; model SFDR 0.51 dB from the
+*     transistors' at tt; output valid 2.45 ns at ff_cold; worst device voltage
+*     1.3116 V at ff_hot (stress; 1.3148 V with the 1.5 pF load).
+*   Input offset sigma 0.5 mV (ss, -40 C) is from before the noise change of
+*   F21 (the pair unchanged, its loads 1.5 x wider); the model's estimate from
+*   the devices' threshold sensitivities at ss_cold: 0.65 mV at the output.
 *
 .subckt abish_ota inp inn outp outn cmfb vbcm ibias p1 vdd vss
 
@@ -120,19 +133,24 @@ XM7P outp cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
 XM7N outn cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
 * Miller compensation: Cc 2.7 pF (42.4 um x 42.4 um, 1.5 fF/um2): the stage-1
 * noise goes as kT/(beta*Cc); the loop's unity gain stays 27 MHz at ss_cold.
-* Rz 650 ohm (rppd 260 ohm/sq, 2.5 squares): its own noise reaches the output
+* Rz 1.0 kohm (rppd 260 ohm/sq, 3.85 squares): its own noise reaches the output
 * above the loop's unity gain, and Cg5*Rz/gm5 is the inductive part of the output
-* impedance that peaked the noise near 100 MHz; 1.3 kohm gave 13 uV more at ss_hot.
-* With this Rz the hold-loop PM is 74 deg at ss_hot, 79 at ff_hot.
-XRZP g5p zp vss rppd w=2u l=5u
-XRZN g5n zn vss rppd w=2u l=5u
+* impedance that peaked the noise near 100 MHz. With 3 pF of load (below) the
+* second pole is lower and Rz 650 ohm left 71.9 deg of PM at ss_hot; 0.8 and
+* 1.0 kohm give the same noise within 1 uV (hold deck), 1.0 kohm the PM: 75.6 deg
+* at ss_hot, 80 at ff_hot (0.8 kohm: 68.3 at ss_hot). With the 1.5 pF load,
+* 0.4 kohm peaked the noise: 5 uV more at ff_hot, PM 69 deg.
+XRZP g5p zp vss rppd w=2u l=7.7u
+XRZN g5n zn vss rppd w=2u l=7.7u
 XCCP zp outp cap_cmim w=42.4u l=42.4u
 XCCN zn outn cap_cmim w=42.4u l=42.4u
-* output load, 1.5 pF per side (31.6 um x 31.6 um): the output stage's noise above
+* output load, 3.0 pF per side (44.7 um x 44.7 um): the output stage's noise above
 * the loop's unity gain goes as kT/C_L; 1 pF took the hold noise at ss_hot from
-* 212 to 187 uV, 1.5 pF (with Cc 2.7 pF) to 170 uV
-XCLOP outp vss cap_cmim w=31.6u l=31.6u
-XCLON outn vss cap_cmim w=31.6u l=31.6u
+* 212 to 187 uV, 1.5 pF (with Cc 2.7 pF) to 170 uV, 3.0 pF (Rz 1 kohm) to 154 uV,
+* and at ff_hot, where the MIM (bcs) holds 18 % less than at ss_hot (wcs),
+* from 180 to 162 uV. The loop's unity gain is set by gm1/Cc and does not move.
+XCLOP outp vss cap_cmim w=44.7u l=44.7u
+XCLON outn vss cap_cmim w=44.7u l=44.7u
 
 * ---- stage-1 reset in track ----
 * XMRS shorts g5p to g5n while p1 is high. Without it stage 1 kept the differential state of
