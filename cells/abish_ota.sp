@@ -136,10 +136,10 @@ XM7N outn cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
 * Rz 1.0 kohm (rppd 260 ohm/sq, 3.85 squares): its own noise reaches the output
 * above the loop's unity gain, and Cg5*Rz/gm5 is the inductive part of the output
 * impedance that peaked the noise near 100 MHz. With 3 pF of load (below) the
-* second pole is lower and Rz 650 ohm left 71.9 deg of PM at ss_hot; 0.8 and
-* 1.0 kohm give the same noise within 1 uV (hold deck), 1.0 kohm the PM: 75.6 deg
-* at ss_hot, 80 at ff_hot (0.8 kohm: 68.3 at ss_hot). With the 1.5 pF load,
-* 0.4 kohm peaked the noise: 5 uV more at ff_hot, PM 69 deg.
+* second pole is lower: Rz 650 ohm left 62.7 deg of PM at ss_hot and 1.5 to 3 uV
+* more noise than 1.0 kohm (hold deck); 0.8, 0.9 and 1.0 kohm give the same noise
+* within 1 uV and 68.3, 71.9 and 75.6 deg at ss_hot (1.0 kohm: 80 deg at ff_hot).
+* With the 1.5 pF load, 0.4 kohm peaked the noise: 5 uV more at ff_hot, 69 deg.
 XRZP g5p zp vss rppd w=2u l=7.7u
 XRZN g5n zn vss rppd w=2u l=7.7u
 XCCP zp outp cap_cmim w=42.4u l=42.4u
