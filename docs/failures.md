@@ -217,7 +217,7 @@ sine deck with reltol 1e-5 in place of 1e-4, through ngspice with signoff's tt f
 one thread, 2026-12-25): 100.00 dB, 1.24 dB above the 1e-4 run; the model's 99.88 dB lies 0.12 dB
 from it. The model bench and CI keep reltol 1e-4, so the row compares figures made alike.
 
-**F24. The first clock edge after a stopped clock puts 1.3148 V on two CMFB switches (open).**
+**F24. The first clock edge after a stopped clock puts 1.3148 V on two CMFB switches (mended, F25 to F27).**
 The CI run of b30b76e (after the OTA of F21) read the device_voltage row at 1.3148 V at ff_hot
 (row 1.32 V, met; design budget 1.30 V, missed): |Vgs| of the CMFB's PMOS refresh switches
 XS3PP/XS3NP at 5101.24 ns, the first clk edge of the `stress` bench, which holds the clock in
@@ -232,3 +232,31 @@ mV); the fix in view is a DC definition of cmfb with the clock stopped (for exam
 in track, where the OTA's replica makes vbcm the level for output CM = vocm), which changes the
 CMFB's operation and needs the whole channel re-run. The datasheet lists it under the limits of
 this release.
+Mended in the next release: a keeper in the CMFB holds the output CM at vocm while the clock is
+stopped in track, and the clock generator forces track after a clock that stopped high (F25 to
+F27). The stress bench's old case (clock held in track through power-up, first edge at 5.1 us)
+read 1.2902 V at ff_hot with the keeper (`signoff sim signoff/abish.toml stress --corner ff_hot`,
+2026-12-26; the worst device then an extracted device of the core, no CMFB switch among the
+five worst).
+
+**F25. The keeper's first form let vdd into cmfb.** The first keeper (a five-transistor amplifier,
+trp/trn against vocm, its output the drains of the vocm pair and of a PMOS mirror on cmfb) held
+the output CM at vocm in a 20 us stop in track (restart bench, first sample within 0.07 mV at
+ff_hot) and took the stress bench's ff_hot figure from 1.3148 to 1.2902 V; but the loop deck's
+hold operating point at ss_hot then settled with the outputs at 0.17 to 0.21 V, x at 6 to 17 mV
+and vbcm at 0.37 V, so no loop margin could be read there. Cause: two. In hold the keeper
+sensed vocm against vocm, but its output, a conductance of about 0.1 uS against a rest point 0.1
+to 0.2 V from cmfb's level, still carried tens of nA (DC sweep of the cell in hold at tt, ss_hot,
+ff_hot, ss_cold), which the sense caps integrate into the held output CM; and with its tail
+switched off the vocm pair's drains on cmfb let vdd through the PMOS diode, the sensing pair and
+the vocm pair in series into cmfb (found by taking the keeper's devices out of the extracted
+deck one group at a time: the operating point came right with the pairs out). Fix: the tail is
+switched on in track only (XKS on p1), and the output is taken through mirrors so that cmfb
+meets only a PMOS drain from vdd and an NMOS drain from vss, each off with the tail. The hold
+operating point at ss_hot and ss_cold is then the release's (output CM 0.5375 and 0.5366 V),
+hold margins 72.5 and 85.1 deg, CM 129.7 and 109.9 deg; in track the CM margin is 99.2 and 97.2
+deg with the output CM 2 mV above vocm (`signoff sim ... loop --corner ss_hot,ss_cold`,
+2026-12-26). A nodeset on the outputs and x, tried on the way, put the hold operating point at
+ss_cold on the wrong solution (output CM 0.435 V): the deck keeps nodesets on the six phases
+only.
+
