@@ -3,7 +3,7 @@ abish restart: the first held sample after the clock stopped for 20 us in track 
 * clk high = hold); it stops twice, each time for 20 us, with full-scale inputs:
 *   in track: from 3.25 us (mid-track after t_9) to 23.25 us; the input flips from +FS to -FS
 *             at 13 us, inside the stop; the clock rises again at t_110 = 23.3 us
-*   in hold:  from 24.75 us (mid-hold after t_117) to 44.75 us; the input flips back to +FS at
+*   in hold:  from 24.8 us (clk stays high after t_117) to 44.8 us; the input flips back to +FS at
 *             35 us, inside the stop; the clock falls at 44.8 us and rises at t_218 = 44.9 us
 * (times for the parameter ts = 20 us, each stop's length; every event after the first stop
 * moves with it)
@@ -21,13 +21,15 @@ abish restart: the first held sample after the clock stopped for 20 us in track 
 .include ../cells/abish_th.sp
 .include fixture.sp
 * clock: three bursts of the square wave (PULSE with a count: no edges, and no breakpoints,
-* while stopped) and hi, the level held through the stop in hold; hi rises on the high plateau of
-* the last pulse before that stop and falls with the clock's next falling edge (0.5 ns)
+* while stopped) and hi, the level held through the stop in hold; hi rises while the last pulse
+* before that stop falls (their 0.5 ns ramps cancel in the sum) and falls as the clock's next
+* falling edge. A plain sum: with min(1, sum) ngspice stopped at ss_cold ("timestep too small",
+* node clk) when the idle detector fired in the stop, Newton's iteration sitting on min's kink.
 Vb1 b1 0 PULSE(0 1 1.3u 0.5n 0.5n 99.5n 200n 10)
 Vb2 b2 0 PULSE(0 1 {3.3u + ts} 0.5n 0.5n 99.5n 200n 8)
 Vb3 b3 0 PULSE(0 1 {4.9u + 2*ts} 0.5n 0.5n 99.5n 200n 6)
-Vhi hi 0 PWL(0 0 {4.75u + ts} 0 {4.7505u + ts} 1 {4.7995u + 2*ts} 1 {4.8u + 2*ts} 0)
-Bck ckdrv 0 V = {vdd} * min(1, v(b1) + v(b2) + v(b3) + v(hi))
+Vhi hi 0 PWL(0 0 {4.8u + ts} 0 {4.8005u + ts} 1 {4.7995u + 2*ts} 1 {4.8u + 2*ts} 0)
+Bck ckdrv 0 V = {vdd} * (v(b1) + v(b2) + v(b3) + v(hi))
 Vsp srcp 0 PWL(0 0.80 {3.25u + ts/2} 0.80 {3.251u + ts/2} 0.30 {4.75u + 1.5*ts} 0.30 {4.751u + 1.5*ts} 0.80)
 Vsn srcn 0 PWL(0 0.30 {3.25u + ts/2} 0.30 {3.251u + ts/2} 0.80 {4.75u + 1.5*ts} 0.80 {4.751u + 1.5*ts} 0.30)
 * ts: the length of each stop (20 us here; 1 ms in the long-stop record outside CI, which also
