@@ -260,3 +260,72 @@ deg with the output CM 2 mV above vocm (`signoff sim ... loop --corner ss_hot,ss
 ss_cold on the wrong solution (output CM 0.435 V): the deck keeps nodesets on the six phases
 only.
 
+
+**F26. The first sample after a 20 us stop in hold was 120 mV off.** The restart bench's first
+runs (the keeper in, the clock generator of the release: a hold lasts as long as the clock stays
+high) read the first held sample after a 20 us stop in hold 120.3 mV from the settled value at
+ff_hot, 2.05 mV at tt and 0.38 mV at ss_cold (row 0.5 mV); after the 20 us stop in track, 0.07,
+0.0003 and 0.002 mV (`signoff sim signoff/abish.toml restart --corner C`, 2026-12-26). Cause: in
+hold x floats and cmfb floats on the sense caps (the keeper senses vocm there, and is off); over
+20 us at 125 C leakage walks the output common mode far enough that the first hold after the
+restart starts from a CM the loop does not recover within one sample. Fix: a hold does not
+outlast a clock that stopped high: the clock generator's idle detector (an rppd/MIM timer, reset
+while the clock is low) forces track after 2.4 us (ff_hot) to 4.3 us (ss_cold), and track is the
+defined idle state.
+
+**F27. A power-down with the clock running leaves 1.41 V on the input switch's gate devices (not
+mended).** A first form of the extended stress bench let the supply fall to 0 in 0.5 us with the
+clock running and the inputs applied, then ramped it up again. At ff_cold it read 1.4077 V across
+the devices of the positive input bootstrap's gate node (its switch gate at 1.408 V, vddl at 0)
+once the supply reached 0 (`signoff sim signoff/abish.toml stress --corner ff_cold`, 2026-12-26).
+Cause: the supply collapsed during track, with the input switch on; its Cb, charged to about
+0.6 V at the falling supply, rides on the input (0.8 V), and with no supply nothing turns the
+switch off or discharges Cb but leakage, which at -40 C takes far longer than the bench. Not
+mended: the specification's device-voltage row holds over the operating range, and a power-down
+is outside it; the stress bench powers up twice (clk held high, and the clock running), without
+a power-down, and the datasheet lists a fast power-down with the inputs applied under the limits
+of the release.
+
+**F28. The restart bench stopped at ss_cold when the idle detector fired.** With the clock made as
+vdd x min(1, sum of bursts and a held level), ngspice stopped ("timestep too small", node clk)
+at the instant the idle detector forced track in the stop in hold (14.95 us with 6 us stops,
+28.95 us with 20 us). A looser abstol (1e-12) failed the same way; a plain sum, with the held
+level rising while the last pulse falls, ran through (first sample 0.0045 mV off at ss_cold).
+Cause: Newton's iteration on min's kink. Fix: the plain sum (benches/restart.sp).
+
+**F29. The noise row's fast corner read 201.5 uVrms.** The model at ff_hot read 201.5 uVrms, 13.6
+uV over its reading at ss_hot, where the specification's row sits (`make model-all` of the
+release). Cause: not the wider hold loop, as first thought: every OTA term of the model's noise
+table is about 1.2 times larger in power at ff_hot than at ss_hot, the ratio of the MIM corners
+(bcs against wcs: Cs 1.813 against 2.213 pF), since each goes as kT over an on-chip MIM capacitor;
+the sampled-charge term rises alike (79.2 to 90.1 uV). Cutting every OTA current by 1.4 at
+ff_hot moved the hold-phase noise by 0.8 uV. Attempts, each with the model's hold deck alone
+(hold-phase noise at ff_hot, was 180.2 uV; 170.4 at ss_hot), by a helper on a copy of the
+project, 2026-12-26:
+1. every OTA current divided by 1.4 at ff_hot (an experiment): 179.4 uV;
+2. Cc 1.25 x (3.4 pF): 168.3 uV, but the loop's unity gain 23.0 MHz at ss_cold, under the 25 MHz
+   budget;
+3. Cc 1.25 x with 22 % more tail current and the loads scaled: 171.2 uV, OTA gain 1.5 dB lower
+   and the ss_cold operating point found only by the transient fallback at 0.439 V of output CM;
+4. the stage-1 loads lengthened from 4 to 8 um: 175.6 uV, XM3A in triode, OTA gain 60.9 to
+   52.8 dB at ff_hot;
+5. output load 1.25 x: 175.1 uV; 6. Rz 400 ohm: 185.2 uV (the noise peaks), PM 69 deg;
+7 to 10. Cc and load together in four ratios: 158 to 165 uV, each with the unity gain at 23.0 to
+   25.8 MHz at ss_cold, at or under the budget;
+11. output load 3.0 pF a side (was 1.5), Cc unchanged, Rz 650 to 1000 ohm: 162.1 to 163.9 uV;
+   the PM at ss_hot 62.7 deg at 650 ohm, 75.6 deg at 1 kohm.
+Adopted: 11 with Rz 1 kohm (cells/abish_ota.sp). The model then reads 185.8 uVrms at ff_hot
+(row noise_fast, 200) and 172.9 at ss_hot (row noise), hold part 153.7 uV at ss_hot against the
+135 uV budget; 144.1 at tt, 118.3 at ss_cold, 136.8 at ff_cold; loop PM 75.6 deg at ss_hot, SFDR
+76.98 dB at ss_hot and 99.68 dB at tt, settling 0.0018 mV at ss_cold, supply 0.744 mA at tt;
+slew 30 V/us at ss_cold (was 33, budget 40; no row reads it). The limits file's reason for the
+sndr_model row ("noise is largest at the slow hot corner") no longer holds; that file is the
+lock's owner's.
+
+**F30. The loop deck's hold operating point has a second solution.** While the loop deck learned
+to run in track (S3 drives x there, the input switches' bootstraps are on), a DC path on the
+input bootstraps' Cb, left in hold where it carries no current, made ngspice settle the hold
+operating point at ss_cold with the output CM at 0.435 V in place of 0.537 V (S4's Cb at 0.63 V,
+hold margin 82.0 against 85.1 deg); so did a nodeset on the outputs and x (F25). Fix: each
+bootstrap's path only in the phase where that bootstrap is on; nodesets on the six phases only;
+the deck prints vocm beside the output CM, so a wrong operating point shows in its log.
