@@ -21,20 +21,21 @@ abish restart: the first held sample after the clock stopped for 20 us in track 
 .include ../cells/abish_th.sp
 .include fixture.sp
 * clock: three bursts of the square wave (PULSE with a count: no edges, and no breakpoints,
-* while stopped) and hi, the level held through the stop in hold; hi rises while the last pulse
-* before that stop falls (their 0.5 ns ramps cancel in the sum) and falls as the clock's next
-* falling edge. A plain sum: with min(1, sum) ngspice stopped at ss_cold ("timestep too small",
-* node clk) when the idle detector fired in the stop, Newton's iteration sitting on min's kink.
-Vb1 b1 0 PULSE(0 1 1.3u 0.5n 0.5n 99.5n 200n 10)
-Vb2 b2 0 PULSE(0 1 {3.3u + ts} 0.5n 0.5n 99.5n 200n 8)
-Vb3 b3 0 PULSE(0 1 {4.9u + 2*ts} 0.5n 0.5n 99.5n 200n 6)
-Vhi hi 0 PWL(0 0 {4.8u + ts} 0 {4.8005u + ts} 1 {4.7995u + 2*ts} 1 {4.8u + 2*ts} 0)
-Bck ckdrv 0 V = {vdd} * (v(b1) + v(b2) + v(b3) + v(hi))
+* while stopped) and Vhi, the level held through the stop in hold, in series: Vhi rises while
+* the last pulse before that stop falls (their 0.5 ns ramps cancel in the sum) and falls as the
+* clock's next falling edge. (A behavioural source, vdd x min(1, sum), stopped ngspice with
+* "timestep too small" at node clk: docs/failures.md F28.)
+Vb1 ckdrv ck2 PULSE(0 {vdd} 1.3u 0.5n 0.5n 99.5n 200n 10)
+Vb2 ck2 ck3 PULSE(0 {vdd} {3.3u + ts} 0.5n 0.5n 99.5n 200n 8)
+Vb3 ck3 ck4 PULSE(0 {vdd} {4.9u + 2*ts} 0.5n 0.5n 99.5n 200n 6)
+Vhi ck4 0 PWL(0 0 {4.8u + ts} 0 {4.8005u + ts} {vdd} {4.7995u + 2*ts} {vdd} {4.8u + 2*ts} 0)
 Vsp srcp 0 PWL(0 0.80 {3.25u + ts/2} 0.80 {3.251u + ts/2} 0.30 {4.75u + 1.5*ts} 0.30 {4.751u + 1.5*ts} 0.80)
 Vsn srcn 0 PWL(0 0.30 {3.25u + ts/2} 0.30 {3.251u + ts/2} 0.80 {4.75u + 1.5*ts} 0.80 {4.751u + 1.5*ts} 0.30)
 * ts: the length of each stop (20 us here; 1 ms in the long-stop record outside CI, which also
-* sets the largest time step tmx: no edge falls inside a stop)
-.param ts = 20u tmx = 10n
+* sets the largest time step tmx: no edge falls inside a stop). tmx 5 ns: at 10 ns ngspice stopped
+* ("timestep too small", node clk) on a clock edge after a long step, at tt and ff_cold, once the
+* clock pin fed the receiver's RC (docs/failures.md F28); 5 ns and 2 ns ran through.
+.param ts = 20u tmx = 5n
 .csparam ts = {ts}
 .csparam tmx = {tmx}
 .control

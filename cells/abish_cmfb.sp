@@ -120,14 +120,19 @@ XK2 ka trn ktail vss sg13_lv_nmos w=1u l=2u ng=1
 XK3 kb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
 XK4 kb vocm ktail vss sg13_lv_nmos w=1u l=2u ng=1
 * keeper: output, a PMOS mirror of the sensing side sources into cmfb (XKL1 -> XKL2), a PMOS
-* and an NMOS mirror of the reference side sink from it (XKL3 -> XKL4 -> XKN1 -> XKN2); so cmfb
+* and an NMOS mirror of the reference side sink from it (XKL3 -> XKL4, XKC -> XKN1 -> XKN2); so cmfb
 * meets only a PMOS drain from vdd and an NMOS drain from vss, each with its gate off while the
 * tail is off. A rise of the sensed CM raises cmfb, which lowers the output CM (negative).
 * L = 4 um for output resistance.
 XKL1 ka ka vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 XKL2 cmfb ka vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 XKL3 kb kb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
-XKL4 kn kb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+XKL4 km kb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+* XKC, a PMOS diode in series: with the tail off (hold) kn falls to about 0.1 V, and XKL4 alone
+* then held the whole VDD (1.3014 V at ff_hot, stress bench, against the 1.30 V budget); km stays
+* a diode drop above kn, so XKL4 holds about 1 V at most. Running, km is kn + 0.4 V or so, which
+* leaves XKL4 0.2 V or more of source-drain voltage at 1.08 V.
+XKC kn kn km vdd sg13_lv_pmos w=0.5u l=1u ng=1
 XKN1 kn kn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 XKN2 cmfb kn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 

@@ -291,7 +291,10 @@ vdd x min(1, sum of bursts and a held level), ngspice stopped ("timestep too sma
 at the instant the idle detector forced track in the stop in hold (14.95 us with 6 us stops,
 28.95 us with 20 us). A looser abstol (1e-12) failed the same way; a plain sum, with the held
 level rising while the last pulse falls, ran through (first sample 0.0045 mV off at ss_cold).
-Cause: Newton's iteration on min's kink. Fix: the plain sum (benches/restart.sp).
+Cause: Newton's iteration on min's kink. Fix: the plain sum, then (with the clock receiver in) the
+bursts as PULSE sources in series; and the largest step 5 ns in place of 10 ns: at 10 ns ngspice
+stopped the same way on an ordinary clock edge after a long step at tt (1.9 us) and ff_cold
+(1.5 us), where 5 ns and 2 ns ran through (the deck cut at 3 us at tt, 2026-12-26).
 
 **F29. The noise row's fast corner read 201.5 uVrms.** The model at ff_hot read 201.5 uVrms, 13.6
 uV over its reading at ss_hot, where the specification's row sits (`make model-all` of the
