@@ -24,7 +24,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OTHER_CELLS = ["abish_clkgen", "abish_bias", "abish_core", "abish_bootstrap", "abish_cmfb"]
+OTHER_CELLS = ["abish_rx", "abish_clkgen", "abish_bias", "abish_core", "abish_bootstrap", "abish_cmfb"]
 
 # (loop, driven node, gate node, parameter, expected number of gates moved)
 LOOPS = (("s1cm", "vbn", "vbn_l", "s1", 2), ("rep", "vbcm", "vbcm_l", "rp", 1))

@@ -23,7 +23,8 @@ Vdd vdd 0 {vdd}
 Vck clk 0 {vdd}
 Vsp vinp 0 0.55
 Vsn vinn 0 0.55
-Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
+Xrx clk ck vddl vdd 0 abish_rx
+Xclk ck p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
 Xbias ibias vcmi vocm vdd 0 abish_bias
 Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_core
 Xota xn xp ota_op ota_on cmfb vbcm ibias p1 vdd 0 abish_ota
@@ -32,6 +33,7 @@ Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd 0 abish_cmfb
 Cw_xp xp 0 3f
 Cw_xn xn 0 3f
 Cw_clk clk 0 20f
+Cw_ck ck 0 4f
 Cw_op voutp 0 6f
 Cw_on voutn 0 6f
 Cw_p1 p1 0 80f
@@ -68,12 +70,17 @@ Rdbn xcore.xs4n.top dbn 1G noisy=0
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
 Rdcm cmfb dcm 10Meg noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
+* the idle detector (cells/abish_clkgen.sp) would force track after a clock held high for a few
+* microseconds, and an operating point is that clock held for ever: its timer node is held
+* discharged, as in the first microseconds of a hold, so the DC state is the hold (it sinks the
+* timer's 1 uA charging current from vddl, 1 mV on vddl through its 1 kohm)
+Vtidle xclk.tidle 0 0
 * start the operating point from the hold state (clk high: p2 on, p1 and p1d off); the clock
 * generator's gates are set by clk alone there, the nodeset only shortens the search (its node
-* names are those of cells/abish_clkgen.sp: cin the divided clk, ckb, x = p1's logic, v the
-* delayed clk, n2 = p2's logic)
+* names are those of cells/abish_clkgen.sp: ckb, nidle the idle detector's output, x = p1's
+* logic, v the delayed clk, n2 = p2's logic; ck is the receiver's output)
 .nodeset v(p1)=0 v(p1d)=0 v(p1b)={0.95*vdd} v(p1db)={0.95*vdd} v(p2)={0.95*vdd} v(p2b)=0
-.nodeset v(xclk.cin)={0.8*vdd} v(xclk.ckb)=0 v(xclk.x)={0.95*vdd} v(xclk.v)=0 v(xclk.n2)={0.95*vdd}
+.nodeset v(ck)={0.95*vdd} v(xclk.ckb)=0 v(xclk.nidle)={0.95*vdd} v(xclk.x)={0.95*vdd} v(xclk.v)=0 v(xclk.n2)={0.95*vdd}
 .control
 op
 echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb)"

@@ -1,18 +1,21 @@
-* abish_clkgen: non-overlapping clock phases of the ABISH track-and-hold, and its local rail vddl.
-* From the 5 MHz clk pin (0..VDD): clk low = track (p1, p1d high), clk high = hold (p2 high).
-*   clk rises: p1 falls (the sampling instant), p1d falls 0.3 to 1.5 ns later (bottom-plate
-*              sampling), then p2 rises 1 to 4 ns after p1d.
-*   clk falls: p2 falls after a deliberate delay, at least 1.5 ns after clk's mid-fall, so that
-*              the next stage, which samples on clk's falling edge, still sees the settled hold
-*              (S4's turn-off moves the output once p2 falls); p1 rises 1 to 4 ns after p2, p1d
-*              after p1.
-* Sampling instant: clk -> p1 is the divider, an inverter, a NAND and the p1 driver: 0.82 ns at
-* ss_cold, 0.44 to 0.60 ns elsewhere, so the supply moves it by under 1 ps/mV (the former path,
-* a pass device, a keeper and an L = 1 um inverter, took 4.1 ns at ss_cold and moved by
-* 24 ps/mV). The non-overlap gaps come from rppd/cap_cmim RC delays (about +-10 % over the
-* corners, far steadier than gate delays). The phases swing 0..vddl; each driver has rppd
-* resistors in its sources so that the 10-90 % edges at the switch gates stay within 0.2 to 1 ns
-* at every corner.
+* abish_clkgen: non-overlapping clock phases of the ABISH track-and-hold, its idle (stop)
+* detector and its local rail vddl.
+* Input ck: the clk pin through abish_rx (0..vddl, in phase with clk): ck low = track (p1, p1d
+* high), ck high = hold (p2 high).
+*   ck rises: p1 falls (the sampling instant), p1d falls 0.3 to 1.5 ns later (bottom-plate
+*             sampling), then p2 rises 1 to 4 ns after p1d.
+*   ck falls: p2 falls after a deliberate delay, at least 1.5 ns after clk's mid-fall, so that
+*             the next stage, which samples on clk's falling edge, still sees the settled hold
+*             (S4's turn-off moves the output once p2 falls); p1 rises 1 to 4 ns after p2, p1d
+*             after p1.
+*   ck held high for T_idle (2 us at least, about 8 us at most): the idle detector forces track
+*             as if ck had fallen (a hold must not outlast a stopped clock: x floats in hold).
+* Sampling instant: clk -> p1 is the receiver (RC, pass device, Schmitt, inverter), the NAND of
+* ck and the idle detector, the NAND of the phase logic and the p1 driver (figures per corner in
+* cells/abish_th.sp; row sampling_sensitivity). The non-overlap gaps come from rppd/cap_cmim RC
+* delays (about +-10 % over the corners, far steadier than gate delays). The phases swing
+* 0..vddl; each driver has rppd resistors in its sources so that the 10-90 % edges at the switch
+* gates stay within 0.2 to 1 ns at every corner.
 * vddl: rppd from vdd (1 kOhm) with a static rppd load to vss (22.8 kOhm), so that vddl sits a
 * fixed fraction below VDD whether the clock runs or not: 4.2 % by the drawn ratio, 4.3 to 4.4 %
 * as simulated (with the rppd heads and the n-well junctions on vddl): with the clock stopped,
@@ -21,18 +24,16 @@
 * 1 kOhm takes 8 to 9 mV more (1.254 V at ff, 1.32 V, this block alone). Each clk edge draws a
 * charge pulse (the phase drivers, and the bootstraps recharging Cb's top plate) that sags vddl
 * by 0.10 V (ss_cold) to 0.16 V (ff) for the 1 kOhm x 10 pF recovery (channel, benches/timing.sp).
-* Device voltage: every device sees at most vddl plus the kicks of fast edges (tens of mV; the
-* worst in the channel is 1.292 V, x's kick at clk's fall, ff_cold); clk reaches the logic only
-* through a 4:1 rppd divider, so the first gate sees 0.8 x clk (1.055 V at VDD = 1.32 V) and no
-* device holds the pin's full swing.
-* Ports: clk p1 p1b p1d p1db p2 p2b vddl vdd vss
+* Device voltage: every device sees at most vddl plus the kicks of fast edges (tens of mV); the
+* pin reaches no device here (abish_rx holds it).
+* Ports: ck p1 p1b p1d p1db p2 p2b vddl vdd vss
 * Budget: about 0.05 mA dynamic together with the bootstraps; the vddl rail with its static load
-* draws 50 uA at 1.2 V. The clk pin carries the 40 kOhm divider: 33 uA from the clock source
-* while clk is high at 1.32 V (16 uA on average), none from vdd.
+* draws 50 uA at 1.2 V. The idle detector adds no static current: its timer charges only while
+* ck is high (to vddl, then nothing flows) and is cut from vddl while ck is low.
 * Loads sized for (whole channel with the extracted core at tt, charge through each driver over
 * an edge / vddl, wire loads included): p1 0.29 pF, p1b 0.22 pF, p1d 0.14 pF, p1db 0.03 pF,
 * p2 0.17 pF, p2b 0.07 pF.
-.subckt abish_clkgen clk p1 p1b p1d p1db p2 p2b vddl vdd vss
+.subckt abish_clkgen ck p1 p1b p1d p1db p2 p2b vddl vdd vss
 
 * --- local rail vddl
 * series rppd: 1 kOhm (3.85 sq), 4 um wide for the 40 uA average and the current pulses
@@ -42,22 +43,47 @@ XRLD vddl vss vss rppd w=0.5u l=43.9u b=0
 * decoupling 10 pF (82 x 82 um): an 80 fF phase edge dips vddl by about 10 mV
 XCL vddl vss cap_cmim w=82u l=82u
 
-* --- clk input: 4:1 rppd divider, cin = 0.8 x clk (0.86 V at VDD = 1.08 V, 1.06 V at 1.32 V).
-* Five equal 8 kOhm units (1u x 30.8u, same geometry: the ratio holds at every corner and
-* temperature), 40 kOhm from the pin to vss; Thevenin 6.4 kOhm into about 10 fF of gate: a
-* 0.1 ns lag behind the pin's 0.5 ns edge, and no abrupt step (a pass device clipping at
-* vddl - Vt gave one, which kicked the next node past the rails, F5).
-XRIN1 clk cin vss rppd w=1u l=30.8u b=0
-XRIN2 cin cn1 vss rppd w=1u l=30.8u b=0
-XRIN3 cn1 cn2 vss rppd w=1u l=30.8u b=0
-XRIN4 cn2 cn3 vss rppd w=1u l=30.8u b=0
-XRIN5 cn3 vss vss rppd w=1u l=30.8u b=0
-* first inverter: minimum L; cin = 0.86 V is a firm high at ss_cold (Vt about 0.5 V) and leaves
-* the PMOS 0.17 to 0.21 V below its threshold when clk is high; NMOS as wide as the PMOS (the
-* stronger device) lowers the switching point, so ckb falls early on clk's rise (the sampling
-* edge): ckb's mid-fall comes 0.33 ns after clk's at ss_cold
-XMI1N ckb cin vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMI1P ckb cin vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+* --- first stage: ckb = NAND(ck, nidle). ck comes from abish_rx (0..vddl, in phase with the
+* clk pin); nidle is high except after a clock stopped high for T_idle (below). The gate is
+* merged into the former first inverter, so the sampling path (ck rise -> ckb fall -> x rise
+* -> p1 fall) has no extra stage. ck's device at the output end of the stack (nidle's is static
+* and its node sits at vss); 3u each against the 2u PMOS: ckb's fall (the sampling edge) is the
+* fast one
+XMI1N ckb ck ckm vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMI1M ckm nidle vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMI1P ckb ck vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+* nidle's PMOS: only lifts ckb when the idle detector forces track; 1u
+XMI2P ckb nidle vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+
+* --- idle (stop) detector: a hold must not outlast a clock stopped high (x floats in hold).
+* ckn = NOT ck, off the sampling path. While ck is high (ckn low) the timer node tidle charges
+* from vddl through XMTP and 1 Mohm of rppd into 3 pF of MIM (tau = 3 us, rppd and MIM about
+* +-10 % over the corners); while ck is low XMTN discharges it (3 pF through about 1 kohm:
+* reset within about 10 ns of ck's fall, long before the next rise, so the next sample is a
+* normal one) and XMTP cuts the charging path, so a clock stopped low draws nothing. A running
+* clock (100 ns high) lifts tidle by under 3 % of vddl. A 6-device Schmitt inverter turns the
+* slow ramp into one clean edge: nidle falls once tidle passes its upper threshold (about
+* 0.6 vddl), T_idle = tau ln(1/(1 - 0.6)), about 2.8 us at tt (2 us at least at every corner,
+* at most about 8 us; a divided sample rate holds for up to 1.6 us). Then ckb rises and the
+* phases go to track through the normal non-overlap logic (p2 falls, then p1, p1d rise).
+* Stopped high, tidle sits at vddl and nothing conducts.
+XMKN ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMKP ckn ck vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMTP tch ckn vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
+* 1 Mohm: 3846 squares of 0.5 um (meandered, about 2000 um2 drawn)
+XRT tch tidle vss rppd w=0.5u l=1923u b=0
+* 3 pF: 44.7 um square
+XCT tidle vss cap_cmim w=44.7u l=44.7u
+* reset: 2u, about 1 kohm at ss_cold
+XMTN tidle ckn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* Schmitt inverter tidle -> nidle: stacks XMT1..XMT4, feedback XMT5 (NMOS mid-node to vddl
+* while nidle is high) and XMT6 (PMOS mid-node to vss while nidle is low)
+XMT1 tsp tidle vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMT2 nidle tidle tsp vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMT3 nidle tidle tsn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMT4 tsn tidle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMT5 tsn nidle vddl vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMT6 tsp nidle vss vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * --- p1 / p1b: x = NAND(ckb, fb2b). On clk's rise ckb falls and XMXP1 lifts x at once (no
 * wait on the feedback): p1 = NOT x falls through its driver. On clk's fall x falls only when

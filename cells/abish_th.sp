@@ -13,8 +13,10 @@
 * for about 0.5 ns (timing bench, printed figures kick_pc and kick_dip_mv).
 * Not a signoff cell: every channel deck includes this file; its children are the listed leaf cells.
 .subckt abish_th vinp vinn voutp voutn clk vdd vss
-* phases and the local rail vddl for the clock logic and bootstrap charging
-Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd vss abish_clkgen
+* clock pin receiver onto vddl (no static current, no device over vddl): ck follows clk
+Xrx clk ck vddl vdd vss abish_rx
+* phases, the idle detector and the local rail vddl for the clock logic and bootstrap charging
+Xclk ck p1 p1b p1d p1db p2 p2b vddl vdd vss abish_clkgen
 * bias current (sunk at ibias), vcmi = VDD/4 for the bottom plates, vocm = VDD/2 for the CMFB
 Xbias ibias vcmi vocm vdd vss abish_bias
 * four bootstrapped switches, both Cs, S3 and S5
@@ -28,7 +30,8 @@ Xcmfb voutp voutn cmfb vocm vbcm p1 p1b p2 p2b vdd vss abish_cmfb
 * these nets lie between blocks, outside the drawn core.
 Cw_xp xp vss 3f        ; wire load, estimate: core to OTA input, about 15 um
 Cw_xn xn vss 3f        ; wire load, estimate: core to OTA input, about 15 um
-Cw_clk clk vss 20f     ; wire load, estimate: clock pin to the clock generator, about 100 um
+Cw_clk clk vss 20f     ; wire load, estimate: clock pin to the receiver, about 100 um
+Cw_ck ck vss 4f        ; wire load, estimate: receiver beside the clock generator, about 20 um
 Cw_op voutp vss 6f     ; wire load, estimate: OTA output to core and CMFB, about 30 um
 Cw_on voutn vss 6f     ; wire load, estimate: OTA output to core and CMFB, about 30 um
 Cw_p1 p1 vss 80f       ; wire load, estimate: clock generator across the core to the CMFB, about 400 um

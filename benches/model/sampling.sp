@@ -17,13 +17,15 @@ abish model, sampling network: the drawn core sampling DC levels and ramps, read
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vck ckdrv 0 PULSE(0 {vdd} 1.3u 0.5n 0.5n 99.5n 200n)
 Rck ckdrv clk 50
-Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
+Xrx clk ck vddl vdd 0 abish_rx
+Xclk ck p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
 Xbias ibias vcmi vocm vdd 0 abish_bias
 Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_core
 * wire loads, as in cells/abish_th.sp
 Cw_xp xp 0 3f
 Cw_xn xn 0 3f
 Cw_clk clk 0 20f
+Cw_ck ck 0 4f
 Cw_op voutp 0 6f
 Cw_on voutn 0 6f
 Cw_p1 p1 0 80f
