@@ -14,7 +14,7 @@ abish timing_swing: the timing bench with the clock's high level apart from VDD;
 *   pin_peak_ua         its largest magnitude over that period (the edge's charge pulse), uA
 *   pin_held_high_na    current from the clock source held high (6.5 to 6.9 us), nA
 *   pin_held_low_na     current from the clock source held low (7.2 to 7.4 us), nA
-* (Currents out of the source are positive; they are printed, no row judges them.)
+* (Currents out of the source into the pin are positive; printed, no row judges them.)
 .include ../cells/abish_th.sp
 .include fixture.sp
 .param vclk = {vdd}
@@ -40,7 +40,7 @@ let vd = v(voutp) - v(voutn)
 meas tran held find vd at=5.798u
 let function_signed_mv = 1000 * (held - 0.5)
 let function_mv = abs(function_signed_mv)
-let ipin = -i(vipin)
+let ipin = i(vipin)
 meas tran ip_avg avg ipin from=5.6u to=5.8u
 meas tran ip_max max ipin from=5.6u to=5.8u
 meas tran ip_min min ipin from=5.6u to=5.8u

@@ -54,6 +54,10 @@ XMI1M ckm nidle vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMI1P ckb ck vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 * nidle's PMOS: only lifts ckb when the idle detector forces track; 1u
 XMI2P ckb nidle vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+* XMCKB, about 17 fF of NMOS gate on ckb: ck's fast full-swing rise kicked ckb 25 mV above vddl
+* before the stack pulled it down, and ckb's fast fall kicked xm (XMXN1's source) below ground:
+* 1.3000 V across XMXN1 at ff_cold (stress bench) without it
+XMCKB vss ckb vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * --- idle (stop) detector: a hold must not outlast a clock stopped high (x floats in hold).
 * ckn = NOT ck, off the sampling path. While ck is high (ckn low) the timer node tidle charges
@@ -63,9 +67,12 @@ XMI2P ckb nidle vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 * normal one) and XMTP cuts the charging path, so a clock stopped low draws nothing. A running
 * clock (100 ns high) lifts tidle by under 3 % of vddl. A 6-device Schmitt inverter turns the
 * slow ramp into one clean edge: nidle falls once tidle passes its upper threshold (about
-* 0.6 vddl), T_idle = tau ln(1/(1 - 0.6)), about 2.8 us at tt (2 us at least at every corner,
-* at most about 8 us; a divided sample rate holds for up to 1.6 us). Then ckb rises and the
-* phases go to track through the normal non-overlap logic (p2 falls, then p1, p1d rise).
+* 0.6 vddl), T_idle = tau ln(1/(1 - 0.6)): clk's last rise to p2's mid-fall 3.10 us at tt,
+* 4.26 us at ss_cold, 2.42 us at ff_hot (benches/blocks/clkgen.sp; budget 2 us at least, a
+* divided sample rate holds for up to 1.6 us, and about 8 us at most). Then ckb rises and the
+* phases go to track through the normal non-overlap logic (p2 falls, then p1, p1d rise); the
+* first sample after the clock falls and rises again is a normal one (clk -> p1 0.88 ns against
+* 0.90 ns running, tt).
 * Stopped high, tidle sits at vddl and nothing conducts.
 XMKN ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMKP ckn ck vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -96,6 +103,11 @@ XMXP2 x fb2b vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
 * stack: fb2b's device at the output end, 1u (small kick on fb2b), ckb's at the ground end
 XMXN1 x fb2b xm vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMXN2 xm ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* XMCX, about 25 fF of NMOS gate on x: when ck falls, ckb rises fast (ck now comes full-swing
+* from abish_rx's inverter, not through the former divider) and kicks x, then held only by
+* XMXP2, through XMXP1's gate-drain capacitance: 1.3145 V across XMXN1/XMXP2 at ff_cold without
+* it (stress bench), over the 1.30 V budget
+XMCX vss x vss vss sg13_lv_nmos w=3u l=1u ng=1
 * y = NOT x, pre-driver of p1b (p1b = x); XMCY, about 25 fF of NMOS gate on y, holds the kick of
 * x's fast rise through XMYN/XMYP's gate-drain capacitance (it lifted y 60 mV above vddl at
 * ss_cold without it); p1b's edges cross p1's within 0.13 ns (skew_p1_ns, block bench)

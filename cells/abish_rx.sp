@@ -59,7 +59,10 @@ XMS1 sp b vddl vddl sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMS2 sb b sp vddl sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMS3 sb b vss vss sg13_lv_nmos w=3u l=0.5u ng=1
 XMS6 sp sb vss vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
-* output inverter: drives ck (abish_clkgen's NAND and timer inverter, about 15 fF with wire)
+* output inverter: drives ck (abish_clkgen's NAND and timer inverter, about 15 fF with wire);
+* both edges fast, and ck held low by a low-impedance NMOS (a slowed fall, tried against the kick
+* of ckb onto x in abish_clkgen, left ck weakly held low: sb's fast fall then kicked ck 24 to
+* 37 mV below ground, 1.303 V across XMOP at ff_cold; abish_clkgen's XMCX holds x instead)
 XMON ck sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMOP ck sb vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 .ends abish_rx
