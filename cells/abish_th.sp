@@ -1,13 +1,17 @@
 * abish_th: the ABISH channel top, a fully differential bootstrapped track-and-hold
 * Ports: vinp vinn voutp voutn clk vdd vss
 * clk low = track (p1, p1d high), clk high = hold (p2 high).
-* Sampling instant: p1's mid-fall, 0.49 ns (ff) to 0.82 ns (ss_cold) after clk's mid-rise; it
-* moves by under 1 ps per mV of VDD (row sampling_sensitivity, at most 8 ps/mV).
+* Clock pin: abish_rx (no static current, VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the
+* corners; a clock swinging 1.08 to 1.32 V works at any VDD in range, benches/timing_swing.sp).
+* A clock stopped high is forced to track by abish_clkgen's idle detector after 2.4 us (ff_hot)
+* to 4.3 us (ss_cold); stopped low it is track.
+* Sampling instant: p1's mid-fall, 0.74 ns (ff_cold) to 1.50 ns (ss_cold) after clk's mid-rise;
+* it moves by 0.37 (ff_hot) to 3.46 ps (ss_cold) per mV of VDD (row sampling_sensitivity, at
+* most 8 ps/mV; benches/timing.sp).
 * Output valid: the held differential output is settled at the end of each hold and stays within
-* 0.1 mV until 2.4 ns (ff) to 5.0 ns (ss_cold) after clk's mid-fall, when S4's turn-off (p2 falls
-* 2.2 to 4.5 ns after clk's mid-fall) moves it; the next stage samples on clk's falling edge
-* (row output_valid, at least 1.5 ns; benches/timing.sp, DC +FS input; the README gives each
-* corner's figure).
+* 0.1 mV until 3.6 ns (ff_cold) to 6.9 ns (ss_cold) after clk's mid-fall, when S4's turn-off (p2
+* falls 3.4 to 6.4 ns after clk's mid-fall) moves it; the next stage samples on clk's falling
+* edge (row output_valid, at least 1.5 ns; benches/timing.sp, DC +FS input).
 * Input kickback: at each p1d fall the input switches draw about 0.1 pC a side from the source
 * and the input node behind the fixture's 500 ohm dips by 43 mV (ss_cold) to 103 mV (ff_cold)
 * for about 0.5 ns (timing bench, printed figures kick_pc and kick_dip_mv).
