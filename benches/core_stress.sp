@@ -6,6 +6,7 @@ abish core_stress: largest |Vgs|, |Vgd|, |Vds| of every MOS of the drawn core, i
 * samples, stops in track and in hold.
 * abish.stress judges only the core's devices (names under xdut.xcore.).
 .include ../cells/abish_th.sp
+.include ../cells/abish_rx.sp
 .include ../cells/abish_clkgen.sp
 .include ../cells/abish_bias.sp
 .include ../cells/abish_ota.sp

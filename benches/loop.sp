@@ -46,7 +46,8 @@ Vdd vdd 0 {vdd}
 Vck clk 0 {vdd*(1-trk)}
 Vsp vinp 0 0.55
 Vsn vinn 0 0.55
-Xclk clk p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
+Xrx clk ck vddl vdd 0 abish_rx
+Xclk ck p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_clkgen
 Xbias ibias vcmi vocm vdd 0 abish_bias
 Xcore vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd 0 abish_core
 Xota xn xp ota_op ota_on cmfb vbcm ibias p1 vdd 0 abish_ota
@@ -55,6 +56,7 @@ Xcmfb voutp voutn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd 0 abish_cmfb
 Cw_xp xp 0 3f
 Cw_xn xn 0 3f
 Cw_clk clk 0 20f
+Cw_ck ck 0 4f
 Cw_op voutp 0 6f
 Cw_on voutn 0 6f
 Cw_p1 p1 0 80f
@@ -97,6 +99,12 @@ Rdin xcore.xsin.top din r={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdin din 0 V = v(xcore.xsin.bot) + v(vddl)
 Rdcm cmfb dcm r={trk > 0.5 ? 1e15 : 10Meg} noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
+* the idle detector (cells/abish_clkgen.sp) would force track after a clock held high for a few
+* microseconds, and an operating point is that clock held for ever: its timer node is held
+* discharged, as in the first microseconds of a hold, so the DC state is the hold (it sinks the
+* timer's 1 uA charging current from vddl, 1 mV on vddl through its 1 kohm); in track the
+* detector holds it discharged itself
+Vtidle xclk.tidle 0 0
 * start the operating point from the phase that clk holds; the clock generator's gates are set by
 * clk alone in either phase (its feedback loops are broken by ckb and by v), so the nodeset only
 * shortens the search, and it names the six phase pins alone (none of the generator's inner
