@@ -91,6 +91,12 @@ XMT3 nidle tidle tsn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMT4 tsn tidle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMT5 tsn nidle vddl vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMT6 tsp nidle vss vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
+* XMCNI, about 20 fF of NMOS gate on nidle: the Schmitt flips while tidle creeps (3 us time
+* constant), and with nothing but its own gates on nidle the flip was a step of picoseconds into
+* the first stage's XMI1M/XMI2P; ngspice stopped there at ss_cold ("timestep too small" in the
+* restart bench, docs/failures.md F28). The cap makes the flip an edge of about a nanosecond;
+* nidle is static while the clock runs, so no phase moves.
+XMCNI vss nidle vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * --- p1 / p1b: x = NAND(ckb, fb2b). On clk's rise ckb falls and XMXP1 lifts x at once (no
 * wait on the feedback): p1 = NOT x falls through its driver. On clk's fall x falls only when
