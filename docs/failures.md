@@ -294,7 +294,15 @@ level rising while the last pulse falls, ran through (first sample 0.0045 mV off
 Cause: Newton's iteration on min's kink. Fix: the plain sum, then (with the clock receiver in) the
 bursts as PULSE sources in series; and the largest step 5 ns in place of 10 ns: at 10 ns ngspice
 stopped the same way on an ordinary clock edge after a long step at tt (1.9 us) and ff_cold
-(1.5 us), where 5 ns and 2 ns ran through (the deck cut at 3 us at tt, 2026-12-26).
+(1.5 us), where 5 ns and 2 ns ran through (the deck cut at 3 us at tt, 2026-12-26). At ss_cold
+the run still stopped where the idle detector fired (28.95 us), in the middle of its Schmitt's
+flip (nidle falling from 0.97 to 0.93 V over the last 50 ns, tidle creeping at 0.71 V): with only
+its own gates on nidle the flip was a step of picoseconds into the first stage. reltol 1e-3 or a
+2 ns largest step ran through (0.0048 and 0.0052 mV), but the first loosens every held value to
+the size of the row and the second costs the bench 3.3 min a corner. Fix in the circuit: 20 fF of
+MOS gate on nidle (XMCNI), an edge of about a nanosecond into the first stage (the lesson of F5:
+no abrupt step into a ratioed node); the deck then ran through at ss_cold with a 5 ns step
+(0.004 mV).
 
 **F29. The noise row's fast corner read 201.5 uVrms.** The model at ff_hot read 201.5 uVrms, 13.6
 uV over its reading at ss_hot, where the specification's row sits (`make model-all` of the
@@ -332,3 +340,33 @@ operating point at ss_cold with the output CM at 0.435 V in place of 0.537 V (S4
 hold margin 82.0 against 85.1 deg); so did a nodeset on the outputs and x (F25). Fix: each
 bootstrap's path only in the phase where that bootstrap is on; nodesets on the six phases only;
 the deck prints vocm beside the output CM, so a wrong operating point shows in its log.
+
+**F31. The clock receiver's first Schmitt crawled at ss_cold.** A six-device Schmitt behind the
+receiver's NMOS pass device had its upper threshold lifted by its NMOS-side feedback to 0.54 V on
+the pass device's output, against the pass device's clip of about 0.58 V (vddl - Vt with body
+effect at ss_cold): the output node crawled for 2 ns and the receiver took 3.3 ns. Fix
+(cells/abish_rx.sp): hysteresis on the PMOS side only, an L = 0.5 um input NMOS and an L = 1 um
+pass device (lower thresholds in this kit): upper threshold about 0.38 V, delay 0.75 ns at
+ss_cold (block bench benches/blocks/rx.sp, by a helper on a copy, 2026-12-26).
+
+**F32. The receiver's full-swing edge kicked the clock generator's x past the budget.** With the
+receiver in place of the divider, ck's fall made ckb rise fast, and ckb kicked x (held then only
+by the 0.5 um XMXP2) through XMXP1's gate-drain capacitance: 1.3145 V across XMXN1/XMXP2 at
+ff_cold (stress bench). A source resistor under the receiver's output NMOS slowed ck's fall but
+left ck weakly held low, and the receiver's inner node then kicked ck 37 mV below ground (1.3029
+V). Fix: MOS capacitors on x (XMCX, 1.3000 V) and on ckb (XMCKB): 1.2877 V at ff_cold
+(`signoff sim signoff/abish.toml stress --corner ff_cold`, helper's copy, 2026-12-26).
+
+**F33. The loop deck's operating point with clk held high was the idle state.** With the idle
+detector in the clock generator, an operating point with clk held high is a clock stopped high
+for ever: the detector forces track, so the loop deck would have measured the track network as
+the hold. Fix: the deck holds the detector's timer node discharged (Vtidle), as in the first
+microseconds of a hold.
+
+**F34. The receiver raised the sampling sensitivity.** clk to p1's fall now passes the receiver
+(RC, pass device, Schmitt, inverter): 1.43 to 1.50 ns at ss_cold, and the sampling instant moves
+3.46 ps/mV with the supply there (0.86 with the divider; row 8 ps/mV, the helper's aim 3).
+Widening the receiver's Schmitt from 1.5u/0.4u to 3u/0.8u took its share from 2.1 to 1.75
+ps/mV. Left as it is: the row is met with 4.5 ps/mV to spare; docs/ripple.md's ripple record is
+re-run on it.
+
