@@ -43,18 +43,18 @@ ripple: layout
 	    for c in ss_cold tt; do echo "- $$c: $$(grep -h '^ripple' build/ripple/$$c.log || echo 'no figures (run failed, see build/ripple/'$$c'.log)')"; done; \
 	  } > docs/ripple.md; cat docs/ripple.md; exit $$status
 
-# outside CI: the restart bench with 1 ms stops in track and in hold (ts = 1 ms, largest step 100 ns:
+# outside CI: the restart bench with 1 ms stops in track and in hold (ts = 1 ms, largest step 10 ns:
 # no edge falls inside a stop) at ff_hot and at fs, 1.32 V, 125 C (benches/crossings.toml's
 # fs_hot_hv), one thread each, side by side; the runs stay under build/idle/, their figures and the
 # worst devices go in docs/idle.md
 IDLE_RUNS := signoff/abish.toml:ff_hot benches/crossings.toml:fs_hot_hv
 idle-long: layout
 	@mkdir -p build/idle; for r in $(IDLE_RUNS); do cfg=$${r%%:*}; c=$${r##*:}; \
-	  (signoff sim $$cfg restart --corner $$c --at ts=1e-3 --at tmx=100e-9 --out build/idle/$$c -j 1 \
+	  (signoff sim $$cfg restart --corner $$c --at ts=1e-3 --at tmx=10e-9 --out build/idle/$$c -j 1 \
 	    > build/idle/$$c.log 2>&1; echo $$? > build/idle/$$c.rc) & done; wait; \
 	  status=0; { echo "# The clock stopped for 1 ms in track and in hold"; echo; \
 	    echo "Made by \`make idle-long\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes'):"; \
-	    echo "\`signoff sim CONFIG restart --corner C --at ts=1e-3 --at tmx=100e-9\` (benches/restart.sp with both"; \
+	    echo "\`signoff sim CONFIG restart --corner C --at ts=1e-3 --at tmx=10e-9\` (benches/restart.sp with both"; \
 	    echo "stops 1 ms long; the core extracted, the other blocks schematic). Each run's figures and notes, as printed:"; \
 	    for r in $(IDLE_RUNS); do c=$${r##*:}; echo; echo "## $$c"; echo; echo '```'; \
 	      d=build/idle/$$c/spec/restart/$$c; \

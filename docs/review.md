@@ -5,6 +5,9 @@ handled, and its state. Findings come from three readings:
 - the document "Design review of the plan", sections DR1 to DR10 (cited by their section);
 - the document "Design review of the plan", section "Review of the work after the first cut"
   (its items W1 to W5);
+- the document "Design review of the plan", section "Review of the release, and of the plan for
+  the modes" (its items R1 to R5; M1 to M5 and the note on select timing belong to the input mux,
+  not built in this release, and are listed in signoff/pending);
 - the project's own findings, under IDs that name what they guard: two from the first cut,
   and those of the design review of the first cut (the repairs made while closing the corners
   and drawing the core).
@@ -50,5 +53,10 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Rz 650 ohm, Cc 2.7 pF, 1.5 pF of output load a side | the noise row at ss_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | row met; the hold and total budgets (135 and 160 uV) missed (README) |
 | margin-wrap | an inner loop's margin read 462 deg from ngspice's continuous phase | the bench takes the margin in (-180, 180] and says when it wrapped (docs/failures.md F22) | tests/test_benches.py test_inner_loop_margin_is_taken_in_its_principal_range | handled |
 | model-static | the model's static transfer came from two block benches (sampler with an ideal readout, the OTA's DC sweep with cmfb tied to an ideal CMFB's level) and missed the channel's by 2.2 dB of third harmonic, putting the model 3.5 dB from the transistors at tt | the model bench's channel bench samples a nine-level DC staircase with the whole channel; the model holds its static transfer and prints the part the blocks do not explain as its own term (docs/failures.md F23) | tests/test_model.py (a staircase the blocks explain adds no term; a cubic beyond them is its own term; a staircase too short for its fit fails; the staircase is read where the sine bench reads); the model bench at tt in signoff run (sfdr_gap_db) | see README |
-| stopped-clock | with the clock held in track through power-up the output CM rests at 0.16 V at ff_hot, and the first clock edge puts 1.3148 V on the CMFB's PMOS refresh switches (design budget 1.30 V) | open: a DC definition of cmfb with the clock stopped (docs/failures.md F24) | `stress` bench, all corners (signoff run): row device_voltage, 1.3148 V at ff_hot | row met with 5 mV margin; budget missed (README, datasheet) |
+| stopped-clock | with the clock held in track through power-up the output CM rests at 0.16 V at ff_hot, and the first clock edge puts 1.3148 V on the CMFB's PMOS refresh switches (design budget 1.30 V) | see R1: the CMFB's keeper and the clock generator's idle detector (docs/failures.md F24 to F28) | `stress` bench (power-up with clk held high and with the clock running, stops in both phases), rows device_voltage, device_voltage_budget and device_voltage_budget_clocked (signoff run) | handled: see README |
 | records-after-redesign | docs/crossings.md and docs/ripple.md were made before the OTA of F21, and the OTA block bench printed a CM margin of 447.6 deg at a crossing | both re-run on the new OTA (2026-12-26); the loop bench added to the crossings; the block bench's margins taken in (-180, 180] | `make crossings` (then `benches/crossings.py --benches ota_ac`), `make ripple` | see README: channel benches met at every crossing; OTA block bench misses its DC gain budget |
+| R1 (serious) | nothing defines the output common mode while the clock is stopped; stopped in hold, x and cmfb float | a keeper in the CMFB (cells/abish_cmfb.sp: a 0.16 uA CT amplifier, on in track only, senses the refresh caps' top plates against vocm and drives cmfb, so the output CM stays at vocm for as long as the clock stops in track); an idle detector in the clock generator (cells/abish_clkgen.sp: an rppd/MIM timer reset while the clock is low) forces track after a clock stopped high for 2.4 to 4.3 us, so no hold outlasts it (docs/failures.md F24 to F28) | `restart` bench, 20 us stops in track and in hold with full-scale inputs, project rows restart (<= 0.5 mV) and restart_device_voltage (<= 1.30 V) at tt, ss_cold, ff_hot (signoff run); the wake-up after the supply ramp printed by the same bench; outside CI, `make idle-long`: 1 ms stops at ff_hot and at fs, 1.32 V, 125 C (docs/idle.md) | met: see README |
+| R2 (serious) | the stress bench is thin where the margin is thin | benches/stress_drive.sp: power-up with clk held high and (clkup = 0) with the clock running, full-scale samples alternating in sign, a stop in track and a stop in hold after the clock has run; core_stress follows; MOS capacitors on the clock generator's x and ckb, a diode in series with the keeper's XKL4 (docs/failures.md F32, and the keeper's note in cells/abish_cmfb.sp) | project rows device_voltage_budget and device_voltage_budget_clocked (<= 1.30 V, every corner, signoff run); outside CI the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md, last section) | met: see README |
+| R3 (serious) | the noise row's corner is not the noise's worst corner | the OTA's output load 3 pF a side (was 1.5) and Rz 1 kohm; the model's split showed the cause to be the MIM corner (bcs at ff), not the wider loop (docs/failures.md F29) | project row noise_fast (<= 200 uVrms at ff_hot, model bench, signoff run); `make model-all` at all five corners (docs/model.md) | met: see README and docs/model.md |
+| R4 (serious) | the clock pin drew 33 uA and tied its threshold to VDD | cells/abish_rx.sp: RC, an NMOS pass device gated by vddl, a Schmitt inverter and a keeper on vddl; no static current, no device over vddl; VIH/VIL in its header (docs/failures.md F31 to F34) | `timing_swing` bench (clk swinging 1.08 V at VDD 1.32 V, ff_hot; 1.32 V at VDD 1.08 V, ss_cold): project rows swing_function_* (<= 5 mV) and swing_sampling_sensitivity_* (<= 8 ps/mV), pin current printed (signoff run); VIH/VIL from benches/blocks/rx.sp at each corner (helper's run, 2026-12-26) | met: see README |
+| R5 (serious) | the CM loop and the OTA's inner loops were shown stable in hold only | benches/loop.sp and benches/inner_loops.py run with clk held low as well (trk = 1), with each phase's own DC paths (docs/failures.md F30) | project rows cm_stability_track, stage1_cm_stability_track, replica_stability_track (>= 45 deg, every corner, signoff run) | met: see README |
