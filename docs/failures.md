@@ -370,3 +370,26 @@ Widening the receiver's Schmitt from 1.5u/0.4u to 3u/0.8u took its share from 2.
 ps/mV. Left as it is: the row is met with 4.5 ps/mV to spare; docs/ripple.md's ripple record is
 re-run on it.
 
+
+**F35. At fs, 1.32 V, 125 C a long hold runs the output common mode up to the rail (open).** The
+stress bench at the crossings (`signoff sim benches/crossings.toml stress --corner
+ss_hot_hv,sf_hot_hv,fs_hot_hv`, 2026-12-26, outside CI) read 1.2854 V at ss, 1.2934 V at sf and
+1.3077 V (clk held high at power-up) / 1.3095 V (clock running) at fs, 1.32 V, 125 C: over the
+1.30 V budget at fs, under the 1.32 V limit. The worst devices are S4's bootstrap (its Cb's
+bottom-plate device XM4, extracted x17/x70/x126) at the clock's fall after the bench's 400 ns stop
+in hold. Read from that run's stress.raw: through the stop the output common mode and x rise
+together, slowly and then faster (CM 0.68 V at 4.34 us, 0.74 at 4.50, 0.84 at 4.70, 1.05 at
+4.78; x 0.44 to 0.80 V; cmfb and vbcm follow), so the output reaches 1.30 V when S4 opens. At
+ff_hot, ss_hot_hv and sf_hot_hv the same stop settles (CM 0.69 V, x 0.46 V, flat from 4.5 us).
+The channel of the release, run on the same bench at fs (its own OTA and CMFB), did not drift:
+its output CM sat at 0.566 V (the switched-capacitor CMFB alone, below vocm = 0.66 V), x at 0.34
+V; it failed the limit elsewhere (1.3301 V on the CMFB's XS3PP at the first edges, F24). The
+present channel with the release's OTA drifted faster (1.3187 V). So the drift appears once the
+output CM sits at vocm: in hold x takes vcmi + (output CM - the sampled input's CM), 0.44 V at
+1.32 V, the top of the OTA's input CM range (Architecture, "Budgets": 0.26 to 0.44 V), and at fs
+and 125 C something there feeds the output CM back positively with a time constant of about
+150 ns; the mechanism is not pinned down (not simulated further). Normal 100 ns holds end
+before it grows (the five named corners: 1.2879 V at most). Open: it bounds a hold at fs, 1.32
+V, 125 C to a few hundred ns, which matters for a clock stopped high (the idle detector forces
+track after 2.4 to 4.3 us) and for the second sample rate's 1.6 us holds. Listed in
+signoff/pending and in the datasheet's limits.
