@@ -98,10 +98,10 @@ XS4N brn p2 vbcm vss sg13_lv_nmos w=0.5u l=1u ng=1
 XS4PP brp p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
-* keeper: bias. XKB copies the OTA's diode (4u/1u, 10 uA at tt) at (0.5/8)/(4/1) = 1/64:
+* keeper: bias. XKB copies the OTA's diode (8u/1u, 10 uA at tt) at (1/8)/(8/1) = 1/64:
 * about 0.16 uA at tt into the diode XKD; the tail XKT repeats it. Long L: the copy's drain
 * sits near 0.4 V, 0.7 to 0.9 V below its source.
-XKB kbn ibias vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
+XKB kbn ibias vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XKD kbn kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 XKT kts kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 * keeper: on in track only (p1). In hold trp/trn sit on vocm, so the keeper would see no error;

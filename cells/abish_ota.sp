@@ -75,12 +75,18 @@
 .subckt abish_ota inp inn outp outn cmfb vbcm ibias p1 vdd vss
 
 * ---- bias input (fixed interface) ----
-XMB0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+* XMB0, XM0 and XMP8 are twice as wide as in the first cuts (same currents): at fs, 1.32 V,
+* 125 C x sits at 0.44 to 0.49 V in hold and the slow PMOS pair puts the tail near 1.0 V, where
+* XM0 at W/L 72 (Vdsat about 0.32 V) left saturation; as it did, the tail current fell, stage 1's
+* CM with it, the output CM rose and x followed through Cs: a slow positive CM loop that ran
+* the outputs to the rail within 400 ns of a stopped hold (docs/failures.md F35). At W/L 144 the
+* same hold settles (output CM 0.699 V, stress bench at that crossing).
+XMB0 ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * ---- stage 1 ----
 * tail: 18 x XMB0 (same L and finger width) = 180 uA at tt; raised from 12 x so
 * that gm1 (x 1.3) keeps the loop's unity gain with Cc x 1.7; slew 180 uA / 2.7 pF
-XM0 tail ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=36
+XM0 tail ibias vdd vdd sg13_lv_pmos w=144u l=1u ng=72
 * input pair: wide for low Vsg (headroom at 0.44 V input, 1.08 V, ss, -40 C);
 * bulk on the tail removes body effect; gm about 1.1 mS at 90 uA (tt); not widened,
 * since its gate capacitance on x lowers beta (noise / beta, 2kT/(beta*Cs))
@@ -108,7 +114,7 @@ XCNN inn g5p cap_cmim w=4.55u l=4.55u
 XMXP g5p g5n vss vss sg13_lv_nmos w=0.7u l=2u ng=1
 XMXN g5n g5p vss vss sg13_lv_nmos w=0.7u l=2u ng=1
 * fixed-load bias: 1 x XMB0 = 10 uA into the NMOS diode
-XMP8 vbnf ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMP8 vbnf ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMN8 vbnf vbnf vss vss sg13_lv_nmos w=4u l=4u ng=2
 
 * ---- stage-1 CM loop ----

@@ -15,7 +15,7 @@ VDD vdd 0 PWL(0 0 {tramp} {vdd})
 XB ibias_m vcmi vocm vdd 0 abish_bias
 * ammeter between the OTA's diode and the bias output: positive = current sunk by abish_bias
 VM ibias ibias_m 0
-XMB0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMB0 ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 * designed working current of this corner in uA (picked by supply and temperature)
 BDES ides 0 V = {vdd} < 1.1 ? (temper < 50 ? 6.9 : 13.1) : ({vdd} > 1.3 ? (temper < 50 ? 8.9 : 18.6) : 10.2)
 RDES ides 0 1meg

@@ -39,7 +39,7 @@ Cw_vcmi vcmi 0 40f
 Cw_vocm vocm 0 60f
 Cw_ibias ibias 0 50f
 * the bias block's load: the OTA's ibias mirror diode (cells/abish_ota.sp XMB0)
-XMB0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMB0 ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 * the readout in place of the OTA: a one-pole transconductance amplifier (0.5 mS a side into
 * 2 pF, 2e4 differential at DC through 20 Mohm to a buffered copy of vocm; 80 MHz), so the hold loop settles in
 * about 2 ns with no second pole of its own
