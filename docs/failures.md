@@ -371,7 +371,7 @@ ps/mV. Left as it is: the row is met with 4.5 ps/mV to spare; docs/ripple.md's r
 re-run on it.
 
 
-**F35. At fs, 1.32 V, 125 C a long hold runs the output common mode up to the rail (open).** The
+**F35. At fs, 1.32 V, 125 C a long hold runs the output common mode up to the rail (mended).** The
 stress bench at the crossings (`signoff sim benches/crossings.toml stress --corner
 ss_hot_hv,sf_hot_hv,fs_hot_hv`, 2026-12-26, outside CI) read 1.2854 V at ss, 1.2934 V at sf and
 1.3077 V (clk held high at power-up) / 1.3095 V (clock running) at fs, 1.32 V, 125 C: over the
@@ -389,7 +389,31 @@ output CM sits at vocm: in hold x takes vcmi + (output CM - the sampled input's 
 1.32 V, the top of the OTA's input CM range (Architecture, "Budgets": 0.26 to 0.44 V), and at fs
 and 125 C something there feeds the output CM back positively with a time constant of about
 150 ns; the mechanism is not pinned down (not simulated further). Normal 100 ns holds end
-before it grows (the five named corners: 1.2879 V at most). Open: it bounds a hold at fs, 1.32
-V, 125 C to a few hundred ns, which matters for a clock stopped high (the idle detector forces
-track after 2.4 to 4.3 us) and for the second sample rate's 1.6 us holds. Listed in
-signoff/pending and in the datasheet's limits.
+before it grows (the five named corners: 1.2879 V at most). It bounded a hold at fs, 1.32 V, 125 C to a few
+hundred ns, which matters for a clock stopped high (the idle detector forces track after 2.4
+to 4.3 us; `make idle-long` read 1.321 V there after a 1 ms stop in hold) and for the second
+sample rate's 1.6 us holds. The OTA's tail then showed the loop: through the stop the tail node
+rose from 0.97 to 1.22 V (x 0.45 to 0.80 V) and stage 1's outputs fell from 0.42 to 0.15 V: at
+that corner the slow PMOS pair puts the tail near 1.0 V with x at 0.45 V, where XM0 (W/L 72,
+Vdsat about 0.32 V) leaves saturation; its current falls with the tail's rise, stage 1's CM with
+it, the output stage sinks less, the output CM rises and x follows through Cs. Fix: XMB0, XM0
+and XMP8 twice as wide at the same currents (W/L 144 for XM0; the bias benches' copies of XMB0
+and the keeper's XKB follow): the same stop at fs settles (output CM 0.699 V, x 0.468 V, tail
+0.993 V, flat from 4.5 us) and the stress bench reads 1.2852 V there (`signoff sim
+benches/crossings.toml stress --corner fs_hot_hv`, 2026-12-26). Checked after the change
+(`signoff sim signoff/abish.toml ...`, 2026-12-26): loop and inner_loops at all five corners in
+both phases (hold PM 74.8 deg at ss_hot at least, CM 106.3 deg, CM in track 94.1 deg, stage-1
+CM 84.2 deg, replica 89.7 deg), step at all five corners (0.0061 mV at most), sine at ss_hot
+(75.98 dB, was 76.69), the model at ff_hot (190.3 uVrms).
+
+**F36. The model bench at ss_cold stops on its hold deck's second operating point (open).** `make
+model-all` after the keeper, the clock receiver and the OTA of F29 (and again after F35's change)
+failed at ss_cold: the model rejected a slew rate of 3.48 V/ns read from its hold deck's step,
+whose operating point had the outputs at 0.439 V in place of vocm = 0.54 V and x at 0.20 V
+(`signoff sim signoff/abish.toml model --corner ss_cold`, 2026-12-26). The hold deck reuses the
+loop deck's circuit with its DC paths, which allow that second solution (F30); the loop bench
+itself lands on the right one at ss_cold (output CM 0.5366 V), the model's deck, with the OTA
+probed through 1 ohm resistors, on the wrong one. ss_cold is none of the model rows' corners
+(tt, ss_hot, ff_hot), so CI does not run it; the datasheet's ss_cold model figures are from the
+helper's run before the keeper (noise 118.3 uVrms) and say so. Open, in signoff/pending.
+
