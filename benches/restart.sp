@@ -13,7 +13,8 @@ abish restart: the first held sample after the clock stopped for 20 us in track 
 * Each held value is read 2 ns before its hold ends. Figures:
 *   restart_mv   the larger |first held sample after a restart - the settled value|, the
 *                settled value being the fifth sample after the restart of the same input
-*   (printed, not rows: each stop's two values, and the wake-up after the supply ramp: the
+*   (printed, not rows: each stop's two values, the idle time (the clock's last rise to p2's
+*   fall in the stop in hold), and the wake-up after the supply ramp: the
 *   first sample of the first ten, all +FS, from which every later one is within 0.5 mV of the
 *   settled +FS value)
 * Every node is saved: abish.stress (post) reads restart.raw and the expanded listing and prints
@@ -38,6 +39,7 @@ Vsn srcn 0 PWL(0 0.30 {3.25u + ts/2} 0.30 {3.251u + ts/2} 0.80 {4.75u + 1.5*ts} 
 .param ts = 20u tmx = 5n
 .csparam ts = {ts}
 .csparam tmx = {tmx}
+.csparam vnom = {vdd}
 .control
 let t_end = 6.05e-6 + 2*ts
 let t_max = tmx
@@ -45,6 +47,10 @@ let at_tf = 3.398e-6 + ts
 let at_ts = 4.398e-6 + ts
 let at_hf = 4.998e-6 + 2*ts
 let at_hs = 5.998e-6 + 2*ts
+* the idle time: the last rise before the stop in hold (4.7 us + ts) to p2's mid-fall, when the
+* clock generator forces track (printed, not a row; the clock generator's header quotes it)
+let at_ih = 4.72e-6 + ts
+let vhalf = 0.478 * vnom
 listing expand > listing.txt
 tran 0.5n $&t_end 0 $&t_max uic
 write restart.raw
@@ -66,6 +72,9 @@ let ehmv = 1000 * eh
 echo "# stop in track: first $&t_first V, settled $&t_settled V (input -0.5 V), error $&etmv mV"
 echo "# stop in hold: first $&h_first V, settled $&h_settled V (input +0.5 V), error $&ehmv mV"
 echo "restart_mv = $&emv"
+meas tran t_idle_end when v(xdut.p2)=$&vhalf fall=1 td=$&at_ih
+let t_idle_us = (t_idle_end - at_ih + 20e-9) * 1e6
+echo "# idle time: the clock's last rise to p2's fall in the stop in hold, $&t_idle_us us"
 * wake-up from the supply: samples t_0..t_9 (+FS, the clock started 0.3 us after the ramp) against
 * the settled +FS value; the first sample from which every later one is within 0.5 mV
 let hp = vector(10)

@@ -1,11 +1,10 @@
 * clkgen: abish_clkgen phase timing (clk to p1, p1-p1d delay, non-overlap gaps, clk's fall to p2's), worst edge, vddl drop running and static, idle detector, supply current
 * abish_clkgen behind its pin receiver abish_rx, as in cells/abish_th.sp. Supply ramps from 0 to
 * vdd in 1 us; clk (0..VDD through 50 ohm, 0.5 ns edges, 5 MHz) runs to 4.15 us, is then held high
-* to 5 us and held low to 6 us; runs again from 6.1 us and is held high from 7.15 us to 17 us
-* (the idle detector forces track T_idle after clk's last rise, 7.1 us), then runs from 17.1 us
-* (the first rise after the stop must give a normal sample: its clk -> p1 delay is printed beside
-* the running one). Timing is read on the cycle at 3.1 us, at vddl/2 (vddl as measured while
-* running); edges are 10-90 % of 0..vddl.
+* to 5 us and held low to 6 us. Timing is read on the cycle at 3.1 us, at vddl/2 (vddl as
+* measured while running); edges are 10-90 % of 0..vddl. The idle detector's time (a clock held
+* high for microseconds) is printed by the channel's restart bench (benches/restart.sp): here a
+* 10 us stop at this bench's 40 ps step limit took 5.4 min a run in CI.
 * Loads: linear capacitors with the charge that each phase net takes in the channel (whole
 * channel, extracted core, tt: the charge through each driver over an edge divided by vddl,
 * measured with series probes on a copy of this cell under build/), wire loads of abish_th and
@@ -19,10 +18,9 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 * unit clock: rises at 100 ns + k 200 ns (clk high = hold), 0.5 ns edges
 VCKU cku 0 PULSE(0 1 100n 0.5n 0.5n 99.5n 200n)
-* en stops the clock at 4.15 us while clk is high; hold keeps it high to 5 us, then low; en
-* restarts it at 6.1 us and stops it high at 7.15 us; hold keeps it high to 17 us; en restarts at 17.1 us
-VEN en 0 PWL(0 1 4.15u 1 4.1505u 0 6.1u 0 6.1005u 1 7.15u 1 7.1505u 0 17.1u 0 17.1005u 1)
-VHOLD hold 0 PWL(0 0 4.15u 0 4.1505u 1 5u 1 5.0005u 0 7.15u 0 7.1505u 1 17u 1 17.0005u 0)
+* en stops the clock at 4.15 us while clk is high; hold keeps it high to 5 us, then low
+VEN en 0 PWL(0 1 4.15u 1 4.1505u 0)
+VHOLD hold 0 PWL(0 0 4.15u 0 4.1505u 1 5u 1 5.0005u 0)
 BCLK ckbench 0 V = v(vdd) * (v(en) * v(cku) + v(hold))
 RSRC ckbench clk 50
 
@@ -39,7 +37,7 @@ CP2 p2 0 167f
 CP2B p2b 0 68f
 
 .options method=gear reltol=1e-4
-.tran 10p 17.5u 0 40p
+.tran 10p 6u 0 40p
 
 .control
 run
@@ -115,16 +113,6 @@ let vddl_static_drop_mv = vddl_static_high_mv
 if vddl_static_low_mv lt vddl_static_drop_mv
   let vddl_static_drop_mv = vddl_static_low_mv
 end
-* idle detector: clk's last rise before the stop (7.1 us) to p2's mid-fall (track forced), and
-* the first sample after the restart (clk falls at 17 us, rises at 17.1 us): clk's mid-rise to p1's mid-fall
-meas tran tlast when v(clk)=$&vch rise=1 td=7.05u
-meas tran tidlep2 when v(p2)=$&vh fall=1 td=7.16u
-meas tran tidlep1 when v(p1)=$&vh rise=1 td=7.16u
-meas tran tre when v(clk)=$&vch rise=1 td=17.05u
-meas tran tre1 when v(p1)=$&vh fall=1 td=17.05u
-let t_idle_us = (tidlep2 - tlast) * 1e6
-let t_idle_p1_us = (tidlep1 - tlast) * 1e6
-let t_clk_p1_restart_ns = (tre1 - tre) * 1e9
 meas tran vtidle_run max v(xc.tidle) from=2u to=4.1u
 let idd_run_ua = -idd_run * 1e6
 let idd_static_ua = -idd_lo * 1e6
@@ -148,9 +136,6 @@ echo "vddl_max_v = $&vddl_max"
 echo "vck_max_v = $&vck_max"
 echo "vckb_max_v = $&vckb_max"
 echo "vckb_min_v = $&vckb_min"
-echo "t_idle_us = $&t_idle_us"
-echo "t_idle_p1_us = $&t_idle_p1_us"
-echo "t_clk_p1_restart_ns = $&t_clk_p1_restart_ns"
 echo "vtidle_run_v = $&vtidle_run"
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_static_ua = $&idd_static_ua"

@@ -8,15 +8,18 @@ differential voltage, loaded by the next stage's 1 pF per side, valid on clk's f
 sampling switches are Abo-Gray bootstrapped NMOS switches with their protection devices, so that
 no gate-source, gate-drain or drain-source voltage exceeds 1.32 V at any corner.
 
-State: the corners are closed (the five named corners and the crossings, docs/crossings.md) and
-the core is drawn (layout/core.py): every channel row below is simulated with the drawn core
-extracted, the other blocks on their schematics. The Python error and noise model
-(abish/model.py) is fitted by the model bench (benches/model.py) from block simulations at the
-corner, the core extracted; it makes the noise row, the model's agreement with the transistors
-and the SNDR stretch row. Every row of the specification is built and met (table below); the
-datasheet is docs/datasheet.md. signoff/pending holds no row. What this release leaves open is in
-the datasheet's "Limits of this release": the device-voltage margin after a stopped clock
-(docs/failures.md F24) first.
+State: every row of the specification is met at the five named corners with the core drawn
+and extracted (layout/core.py; the other blocks on their schematics), and the Python error and
+noise model (abish/model.py) makes the noise rows; the datasheet is docs/datasheet.md. This
+release adds what a chip that idles between bursts needs: the clock may stop in either phase
+for any time and restart (a keeper in the CMFB holds the output common mode while the clock is
+stopped in track; the clock generator returns to track by itself after a clock stopped high),
+the clock pin has a receiver with no static current, the device voltage has its 1.30 V design
+margin as a row, every feedback loop is shown stable in track as well as hold, and the noise is
+within its limit at every corner. Rows of the release that this work moved are in the table
+below with the CI run that made them. signoff/pending lists the later work not built (the input
+mux, its sequencer logic, the second sample rate) and one open item outside CI: the model bench
+at ss_cold (docs/failures.md F36).
 
 ## Block diagram
 
@@ -29,28 +32,35 @@ the datasheet's "Limits of this release": the device-voltage margin after a stop
                     |  (p1d)       |           (p1)  S3->vcmi       |     |  reset) |
                     |   bootstrap S4 (p2) <--- voutn                |     +---------+
                     |   S5 (p1): voutp <-> voutn                    |         ^ cmfb
-                    +-----------------------------------------------+   abish_cmfb (p1, p2)
- clk o--> abish_clkgen --> p1, p1d, p2, complements, vddl      abish_bias --> ibias, vcmi, vocm
+                    +-----------------------------------------------+   abish_cmfb (p1, p2; keeper in track)
+ clk o--> abish_rx --ck--> abish_clkgen (idle detector) --> p1, p1d, p2, complements, vddl
+                                                abish_bias --> ibias, vcmi, vocm
 ```
 
 Track (clk low; p1, p1d high): each Cs holds the input on plate a and vcmi = VDD/4 on plate x;
-the OTA's stage-1 outputs are shorted (XMRS), so the OTA keeps no memory of the last hold.
-p1 falls first, so S3 fixes the charge on x before the input switch opens (bottom-plate
-sampling); p1d falls later. Hold (p2 high): S4, a second bootstrapped switch, flips plate a
-onto the OTA output, and the OTA drives x to virtual ground: the output is the sampled input.
-The clock logic and bootstrap charging run from vddl, a local rail about 4.3 % below VDD.
+the OTA's stage-1 outputs are shorted (XMRS), so the OTA keeps no memory of the last hold, and
+the CMFB's keeper (a 0.16 uA continuous-time amplifier) holds the output common mode at vocm
+while the clock does not run. p1 falls first, so S3 fixes the charge on x before the input
+switch opens (bottom-plate sampling); p1d falls later. Hold (p2 high): S4, a second
+bootstrapped switch, flips plate a onto the OTA output, and the OTA drives x to virtual ground:
+the output is the sampled input. A clock that stays high longer than the idle time (2.4 us at
+ff_hot to 4.3 us at ss_cold) is taken as stopped: the clock generator returns to track, the
+idle state. The clock logic and bootstrap charging run from vddl, a local rail about 4.3 %
+below VDD; the clock pin reaches it through abish_rx, which draws no static current.
 
 | cell | file | ports | job |
 |---|---|---|---|
 | abish_th | cells/abish_th.sp | vinp vinn voutp voutn clk vdd vss | channel top, included by every deck; wire-load estimates on the nets between blocks |
 | abish_core | cells/abish_core.sp | vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd vss | four bootstrapped switches (cells/abish_bootstrap.sp), Cs = 4 x 0.5 pF MIM units a side, S3, S5; drawn by layout/core.py |
 | abish_ota | cells/abish_ota.sp | inp inn outp outn cmfb vbcm ibias p1 vdd vss | two-stage Miller OTA, PMOS input pair, nulling resistors, vbcm replica, stage-1 reset on p1 |
-| abish_cmfb | cells/abish_cmfb.sp | outp outn cmfb vocm vbcm p1 p1b p2 p2b vdd vss | switched-capacitor common-mode feedback |
+| abish_cmfb | cells/abish_cmfb.sp | outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss | switched-capacitor common-mode feedback, and its keeper for a stopped clock |
 | abish_bias | cells/abish_bias.sp | ibias vcmi vocm vdd vss | beta multiplier on rppd with static start-up; vcmi, vocm |
-| abish_clkgen | cells/abish_clkgen.sp | clk p1 p1b p1d p1db p2 p2b vddl vdd vss | non-overlapping phases and complements; vddl |
+| abish_rx | cells/abish_rx.sp | pin ck vddl vdd vss | clock-pin receiver onto vddl: RC edge filter, NMOS pass device gated by vddl, Schmitt inverter, keeper; no static current |
+| abish_clkgen | cells/abish_clkgen.sp | ck p1 p1b p1d p1db p2 p2b vddl vdd vss | non-overlapping phases and complements; vddl; the idle detector |
 
-The OTA's ports differ from the architecture's list (Architecture, "Blocks, one file each in
-cells/") by p1, added for the stage-1 reset (docs/failures.md F15).
+Ports that differ from the architecture's list (Architecture, "Blocks, one file each in
+cells/"): the OTA's p1, added for the stage-1 reset (docs/failures.md F15); the CMFB's ibias,
+the keeper's bias (F24 to F27); the clock generator's first port ck, the receiver's output.
 
 ## Results
 

@@ -31,7 +31,7 @@ plates, vocm = VDD/2 for the output).
 |---|---|---|---|
 | vinp, vinn | in | 0.55 V common mode, 1.0 Vppd differential full scale (0.30 to 0.80 V a side) | driven through the source's 500 ohm a side; each p1d fall draws about 0.1 pC a side (see Interface timing) |
 | voutp, voutn | out | common mode vocm = VDD/2 (0.6 V at 1.2 V); held differential = sampled input | load: the next stage's 1 pF a side; valid in hold, see Interface timing |
-| clk | in | 0 to VDD, 5 MHz, 50 % duty, edges 0.5 ns (benches) | low: track; high: hold. The pin carries a 40 kohm divider to vss (33 uA from the clock source at 1.32 V) |
+| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). A clock held high longer than the idle time (2.4 to 4.3 us) returns the channel to track |
 | vdd | supply | 1.08 to 1.32 V | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
 | vss | ground | 0 V | substrate ties to vss throughout the drawn core |
 
