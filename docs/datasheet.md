@@ -194,21 +194,25 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 
 ## Limits of this release
 
-- Device voltage has 5 mV of margin: 1.3148 V (row limit 1.32 V, design budget 1.30 V) across
-  the CMFB's PMOS refresh switches XS3PP/XS3NP at ff_hot, at the first clock edge after the
-  clock was held in track through power-up (`stress`). With the clock stopped the switched-
-  capacitor CMFB has no DC information: the output common mode rests where power-up left it
-  (0.16 V there), and the first p1 edge kicks the floating refresh plate below ground while p2b
-  is high. Those four switches (XS3PP/XS3NP 1.3148 V, XS1PP/XS1NP 1.3095 V) peak at the first
-  edges, 5.101 us; every other device of the channel stays at or below 1.2901 V (an extracted
-  device of the core, at 5.80 us). docs/failures.md F24.
-- The noise split misses its budgets (hold phase 170 against 135 uV at ss_hot); the row is met
-  with 12 uVrms of margin.
-- Supply current exceeds 1.2 mA at ff_hot (1.34 mA); the specification holds it at tt only.
-- Output noise from the model is 201.5 uVrms at ff_hot, above 200 uVrms; the specification
-  holds it at ss_hot only (187.9 uVrms there).
+- A power-down with the clock running and the inputs applied leaves the input switch on with its
+  bootstrap capacitor charged: with the supply at 0 its gate devices held 1.41 V at ff_cold in a
+  0.5 us power-down (docs/failures.md F27). The device-voltage rows hold over the operating
+  range; no bench in CI powers the supply down, and a power-down with the clock stopped (in
+  track the input switch is on as well) was not simulated.
+- A clock stopped high is a hold for the idle time only (2.4 to 4.3 us): the channel then returns
+  to track and the held value is lost; a next stage must read within the idle time of clk's rise
+  when the clock may stop high.
+- Device voltage has 12 mV of margin to its 1.30 V design budget at the named corners (1.288 V at
+  ff_cold, `stress`); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
+  CI, docs/crossings.md).
+- The model bench does not run at ss_cold (its hold deck's operating point, docs/failures.md
+  F36); the ss_cold model figures are from an earlier run and say so.
+- The noise split misses its budgets (hold phase against 135 uV, total against 160 uV); the rows
+  (200 uVrms at ss_hot and ff_hot) are met.
+- Supply current exceeds 1.2 mA at ff_hot; the specification holds it at tt only.
 - Only abish_core is drawn; the other blocks are simulated from their schematics with
-  estimated wire loads.
+  estimated wire loads. The clock generator's idle timer (1 Mohm of rppd, 3 pF) adds about
+  4000 um2 when drawn.
 
 ## Plots
 
