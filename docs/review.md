@@ -35,7 +35,7 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | W4 (serious) | CI time on the extracted core | extracted runs timed against schematic ones | `signoff sim` sine at tt and an offset run at ss_cold, one thread each, extracted and `--schematic` side by side, 2026-12-25: sine 286 s against 233 s (1.23), offset 93 s against 79 s (1.18); CI's run times in the README | ratio 1.2; CI time in the README |
 | W5 (serious) | the sampling-instant target had an impossible route (filtering vddl) | a shorter clk-to-p1-fall path, vddl left as it was (see supply-timing) | `timing` bench | handled: see supply-timing |
 | dead-bias | the start-up bench passed a bias that never starts | the bench prints the final current's distance from the corner's designed working current; the project's row `startup_working_current` (at most 10 %, both ramps) fails a bias stuck at zero current | `startup` bench, all corners, both ramps (signoff run); with the start-up injector removed the bias stays dead at ss_cold and the band check reads 0 (block bench, first cut) | handled |
-| clock-before-supply | vddl had no margin before the clock runs | static rppd load on vddl (4.2 % of VDD with no clock current); `stress` holds the clock until 5.1 us, after the supply and vddl settle, and records the first edges | project row `vddl_static_drop` (clkgen bench, clock held high and held low, at least 30 mV); `stress` bench | handled |
+| clock-before-supply | vddl had no margin before the clock runs | static rppd load on vddl (4.2 % of VDD with no clock current); `stress` powers up with clk held high (the default) and with the clock running, and records the first edges | project row `vddl_static_drop` (clkgen bench, clock held high and held low, at least 30 mV); `stress` bench, rows device_voltage_budget and device_voltage_budget_clocked | handled |
 | startup-nodes | the bias start-up's over-voltage fix rested on two ideal 2 fF capacitors on nodes that no layout supplies | a 4 x 4 um cap_cmim from msu and from su to vdd (docs/failures.md F7) | `signoff sim` stress at ff_cold (1.2909 V worst device, XMSP 1.03 V) and ff_hot (1.3004 V), startup at ss_cold and ff_cold, 2026-12-25; signoff run (stress, startup, all corners) | handled |
 | sample-memory | the settling figure could not see memory of the previous sample | step bench adds "+FS after -FS against +FS after +FS" and its mirror; settle_err_mv is the worst of four pairs. It found 0.78 mV at ss_cold (F15); fixed by a stage-1 reset in track (XMRS on p1 in the OTA) | signoff run (step, all corners); outside CI, `signoff sim signoff/abish.toml step --corner ss_cold --samples 8` (extracted core, 2026-12-25): 0.0024 to 0.0039 mV, all 8 met (0.76 to 0.83 mV before the reset, docs/failures.md F15) | handled |
 | output-valid | the output-valid window after clk's falling edge was unstated, and 1.0 ns at ff_hot | p2's fall waits for clk's fall through an rppd/MIM RC (2.2 ns at ff to 4.5 ns at ss_cold after clk's mid-fall, cells/abish_clkgen.sp); S4's turn-off order, which protects XM3 (F8), is unchanged; the window is stated in cells/abish_th.sp's header and the README | `timing` bench (DC +FS input), project row `output_valid` (>= 1.5 ns, every corner, signoff run) and at two channel crossings (docs/crossings.md) | met: see README |
@@ -48,9 +48,9 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | planning-names | project files named planning items ("second review, case 1") instead of what a row or finding guards | each row's comment and `about` says what it guards; documents cited by title and section | `grep` of signoff/, cells/, benches/, docs/ for planning names (none left, 2026-12-25) | handled |
 | comment-drift | comments disagreed with the circuit: vddl 1.28 V at 1.32 V in abish_clkgen (1.263 V simulated), S3's 300 ohm budget against abish_core's 500 ohm header, the README's switch Ron on an ideal VDD - 40 mV | abish_clkgen's header quotes its bench figures; abish_core's S3 sized within 500 ohm; the README's switch figures are on vddl as the clock generator makes it | clkgen bench (signoff run, vddl_static_drop); switch_ron block bench at the crossings (docs/crossings.md) | handled |
 | stale-fault | the channel's planted patch stopped applying when the channel top's lines moved, so its fault check errored | patch remade; tests/test_faults.py applies every planted patch with `patch --dry-run` (docs/failures.md F19) | pytest (make test); check faults in signoff run | handled |
-| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | a 4:1 rppd divider into three gates and the p1 driver: clk to p1's fall 0.49 to 0.82 ns (docs/failures.md F16) | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run); `make ripple` (10 mV at 1 MHz on VDD, outside CI): SFDR 70.3 dB at ss_cold, 81.6 dB at tt (docs/ripple.md, re-run 2026-12-26 on the OTA of F21) | met: see README |
+| supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | first a 4:1 rppd divider into three gates and the p1 driver (docs/failures.md F16; 0.86 ps/mV); since the clock receiver (abish_rx, F34) the path is the receiver, the first stage's NAND and the p1 driver: about 3.4 ps/mV at ss_cold | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run) and the clock-swing rows (timing_swing); `make ripple` (10 mV at 1 MHz on VDD, outside CI; docs/ripple.md) | met: see README |
 | hold-op-cm | the hold configuration's operating point (loop and model decks) sat at an output CM of 0.46 V in place of vocm: gate tunnelling outweighed the 1 Gohm DC path at cmfb | DC paths 100 Mohm at x, 10 Mohm at cmfb, all noiseless (docs/failures.md F20) | the loop bench prints its operating point; the model's hold deck prints vout_cm_v beside vocm_v | output CM within 1.4 mV of vocm at tt, 10 mV at ss_hot (model bench notes) |
-| noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Rz 650 ohm, Cc 2.7 pF, 1.5 pF of output load a side | the noise row at ss_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | row met; the hold and total budgets (135 and 160 uV) missed (README) |
+| noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Cc 2.7 pF, 1.5 pF of output load a side; then, for the fast corner (R3, F29), 3 pF a side and Rz 1 kohm | the noise row at ss_hot and noise_fast at ff_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | rows met; the hold-phase budget (135 uV) is missed (README) |
 | margin-wrap | an inner loop's margin read 462 deg from ngspice's continuous phase | the bench takes the margin in (-180, 180] and says when it wrapped (docs/failures.md F22) | tests/test_benches.py test_inner_loop_margin_is_taken_in_its_principal_range | handled |
 | model-static | the model's static transfer came from two block benches (sampler with an ideal readout, the OTA's DC sweep with cmfb tied to an ideal CMFB's level) and missed the channel's by 2.2 dB of third harmonic, putting the model 3.5 dB from the transistors at tt | the model bench's channel bench samples a nine-level DC staircase with the whole channel; the model holds its static transfer and prints the part the blocks do not explain as its own term (docs/failures.md F23) | tests/test_model.py (a staircase the blocks explain adds no term; a cubic beyond them is its own term; a staircase too short for its fit fails; the staircase is read where the sine bench reads); the model bench at tt in signoff run (sfdr_gap_db) | see README |
 | stopped-clock | with the clock held in track through power-up the output CM rests at 0.16 V at ff_hot, and the first clock edge puts 1.3148 V on the CMFB's PMOS refresh switches (design budget 1.30 V) | see R1: the CMFB's keeper and the clock generator's idle detector (docs/failures.md F24 to F28) | `stress` bench (power-up with clk held high and with the clock running, stops in both phases), rows device_voltage, device_voltage_budget and device_voltage_budget_clocked (signoff run) | handled: see README |
