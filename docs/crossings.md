@@ -74,3 +74,21 @@ block budgets listed in benches/crossings.py; MISS names what missed.
 | stress | ss_hot_hv | 2026-12-26 00:26 | met (1 judged) | vmax_v 1.296 |
 | timing | ff_hot_lv_bcs | 2026-12-26 00:27 | met (10 judged) | clk_p1_lo_ns 0.6042, clk_p1_hi_ns 0.599, sampling_sens_ps_mv 0.2607, supply_step_mv 20, p1_p1d_min_ns 0.679, p1_p1d_max_ns 0.6971, p1d_p2_min_ns 1.712, p1d_p2_max_ns 1.755, p2_p1_min_ns 1.623, p2_p1_max_ns 1.665, clkf_p2_min_ns 2.463, clkf_p2_max_ns 2.495, edge_min_ns 0.3079, edge_max_ns 0.6065, valid_ns 2.762, hold_drift_uv 10.54, kick_p_pc 0.09731, kick_n_pc 0.07333, kick_pc 0.09731, kick_dip_mv 63.09, vddl_lo_v 1.023, vddl_hi_v 1.042, vddl_dip_mv 125.7 |
 | timing | ss_hot_hv | 2026-12-26 00:28 | met (10 judged) | clk_p1_lo_ns 0.6237, clk_p1_hi_ns 0.6182, sampling_sens_ps_mv 0.274, supply_step_mv 20, p1_p1d_min_ns 0.8014, p1_p1d_max_ns 0.819, p1d_p2_min_ns 2.177, p1d_p2_max_ns 2.221, p2_p1_min_ns 2.028, p2_p1_max_ns 2.069, clkf_p2_min_ns 3.333, clkf_p2_max_ns 3.366, edge_min_ns 0.3582, edge_max_ns 0.6921, valid_ns 3.698, hold_drift_uv 0.218, kick_p_pc 0.1197, kick_n_pc 0.09347, kick_pc 0.1197, kick_dip_mv 72.58, vddl_lo_v 1.252, vddl_hi_v 1.271, vddl_dip_mv 128.1 |
+
+## The stress bench at the skewed corners, 1.32 V, 125 C
+
+Run on 2026-12-26 on the circuit of the CI run of 10d0354 (the keeper, the clock receiver and
+idle detector, the OTA of docs/failures.md F29 and F35), outside `make crossings`:
+`signoff sim benches/crossings.toml stress --corner ss_hot_hv,sf_hot_hv,fs_hot_hv`, one thread a
+run, the core extracted. The stress bench's events (benches/stress_drive.sp): power-up with clk
+held high (the default) or with the clock running (clkup = 0), alternating full-scale samples, a
+stop in track and a 400 ns stop in hold. Worst device of each run, as abish.stress named it:
+
+| corner | clk held high at power-up | clock running at power-up | budget 1.30 V, limit 1.32 V |
+|---|---|---|---|
+| ss_hot_hv (ss, 1.32 V, 125 C) | 1.2853 V, Vgd of a core device (xdut.xcore.x61) | 1.2853 V, the same | met |
+| sf_hot_hv (sf, 1.32 V, 125 C) | 1.2832 V, Vgd of the clock generator's XMXP2 | 1.2832 V, the same | met |
+| fs_hot_hv (fs, 1.32 V, 125 C) | 1.2852 V, Vgd of xdut.xcore.x61 | 1.2855 V, the same | met |
+
+Before the OTA's tail mirror was widened (F35) the fs run read 1.3077 and 1.3095 V: the output
+common mode ran up to the rail through the 400 ns stop in hold.

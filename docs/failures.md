@@ -415,5 +415,15 @@ loop deck's circuit with its DC paths, which allow that second solution (F30); t
 itself lands on the right one at ss_cold (output CM 0.5366 V), the model's deck, with the OTA
 probed through 1 ohm resistors, on the wrong one. ss_cold is none of the model rows' corners
 (tt, ss_hot, ff_hot), so CI does not run it; the datasheet's ss_cold model figures are from the
-helper's run before the keeper (noise 118.3 uVrms) and say so. Open, in signoff/pending.
+helper's run before the keeper (noise 118.3 uVrms) and say so. The CI run of 10d0354 showed
+the same in the loop bench itself: its hold operating point at ss_cold was reached by ngspice's
+transient fallback (signoff's note on that run) with the outputs at 0.438 V and x at 0.199 V,
+so the stability row's ss_cold figure (84.91 deg, met) is read on that state; the track run
+and the other corners converged (output CM within 1.5 mV of vocm, ff_hot's hold 0.724 V
+against 0.66). Tried, 2026-12-26, each on that deck at ss_cold: x's DC path referred to vocm in
+place of plate a's CM, 1 Gohm paths on the keeper's inner nodes, the keeper taken out, the
+former tail mirror, nodesets on the receiver: gmin and source stepping still failed and the
+fallback landed on the same state; `.options rshunt=1e10` converged on the right state (output
+CM 0.537 V) but moved the hold margin at tt to 55.8 deg (from 83.9), so it was not kept. Open,
+in signoff/pending: the loop deck's hold operating point at ss_cold.
 
