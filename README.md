@@ -65,12 +65,10 @@ the keeper's bias (F24 to F27); the clock generator's first port ck, the receive
 ## Results
 
 Every figure in this section comes from one run unless it names another: `.ci/run` on a clean
-clone of commit 61cc90b (2026-12-26), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
-PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Its
-reports are build/signoff/abish/ and build/signoff/abish_core/ (spec/table.md, values.csv);
-the table is typed from them by `python3 docs/results.py`. `.ci/run` on a clean clone of
-201cfd9 (this README's results and the datasheet added, pending emptied) gave the same verdicts
-and an identical values.csv for both configurations, in 1679 s.
+clone of commit 10d0354 (2026-12-26, 1870 s wall, 8 cores), which ran `signoff run
+signoff/abish.toml` (verdict SIGNOFF PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS).
+Its reports are build/signoff/abish/ and build/signoff/abish_core/ (spec/table.md, values.csv);
+the table is typed from them by `python3 docs/results.py`.
 
 Source: in the abish rows, the drawn core is simulated extracted (signoff's `netlists/` folder
 of the run holds abish_core's extracted netlist) and the other blocks on their schematics;
@@ -78,80 +76,125 @@ signoff's values.csv calls such a row "schematic", since some of its cells are. 
 rows ("layout") are the extracted core alone, driven by the channel's other blocks. The rows
 below `sndr_model` are the project's own (signoff/abish.toml, signoff/abish_core.toml); the
 worst margin is the distance to the limit at the worst corner, positive when met. The rows
-noise, model_sfdr and sndr_model come from the model (benches/model.py; its parameters from
-block simulations with the core extracted, at the row's corner); model_sfdr compares it with
-the transistors' SFDR from the model bench's own sine run. The datasheet (docs/datasheet.md)
-gives the same run's figures with the pins, timing and the model's split against the budgets.
+noise, noise_fast, model_sfdr and sndr_model come from the model (benches/model.py; its
+parameters from block simulations with the core extracted, at the row's corner); model_sfdr
+compares it with the transistors' SFDR from the model bench's own sine run. The datasheet
+(docs/datasheet.md) gives the same run's figures with the pins, timing and the model's split
+against the budgets.
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.3201 at tt | mV | tt: 0.3201 | schematic | 4.68 |
-| function | <= 5 | 0.9617 at ss_hot | mV | tt: 0.3201, ss_cold: 0.2655, ss_hot: 0.9617, ff_cold: 0.2783, ff_hot: 0.8201 | schematic | 4.038 |
-| sfdr | >= 62 | 76.69 at ss_hot | dB | tt: 98.76, ss_cold: 94.61, ss_hot: 76.69, ff_cold: 105.2, ff_hot: 85.02 | schematic | 14.69 |
-| settling | <= 0.5 | 0.034 at ss_hot | mV | tt: 0.0007, ss_cold: 0.0013, ss_hot: 0.034, ff_cold: 0.0007, ff_hot: 0.0007 | schematic | 0.466 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.053, sigma 0.695: -2.031 to +2.136 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.864 |
-| startup | <= 5 | 2.418 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.9092, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.446, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.418 | schematic | 2.582 |
-| noise | <= 200 | 187.9 at ss_hot | uVrms | ss_hot: 187.9 | schematic | 12.08 |
-| supply_current | <= 1.2 | 0.7439 at tt | mA | tt: 0.7439 | schematic | 0.4561 |
-| device_voltage | <= 1.32 | 1.315 at ff_hot | V | tt: 1.179, ss_cold: 1.072, ss_hot: 1.102, ff_cold: 1.292, ff_hot: 1.315 | schematic | 0.0052 |
-| stability | >= 60 | 73.95 at ss_hot | deg | tt: 82.42, ss_cold: 85.06, ss_hot: 73.95, ff_cold: 81.61, ff_hot: 79.19 | schematic | 13.95 |
-| cm_stability | >= 45 | 107.7 at ff_cold | deg | tt: 109.3, ss_cold: 109.9, ss_hot: 124.8, ff_cold: 107.7, ff_hot: 115.3 | schematic | 62.67 |
-| model_sfdr | <= 3 | 1.13 at tt | dB | tt: 1.13 | schematic | 1.87 |
-| sfdr_stretch | >= 66 (stretch) | 76.69 at ss_hot | dB | tt: 98.76, ss_cold: 94.61, ss_hot: 76.69, ff_cold: 105.2, ff_hot: 85.02 | schematic | 10.69 |
-| sndr_model | >= 58 (stretch) | 65.14 at ss_hot | dB | ss_hot: 65.14 | schematic | 7.137 |
-| stage1_cm_stability | >= 45 | 61.69 at ss_hot | deg | tt: 102.5, ss_cold: 101.9, ss_hot: 61.69, ff_cold: 108.8, ff_hot: 88.47 | schematic | 16.69 |
-| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.3, ss_hot: 93.37, ff_cold: 90.38, ff_hot: 91.11 | schematic | 45.38 |
-| startup_working_current | <= 10 | 3.142 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0.9028, tt tramp=0.001: 0.9028, ss_cold tramp=1e-06: 0.4378, ss_cold tramp=0.001: 0.4378, ss_hot tramp=1e-06: 0.293, ss_hot tramp=0.001: 0.293, ff_cold tramp=1e-06: 1.289, ff_cold tramp=0.001: 1.289, ff_hot tramp=1e-06: 3.142, ff_hot tramp=0.001: 3.142 | schematic | 6.858 |
-| vddl_static_drop | >= 30 | 46.69 at ss_hot | mV | tt: 51.97, ss_cold: 46.76, ss_hot: 46.69, ff_cold: 57.29, ff_hot: 57.57 | schematic | 16.69 |
-| output_valid | >= 1.5 | 2.44 at ff_cold | ns | tt: 3.262, ss_cold: 5.036, ss_hot: 4.46, ff_cold: 2.44, ff_hot: 2.45 | schematic | 0.9401 |
-| sampling_sensitivity | <= 8 | 0.8554 at ss_cold | ps/mV | tt: 0.3707, ss_cold: 0.8554, ss_hot: 0.619, ff_cold: 0.1692, ff_hot: 0.1176 | schematic | 7.145 |
-| p1d_after_p1 | >= 0.3 | 0.5269 at ff_hot | ns | tt: 0.755, ss_cold: 1.223, ss_hot: 1.119, ff_cold: 0.5293, ff_hot: 0.5269 | schematic | 0.2269 |
-| p1d_after_p1_max | <= 1.5 | 1.284 at ss_cold | ns | tt: 0.7771, ss_cold: 1.284, ss_hot: 1.161, ff_cold: 0.5406, ff_hot: 0.5357 | schematic | 0.2165 |
-| gap_p1d_p2 | >= 1 | 1.346 at ff_cold | ns | tt: 1.979, ss_cold: 3.442, ss_hot: 3.013, ff_cold: 1.346, ff_hot: 1.375 | schematic | 0.3457 |
-| gap_p1d_p2_max | <= 4 | 3.631 at ss_cold | ns | tt: 2.033, ss_cold: 3.631, ss_hot: 3.129, ff_cold: 1.371, ff_hot: 1.395 | schematic | 0.3693 |
-| gap_p2_p1 | >= 1 | 1.251 at ff_cold | ns | tt: 1.835, ss_cold: 3.18, ss_hot: 2.808, ff_cold: 1.251, ff_hot: 1.293 | schematic | 0.2508 |
-| gap_p2_p1_max | <= 4 | 3.354 at ss_cold | ns | tt: 1.885, ss_cold: 3.354, ss_hot: 2.92, ff_cold: 1.275, ff_hot: 1.312 | schematic | 0.6457 |
-| gate_edge_fastest | >= 0.2 | 0.2482 at ff_cold | ns | tt: 0.3282, ss_cold: 0.4476, ss_hot: 0.4485, ff_cold: 0.2482, ff_hot: 0.2593 | schematic | 0.04819 |
-| gate_edge_slowest | <= 1 | 0.9012 at ss_cold | ns | tt: 0.6392, ss_cold: 0.9012, ss_hot: 0.881, ff_cold: 0.4824, ff_hot: 0.5077 | schematic | 0.09883 |
-| core_device_voltage | <= 1.32 | 1.29 at ff_hot | V | tt: 1.173, ss_cold: 1.071, ff_hot: 1.29 | layout | 0.0299 |
+| function_tt | <= 5 | 0.3127 at tt | mV | tt: 0.3127 | schematic | 4.687 |
+| function | <= 5 | 0.9463 at ss_hot | mV | tt: 0.3127, ss_cold: 0.2633, ss_hot: 0.9463, ff_cold: 0.2686, ff_hot: 0.8238 | schematic | 4.054 |
+| sfdr | >= 62 | 75.98 at ss_hot | dB | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | schematic | 13.98 |
+| settling | <= 0.5 | 0.0061 at ss_hot | mV | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.0061, ff_cold: 0.0028, ff_hot: 0.0023 | schematic | 0.4939 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.126, sigma 0.696: -1.962 to +2.213 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.787 |
+| startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic | 2.636 |
+| noise | <= 200 | 176.3 at ss_hot | uVrms | ss_hot: 176.3 | schematic | 23.66 |
+| supply_current | <= 1.2 | 0.7501 at tt | mA | tt: 0.7501 | schematic | 0.4499 |
+| device_voltage | <= 1.32 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0321 |
+| stability | >= 60 | 74.76 at ss_hot | deg | tt: 83.88, ss_cold: 84.91, ss_hot: 74.76, ff_cold: 82.31, ff_hot: 77.81 | schematic | 14.76 |
+| cm_stability | >= 45 | 106.3 at ff_cold | deg | tt: 107.8, ss_cold: 108.6, ss_hot: 113.8, ff_cold: 106.3, ff_hot: 118.2 | schematic | 61.3 |
+| model_sfdr | <= 3 | 0.818 at tt | dB | tt: 0.818 | schematic | 2.182 |
+| sfdr_stretch | >= 66 (stretch) | 75.98 at ss_hot | dB | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | schematic | 9.979 |
+| sndr_model | >= 58 (stretch) | 65.62 at ss_hot | dB | ss_hot: 65.62 | schematic | 7.625 |
+| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0121 |
+| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | tt clkup=0: 1.175, ss_cold clkup=0: 1.076, ss_hot clkup=0: 1.058, ff_cold clkup=0: 1.288, ff_hot clkup=0: 1.283 | schematic | 0.0121 |
+| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | tt trk=1: 97.16, ss_cold trk=1: 97.8, ss_hot trk=1: 99.95, ff_cold trk=1: 94.08, ff_hot trk=1: 97.79 | schematic | 49.08 |
+| stage1_cm_stability | >= 45 | 84.18 at ff_hot | deg | tt: 107.9, ss_cold: 110, ss_hot: 90.22, ff_cold: 111.5, ff_hot: 84.18 | schematic | 39.18 |
+| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.3, ss_hot: 93.78, ff_cold: 90.38, ff_hot: 91.1 | schematic | 45.38 |
+| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
+| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
+| startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 1.089, tt tramp=0.001: 1.089, ss_cold tramp=1e-06: 0.6001, ss_cold tramp=0.001: 0.6001, ss_hot tramp=1e-06: 0.6081, ss_hot tramp=0.001: 0.6081, ff_cold tramp=1e-06: 1.405, ff_cold tramp=0.001: 1.405, ff_hot tramp=1e-06: 3.359, ff_hot tramp=0.001: 3.359 | schematic | 6.641 |
+| vddl_static_drop | >= 30 | 46.71 at ss_hot | mV | tt: 51.98, ss_cold: 46.76, ss_hot: 46.71, ff_cold: 57.3, ff_hot: 57.78 | schematic | 16.71 |
+| output_valid | >= 1.5 | 3.632 at ff_cold | ns | tt: 4.706, ss_cold: 6.934, ss_hot: 6.363, ff_cold: 3.632, ff_hot: 3.789 | schematic | 2.132 |
+| sampling_sensitivity | <= 8 | 3.415 at ss_cold | ps/mV | tt: 0.8479, ss_cold: 3.415, ss_hot: 1.762, ff_cold: 0.383, ff_hot: 0.3237 | schematic | 4.585 |
+| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7322 | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2213 | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2725 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2725 | schematic | 7.728 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 3.469 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 3.469 | schematic | 4.531 |
+| p1d_after_p1 | >= 0.3 | 0.5321 at ff_hot | ns | tt: 0.7634, ss_cold: 1.242, ss_hot: 1.133, ff_cold: 0.5357, ff_hot: 0.5321 | schematic | 0.2321 |
+| p1d_after_p1_max | <= 1.5 | 1.304 at ss_cold | ns | tt: 0.7851, ss_cold: 1.304, ss_hot: 1.175, ff_cold: 0.5474, ff_hot: 0.5412 | schematic | 0.1962 |
+| gap_p1d_p2 | >= 1 | 1.358 at ff_cold | ns | tt: 1.999, ss_cold: 3.495, ss_hot: 3.046, ff_cold: 1.358, ff_hot: 1.385 | schematic | 0.3576 |
+| gap_p1d_p2_max | <= 4 | 3.688 at ss_cold | ns | tt: 2.054, ss_cold: 3.688, ss_hot: 3.165, ff_cold: 1.383, ff_hot: 1.405 | schematic | 0.3119 |
+| gap_p2_p1 | >= 1 | 1.366 at ff_cold | ns | tt: 1.992, ss_cold: 3.432, ss_hot: 3.052, ff_cold: 1.366, ff_hot: 1.422 | schematic | 0.366 |
+| gap_p2_p1_max | <= 4 | 3.62 at ss_cold | ns | tt: 2.049, ss_cold: 3.62, ss_hot: 3.172, ff_cold: 1.393, ff_hot: 1.444 | schematic | 0.38 |
+| gate_edge_fastest | >= 0.2 | 0.2494 at ff_cold | ns | tt: 0.3295, ss_cold: 0.4507, ss_hot: 0.4481, ff_cold: 0.2494, ff_hot: 0.2606 | schematic | 0.04944 |
+| gate_edge_slowest | <= 1 | 0.9069 at ss_cold | ns | tt: 0.6437, ss_cold: 0.9069, ss_hot: 0.8861, ff_cold: 0.4849, ff_hot: 0.5108 | schematic | 0.0931 |
+| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | ff_hot: 190.3 | schematic | 9.707 |
+| restart | <= 0.5 | 0.0595 at ff_hot | mV | tt: 0.0027, ss_cold: 0.0046, ff_hot: 0.0595 | schematic | 0.4405 |
+| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | tt: 1.175, ss_cold: 1.116, ff_hot: 1.283 | schematic | 0.0172 |
+| core_device_voltage | <= 1.32 | 1.283 at ff_hot | V | tt: 1.167, ss_cold: 1.07, ff_hot: 1.283 | layout | 0.0372 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
 
-Netlists of build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota.
+Netlists of build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota, abish_rx.
 Netlists of build/signoff/abish_core: extracted abish_core; schematic none.
 
+### Idle, restart and the pins
+
+- The clock may stop in either phase for any time. Stopped low, the channel tracks: the CMFB's
+  keeper (cells/abish_cmfb.sp) holds the output common mode at vocm. Stopped high, the hold
+  lasts the idle time, 3.15 us at tt, 4.47 us at ss_cold, 2.43 us at ff_hot (`restart` bench: the clock's last rise to p2's fall; tt,
+  ss_cold, ff_hot), after which the clock generator's idle detector (an rppd/MIM timer reset
+  while the clock is low) returns the channel to track: a hold never outlasts that time, and a
+  next stage that may meet a stopped clock reads within it.
+- Restart (row `restart`, <= 0.5 mV): the clock stopped 20 us in track and 20 us in hold with
+  full-scale inputs that change during the stop; the first held sample after each restart
+  against the fifth: 0.0027 mV at tt, 0.0046 mV at ss_cold, 0.0595 mV at ff_hot (the worse of the two stops; in track 0.0013, 0.0036 and 0.0595 mV, in hold 0.0027, 0.0046 and 0.0558 mV). The same bench's largest device voltage (row
+  restart_device_voltage, <= 1.30 V): 1.175 V at tt, 1.116 V at ss_cold, 1.283 V at ff_hot.
+- Wake-up: after a clock restart the first sample is already within 0.5 mV (row restart). After
+  the supply ramp (1 us, the clock running from 0.3 us after it), every sample from the second (t_1, 0.5 us after the ramp's end) at tt, the third (0.7 us) at ss_cold and the fourth (0.9 us) at ff_hot is within 0.5 mV of the settled value (restart bench); at ss_hot, outside the bench's corners, the ninth (1.9 us; `signoff sim signoff/abish.toml restart --corner ss_hot`, 2026-12-26, on the circuit before F35's change).
+  A channel bench can start its record there; the offset bench reads its holds from 2.2 us
+  after the ramp (was 4.2 us; its 40 seeds are the largest share of CI's time), the other
+  benches keep 4.2 us.
+- Device voltage over power-up with clk held high and with the clock running, full-scale
+  samples alternating in sign, and a stop in each phase after the clock has run (`stress`,
+  benches/stress_drive.sp): 1.288 V at ff_cold (Vds of the clock generator's XMDAN at the clock's fall after the stop in hold) and 1.283 V at ff_hot (an extracted device of the core), the same within 0.5 mV after a power-up with the clock running (rows device_voltage 1.32 V and device_voltage_budget,
+  device_voltage_budget_clocked 1.30 V); the drawn core alone 1.283 V at ff_hot (core_stress).
+- Clock pin (cells/abish_rx.sp): no static current. VIH 0.33 to 0.41 V and VIL 0.25 to 0.30 V
+  over the five corners (block bench benches/blocks/rx.sp, a slow ramp of the pin, run once
+  while the receiver was designed, 2026-12-26), so a clock from any logic swinging below 0.2 V
+  and above 0.45 V is taken, at any VDD in range. In the `timing_swing` bench: with clk swinging 1.08 V at VDD = 1.32 V (ff_hot) the held output is 0.73 mV from its input and the sampling instant moves 0.27 ps/mV; with clk swinging 1.32 V at VDD = 1.08 V (ss_cold) 0.22 mV and 3.47 ps/mV (rows swing_function_* <= 5 mV, swing_sampling_sensitivity_* <= 8 ps/mV). The pin draws 0.10 to 0.18 uA on average (its edges' charge, partly returned at each fall), 133 to 151 uA at the edges' peak, and 0.0003 nA (ss_cold) to 147 nA (ff_hot, leakage back into a pin 0.24 V below the receiver's rail) held high, 0.07 to 10 nA held low; the former divider drew 33 uA held high at 1.32 V.
+  The sampling instant now passes the receiver: clk's mid-rise to p1's mid-fall 0.74 (ff_cold) to 1.50 (ss_cold) ns,
+  moving 0.32 (ff_hot) to 3.41 (ss_cold) ps per mV of VDD (row sampling_sensitivity, <= 8; 0.12 to 0.86 with the
+  former divider, docs/failures.md F34).
+- Loops in track (project rows `cm_stability_track`, `stage1_cm_stability_track`,
+  `replica_stability_track`, each >= 45 deg at every corner, the loop benches with clk held
+  low): in the table. In track no differential loop is closed (S3 holds x).
+- Noise at every corner: the model reads 176.3 uVrms at ss_hot (row noise) and 190.3 uVrms at ff_hot (row noise_fast), 144.2 at tt (this run); at ff_cold and ss_cold see docs/model.md (`make model-all`; the model bench stops at ss_cold, docs/failures.md F36).
+
 Interface timing (the `timing` bench, whole channel with the extracted core, DC +FS input):
-- sampling instant: p1's mid-fall 0.49 ns (ff_cold) to 0.83 ns (ss_cold) after clk's mid-rise;
-  it moves by 0.12 to 0.86 ps per mV of VDD (row sampling_sensitivity, at most 8 ps/mV);
+- sampling instant: p1's mid-fall 0.74 ns (ff_cold) to 1.50 ns (ss_cold) after clk's mid-rise
+  (0.49 to 0.83 ns before the clock receiver); it moves by 0.32 to 3.41 ps per mV of VDD (row
+  sampling_sensitivity, at most 8 ps/mV);
 - output valid: the held differential output stays within 0.1 mV of its value at clk's mid-fall
-  until 2.44 ns (ff_cold) to 5.04 ns (ss_cold) after it (row output_valid, at least 1.5
-  ns); then S4's turn-off, with p2 falling 2.19 to 4.48 ns after clk's mid-fall, moves it. The
-  next stage samples on clk's falling edge. The bench reads the +FS level; the turn-off's
-  disturbance is largest at full scale;
+  until 3.63 ns (ff_cold) to 6.93 ns (ss_cold) after it (row output_valid, at least 1.5 ns);
+  then S4's turn-off, with p2 falling 3.37 to 6.40 ns after clk's mid-fall, moves it (the
+  receiver's delay on clk's fall, 1.25 to 2 ns, widened the window). The next stage samples on
+  clk's falling edge. The bench reads the +FS level; the turn-off's disturbance is largest at
+  full scale;
 - the phase budgets (rows p1d_after_p1 to gate_edge_slowest) are met at every corner; from
   their figures and clk's 100 ns halves, track (p1 high) lasts about 96 ns and hold (p2 high)
   about 99 ns at tt;
-- input kickback: at each p1d fall the input switch draws 0.098 to 0.113 pC from the + source
+- input kickback: at each p1d fall the input switch draws 0.099 to 0.113 pC from the + source
   and 0.081 to 0.088 pC from the - source (0.80 / 0.30 V behind 500 ohm), and the input node
-  dips by 43 mV (ss_cold) to 103 mV (ff_cold) for about 0.5 ns. Before XM9 was narrowed
+  dips by 42 mV (ss_cold) to 101 mV (ff_cold) for about 0.5 ns. Before XM9 was narrowed
   (docs/failures.md F18) these were 0.54 to 0.73 pC and 233 to 460 mV.
-- vddl sags by 101 to 161 mV at each clk edge while the bootstraps recharge Cb from it; its
-  1 kohm x 10 pF rail filter has a 10 ns time constant against 100 ns between edges.
 
-Worst device voltage: 1.3148 V (|Vgs| of the CMFB's PMOS refresh switches XS3PP and XS3NP at
-ff_hot, `stress`, at the first clock edge after the clock was held in track through power-up),
-against 1.32 V: 5 mV of margin, and over the design budget of 1.30 V (docs/failures.md F24,
-open). The same edge puts 1.3095 V on XS1PP/XS1NP; every other device of the channel stays at or
-below 1.2901 V (an extracted device of the core), and the core alone reads 1.290 V at ff_hot
-(`core_stress`). The channel's planted fault
-(the OTA's summing nodes swapped, tests/faults/swapped_summing_nodes.patch) fails function_tt:
-caught (check faults: pass). The model's planted fault (the OTA's Miller capacitors cut from 42.4 to 30 um square, 2.7 to 1.35 pF,
-tests/faults/ota_cc_cut.patch; the OTA stays schematic, so the model bench characterises the
-patched netlist) fails the noise row at ss_hot: caught (check faults: pass; a run of the model
-bench on the patched netlist by `signoff sim` read 263.6 uVrms with every fit in range,
-2026-12-25). The core's planted layout fault (a Via4 left out under each Cb,
-tests/faults/layout_missing_cb_via.patch, drawn by `make layout` in the fault's copy) fails LVS:
-caught (check faults: pass).
+Worst device voltage: 1.2879 V at ff_cold (Vds of the clock generator's XMDAN, `stress`, at the
+clock's fall after the stop in hold), 12 mV under the 1.30 V design budget (rows device_voltage,
+device_voltage_budget, device_voltage_budget_clocked) and 32 mV under the 1.32 V limit; 1.2828
+V at ff_hot (Vgd/Vgs of an extracted device of the core); the core alone reads 1.283 V at
+ff_hot (`core_stress`). The release's 1.3148 V on the CMFB's refresh switches after a stopped
+clock (docs/failures.md F24) is gone: the keeper holds the output common mode while the clock
+is stopped. The channel's planted fault (the OTA's summing nodes swapped,
+tests/faults/swapped_summing_nodes.patch) fails function_tt: caught (check faults: pass). The
+model's planted fault (the OTA's Miller capacitors cut from 42.4 to 30 um square, 2.7 to 1.35
+pF, tests/faults/ota_cc_cut.patch; the OTA stays schematic, so the model bench characterises the
+patched netlist) fails the noise row at ss_hot: caught (check faults: pass). The core's planted
+layout fault (a Via4 left out under each Cb, tests/faults/layout_missing_cb_via.patch, drawn by
+`make layout` in the fault's copy) fails LVS: caught (check faults: pass).
 
 Drawn core: DRC 0 errors, LVS match, extraction (signoff's drc, lvs, pex checks in the same run);
 area 19682 um2 (signoff's figure; the script's bounding box is 147.8 x 134.1 um); layout/rules.py

@@ -424,6 +424,13 @@ against 0.66). Tried, 2026-12-26, each on that deck at ss_cold: x's DC path refe
 place of plate a's CM, 1 Gohm paths on the keeper's inner nodes, the keeper taken out, the
 former tail mirror, nodesets on the receiver: gmin and source stepping still failed and the
 fallback landed on the same state; `.options rshunt=1e10` converged on the right state (output
-CM 0.537 V) but moved the hold margin at tt to 55.8 deg (from 83.9), so it was not kept. Open,
-in signoff/pending: the loop deck's hold operating point at ss_cold.
+CM 0.537 V) but moved the hold margin at tt to 55.8 deg (from 83.9; it also shunts the kit
+models' inner nodes), so it was not kept. The fallback's default transient (10 us) is shorter
+than x's DC path's time constant (100 Mohm x 2.6 pF, 260 us): `optran 1 1 1 100n 500u 0` before
+`op` let the same fallback settle on the right state (output CM 0.5366 V, x 0.267 V), a trial
+on that deck only, not run through the benches or CI. The stability margin barely depends on the
+state: 84.91 deg on the unsettled one in CI, 85.06 deg on the right one before the clock path
+came in (loop bench, 2026-12-26). Open, in signoff/pending: the loop deck's hold operating point
+at ss_cold (next step: a converging operating point, or a settled fallback in the loop, inner
+loops and model decks alike).
 
