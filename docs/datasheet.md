@@ -7,8 +7,8 @@ Where the figures come from. Every figure below names its source: **extracted** 
 extracted from layout/core.py's GDS, the other blocks on their schematics: every channel bench),
 **layout** (the extracted core alone), **model** (abish/model.py fitted by the model bench from
 block simulations at the same corner, with the core extracted), or a block bench on a schematic.
-Unless a line names another run, the run is `.ci/run` on a clean clone of commit 61cc90b
-(2026-12-26, 1681 s wall): `signoff run signoff/abish.toml` (verdict SIGNOFF PASS) and
+Unless a line names another run, the run is `.ci/run` on a clean clone of commit 10d0354
+(2026-12-26, 1870 s wall): `signoff run signoff/abish.toml` (verdict SIGNOFF PASS) and
 `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Every row at every corner,
 as that run wrote it, and the model bench's tables are in
 [docs/datasheet/figures.md](datasheet/figures.md), made with the plots below by
@@ -21,8 +21,9 @@ ABISH samples a differential input (battery, rail and die-temperature channels t
 switches and bottom-plate sampling, and holds it in flip-around configuration on a two-stage
 Miller OTA with switched-capacitor common-mode feedback: the held output is the sampled input
 with unity gain, for the next stage's 1 pF sampling capacitor a side. A beta-multiplier bias
-and a transistor-level non-overlapping clock generator are part of the IP. It needs one supply,
-one clock and no reference: its common-mode levels come from VDD (vcmi = VDD/4 for the bottom
+and a transistor-level non-overlapping clock generator, behind a clock-pin receiver with no static
+current, are part of the IP; a keeper in the CMFB and an idle detector in the clock generator
+keep every node defined when the clock stops. It needs one supply, one clock and no reference: its common-mode levels come from VDD (vcmi = VDD/4 for the bottom
 plates, vocm = VDD/2 for the output).
 
 ## Pins
@@ -31,7 +32,7 @@ plates, vocm = VDD/2 for the output).
 |---|---|---|---|
 | vinp, vinn | in | 0.55 V common mode, 1.0 Vppd differential full scale (0.30 to 0.80 V a side) | driven through the source's 500 ohm a side; each p1d fall draws about 0.1 pC a side (see Interface timing) |
 | voutp, voutn | out | common mode vocm = VDD/2 (0.6 V at 1.2 V); held differential = sampled input | load: the next stage's 1 pF a side; valid in hold, see Interface timing |
-| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). A clock held high longer than the idle time (2.4 to 4.3 us) returns the channel to track |
+| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
 | vdd | supply | 1.08 to 1.32 V | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
 | vss | ground | 0 V | substrate ties to vss throughout the drawn core |
 
@@ -55,15 +56,15 @@ mid-points.
 
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit (row) |
 |---|---|---|---|---|---|---|
-| sampling instant: clk's mid-rise to p1's mid-fall (ns) | 0.60 | 0.81 to 0.83 | 0.78 to 0.79 | 0.49 | 0.50 | |
-| its supply sensitivity (ps/mV) | 0.37 | 0.86 | 0.62 | 0.17 | 0.12 | <= 8 (sampling_sensitivity) |
-| p1d after p1 (ns) | 0.76 to 0.78 | 1.22 to 1.28 | 1.12 to 1.16 | 0.53 to 0.54 | 0.53 to 0.54 | 0.3 to 1.5 |
-| p2 (hold) after p1d (ns) | 1.98 to 2.03 | 3.44 to 3.63 | 3.01 to 3.13 | 1.35 to 1.37 | 1.38 to 1.40 | 1 to 4 |
-| output valid: after clk's mid-fall, the held output stays within 0.1 mV until (ns) | 3.26 | 5.04 | 4.46 | 2.44 | 2.45 | >= 1.5 (output_valid) |
-| p2's fall after clk's mid-fall (ns) | 2.89 to 2.93 | 4.35 to 4.48 | 3.88 to 3.96 | 2.19 to 2.22 | 2.24 to 2.25 | |
-| p1 (track) after p2 (ns) | 1.83 to 1.89 | 3.18 to 3.35 | 2.81 to 2.92 | 1.25 to 1.27 | 1.29 to 1.31 | 1 to 4 |
-| input kickback at p1d's fall, + / - side (pC) | 0.113 / 0.088 | 0.098 / 0.083 | 0.103 / 0.083 | 0.113 / 0.084 | 0.110 / 0.081 | |
-| dip of the input node behind 500 ohm (mV, about 0.5 ns) | 75 | 43 | 44 | 103 | 84 | |
+| sampling instant: clk's mid-rise to p1's mid-fall (ns) | 0.98 to 1.00 | 1.43 to 1.50 | 1.40 to 1.44 | 0.74 | 0.84 | |
+| its supply sensitivity (ps/mV) | 0.85 | 3.41 | 1.76 | 0.38 | 0.32 | <= 8 (sampling_sensitivity) |
+| p1d after p1 (ns) | 0.76 to 0.79 | 1.24 to 1.30 | 1.13 to 1.18 | 0.54 to 0.55 | 0.53 to 0.54 | 0.3 to 1.5 |
+| p2 (hold) after p1d (ns) | 2.00 to 2.05 | 3.50 to 3.69 | 3.05 to 3.16 | 1.36 to 1.38 | 1.39 to 1.41 | 1 to 4 |
+| output valid: after clk's mid-fall, the held output stays within 0.1 mV until (ns) | 4.71 | 6.93 | 6.36 | 3.63 | 3.79 | >= 1.5 (output_valid) |
+| p2's fall after clk's mid-fall (ns) | 4.32 to 4.38 | 6.21 to 6.40 | 5.75 to 5.87 | 3.37 to 3.40 | 3.56 to 3.59 | |
+| p1 (track) after p2 (ns) | 1.99 to 2.05 | 3.43 to 3.62 | 3.05 to 3.17 | 1.37 to 1.39 | 1.42 to 1.44 | 1 to 4 |
+| input kickback at p1d's fall, + / - side (pC) | 0.113 / 0.088 | 0.099 / 0.083 | 0.103 / 0.084 | 0.113 / 0.084 | 0.110 / 0.081 | |
+| dip of the input node behind 500 ohm (mV, about 0.5 ns) | 73 | 42 | 44 | 101 | 83 | |
 
 - Track and hold: clk low is track (p1, p1d high: each Cs holds the input on plate a and vcmi on
   plate x); clk's rise samples (p1 falls first, then p1d: bottom-plate sampling); clk high is
@@ -72,16 +73,20 @@ mid-points.
   2 ns before the hold ends) and is valid from then until the output-valid time after clk's
   fall: **the next stage samples on clk's falling edge**.
 - Start-up: the bias reaches its working current within 5 % 20 us after the supply reaches
-  1.08 V on 1 us and 1 ms ramps (row startup, worst 2.4 % at ff_hot on the 1 ms ramp); with the
-  clock running from 0.3 us after a 1 us supply ramp, the output common mode settles through
-  the switched-capacitor CMFB in about 20 clock periods: every channel bench reads its first
-  sample at 5.2 us, and the model's channel bench saw the output CM within 1 mV of its end
-  value from about the 18th hold (tt; a development run on 2026-12-25 of the model's sampling
-  bench with the real OTA and CMFB in place of its readout, not in CI and not a row). Allow 4 us
-  of running clock after the supply is up before the first sample is used, as every bench does.
-- The clock may stop in track: with the clock held low through power-up the `stress` bench
-  starts it 4.1 us after the supply and records the first edges (row device_voltage; see
-  "Limits of this release").
+  1.08 V on 1 us and 1 ms ramps (row startup, worst 2.4 % at ff_hot on the 1 ms ramp). With the
+  clock running from 0.3 us after a 1 us supply ramp, every held sample from 0.5 us (tt), 0.7 us
+  (ss_cold) and 0.9 us (ff_hot) after the ramp's end on is within 0.5 mV of its settled value
+  (the `restart` bench's wake-up); at ss_hot, outside that bench's corners, from 1.9 us (a
+  `signoff sim` run on 2026-12-26, before the OTA's tail mirror was widened, docs/failures.md
+  F35). Allow 2 us of running clock after the supply is up before the first sample is used.
+- Idle: the clock may stop in either phase for any time. Stopped low, the channel tracks and
+  the CMFB's keeper holds the output common mode at vocm. Stopped high, the channel holds for
+  the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
+  restart bench), then returns to track by itself; the held value is then lost.
+- Restart: after a stop of 20 us in track or in hold, with the input changed during the stop,
+  the first held sample is within 0.0027 mV (tt), 0.0046 mV (ss_cold), 0.0595 mV (ff_hot) of the
+  settled value (row restart, <= 0.5 mV); after 1 ms stops at ff_hot and at fs, 1.32 V, 125 C
+  see docs/idle.md (`make idle-long`, outside CI).
 
 ## Performance against the specification
 
@@ -91,20 +96,40 @@ budgets, inner loops, layout rules). Source: see the top of this page.
 
 | row | what | limit | worst | every corner | source | margin |
 |---|---|---|---|---|---|---|
-| function_tt | the main function at tt: worst abs(held - input) of five DC levels | <= 5 mV | 0.3201 at tt | tt: 0.3201 | extracted | 4.68 |
-| function | the same at every corner | <= 5 mV | 0.9617 at ss_hot | tt: 0.3201, ss_cold: 0.2655, ss_hot: 0.9617, ff_cold: 0.2783, ff_hot: 0.8201 | extracted | 4.038 |
-| sfdr | SFDR, 31 cycles in a 64-point coherent record, 1.0 Vppd | >= 62 dB | 76.69 at ss_hot | tt: 98.76, ss_cold: 94.61, ss_hot: 76.69, ff_cold: 105.2, ff_hot: 85.02 | extracted | 14.69 |
-| settling | held-value error after a full-scale step | <= 0.5 mV | 0.034 at ss_hot | tt: 0.0007, ss_cold: 0.0013, ss_hot: 0.034, ff_cold: 0.0007, ff_hot: 0.0007 | extracted | 0.466 |
-| offset | differential output offset with pedestal, untrimmed, 1.08 V, slow, -40 C | 3 sigma within >= -9 and <= 9 mV | mean +0.053, sigma 0.695: -2.031 to +2.136 | ss_cold, 3sigma of 40 samples | extracted (40 seeds) | 6.864 |
-| startup | bias current 20 us after the supply reaches 1.08 V, 1 us and 1 ms ramps | <= 5 % | 2.418 at ff_hot tramp=0.001 | tt tramp=1e-06: 0, tt tramp=0.001: 0.9092, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.446, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.418 | schematic (bias block) | 2.582 |
-| noise | output noise at 125 C, slow corner: .noise of the hold configuration and kT/C | <= 200 uVrms | 187.9 at ss_hot | ss_hot: 187.9 | model | 12.08 |
-| supply_current | supply current at 1.2 V, 27 C | <= 1.2 mA | 0.7439 at tt | tt: 0.7439 | extracted | 0.4561 |
-| device_voltage | largest gate-source, gate-drain or drain-source voltage of any device | <= 1.32 V | 1.315 at ff_hot | tt: 1.179, ss_cold: 1.072, ss_hot: 1.102, ff_cold: 1.292, ff_hot: 1.315 | extracted | 0.0052 |
-| stability | phase margin of the differential hold loop | >= 60 deg | 73.95 at ss_hot | tt: 82.42, ss_cold: 85.06, ss_hot: 73.95, ff_cold: 81.61, ff_hot: 79.19 | extracted | 13.95 |
-| cm_stability | phase margin of the output CM loop | >= 45 deg | 107.7 at ff_cold | tt: 109.3, ss_cold: 109.9, ss_hot: 124.8, ff_cold: 107.7, ff_hot: 115.3 | extracted | 62.67 |
-| model_sfdr | model's SFDR against the transistors' at tt | <= 3 dB | 1.13 at tt | tt: 1.13 | model against extracted | 1.87 |
-| sfdr_stretch | stretch: SFDR at the worst corner | >= 66 (stretch) dB | 76.69 at ss_hot | tt: 98.76, ss_cold: 94.61, ss_hot: 76.69, ff_cold: 105.2, ff_hot: 85.02 | extracted | 10.69 |
-| sndr_model | stretch: SNDR of the model with noise and mismatch, 4096 points | >= 58 (stretch) dB | 65.14 at ss_hot | ss_hot: 65.14 | model | 7.137 |
+| function_tt | the main function at tt: worst abs(held - input) of five DC levels | <= 5 mV | 0.3127 at tt | tt: 0.3127 | extracted | 4.687 |
+| function | the same at every corner | <= 5 mV | 0.9463 at ss_hot | tt: 0.3127, ss_cold: 0.2633, ss_hot: 0.9463, ff_cold: 0.2686, ff_hot: 0.8238 | extracted | 4.054 |
+| sfdr | SFDR, 31 cycles in a 64-point coherent record, 1.0 Vppd | >= 62 dB | 75.98 at ss_hot | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | extracted | 13.98 |
+| settling | held-value error after a full-scale step | <= 0.5 mV | 0.0061 at ss_hot | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.0061, ff_cold: 0.0028, ff_hot: 0.0023 | extracted | 0.4939 |
+| offset | differential output offset with pedestal, untrimmed, 1.08 V, slow, -40 C | 3 sigma within >= -9 and <= 9 mV | mean +0.126, sigma 0.696: -1.962 to +2.213 | ss_cold, 3sigma of 40 samples | extracted (40 seeds) | 6.787 |
+| startup | bias current 20 us after the supply reaches 1.08 V, 1 us and 1 ms ramps | <= 5 % | 2.364 at ff_hot tramp=0.001 | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic (bias block) | 2.636 |
+| noise | output noise at 125 C, slow corner: .noise of the hold configuration and kT/C | <= 200 uVrms | 176.3 at ss_hot | ss_hot: 176.3 | model | 23.66 |
+| supply_current | supply current at 1.2 V, 27 C | <= 1.2 mA | 0.7501 at tt | tt: 0.7501 | extracted | 0.4499 |
+| device_voltage | largest gate-source, gate-drain or drain-source voltage of any device | <= 1.32 V | 1.288 at ff_cold | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | extracted | 0.0321 |
+| stability | phase margin of the differential hold loop | >= 60 deg | 74.76 at ss_hot | tt: 83.88, ss_cold: 84.91, ss_hot: 74.76, ff_cold: 82.31, ff_hot: 77.81 | extracted | 14.76 |
+| cm_stability | phase margin of the output CM loop | >= 45 deg | 106.3 at ff_cold | tt: 107.8, ss_cold: 108.6, ss_hot: 113.8, ff_cold: 106.3, ff_hot: 118.2 | extracted | 61.3 |
+| model_sfdr | model's SFDR against the transistors' at tt | <= 3 dB | 0.818 at tt | tt: 0.818 | model against extracted | 2.182 |
+| sfdr_stretch | stretch: SFDR at the worst corner | >= 66 dB (stretch) | 75.98 at ss_hot | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | extracted | 9.979 |
+| sndr_model | stretch: SNDR of the model with noise and mismatch, 4096 points | >= 58 dB (stretch) | 65.62 at ss_hot | ss_hot: 65.62 | model | 7.625 |
+
+The project's rows that this release added or moved (signoff/abish.toml; the same run; every
+project row is in [docs/datasheet/figures.md](datasheet/figures.md)):
+
+| row | limit | worst figure | unit | every corner | netlist | worst margin |
+|---|---|---|---|---|---|---|
+| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0121 |
+| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | tt clkup=0: 1.175, ss_cold clkup=0: 1.076, ss_hot clkup=0: 1.058, ff_cold clkup=0: 1.288, ff_hot clkup=0: 1.283 | schematic | 0.0121 |
+| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | tt trk=1: 97.16, ss_cold trk=1: 97.8, ss_hot trk=1: 99.95, ff_cold trk=1: 94.08, ff_hot trk=1: 97.79 | schematic | 49.08 |
+| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
+| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
+| output_valid | >= 1.5 | 3.632 at ff_cold | ns | tt: 4.706, ss_cold: 6.934, ss_hot: 6.363, ff_cold: 3.632, ff_hot: 3.789 | schematic | 2.132 |
+| sampling_sensitivity | <= 8 | 3.415 at ss_cold | ps/mV | tt: 0.8479, ss_cold: 3.415, ss_hot: 1.762, ff_cold: 0.383, ff_hot: 0.3237 | schematic | 4.585 |
+| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7322 | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2213 | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2725 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2725 | schematic | 7.728 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 3.469 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 3.469 | schematic | 4.531 |
+| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | ff_hot: 190.3 | schematic | 9.707 |
+| restart | <= 0.5 | 0.0595 at ff_hot | mV | tt: 0.0027, ss_cold: 0.0046, ff_hot: 0.0595 | schematic | 0.4405 |
+| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | tt: 1.175, ss_cold: 1.116, ff_hot: 1.283 | schematic | 0.0172 |
 
 ## Error budget against the model's split
 
@@ -116,44 +141,44 @@ closed, and the offset from the kit's mismatch coefficients over each OTA device
 
 | budget (Architecture, "Budgets") | budget | model at tt | model at ss_hot |
 |---|---|---|---|
-| **SFDR** (row >= 62 dB at every corner) | 70 dB at the worst corner | 99.89 dB (transistors 98.76) | 77.03 dB (transistors 76.69) |
-| OTA gain over the swing (in phase) | <= -76 dBc | -102.3 dBc | -78.9 dBc |
-| slewing and settling (in phase) | <= -86 dBc | -180.1 dBc | -158.1 dBc |
-| static residual of the sampler: injection, MIM, junctions (in phase) | <= -86 dBc (injection), -90 (MIM and junctions) | -134.6 dBc | -132.5 dBc |
-| the channel's static transfer beyond the sampler and the OTA's DC sweep (in phase; not split further) | under the static budget, -86 dBc | -112.2 dBc | -91.1 dBc |
-| Ron(vin) tracking (quadrature) | <= -78 dBc | -111.2 dBc | -104.0 dBc |
-| split total (in phase linearly, quadrature in power) | -70 dBc | -99.5 dBc | -77.0 dBc |
-| **noise** (row <= 200 uVrms at ss_hot) | 160 uVrms | 156.3 uVrms | **187.9 uVrms** (budget missed, row met) |
+| **SFDR** (row >= 62 dB at every corner) | 70 dB at the worst corner | 98.96 dB (transistors 98.14) | 76.71 dB (transistors 75.98) |
+| OTA gain over the swing (in phase) | <= -76 dBc | -102.2 dBc | -77.8 dBc |
+| slewing and settling (in phase) | <= -86 dBc | -178.6 dBc | -156.9 dBc |
+| static residual of the sampler: injection, MIM, junctions (in phase) | <= -86 dBc (injection), -90 (MIM and junctions) | -131.6 dBc | -126.9 dBc |
+| the channel's static transfer beyond the sampler and the OTA's DC sweep (in phase; not split further) | under the static budget, -86 dBc | -109.6 dBc | -95.0 dBc |
+| Ron(vin) tracking (quadrature) | <= -78 dBc | -110.6 dBc | -103.9 dBc |
+| split total (in phase linearly, quadrature in power) | -70 dBc | -98.8 dBc | -76.6 dBc |
+| **noise** (rows <= 200 uVrms at ss_hot and at ff_hot) | 160 uVrms | 144.2 uVrms | **176.3 uVrms** (budget missed, row met) |
 | sampled charge on x, 2kT/(beta Cs) | 81 uV | 72.9 uV (Cs 2.012 pF, beta 0.775) | 79.2 uV (Cs 2.213 pF, beta 0.793) |
-| hold phase, OTA and switches (.noise, loop closed, 1 kHz to 10 GHz) | 135 uV | **138.2 uV** | **170.4 uV** |
+| hold phase, OTA and switches (.noise, loop closed, 1 kHz to 10 GHz) | 135 uV | 124.4 uV | **157.6 uV** |
 | **offset** (row 3 sigma within +-9 mV at ss_cold) | abs(mean) + 3 sigma <= 6.5 mV | 2.01 mV | 1.86 mV |
 | OTA, sigma at the output | 1.3 mV | 0.661 mV | 0.617 mV |
 | S3 injection mismatch, sigma | 0.7 mV | 0.009 mV | 0.008 mV |
 | CMFB and S5 feedthrough | 0.5 mV | not modelled | not modelled |
-| mean | 0.8 mV | 0.026 mV | 0.012 mV |
-| **SNDR** of the model, 4096 points, noise and mismatch (stretch row >= 58 dB at ss_hot) | | 67.07 dB | 65.14 dB |
+| mean | 0.8 mV | 0.026 mV | 0.013 mV |
+| **SNDR** of the model, 4096 points, noise and mismatch (stretch row >= 58 dB at ss_hot) | | 67.77 dB | 65.62 dB |
 
 Bold figures miss their budget. Where the split misses, the row it feeds is met: the hold
-phase's noise sets the noise row's total at 187.9 uVrms against 200 at ss_hot (docs/failures.md
-F21 records three attempts at the OTA; the third is the circuit here), and the OTA gain over
-the swing, the largest distortion term at ss_hot, stays within its -76 dBc. The OTA's own DC
-gain at the swing ends reads 51.2 dB at ss_hot and 66.0 dB at tt in the hold loop (budget 68
-dB), which is why that term grows from tt to ss_hot. The offset measured on the transistors
-(40 seeds at ss_cold) is mean +0.053 mV, sigma 0.695 mV; the model gives sigma 0.653 mV at
-ss_cold (`make model-all`: the kit's mismatch coefficients over each device's sensitivity, no
-seeds), nearly all of it the OTA's. The same table at all five corners: docs/model.md.
+phase's noise sets the noise row's total at 176.3 uVrms against 200 at ss_hot and 190.3 uVrms at
+ff_hot (row noise_fast; hold phase 167.6 uV, sampled charge 90.0 uV with the MIM's bcs Cs of
+1.813 pF). docs/failures.md F21 and F29 record the OTA's attempts for noise; the circuit here has
+3 pF of output load a side and Rz 1 kohm. The OTA gain over the swing, the largest distortion
+term at ss_hot, stays within its -76 dBc. The OTA's own DC gain at the swing ends reads 50.7 dB
+at ss_hot and 65.9 dB at tt in the hold loop (budget 68 dB), which is why that term grows from tt
+to ss_hot. The offset measured on the transistors (40 seeds at ss_cold) is mean +0.126 mV, sigma
+0.696 mV. The same table at every corner: docs/model.md.
 
 The plan's other budgets, each from the run that measures it:
 
 | budget (Architecture, "Budgets") | budget | figure | source |
 |---|---|---|---|
-| settling error | 0.1 mV | 0.034 mV at ss_hot, the worst corner (row 0.5) | step bench, extracted |
-| beta x GBW of the hold loop, its time constant | >= 25 MHz, tau <= 6.4 ns | 31.5 MHz, 5.05 ns at tt; 27.1 MHz, 5.87 ns at ss_hot | model bench's hold deck |
-| loop phase margin; CM loop | 65 deg; 55 deg | 73.95 deg at ss_hot; 107.7 deg at ff_cold (rows 60, 45) | loop bench, extracted |
-| supply current at 1.2 V | 0.8 mA | 0.744 mA (row 1.2) | sine bench at tt, extracted |
-| bias start-up | 0.5 % at 4 us after a 1 us ramp; line sensitivity 10 %/V | not read at 4 us; at 20 us (the row's time) 0 % on the 1 us ramp at every corner; **12.6 %/V** at ss_hot, **11.6 %/V** at ff_hot | startup bench, schematic |
-| device voltage | 1.30 V | **1.3148 V** at ff_hot (row 1.32; see Limits of this release) | stress bench, extracted |
-| OTA DC gain at the swing ends | 68 dB | **51.2 dB** at ss_hot, 66.0 dB at tt (in the hold loop) | model bench's hold deck |
+| settling error | 0.1 mV | 0.0061 mV at ss_hot, the worst corner (row 0.5) | step bench, extracted |
+| beta x GBW of the hold loop, its time constant | >= 25 MHz, tau <= 6.4 ns | 32.0 MHz, 4.97 ns at tt; 27.6 MHz, 5.76 ns at ss_hot | model bench's hold deck |
+| loop phase margin; CM loop | 65 deg; 55 deg | 74.76 deg at ss_hot; 106.3 deg at ff_cold (rows 60, 45); in track the CM loop 94.1 deg at ff_cold, the OTA's stage-1 CM loop 111.0 and its replica loop 89.7 deg (rows 45) | loop and inner_loops benches, extracted, both phases |
+| supply current at 1.2 V | 0.8 mA | 0.750 mA (row 1.2) | sine bench at tt, extracted |
+| bias start-up | 0.5 % at 4 us after a 1 us ramp; line sensitivity 10 %/V | not read at 4 us; at 20 us (the row's time) 0 % on the 1 us ramp at every corner; **12.3 %/V** at ss_hot, **11.4 %/V** at ff_hot | startup bench, schematic |
+| device voltage | 1.30 V | 1.2879 V at ff_cold (rows device_voltage_budget and device_voltage_budget_clocked) | stress bench, extracted |
+| OTA DC gain at the swing ends | 68 dB | **50.7 dB** at ss_hot, 65.9 dB at tt (in the hold loop) | model bench's hold deck |
 
 The model at every corner (`make model-all` on 6a73e60, docs/model.md; outside CI; its sampling
 bench then sampled seven levels with a 0.2 ns step limit, five with 0.5 ns since 61cc90b, which
@@ -188,9 +213,9 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 |---|---|---|
 | core area (abish_core: four bootstraps, Cs arrays with dummies, S3, S5) | 19682 um2 (147.8 x 134.1 um bounding box) | signoff's figure for the drawn core (`signoff run signoff/abish_core.toml`) |
 | whole channel | not drawn: the OTA, CMFB, bias and clock generator stay schematic in this release | |
-| supply current at 1.2 V, 27 C (tt) | 0.744 mA | sine bench, mean over the record, extracted |
-| supply current, other corners | 0.510 mA (ss_cold), 0.888 mA (ss_hot), 0.679 mA (ff_cold), **1.344 mA (ff_hot, 1.32 V, 125 C)** | the same bench at each corner; the row holds at tt only |
-| of which the clock pin | 33 uA from the clock source at 1.32 V (its 40 kohm divider) | cells/abish_clkgen.sp header |
+| supply current at 1.2 V, 27 C (tt) | 0.750 mA | sine bench, mean over the record, extracted |
+| supply current, other corners | 0.512 mA (ss_cold), 0.918 mA (ss_hot), 0.683 mA (ff_cold), **1.364 mA (ff_hot, 1.32 V, 125 C)** | the same bench at each corner; the row holds at tt only |
+| the clock pin | no static current: 0.10 to 0.18 uA on average from the clock source (the charge of its edges), leakage held high or low 0.07 nA to 0.15 uA (the former divider: 33 uA held high at 1.32 V) | timing_swing bench (ss_cold with clk at 1.32 V, ff_hot with clk at 1.08 V) |
 
 ## Limits of this release
 
@@ -199,7 +224,7 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
   0.5 us power-down (docs/failures.md F27). The device-voltage rows hold over the operating
   range; no bench in CI powers the supply down, and a power-down with the clock stopped (in
   track the input switch is on as well) was not simulated.
-- A clock stopped high is a hold for the idle time only (2.4 to 4.3 us): the channel then returns
+- A clock stopped high is a hold for the idle time only (2.4 to 4.5 us): the channel then returns
   to track and the held value is lost; a next stage must read within the idle time of clk's rise
   when the clock may stop high.
 - Device voltage has 12 mV of margin to its 1.30 V design budget at the named corners (1.288 V at
