@@ -134,35 +134,51 @@ Netlists of build/signoff/abish_core: extracted abish_core; schematic none.
 ### Idle, restart and the pins
 
 - The clock may stop in either phase for any time. Stopped low, the channel tracks: the CMFB's
-  keeper (cells/abish_cmfb.sp) holds the output common mode at vocm. Stopped high, the hold
-  lasts the idle time, 3.15 us at tt, 4.47 us at ss_cold, 2.43 us at ff_hot (`restart` bench: the clock's last rise to p2's fall; tt,
-  ss_cold, ff_hot), after which the clock generator's idle detector (an rppd/MIM timer reset
-  while the clock is low) returns the channel to track: a hold never outlasts that time, and a
-  next stage that may meet a stopped clock reads within it.
+  keeper (cells/abish_cmfb.sp) holds the output common mode at vocm. Stopped high, the hold lasts
+  the idle time, 3.15 us at tt, 4.47 us at ss_cold, 2.43 us at ff_hot (`restart` bench: the
+  clock's last rise to p2's fall; tt, ss_cold, ff_hot), after which the clock generator's idle
+  detector (an rppd/MIM timer reset while the clock is low) returns the channel to track: a hold
+  never outlasts that time, and a next stage that may meet a stopped clock reads within it.
 - Restart (row `restart`, <= 0.5 mV): the clock stopped 20 us in track and 20 us in hold with
-  full-scale inputs that change during the stop; the first held sample after each restart
-  against the fifth: 0.0027 mV at tt, 0.0046 mV at ss_cold, 0.0595 mV at ff_hot (the worse of the two stops; in track 0.0013, 0.0036 and 0.0595 mV, in hold 0.0027, 0.0046 and 0.0558 mV). The same bench's largest device voltage (row
-  restart_device_voltage, <= 1.30 V): 1.175 V at tt, 1.116 V at ss_cold, 1.283 V at ff_hot.
+  full-scale inputs that change during the stop; the first held sample after each restart against
+  the fifth: 0.0027 mV at tt, 0.0046 mV at ss_cold, 0.0595 mV at ff_hot (the worse of the two
+  stops; in track 0.0013, 0.0036 and 0.0595 mV, in hold 0.0027, 0.0046 and 0.0558 mV). The same
+  bench's largest device voltage (row restart_device_voltage, <= 1.30 V): 1.175 V at tt, 1.116 V
+  at ss_cold, 1.283 V at ff_hot.
 - Wake-up: after a clock restart the first sample is already within 0.5 mV (row restart). After
-  the supply ramp (1 us, the clock running from 0.3 us after it), every sample from the second (t_1, 0.5 us after the ramp's end) at tt, the third (0.7 us) at ss_cold and the fourth (0.9 us) at ff_hot is within 0.5 mV of the settled value (restart bench); at ss_hot, outside the bench's corners, the ninth (1.9 us; `signoff sim signoff/abish.toml restart --corner ss_hot`, 2026-12-26, on the circuit before F35's change).
-  A channel bench can start its record there; the offset bench reads its holds from 2.2 us
-  after the ramp (was 4.2 us; its 40 seeds are the largest share of CI's time), the other
-  benches keep 4.2 us.
-- Device voltage over power-up with clk held high and with the clock running, full-scale
-  samples alternating in sign, and a stop in each phase after the clock has run (`stress`,
-  benches/stress_drive.sp): 1.288 V at ff_cold (Vds of the clock generator's XMDAN at the clock's fall after the stop in hold) and 1.283 V at ff_hot (an extracted device of the core), the same within 0.5 mV after a power-up with the clock running (rows device_voltage 1.32 V and device_voltage_budget,
-  device_voltage_budget_clocked 1.30 V); the drawn core alone 1.283 V at ff_hot (core_stress).
-- Clock pin (cells/abish_rx.sp): no static current. VIH 0.33 to 0.41 V and VIL 0.25 to 0.30 V
-  over the five corners (block bench benches/blocks/rx.sp, a slow ramp of the pin, run once
-  while the receiver was designed, 2026-12-26), so a clock from any logic swinging below 0.2 V
-  and above 0.45 V is taken, at any VDD in range. In the `timing_swing` bench: with clk swinging 1.08 V at VDD = 1.32 V (ff_hot) the held output is 0.73 mV from its input and the sampling instant moves 0.27 ps/mV; with clk swinging 1.32 V at VDD = 1.08 V (ss_cold) 0.22 mV and 3.47 ps/mV (rows swing_function_* <= 5 mV, swing_sampling_sensitivity_* <= 8 ps/mV). The pin draws 0.10 to 0.18 uA on average (its edges' charge, partly returned at each fall), 133 to 151 uA at the edges' peak, and 0.0003 nA (ss_cold) to 147 nA (ff_hot, leakage back into a pin 0.24 V below the receiver's rail) held high, 0.07 to 10 nA held low; the former divider drew 33 uA held high at 1.32 V.
-  The sampling instant now passes the receiver: clk's mid-rise to p1's mid-fall 0.74 (ff_cold) to 1.50 (ss_cold) ns,
-  moving 0.32 (ff_hot) to 3.41 (ss_cold) ps per mV of VDD (row sampling_sensitivity, <= 8; 0.12 to 0.86 with the
-  former divider, docs/failures.md F34).
+  the supply ramp (1 us, the clock running from 0.3 us after it), every sample from the second
+  (t_1, 0.5 us after the ramp's end) at tt, the third (0.7 us) at ss_cold and the fourth (0.9 us)
+  at ff_hot is within 0.5 mV of the settled value (restart bench); at ss_hot, outside the bench's
+  corners, the ninth (1.9 us; `signoff sim signoff/abish.toml restart --corner ss_hot`,
+  2026-12-26, on the circuit before F35's change). A channel bench can start its record there; the
+  offset bench reads its holds from 2.2 us after the ramp (was 4.2 us; its 40 seeds are the
+  largest share of CI's time), the other benches keep 4.2 us.
+- Device voltage over power-up with clk held high and with the clock running, full-scale samples
+  alternating in sign, and a stop in each phase after the clock has run (`stress`,
+  benches/stress_drive.sp): 1.288 V at ff_cold (Vds of the clock generator's XMDAN at the clock's
+  fall after the stop in hold) and 1.283 V at ff_hot (an extracted device of the core), the same
+  within 0.5 mV after a power-up with the clock running (rows device_voltage 1.32 V and
+  device_voltage_budget, device_voltage_budget_clocked 1.30 V); the drawn core alone 1.283 V at
+  ff_hot (core_stress).
+- Clock pin (cells/abish_rx.sp): no static current. VIH 0.33 to 0.41 V and VIL 0.25 to 0.30 V over
+  the five corners (block bench benches/blocks/rx.sp, a slow ramp of the pin, run once while the
+  receiver was designed, 2026-12-26), so a clock from any logic swinging below 0.2 V and above
+  0.45 V is taken, at any VDD in range. In the `timing_swing` bench: with clk swinging 1.08 V at
+  VDD = 1.32 V (ff_hot) the held output is 0.73 mV from its input and the sampling instant moves
+  0.27 ps/mV; with clk swinging 1.32 V at VDD = 1.08 V (ss_cold) 0.22 mV and 3.47 ps/mV (rows
+  swing_function_* <= 5 mV, swing_sampling_sensitivity_* <= 8 ps/mV). The pin draws 0.10 to 0.18
+  uA on average (its edges' charge, partly returned at each fall), 133 to 151 uA at the edges'
+  peak, and 0.0003 nA (ss_cold) to 147 nA (ff_hot, leakage back into a pin 0.24 V below the
+  receiver's rail) held high, 0.07 to 10 nA held low; the former divider drew 33 uA held high at
+  1.32 V. The sampling instant now passes the receiver: clk's mid-rise to p1's mid-fall 0.74
+  (ff_cold) to 1.50 (ss_cold) ns, moving 0.32 (ff_hot) to 3.41 (ss_cold) ps per mV of VDD (row
+  sampling_sensitivity, <= 8; 0.12 to 0.86 with the former divider, docs/failures.md F34).
 - Loops in track (project rows `cm_stability_track`, `stage1_cm_stability_track`,
-  `replica_stability_track`, each >= 45 deg at every corner, the loop benches with clk held
-  low): in the table. In track no differential loop is closed (S3 holds x).
-- Noise at every corner: the model reads 176.3 uVrms at ss_hot (row noise) and 190.3 uVrms at ff_hot (row noise_fast), 144.2 at tt (this run); at ff_cold and ss_cold see docs/model.md (`make model-all`; the model bench stops at ss_cold, docs/failures.md F36).
+  `replica_stability_track`, each >= 45 deg at every corner, the loop benches with clk held low):
+  in the table. In track no differential loop is closed (S3 holds x).
+- Noise at every corner: the model reads 176.3 uVrms at ss_hot (row noise) and 190.3 uVrms at
+  ff_hot (row noise_fast), 144.2 at tt (this run); at ff_cold and ss_cold see docs/model.md (`make
+  model-all`; the model bench stops at ss_cold, docs/failures.md F36).
 
 Interface timing (the `timing` bench, whole channel with the extracted core, DC +FS input):
 - sampling instant: p1's mid-fall 0.74 ns (ff_cold) to 1.50 ns (ss_cold) after clk's mid-rise
@@ -211,52 +227,39 @@ it; substrate ties along every row. Extracted, x carries 57.2 fF (xp) and 56.8 f
 ground and 17 fF between them (summed from the extracted netlist, once, while drawing).
 
 Outside CI, recorded (failures too):
-- the model at all five corners: `make model-all` on 6a73e60, docs/model.md (each corner's
-  notes and figures as the model bench printed them): noise 128.0 (ss_cold) to 201.5 uVrms
-  (ff_hot; the row holds at ss_hot only, 187.9 there), model SFDR within 0.4 dB of the CI run's
-  transistors at ss_hot, ff_cold and ff_hot and 3.6 dB above them at ss_cold (rows compare at tt
-  only), SNDR 64.8 to 68.8 dB;
-- the transistors' SFDR at a tighter tolerance, once: the sine deck with reltol 1e-5 through
-  ngspice with signoff's tt files read 100.00 dB against 98.76 dB at reltol 1e-4 (9.0 min on one
-  thread, 2026-12-25); the model's 99.88 dB lies 0.12 dB from it (docs/failures.md F23);
-- crossings: 60 runs of the block benches and of the channel's track, step, stress, timing and
-  loop benches at the crossings of the specification's ranges (`make crossings` on 9e471d1 with
-  the OTA of F21; then, on 2026-12-26, the loop bench added and the OTA block bench re-run with
-  its margins taken in their principal range), docs/crossings.md: the channel benches all
-  met (the channel's hold-loop margin 78.7 to 85.1 deg at the five extreme crossings); four
-  misses, all in the OTA's block bench: its DC gain budget at the swing ends (57.4 dB at fast,
-  hot, 1.08 V to 66.8 dB at ss_cold_bcs, against 68 dB; not a row) and, at ff_hot_lv_bcs, its
-  hold-loop margin estimate of 54.8 deg against 60 (the block bench's ideal feedback network;
-  the channel's loop bench at that crossing reads 78.7 deg);
-- settling over mismatch: `signoff sim signoff/abish.toml step --corner ss_cold --samples 8`,
-  extracted core: 0.0024 to 0.0039 mV, all 8 seeds met (0.76 to 0.83 mV, all failed, before the
-  OTA's stage-1 reset, docs/failures.md F15);
-- supply ripple: `make ripple` on 9e471d1, 10 mV of 1 MHz ripple on VDD: SFDR 70.3 dB at
-  ss_cold and 81.6 dB at tt (94.6 and 98.8 dB without ripple in the CI run), docs/ripple.md: the
-  row's 62 dB is met, the plan's 70 dB design budget only just;
-- extracted against schematic run time: `signoff sim` of sine at tt and of the offset bench at
-  ss_cold (nominal), one thread each, extracted and `--schematic` side by side (2026-12-25):
-  sine 286 s against 233 s (1.23), offset 93 s against 79 s (1.18).
+- the clock stopped for 1 ms in track and in hold, at ff_hot and at fs, 1.32 V, 125 C (`make
+  idle-long`, docs/idle.md): @@IDLE@@;
+- the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md, last section; `signoff sim
+  benches/crossings.toml stress`): 1.2853, 1.2832 and 1.2855 V at most, under the 1.30 V budget
+  (1.3095 V at fs before the OTA's tail mirror was widened, docs/failures.md F35);
+- the model at every corner: `make model-all` (docs/model.md): @@MODELALL@@;
+- supply ripple: `make ripple`, 10 mV of 1 MHz ripple on VDD: SFDR @@RIPPLE@@ (docs/ripple.md);
+  the row's 62 dB is met;
+- the restart bench at ss_hot (outside its corners, before F35's change, 2026-12-26): first
+  samples after the stops 0.001 and 0.0018 mV off, wake-up 1.9 us after the supply ramp, idle
+  time not printed then;
+- earlier records not re-run on this release's circuit, each named with the commit it ran on:
+  the crossings of the block benches and of the channel's track, step, stress, timing and loop
+  benches (`make crossings` on 9e471d1, docs/crossings.md); settling over 8 mismatch seeds at
+  ss_cold (0.0024 to 0.0039 mV, 2026-12-25); the transistors' SFDR at reltol 1e-5 (100.00 dB at
+  tt, docs/failures.md F23); extracted against schematic run time (sine 1.23, offset 1.18).
 
 Budgets of the plan that are missed (no limit row; the rows they feed are met):
-- device voltage 1.3148 V at ff_hot against 1.30 V (row 1.32 V): the first clock edge after a
-  stopped clock, above (docs/failures.md F24, open);
-- noise split at ss_hot (the model bench of the CI run): hold phase 170.4 uV against 135, total
-  187.9 uV against 160 (row 200); at tt 138.2 and 156.3 uV (docs/failures.md F21);
-- OTA gain over the swing: 51.2 dB at the swing ends at ss_hot and 66.0 dB at tt in the hold
-  loop (model bench) against 68 dB; its distortion term, -78.9 dBc at ss_hot, meets its -76 dBc;
-- bias line sensitivity 12.6 %/V at ss_hot and 11.6 %/V at ff_hot against 10 %/V (startup
+- noise split at ss_hot (the model bench of the CI run): hold phase 157.6 uV against 135, total
+  176.3 uV against 160 (row 200); at ff_hot 167.6 and 190.3 uV (row noise_fast 200); at tt 124.4
+  and 144.2 uV, within both (docs/failures.md F21, F29);
+- OTA gain over the swing: 50.7 dB at the swing ends at ss_hot and 65.9 dB at tt in the hold
+  loop (model bench) against 68 dB; its distortion term, -77.8 dBc at ss_hot, meets its -76 dBc;
+- bias line sensitivity 12.3 %/V at ss_hot and 11.4 %/V at ff_hot against 10 %/V (startup
   bench of the CI run, printed beside its row);
-- OTA DC gain at the swing ends in its block bench 57.4 dB at the fast, hot, 1.08 V crossings
-  to 66.8 dB at ss_cold_bcs against 68 dB (benches/blocks/ota_ac.sp, docs/crossings.md): the
-  SFDR row, which this budget serves, reads 76.7 dB at its worst corner; OTA slew 41 V/us
-  differential (about 20 V/us a side) at ss_cold against 40 V/us a side (first cut's block run,
-  before the OTA of F21; 46 to 48 V/us differential in the model bench's hold deck at tt and
-  ss_hot);
+- OTA slew about 43 V/us differential at tt and ss_hot in the model bench's hold deck (30 V/us at
+  ss_cold in a helper's run on the OTA of F29) against 40 V/us a side; the settling row reads
+  0.0061 mV at worst;
 - CMFB switch Ron near 0.55 V at ss_cold far above 20 kohm (docs/failures.md F2): the CMFB
   converges more slowly, the settling row is met;
-- bootstrap device voltage in its block bench (ideal 50 ohm clock) 1.307 to 1.312 V against the
-  1.30 V it was sized to (cells/abish_bootstrap.sp); in the channel the core stays at 1.2905 V.
+- sampling sensitivity 3.41 ps/mV at ss_cold against the receiver's own aim of 3 (row 8), and
+  the restart bench's run time, 2.8 to 3.1 min a corner with four runs sharing the machine, against its 2 min budget (its 20 us stops
+  at a 5 ns step, docs/failures.md F28).
 
 Switches (block bench benches/blocks/switch_ron.sp, on vddl as the clock generator makes it,
 not an ideal VDD - 40 mV): at the crossings (docs/crossings.md) the bootstrapped switch reads
@@ -264,23 +267,24 @@ not an ideal VDD - 40 mV): at the crossings (docs/crossings.md) the bootstrapped
 233 ohm, S5 at most 1.64 kohm, and the sampling time constant 1.22 to 1.58 ns; at ss_hot, the
 Ron budget's corner, the bootstrapped switch reads at most 61.6 ohm (`signoff sim`, 2026-12-25).
 
-Run time (the same CI run, 8 cores): 1681 s wall in all; abish's spec check 1455 s (92 runs,
-150.5 CPU-minutes; abish on 8 cores since 9e471d1) and its planted faults 197 s; abish_core's
-whole run beside it (check spec 270 s, DRC 17 s, LVS 6 s, extraction 6 s). One sine run 318 to
-380 s with eight runs sharing the machine (a lone sine run at tt took 286 s, above); an offset
-seed 95 to 107 s (four holds since 61cc90b); the model bench 526 s at tt (with its own sine run)
-and 203 s at ss_hot; a core_stress run 78 to 141 s. signoff starts the runs in the order of the
-rows that need them, so the model's tt run, which model_sfdr needs, starts about 17 minutes in
-and runs alone for its last minutes. The faults took 111 s (the channel's, track at tt) and
-196 s (the model's, the model bench at ss_hot) side by side, and 3 s for the core's. The CI
-runs of 143f036 and e059148 took 1903 and 1872 s (offset over eight holds, the model's sampling
-bench over seven levels).
+Run time (the same CI run, 8 cores): 1870 s wall in all (the 30 min aim is missed by 70 s);
+abish's spec check 1596 s (113 runs, 188.2 CPU-minutes) and its planted faults 233 s;
+abish_core's whole run beside it (check spec 360 s, 6 runs, 8.9 CPU-minutes; DRC, LVS and
+extraction 21 to 23 s each): 197 CPU-minutes of runs in all, under the 200 of the plan. The
+longest runs: the model bench at tt 629 s (with its own sine run), the sine runs 424 to 504 s
+with eight runs sharing the machine (the sine bench's time-out is 12 min: in the CI run of
+e79aea6 three sine runs were cut at 8 min and the clock generator's block bench, then 17.5 us at
+a 40 ps step, took 323 s a corner; it is back to 6 us), the model at ss_hot and ff_hot 247 and
+221 s, the track runs 172 to 193 s. The offset bench reads its four holds from 2.2 us after the
+supply ramp (was 4.2 us), a third shorter a seed.
 
-signoff's notes on that run, beside the verdict: the two stretch rows met (sfdr_stretch 76.685
-dB at ss_hot, sndr_model 65.137 dB), the rows' reasons (which corner the specification sets), the cells simulated from their schematics, the project's own commands
-(model, inner_loops, rules), and for the core: wire resistance extracted only where asked,
-density and antenna rules not run, core_stress's kit devices that are in no layout, mismatch
-not simulated.
+signoff's notes on that run, beside the verdict: the two stretch rows met (sfdr_stretch 75.979
+dB at ss_hot, sndr_model 65.625 dB), the rows' reasons (which corner the specification sets or
+the project chose), the cells simulated from their schematics, the project's own commands
+(model, inner_loops, rules), and that the loop bench's operating point converged only by
+ngspice's transient fallback (at ss_cold, hold: docs/failures.md F36, in signoff/pending); for
+the core: wire resistance extracted only where asked, density and antenna rules not run,
+core_stress's kit devices that are in no layout, mismatch not simulated.
 
 ## Commands
 
@@ -307,7 +311,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
 ranges, docs/crossings.md), `make ripple` (the sine record with 10 mV of 1 MHz ripple on VDD,
-docs/ripple.md), `make model-all` (the model bench at all five corners, docs/model.md),
+docs/ripple.md), `make idle-long` (the restart bench with 1 ms stops at ff_hot and at fs, 1.32
+V, 125 C, docs/idle.md), `make model-all` (the model bench at all five corners, docs/model.md),
 `make datasheet` (the datasheet's plots and figures, docs/datasheet/, from the folders of the
 last `make signoff` or `make test`), `make layout-png` (docs/layout.png).
 
@@ -317,8 +322,9 @@ last `make signoff` or `make test`), `make layout-png` (docs/layout.png).
 - layout/: core.py draws abish_core (klayout.db and the kit's PCells), rules.py measures LU.b
   and the wide-metal spacing on it, png.py renders docs/layout.png.
 - benches/: the channel's ngspice decks (track, sine, step, offset, startup, stress, loop,
-  timing, core_stress, ripple), benches/fixture.sp (supply ramp, source impedance, clock
-  resistor, next-stage loads), benches/inner_loops.py (the OTA's inner loops);
+  timing, timing_swing, restart, core_stress, ripple), benches/fixture.sp (supply ramp, source
+  impedance, clock resistor, next-stage loads), benches/stress_drive.sp (the stress benches'
+  supply, clock and input events), benches/inner_loops.py (the OTA's inner loops);
   benches/blocks/: the block benches; benches/crossings.toml and ripple.toml: configurations
   outside CI; benches/model.py, the model bench (a command bench), with its block simulations
   in benches/model_blocks.py and their decks in benches/model/.
