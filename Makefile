@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long model-all datasheet
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet
 
 setup:
 	bash .ci/setup
@@ -52,16 +52,21 @@ idle-long: layout
 	@mkdir -p build/idle; for r in $(IDLE_RUNS); do cfg=$${r%%:*}; c=$${r##*:}; \
 	  (signoff sim $$cfg restart --corner $$c --at ts=1e-3 --at tmx=10e-9 --out build/idle/$$c -j 1 \
 	    > build/idle/$$c.log 2>&1; echo $$? > build/idle/$$c.rc) & done; wait; \
-	  status=0; { echo "# The clock stopped for 1 ms in track and in hold"; echo; \
+	  $(MAKE) --no-print-directory idle-doc
+
+# docs/idle.md from the runs of `make idle-long` in build/idle/ (each run's folder is named by
+# signoff after its corner and parameters); a run counts when its deck printed restart_mv
+idle-doc:
+	@status=0; { echo "# The clock stopped for 1 ms in track and in hold"; echo; \
 	    echo "Made by \`make idle-long\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes'):"; \
 	    echo "\`signoff sim CONFIG restart --corner C --at ts=1e-3 --at tmx=10e-9\` (benches/restart.sp with both"; \
 	    echo "stops 1 ms long; the core extracted, the other blocks schematic). Each run's figures and notes, as printed:"; \
 	    for r in $(IDLE_RUNS); do c=$${r##*:}; echo; echo "## $$c"; echo; echo '```'; \
-	      d=build/idle/$$c/spec/restart/$$c; \
-	      if grep -q '^restart_mv = ' $$d/run.log 2>/dev/null; then grep -h -E '^(# |restart_mv = )' $$d/run.log; \
+	      d=$$(ls -d build/idle/$$c/spec/restart/$$c* 2>/dev/null | head -1); \
+	      if [ -n "$$d" ] && grep -q '^restart_mv = ' $$d/run.log; then grep -h -E '^(# |restart_mv = )' $$d/run.log; \
 	        grep -h -E '^(# |vmax_v = )' $$d/post.log 2>/dev/null || echo "no device voltage (post failed)"; \
-	      else echo "the run failed (signoff sim exit $$(cat build/idle/$$c.rc)); see build/idle/$$c.log"; tail -3 build/idle/$$c.log; status=1; fi; \
-	      grep -h '^row ' build/idle/$$c.log; echo '```'; done; } > docs/idle.md; cat docs/idle.md; exit $$status
+	      else echo "the run failed (signoff sim exit $$(cat build/idle/$$c.rc 2>/dev/null)); see build/idle/$$c.log"; status=1; fi; \
+	      grep -h '^row ' build/idle/$$c.log | sort -u; echo '```'; done; } > docs/idle.md; cat docs/idle.md; exit $$status
 
 # outside CI: the model bench at all five corners, side by side (one thread each); the runs stay
 # under build/model/, their tables and figures go in docs/model.md with the command that made them.
