@@ -228,21 +228,29 @@ ground and 17 fF between them (summed from the extracted netlist, once, while dr
 
 Outside CI, recorded (failures too):
 - the clock stopped for 1 ms in track and in hold, at ff_hot and at fs, 1.32 V, 125 C (`make
-  idle-long`, docs/idle.md): @@IDLE@@;
+  idle-long`, docs/idle.md): the first sample after each restart within 0.119 mV (ff_hot) and
+  0.145 mV (fs) of the settled value, the largest device voltage 1.2828 and 1.2855 V, the idle
+  time 2.43 and 2.37 us (before the OTA's tail mirror was widened, the hold stop at fs had run the
+  outputs to the rail: 1.321 V, docs/failures.md F35);
 - the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md, last section; `signoff sim
   benches/crossings.toml stress`): 1.2853, 1.2832 and 1.2855 V at most, under the 1.30 V budget
   (1.3095 V at fs before the OTA's tail mirror was widened, docs/failures.md F35);
-- the model at every corner: `make model-all` (docs/model.md): @@MODELALL@@;
-- supply ripple: `make ripple`, 10 mV of 1 MHz ripple on VDD: SFDR @@RIPPLE@@ (docs/ripple.md);
-  the row's 62 dB is met;
+- the model at every corner: `make model-all` (docs/model.md): noise 144.2 (tt), 176.3 (ss_hot),
+  136.8 (ff_cold), 190.3 uVrms (ff_hot), model SFDR within 0.8 dB of the CI run's transistors at
+  tt and 0.1 to 0.7 dB at ss_hot, ff_cold and ff_hot, SNDR 65.3 to 68.2 dB; the bench stops at
+  ss_cold (docs/failures.md F36), where a helper's run on the OTA of F29, before the keeper, read
+  118.3 uVrms;
+- supply ripple: `make ripple`, 10 mV of 1 MHz ripple on VDD: SFDR 78.3 dB at ss_cold and 87.0 dB
+  at tt (91.5 and 98.1 dB without ripple in the CI run; 70.3 and 81.6 dB on the release's circuit)
+  (docs/ripple.md); the row's 62 dB is met;
 - the restart bench at ss_hot (outside its corners, before F35's change, 2026-12-26): first
-  samples after the stops 0.001 and 0.0018 mV off, wake-up 1.9 us after the supply ramp, idle
-  time not printed then;
-- earlier records not re-run on this release's circuit, each named with the commit it ran on:
-  the crossings of the block benches and of the channel's track, step, stress, timing and loop
-  benches (`make crossings` on 9e471d1, docs/crossings.md); settling over 8 mismatch seeds at
-  ss_cold (0.0024 to 0.0039 mV, 2026-12-25); the transistors' SFDR at reltol 1e-5 (100.00 dB at
-  tt, docs/failures.md F23); extracted against schematic run time (sine 1.23, offset 1.18).
+  samples after the stops 0.001 and 0.0018 mV off, wake-up 1.9 us after the supply ramp, idle time
+  not printed then;
+- earlier records not re-run on this release's circuit, each named with the commit it ran on: the
+  crossings of the block benches and of the channel's track, step, stress, timing and loop benches
+  (`make crossings` on 9e471d1, docs/crossings.md); settling over 8 mismatch seeds at ss_cold
+  (0.0024 to 0.0039 mV, 2026-12-25); the transistors' SFDR at reltol 1e-5 (100.00 dB at tt,
+  docs/failures.md F23); extracted against schematic run time (sine 1.23, offset 1.18).
 
 Budgets of the plan that are missed (no limit row; the rows they feed are met):
 - noise split at ss_hot (the model bench of the CI run): hold phase 157.6 uV against 135, total

@@ -180,23 +180,22 @@ The plan's other budgets, each from the run that measures it:
 | device voltage | 1.30 V | 1.2879 V at ff_cold (rows device_voltage_budget and device_voltage_budget_clocked) | stress bench, extracted |
 | OTA DC gain at the swing ends | 68 dB | **50.7 dB** at ss_hot, 65.9 dB at tt (in the hold loop) | model bench's hold deck |
 
-The model at every corner (`make model-all` on 6a73e60, docs/model.md; outside CI; its sampling
-bench then sampled seven levels with a 0.2 ns step limit, five with 0.5 ns since 61cc90b, which
-moved the tt figures by 0.01 dB), beside the transistors' SFDR of the CI run (the sine bench at
-each corner):
+The model at every corner (`make model-all` on ada6e7c, the circuit and benches of 10d0354,
+docs/model.md; outside CI), beside the transistors' SFDR of the CI run (the sine bench at each
+corner):
 
 | corner | model SFDR (dB) | transistors' SFDR (dB) | noise (uVrms) | offset sigma (mV) | SNDR with noise and mismatch (dB) |
 |---|---|---|---|---|---|
-| tt | 99.88 | 98.76 | 156.3 | 0.661 | 67.07 |
-| ss_cold | 98.22 | 94.61 | 128.0 | 0.653 | 68.81 |
-| ss_hot | 77.03 | 76.69 | 187.9 | 0.617 | 65.14 |
-| ff_cold | 105.53 | 105.2 | 147.4 | 0.712 | 67.58 |
-| ff_hot | 85.00 | 85.02 | **201.5** | 0.692 | 64.81 |
+| tt | 98.96 | 98.14 | 144.2 | 0.661 | 67.77 |
+| ss_cold | the model bench stops (docs/failures.md F36) | 91.52 | 118.3 (an earlier run: the OTA of F29, before the keeper) | | |
+| ss_hot | 76.71 | 75.98 | 176.3 | 0.617 | 65.63 |
+| ff_cold | 105.17 | 104.68 | 136.8 | 0.712 | 68.23 |
+| ff_hot | 83.39 | 83.31 | 190.3 | 0.687 | 65.27 |
 
-The model agrees with the transistors within 0.4 dB at ss_hot, ff_cold and ff_hot and 1.1 dB at
-tt (the row: 1.13 dB in the CI run); at ss_cold it reads 3.6 dB above them (no row there; not examined further). The
-model's noise at ff_hot, 201.5 uVrms, is above the 200 uVrms that the specification sets at the
-slow, hot corner only: the hold loop's wider bandwidth at ff integrates more of the OTA's noise.
+The model agrees with the transistors within 0.8 dB at every corner where it runs (the row:
+0.818 dB at tt). The noise is within 200 uVrms at every corner where the model runs (the
+specification's row at ss_hot, the project's noise_fast at ff_hot, 190.3 uVrms, the largest: the
+bcs MIM's smaller Cs raises every kT/C-like term, docs/failures.md F29).
 
 How the model reaches its figures (abish/model.py, each equation with its reference): the
 sampling network's lag a + C_eff Ron(vin) from ramps through the sampling instant (Ron from the
