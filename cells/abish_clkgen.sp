@@ -67,8 +67,8 @@ XMCKB vss ckb vss vss sg13_lv_nmos w=2u l=1u ng=1
 * normal one) and XMTP cuts the charging path, so a clock stopped low draws nothing. A running
 * clock (100 ns high) lifts tidle by under 3 % of vddl. A 6-device Schmitt inverter turns the
 * slow ramp into one clean edge: nidle falls once tidle passes its upper threshold (about
-* 0.6 vddl), T_idle = tau ln(1/(1 - 0.6)): clk's last rise to p2's mid-fall 3.10 us at tt,
-* 4.26 us at ss_cold, 2.42 us at ff_hot (benches/blocks/clkgen.sp; budget 2 us at least, a
+* 0.6 vddl), T_idle = tau ln(1/(1 - 0.6)): clk's last rise to p2's mid-fall 3.15 us at tt,
+* 4.47 us at ss_cold, 2.43 us at ff_hot (benches/restart.sp, CI run of 10d0354; at least 2 us: a
 * divided sample rate holds for up to 1.6 us, and about 8 us at most). Then ckb rises and the
 * phases go to track through the normal non-overlap logic (p2 falls, then p1, p1d rise); the
 * first sample after the clock falls and rises again is a normal one (clk -> p1 0.88 ns against

@@ -4,7 +4,7 @@
 * Clock pin: abish_rx (no static current, VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the
 * corners; a clock swinging 1.08 to 1.32 V works at any VDD in range, benches/timing_swing.sp).
 * A clock stopped high is forced to track by abish_clkgen's idle detector after 2.4 us (ff_hot)
-* to 4.3 us (ss_cold); stopped low it is track.
+* to 4.5 us (ss_cold); stopped low it is track.
 * Sampling instant: p1's mid-fall, 0.74 ns (ff_cold) to 1.50 ns (ss_cold) after clk's mid-rise;
 * it moves by 0.37 (ff_hot) to 3.46 ps (ss_cold) per mV of VDD (row sampling_sensitivity, at
 * most 8 ps/mV; benches/timing.sp).

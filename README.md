@@ -15,11 +15,12 @@ release adds what a chip that idles between bursts needs: the clock may stop in 
 for any time and restart (a keeper in the CMFB holds the output common mode while the clock is
 stopped in track; the clock generator returns to track by itself after a clock stopped high),
 the clock pin has a receiver with no static current, the device voltage has its 1.30 V design
-margin as a row, every feedback loop is shown stable in track as well as hold, and the noise is
-within its limit at every corner. Rows of the release that this work moved are in the table
-below with the CI run that made them. signoff/pending lists the later work not built (the input
-mux, its sequencer logic, the second sample rate) and one open item outside CI: the model bench
-at ss_cold (docs/failures.md F36).
+margin as a row, every feedback loop is shown stable in track as well as hold, and the model's
+noise is within its limit at every corner where it runs. The rows are in the table below with
+the CI run that made them. signoff/pending lists the later work not built (the input mux, its
+sequencer logic, the second sample rate) and one open item: the loop deck's hold operating point
+at ss_cold is reached only by ngspice's transient fallback, on which the stability row's ss_cold
+figure rests and at which the model bench stops (docs/failures.md F36).
 
 ## Block diagram
 
