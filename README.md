@@ -61,7 +61,7 @@ below VDD; the clock pin reaches it through abish_rx, which draws no static curr
 
 Ports that differ from the architecture's list (Architecture, "Blocks, one file each in
 cells/"): the OTA's p1, added for the stage-1 reset (docs/failures.md F15); the CMFB's ibias,
-the keeper's bias (F24 to F27); the clock generator's first port ck, the receiver's output.
+the keeper's bias (F24, F25); the clock generator's first port ck, the receiver's output.
 
 ## Results
 

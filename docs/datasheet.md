@@ -229,8 +229,10 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 - Device voltage has 12 mV of margin to its 1.30 V design budget at the named corners (1.288 V at
   ff_cold, `stress`); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
   CI, docs/crossings.md).
-- The model bench does not run at ss_cold (its hold deck's operating point, docs/failures.md
-  F36); the ss_cold model figures are from an earlier run and say so.
+- The loop deck's hold operating point at ss_cold is reached only by ngspice's transient
+  fallback, in a state with the outputs at 0.438 V: the stability row's ss_cold figure (84.91
+  deg) is read there, and the model bench stops on it (docs/failures.md F36; in
+  signoff/pending); the ss_cold model figures are from an earlier run and say so.
 - The noise split misses its budgets (hold phase against 135 uV, total against 160 uV); the rows
   (200 uVrms at ss_hot and ff_hot) are met.
 - Supply current exceeds 1.2 mA at ff_hot; the specification holds it at tt only.
