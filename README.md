@@ -69,7 +69,10 @@ Every figure in this section comes from one run unless it names another: `.ci/ru
 clone of commit 10d0354 (2026-12-26, 1870 s wall, 8 cores), which ran `signoff run
 signoff/abish.toml` (verdict SIGNOFF PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS).
 Its reports are build/signoff/abish/ and build/signoff/abish_core/ (spec/table.md, values.csv);
-the table is typed from them by `python3 docs/results.py`.
+the table is typed from them by `python3 docs/results.py`. The commits after 10d0354 change the
+documents, comment lines in the headers of cells/abish_clkgen.sp and cells/abish_th.sp (the idle
+time), signoff/pending, the ripple configuration's time-out and the Makefile's outside-CI
+idle-long and idle-doc targets; `.ci/run` was not run again on them.
 
 Source: in the abish rows, the drawn core is simulated extracted (signoff's `netlists/` folder
 of the run holds abish_core's extracted netlist) and the other blocks on their schematics;
