@@ -98,7 +98,7 @@ def run_sine(rundir):
     mb.run_ngspice(deck, "sine.log")
     try:
         t, (v,) = read_wrdata(os.path.join(rundir, "sine.dat"), nvec=1)
-        held = held_samples(t, v, 5.198e-6, 200e-9, N64)
+        held = held_samples(t, v, 3.798e-6, 200e-9, N64)
     except WaveformError as e:
         raise mb.BenchError(str(e))
     return held
@@ -213,7 +213,7 @@ def main():
          f"(budget 6.5, limit 9)")
 
     # --- distortion, the 64-point record, and the transistors at tt
-    t0 = 5.1e-6
+    t0 = 3.7e-6
     rows, split_total, sfdr64 = am.distortion_table(model, N64, C64, AMPLITUDE, FS, t0)
     note(f"distortion on the {N64}-point, {C64}-cycle record (each term alone; dBc of its largest spur "
          f"and of its third harmonic; budget):")

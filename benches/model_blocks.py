@@ -497,7 +497,7 @@ def run_offset(rundir, netlist, temp_c):
 
 # --- the whole channel at DC ----------------------------------------------------------------------
 
-FIRST_HOLD = 19          # the sine record's first hold (benches/sine.sp: 5.198 us = 1.3 us + 19 periods + 98 ns)
+FIRST_HOLD = 12          # the sine record's first hold (benches/sine.sp: 3.798 us = 1.3 us + 12 periods + 98 ns)
 T_READ = 98e-9           # the sine bench reads each hold 98 ns after clk's rise; so do the model's
                          # channel bench and its settling time in hold (benches/model.py)
 

@@ -1,17 +1,23 @@
 abish sine: SFDR of 31 cycles in a 64-point coherent record at 5 MS/s, and the supply current
 * Whole channel on transistors, 1.0 Vppd differential at 31/64 x 5 MHz = 2.421875 MHz around 0.55 V.
-* The record is the held value 2 ns before the end of holds 19..82 (5.198 us + k*200 ns); the
+* The record is the held value 2 ns before the end of holds 12..75 (3.798 us + k*200 ns); the
 * post script (abish.fft) reads sine.dat and prints sfdr_db and sndr_db. Figure here: idd_ma,
-* the mean supply current over the record (5.1 to 17.9 us).
+* the mean supply current over the record (3.7 to 16.5 us).
+* The record starts at the channel's wake-up plus a margin: held at DC after the supply ramp
+* (ramp's end 1 us, clock from 1.3 us), hold 12 is within 0.0094 mV of the settled value at
+* ss_hot, the slowest corner (hold 8 within 0.5 mV), and within 0.0012 mV at tt, ss_cold, ff_cold
+* and ff_hot (private deck, every hold from the clock's start, signoff sim, 2026-12-26). Until
+* then the record started at hold 19 (5.198 us); a coherent 64-point record of 31 cycles covers
+* the same 64 phases of the tone whichever hold it starts at.
 .include ../cells/abish_th.sp
 .include fixture.sp
 .include sine_input.sp
 .save v(voutp) v(voutn) i(vdd)
 .control
-tran 0.5n 17.92u 0 1n uic
+tran 0.5n 16.52u 0 1n uic
 let vd = v(voutp) - v(voutn)
 wrdata sine.dat vd
-meas tran iavg avg i(vdd) from=5.1u to=17.9u
+meas tran iavg avg i(vdd) from=3.7u to=16.5u
 let idd = -1000 * iavg
 echo "idd_ma = $&idd"
 .endc

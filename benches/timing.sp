@@ -1,11 +1,13 @@
 abish timing: sampling instant against the supply, phase timing in the channel, output-valid window, input kickback
 * Whole channel on transistors, DC input +FS (0.80 / 0.30 V through the fixture's 500 ohm per
 * side), clock from 1.3 us (rises at 1.3u + k*200n: clk high = hold). The supply ramps from 0 to
-* {vdd} - 10 mV in 1 us (the fixture's Vdd, its PWL altered below), stays there to 5.22 us, ramps
-* over 300 ns to {vdd} + 10 mV and stays. Measured cycles: k = 19 (clk rises at 5.1 us, low
-* supply) and k = 22 (5.7 us, high supply, 180 ns after the ramp); both lie past the 4 us after
-* the supply ramp that every channel bench gives the bias and the CM loop, and at both the input
-* has been the same for 19 samples, so the hold that ends at clk's fall is settled.
+* {vdd} - 10 mV in 1 us (the fixture's Vdd, its PWL altered below), stays there to 3.82 us, ramps
+* over 300 ns to {vdd} + 10 mV and stays. Measured cycles: k = 12 (clk rises at 3.7 us, low
+* supply) and k = 15 (4.3 us, high supply, 180 ns after the ramp); both lie past the channel's
+* wake-up plus a margin (at ss_hot, the slowest corner to wake, every hold from k = 12 on is
+* within 0.01 mV of the settled value with the input held since t = 0; a private deck, signoff
+* sim, 2026-12-26), so the hold that ends at clk's fall is settled. (Until 2026-12-26 the cycles
+* were k = 19 and 22, 1.4 us later.)
 * The deck writes timing.raw; abish.window (post) reads it and prints the figures:
 *   clk_p1_lo_ns, clk_p1_hi_ns   clk's mid-rise to p1's mid-fall (the sampling instant)
 *   sampling_sens_ps_mv          their difference over the supply step (20 mV), ps/mV
@@ -31,8 +33,8 @@ Vsn srcn 0 DC 0.30
 .control
 let vlo = vnom - 0.01
 let vhi = vnom + 0.01
-alter @vdd[pwl] = [ 0 0 1u $&vlo 5.22u $&vlo 5.52u $&vhi ]
-tran 0.5n 5.83u 0 1n uic
+alter @vdd[pwl] = [ 0 0 1u $&vlo 3.82u $&vlo 4.12u $&vhi ]
+tran 0.5n 4.43u 0 1n uic
 write timing.raw
 .endc
 .end

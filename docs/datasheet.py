@@ -65,8 +65,8 @@ SIZE, DPI = (6, 4), 100                 # 600 x 400 px
 PLOTS = ["sfdr_corner.png", "spectrum.png", "settling.png", "offset_hist.png", "startup.png"]
 # the step bench's holds (clk high), as benches/step.sp's header lists them; each instant that
 # abish.settle reads must fall inside one of them, or the script stops
-STEP_HOLDS = [(5.3e-6, 5.4e-6), (5.5e-6, 5.6e-6), (5.7e-6, 5.8e-6), (5.9e-6, 6.2e-6),
-              (6.3e-6, 6.6e-6), (6.7e-6, 6.8e-6), (6.9e-6, 7.0e-6)]
+STEP_HOLDS = [(3.9e-6, 4.0e-6), (4.1e-6, 4.2e-6), (4.3e-6, 4.4e-6), (4.5e-6, 4.8e-6),
+              (4.9e-6, 5.2e-6), (5.3e-6, 5.4e-6), (5.5e-6, 5.6e-6)]
 STARTUP_LEVEL = 1.08                    # the supply that benches/startup.sp counts its 20 us from
 STARTUP_READ = 20e-6
 

@@ -1,6 +1,6 @@
 """Type out the README's results table from a signoff run's values.
 
-    python3 docs/results.py [build/signoff/abish build/signoff/abish_core]
+    python3 docs/results.py [--short] [build/signoff/abish build/signoff/abish_core]
 
 For each configuration it reads the rows (signoff/NAME.limits.toml and signoff/NAME.toml)
 and the run's spec/values.csv (row, where, value, unit, netlist), and prints one table line a
@@ -8,7 +8,8 @@ row: limit, worst figure and its corner, every corner's figure, the netlist the 
 from, and the worst margin (distance to the limit, positive when met). A row with samples and
 statistic "3sigma" is judged on mean -+ 3 sigma (signoff writes those two ends; per-seed
 values, where a run gives them, are reduced here). A row with no value says so. The README says
-which run the table comes from; this script only types it.
+which run the table comes from; this script only types it. --short leaves out the column of
+every corner's figure (the README's table; docs/results.md holds the whole one).
 """
 import csv
 import os
@@ -66,10 +67,18 @@ def line(spec, values):
             f"| {', '.join(netlists)} | {fmt(worst[0])} |")
 
 
+def drop_every(table_line):
+    """The table line without its fifth column (every corner's figure)."""
+    cells = table_line[2:-2].split(" | ")
+    return "| " + " | ".join(cells[:4] + cells[5:]) + " |"
+
+
 def main(argv):
-    runs = argv or ["build/signoff/abish", "build/signoff/abish_core"]
-    print("| row | limit | worst figure | unit | every corner | netlist | worst margin |")
-    print("|---|---|---|---|---|---|---|")
+    short = "--short" in argv
+    runs = [a for a in argv if a != "--short"] or ["build/signoff/abish", "build/signoff/abish_core"]
+    head = "| row | limit | worst figure | unit | every corner | netlist | worst margin |"
+    print(drop_every(head) if short else head)
+    print("|---|---|---|---|---|---|" if short else "|---|---|---|---|---|---|---|")
     for run in runs:
         name = os.path.basename(run.rstrip("/"))
         path = os.path.join(run, "spec", "values.csv")
@@ -85,7 +94,8 @@ def main(argv):
                     print(f"results: {path}: unread value {r}", file=sys.stderr)
                     return 1
         for spec in rows_of(name):
-            print(line(spec, got.get(spec["name"], [])))
+            text = line(spec, got.get(spec["name"], []))
+            print(drop_every(text) if short else text)
     # which netlists the runs simulated: signoff keeps them in the run's netlists/ folder, a
     # schematic one as CELL.schematic.spice, an extracted one as CELL.spice; its values.csv says
     # "schematic" for a row whose runs held any schematic cell

@@ -49,16 +49,16 @@ def held(levels, start, period, step=5e-9):
 def make_run(top):
     run = os.path.join(top, "abish")
     values = ["row,where,value,unit,netlist"]
-    # sine: 64 held samples read at 5.198 us + k*200 ns, 31 cycles, third harmonic at -60 dBc
+    # sine: 64 held samples read at 3.798 us + k*200 ns, 31 cycles, third harmonic at -60 dBc
     k = np.arange(64)
     x = 0.5 * np.sin(2 * math.pi * 31 * k / 64 + 0.3) + 0.5e-3 * np.sin(2 * math.pi * 93 * k / 64 + 1.1)
-    wrdata(os.path.join(bench(run, "sine", "tt"), "sine.dat"), *held(x, 5.1e-6, 200e-9))
+    wrdata(os.path.join(bench(run, "sine", "tt"), "sine.dat"), *held(x, 3.7e-6, 200e-9))
     bench(run, "sine", "ss_cold")
     values += ["sfdr,tt,60.0,dB,schematic", "sfdr,ss_cold,70.5,dB,schematic"]
     # step: holds of benches/step.sp; the normal holds miss the long ones by 0.2 and 0.1 mV
-    t = np.arange(0, 7051) * 1e-9
+    t = np.arange(0, 5651) * 1e-9
     v = np.zeros_like(t)
-    for (a, b), lv in zip([(5.3, 5.4), (5.5, 5.6), (5.7, 5.8), (5.9, 6.2), (6.3, 6.6), (6.7, 6.8), (6.9, 7.0)],
+    for (a, b), lv in zip([(3.9, 4.0), (4.1, 4.2), (4.3, 4.4), (4.5, 4.8), (4.9, 5.2), (5.3, 5.4), (5.5, 5.6)],
                           [0.5 - 0.2e-3, -0.5 + 0.1e-3, -0.5, 0.5, -0.5, 0.5, 0.5]):
         v[(t >= a * 1e-6 - 1e-12) & (t < b * 1e-6 - 1e-12)] = lv
     wrdata(os.path.join(bench(run, "step", "ss_cold"), "step.dat"), t, v)

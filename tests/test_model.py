@@ -208,11 +208,11 @@ def test_a_channel_staircase_too_short_for_its_fit_fails():
 
 def test_channel_staircase_reads_where_the_sine_bench_reads():
     reads, lines, tstop = mb.channel_schedule([-0.5, 0.0, 0.5])
-    assert reads == pytest.approx([5.198e-6, 5.398e-6, 5.598e-6], abs=1e-15)
+    assert reads == pytest.approx([3.798e-6, 3.998e-6, 4.198e-6], abs=1e-15)
     assert tstop > reads[-1]
-    # the second level (0 V) arrives 5 ns into the track phase before its hold (5.3 us)
-    assert "5.205000e-06 0.300000000 5.206000e-06 0.550000000" in lines[1]
-    assert "5.205000e-06 0.800000000 5.206000e-06 0.550000000" in lines[2]
+    # the second level (0 V) arrives 5 ns into the track phase before its hold (3.9 us)
+    assert "3.805000e-06 0.300000000 3.806000e-06 0.550000000" in lines[1]
+    assert "3.805000e-06 0.800000000 3.806000e-06 0.550000000" in lines[2]
 
 
 def test_a_lag_fit_out_of_range_fails():
