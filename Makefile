@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet wake wake-doc
 
 setup:
 	bash .ci/setup
@@ -86,6 +86,27 @@ model-all: layout
 	      if grep -q '^noise_uvrms = ' $$log 2>/dev/null; then grep -h -E '^(# |[a-z_0-9]+ = )' $$log; \
 	      else echo "the model bench failed (signoff sim exit $$(cat build/model/$$c.rc)); see build/model/$$c.log"; tail -3 build/model/$$c.log; status=1; fi; \
 	      echo '```'; done; } > docs/model.md; exit $$status
+
+# outside CI: the held value of every hold after the supply ramp (benches/wake.sp, benches/wake.toml)
+# at the five corners, two at a time, one thread each; the runs stay under build/wake/, their
+# printed lines go in docs/wake.md. The channel benches start their records from these figures
+WAKE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+wake: layout
+	@mkdir -p build/wake; printf '%s\n' $(WAKE_CORNERS) | xargs -P 2 -I{} sh -c \
+	  'signoff sim benches/wake.toml wake --corner {} --out build/wake/{} -j 1 > build/wake/{}.log 2>&1; echo $$? > build/wake/{}.rc'; \
+	  $(MAKE) --no-print-directory wake-doc
+
+# docs/wake.md from the runs of `make wake` in build/wake/; a corner counts when its deck printed wake_us
+wake-doc:
+	@status=0; { echo "# The channel's wake-up after the supply ramp"; echo; \
+	    echo "Made by \`make wake\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes'):"; \
+	    echo "\`signoff sim benches/wake.toml wake --corner C\` (benches/wake.sp: the whole channel, the core"; \
+	    echo "extracted, -FS held from t = 0, the clock from 1.3 us). Each run's printed lines:"; \
+	    for c in $(WAKE_CORNERS); do echo; echo "## $$c"; echo; echo '```'; \
+	      log=build/wake/$$c/spec/wake/$$c/run.log; \
+	      if grep -q '^wake_us = ' $$log 2>/dev/null; then grep -h -E '^"?# held|^wake_us = ' $$log | tr -d '"'; \
+	      else echo "the run failed (signoff sim exit $$(cat build/wake/$$c.rc 2>/dev/null)); see build/wake/$$c.log"; status=1; fi; \
+	      echo '```'; done; } > docs/wake.md; cat docs/wake.md; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
