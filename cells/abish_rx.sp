@@ -78,8 +78,8 @@ XMPS b g a vss sg13_lv_nmos w=2u l=1u ng=1
 * a pin edge, whose kick through XMPS's gate capacitance moves g from 0.30 V above to 0.21 V
 * below vddl (ss_cold) and from 0.53 V above to 0.32 V below (ff_hot) for a few ns (channel,
 * the private clock-before-supply deck after the ramp); the rising kick speeds the rising edge
-* (b's clip sits higher while the pin rises) and lifts b up to 0.13 V over the sagging vddl at ff_hot, within
-* the budget (largest of this cell 1.2792 V there)
+* (b's clip sits higher while the pin rises) and lifts b up to 0.13 V over the sagging vddl at
+* ff_hot, within the budget (largest of this cell 1.2792 V there)
 XMGD g g a g sg13_lv_pmos w=0.3u l=0.5u ng=1
 XRG g vddl vss rppd w=0.5u l=961.5u b=0
 * keeper: 0.3u x 2u, weak against the pass device when the pin falls (b is pulled down through
