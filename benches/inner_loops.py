@@ -140,8 +140,13 @@ CONTROL = """.param s1 = 0 rp = 0
 .control
 set num_threads = 1
 alterparam main = 0
+* the settled transient fallback of benches/loop.sp (docs/failures.md F36): used only where
+* Newton, gmin and source stepping fail (hold at ss_cold)
+optran 1 1 1 400n 1m 0
 op
 echo "# operating point: clk $&v(clk) p1 $&v(p1) p2 $&v(p2) voutp $&v(voutp) voutn $&v(voutn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
+let op_out_cm = (v(voutp) + v(voutn))/2
+echo "op_out_cm_v = $&op_out_cm"
 foreach lp s1 rp
   alterparam s1 = 0
   alterparam rp = 0
@@ -221,11 +226,16 @@ def main(argv=None):
             raise BenchError(f"ngspice exited {run.returncode} (see inner_loops.log)")
         figures = {}
         for line in run.stdout.splitlines():
-            m = re.match(r"^(s1cm_pm_deg|rep_pm_deg) = (\S+)$", line.strip())
+            m = re.match(r"^(s1cm_pm_deg|rep_pm_deg|op_out_cm_v) = (\S+)$", line.strip())
             if m:
                 figures[m.group(1)] = float(m.group(2))
             elif line.startswith("# "):
                 print(line)
+        if "Transient op started" in run.stdout + run.stderr:
+            print("# the operating point came from ngspice's transient fallback, run 1 ms (settled: "
+                  "benches/loop.sp, docs/failures.md F36)")
+        if "op_out_cm_v" in figures:
+            print(f"op_out_cm_v = {figures['op_out_cm_v']:.5f}")
         for name in ("s1cm_pm_deg", "rep_pm_deg"):
             if name not in figures:
                 raise BenchError(f"{name} was not printed (see inner_loops.log)")

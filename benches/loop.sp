@@ -112,13 +112,43 @@ Vtidle xclk.tidle 0 0
 .nodeset v(p1)={0.95*vdd*trk} v(p1d)={0.95*vdd*trk} v(p1b)={0.95*vdd*(1-trk)} v(p1db)={0.95*vdd*(1-trk)}
 .nodeset v(p2)={0.95*vdd*(1-trk)} v(p2b)={0.95*vdd*trk}
 .control
+* Operating point (docs/failures.md F30, F36). At ss_cold in hold Newton, gmin stepping and source
+* stepping all fail and ngspice falls back to a transient from the state source stepping left.
+* Its default 10 us ended unsettled (outputs at 0.438 V, x at 0.199 V: x's DC path is 100 Mohm x
+* 2.6 pF, 260 us). This fallback runs 1 ms in steps of at most 400 ns: about four of x's time
+* constants, after the output CM has settled (0.5365 V from 100 us on); on this deck at ss_cold
+* it ends with x 0.3 mV from the point Newton converges to when started from that state with
+* every node set (0.2588 against 0.2585 V; trial, 2026-12-26). ngspice keeps the setting through
+* each reset, so the four ac runs' operating points are the same. It runs only where the
+* operating point fails (hold at ss_cold; track and the other corners converge): the loop bench
+* at ss_cold took 1 min 43 s for both phases, against 1 min 0 s with the 10 us fallback
+* (2026-12-26, one run beside another). x_dc_mv (hold only) is x less its DC path's target: on a
+* settled point only leakage through the 100 Mohm (2.3 mV at ss_cold, 7.0 at tt). op_out_cm_v
+* is the output CM, beside the channel's transient hold (a private channel deck by a helper:
+* inputs at 0.55 V, read 98 ns into hold 24, signoff sim, 2026-12-26; the sine bench prints the
+* same, hold_cm_v, at every corner of each CI run):
+*   corner    transient hold: output CM, x    this deck's hold op: output CM, x, x_dc_mv
+*   tt        0.6117 V, 0.3568 V                0.5938 V, 0.3508 V, 7.0
+*   ss_cold   0.5430 V, 0.2625 V                0.5366 V, 0.2588 V, 2.3 (settled fallback)
+*   ss_hot    0.5408 V, 0.2607 V                0.5376 V, 0.2618 V, 4.2
+*   ff_cold   0.6741 V, 0.4445 V                0.6544 V, 0.4438 V, 9.4
+*   ff_hot    0.6859 V, 0.4555 V                0.7252 V, 0.5351 V, 29.9
+* (ff_hot: about 300 pA of leakage through x's 100 Mohm lifts x 30 mV over its target and the
+* output CM follows, 39 mV over the transient hold's; open, docs/failures.md F36)
+optran 1 1 1 400n 1m 0
 op
 echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) vocm $&v(vocm) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
+let op_out_cm = (v(voutp) + v(voutn))/2
+echo "op_out_cm_v = $&op_out_cm"
 * the phase as held: clk low is track
 let track = v(clk) lt 0.5
 set hold = 1
 if track
   set hold = 0
+end
+if $hold eq 1
+  let x_dc = 1000*((v(xp) + v(xn))/2 - (v(xpd) + v(xnd))/2)
+  echo "x_dc_mv = $&x_dc"
 end
 * CM loop, both phases: voltage run, current run
 alterparam cm = 1

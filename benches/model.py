@@ -250,8 +250,9 @@ def main():
     note(f"{N4K}-point model record with noise and mismatch (Ron sigma {sig_ron * 100:.2f} % a side, offset "
          f"sigma {sig * 1e3:.3f} mV, seeds {SEED}/{SEED + 1}): SNDR {sndr:.2f} dB, SFDR {sfdr4k:.2f} dB")
     for deck in mb.OP_FALLBACKS:
-        note(f"{deck}: its operating point converged only by ngspice's transient fallback (sources "
-             f"ramped in a transient; ngspice said it finished successfully)")
+        note(f"{deck}: its operating point converged only by ngspice's transient fallback, run 1 ms "
+             f"(optran 1 1 1 400n 1m 0, settled: benches/loop.sp, docs/failures.md F36; ngspice said "
+             f"it finished successfully)")
     with open(os.path.join(rundir, "model_table.md"), "w") as fh:
         fh.write("\n".join(notes) + "\n")
     print(f"noise_uvrms = {total * 1e6:.3f}")

@@ -7,6 +7,9 @@ abish model, hold: the channel held in hold on transistors, for noise, gain over
 .include SIGNOFF_NETLIST
 CIRCUIT
 .control
+* the settled transient fallback of benches/loop.sp (docs/failures.md F36): used only where
+* Newton, gmin and source stepping fail (ss_cold)
+optran 1 1 1 400n 1m 0
 op
 echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vocm $&v(vocm)"
 let vout_cm_v = (v(voutp) + v(voutn))/2

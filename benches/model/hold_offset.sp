@@ -13,6 +13,9 @@ abish model, offset sensitivities: each OTA device's gate shift to the held outp
 PROBED
 CIRCUIT
 .control
+* the settled transient fallback of benches/loop.sp (docs/failures.md F36): used only where
+* Newton, gmin and source stepping fail (ss_cold)
+optran 1 1 1 400n 1m 0
 noise v(voutp,voutn) vsd lin 5 0.9 1.1 1
 setplot noise2
 print all
