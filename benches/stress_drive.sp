@@ -18,7 +18,8 @@
 *   3.45 to 4.05 us a stop in TRACK (clk low) after the clock has run; rises again at t_19 = 4.1 us
 *   4.35 to 4.75 us a stop in HOLD (clk high, 400 ns: a long hold); falls at 4.8 us
 *   4.9 to 5.3 us   samples t_23, t_24 after the stops; the inputs stay at +FS from 5.2 us
-*   5.35 us         POWER-DOWN with the inputs applied (+FS: 0.80 / 0.30 V) and the clock running:
+*   5.4 us          POWER-DOWN with the inputs applied (+FS: 0.80 / 0.30 V) and the clock running,
+*                   from clk's fall (the input switches close as the supply starts to fall):
 *                   VDD falls from its corner's value to 0 in tfall (0.5 us with clkup = 1, 1 us
 *                   with clkup = 0), the clock's high level with it, stays at 0 for 5 us, ramps
 *                   up again in 1 us with the clock running
@@ -27,7 +28,7 @@
 .param clkup = 1
 .param tlate = {2u * (1 - clkup)}
 .param tfall = {clkup > 0.5 ? 0.5u : 1u}
-.param tdn = {tlate + 5.35u}
+.param tdn = {tlate + 5.4u}
 * the clock's high level: the supply (clkup = 1) or the 1.32 V logic's supply, vck (clkup = 0),
 * whose PWL the .control block below sets to the same power cycle
 .param cklo = {clkup > 0.5 ? 1 : 0}
