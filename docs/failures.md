@@ -434,3 +434,55 @@ came in (loop bench, 2026-12-26). Open, in signoff/pending: the loop deck's hold
 at ss_cold (next step: a converging operating point, or a settled fallback in the loop, inner
 loops and model decks alike).
 
+
+## Power events, run time and the loop decks (the design review of the idle release, V1 to V7)
+
+**F36, continued: the settled fallback (mended at ss_cold; ff_hot open).** The loop, inner-loop
+and model decks (benches/loop.sp, benches/inner_loops.py, benches/model/hold.sp and
+hold_offset.sp) now run `optran 1 1 1 400n 1m 0` before their operating point: where Newton, gmin
+and source stepping fail (hold at ss_cold only) ngspice's transient fallback runs 1 ms, about
+four of x's 260 us time constants, and ends with x 0.3 mV from the point Newton converges to when
+started from that state (0.2588 against 0.2585 V; a helper's trial on the deck, 2026-12-26);
+100 us left x 22 mV off and 500 us 4 mV; 1 us steps stopped with "timestep too small". Also
+tried by the helper, none converging: nodesets on the top-level nodes alone or on any single
+block's nodes (in the complete set only the receiver's could be dropped), gshunt 1e-12 and
+1e-14, KLU, a looser pivot tolerance, itl1 = 2000; a plain `tran uic` from zero lands on a third
+state (output CM 0.91 V). At ss_cold the hold operating point now has the output CM at 0.5366 V
+against 0.5430 V in the channel's transient hold (a private channel deck, inputs at 0.55 V), the
+hold margin 86.86 deg (84.91 on the unsettled state), and the model bench runs through at all
+five corners (`signoff sim signoff/abish.toml model --corner C`, 2026-12-26: noise 118.8 uVrms
+at ss_cold). Cost: the loop bench at ss_cold 1 min 43 s for both phases against 1 min 0 s,
+inner_loops 83 s against 43 s (one run beside another). Each deck prints op_out_cm_v; the sine
+bench prints the transient hold's, hold_cm_v, at every corner. Open (signoff/pending,
+loop_op_ff_hot): at ff_hot the decks' converged hold point sits 39 mV above the transient hold
+(output CM 0.7252 against 0.6859 V, x 0.535 against 0.456 V): about 300 pA of leakage through
+x's 100 Mohm path lifts x 30 mV over its target. Untried: a 1 to 10 Mohm path on x in hold,
+which moves every corner's loop and model figures and needs their whole re-run. Seen on the way,
+no row reads it: in the model's hold step at ss_cold the output was still 21.8 mV off at 89 ns
+(slew 12 V/us, against 43 to 68 V/us at the other corners); cause not found.
+
+**F37. A clock before the supply put 1.3212 V across the clock receiver's pass device (mended).**
+With clk swinging 0 to 1.32 V while VDD was still 0 (the bench's clock runs whether or not the
+channel is powered), abish_rx's pass device XMPS, gated by vddl = 0, held the pin's level: 1.3212
+V Vds at ff_cold, 1.3206 V Vgs at ff_hot (design review, V4; reproduced by the stress bench's new
+clkup = 0 run: `signoff sim signoff/abish.toml stress --corner ff_cold --at clkup=0`, 2026-12-26,
+1.3212 V on XMPS at 301 ns). Cause: the gate sat on vddl, which is 0 without the supply. Fix (a
+helper's, cells/abish_rx.sp): the gate on a node g held at vddl by 500 kohm of rppd and lifted
+from the pin by a PMOS diode while the supply is down, so gate and drain share the pin's level;
+the pin then feeds vddl with 1.6 uA (ss_cold) to 5.0 uA (ff_hot) while it is high and VDD is 0
+(stated in the cell's header), nothing while the supply is up. Worst in the channel 1.2893 V at
+ff_cold (a private deck with the event; 1.2894 V in the stress bench). Tried and dropped: a
+second pass device in series gated by vddl (the rising delay at ss_cold went from 0.83 to 1.02
+ns), two diodes in series (1.287 V on XMPS at ff_cold, too close to the budget). VIH and VIL
+moved by 0.6 mV at most; the sampling sensitivity at ss_cold fell from 3.41 to 1.96 ps/mV (g's
+kick through the pass device's gate speeds the rising edge).
+
+**F38. The stress bench's first power-down missed F27's state.** Its first form let the supply
+fall from mid-hold (5.35 us, clk high): 1.2879 V at ff_cold, the events before it unchanged. A
+helper's sweep of the fall's start on a private deck (0.5 us fall, ff_cold; 2.5, 2.55, 2.6,
+2.65 us) read 1.394 V only for the fall that starts at clk's fall (2.6 us), 1.2878 V for the
+others. Cause: F27's state needs the input switch on, with its Cb charged, when the logic
+stops working; of the four start times only the one at clk's fall left it so (why that one alone
+was not traced further). Fix: the bench's fall starts at clk's fall (5.4 us): 1.3947 V at
+ff_cold on the unmended circuit (`signoff sim signoff/abish.toml stress --corner ff_cold`,
+2026-12-26), F27's figure.
