@@ -11,8 +11,8 @@
 *   clkup = 0:      the clock BEFORE the supply: it comes from logic already powered (0..1.32 V,
 *                   the top of the pin's range, at every corner) and runs from t = 0, with the
 *                   inputs applied, while VDD stays at 0 for 2 us; VDD then ramps (2 to 3 us)
-*                   with the clock running (power-up while clocked). That logic is powered down
-*                   with the chip: its 1.32 V falls, stays off and ramps up with VDD below
+*                   with the clock running (power-up while clocked). That logic stays powered
+*                   through the power cycle below: the clock keeps swinging 1.32 V
 *   2.7 to 3.4 us   samples t_12..t_15, full scale alternating in sign (the input flips 5 ns into
 *                   each track phase); +FS before
 *   3.45 to 4.05 us a stop in TRACK (clk low) after the clock has run; rises again at t_19 = 4.1 us
@@ -20,24 +20,22 @@
 *   4.9 to 5.3 us   samples t_23, t_24 after the stops; the inputs stay at +FS from 5.2 us
 *   5.4 us          POWER-DOWN with the inputs applied (+FS: 0.80 / 0.30 V) and the clock running,
 *                   from clk's fall (the input switches close as the supply starts to fall):
-*                   VDD falls from its corner's value to 0 in tfall (0.5 us with clkup = 1, 1 us
-*                   with clkup = 0), the clock's high level with it, stays at 0 for 5 us, ramps
-*                   up again in 1 us with the clock running
+*                   VDD falls from its corner's value to 0 in tfall (0.5 us with clkup = 1, the
+*                   clock's high level falling with it; 1 us with clkup = 0, the clock staying at
+*                   1.32 V), stays at 0 for 5 us, ramps up again in 1 us with the clock running
 *   then            the first hold that starts at least 2.2 us after that ramp's end, and the hold
 *                   three periods later (the settled value): stress.sp prints repower_mv
 .param clkup = 1
 .param tlate = {2u * (1 - clkup)}
 .param tfall = {clkup > 0.5 ? 0.5u : 1u}
 .param tdn = {tlate + 5.4u}
-* the clock's high level: the supply (clkup = 1) or the 1.32 V logic's supply, vck (clkup = 0),
-* whose PWL the .control block below sets to the same power cycle
+* the clock's high level: the supply (clkup = 1) or 1.32 V logic (clkup = 0)
 .param cklo = {clkup > 0.5 ? 1 : 0}
-Vck vck 0 PWL(0 1.32 1 1.32)
 Vckr ckr 0 PULSE(0 1 0.3u 0.5n 0.5n 99.5n 200n)
 Ven en 0 PWL(0 {1 - clkup} {tlate + 2.55u} {1 - clkup} {tlate + 2.5505u} 1 {tlate + 3.45u} 1 {tlate + 3.4505u} 0
 + {tlate + 4.05u} 0 {tlate + 4.0505u} 1 {tlate + 4.35u} 1 {tlate + 4.3505u} 0 {tlate + 4.75u} 0 {tlate + 4.7505u} 1)
 Vhi hi 0 PWL(0 1 {tlate + 3.45u} 1 {tlate + 3.4505u} 0 {tlate + 4.35u} 0 {tlate + 4.3505u} 1 {tlate + 4.75u} 1 {tlate + 4.7505u} 0)
-Bck ckdrv 0 V = ({cklo} * v(vdd) + (1 - {cklo}) * v(vck)) * (v(ckr)*v(en) + v(hi)*(1 - v(en)))
+Bck ckdrv 0 V = ({cklo} * v(vdd) + (1 - {cklo}) * 1.32) * (v(ckr)*v(en) + v(hi)*(1 - v(en)))
 * inputs: +FS, then the sign flips 5 ns into every track phase (period 400 ns: alternate
 * samples) from 2.605 us on, seven times (the last -FS sample at t_24); +FS from 5.205 us on
 Vsp srcp 0 PULSE(0.80 0.30 {tlate + 2.605u} 0.5n 0.5n 199.5n 400n 7)
@@ -58,7 +56,6 @@ if tlate > 0
 else
   alter @vdd[pwl] = [ 0 0 $&t_up $&vnom $&t_dn $&vnom $&t_off 0 $&t_on 0 $&t_back $&vnom ]
 end
-alter @vck[pwl] = [ 0 1.32 $&t_dn 1.32 $&t_off 0 $&t_on 0 $&t_back 1.32 ]
 * after the power cycle: the first clock rise at least 2.2 us after the ramp's end, read 2 ns
 * before that hold ends (t_rp), and three periods later (t_rs, the settled value)
 let k_rp = ceil((t_back + 2.2e-6 - 0.3e-6) / 200e-9)

@@ -284,7 +284,8 @@ switch off or discharges Cb but leakage, which at -40 C takes far longer than th
 mended: the specification's device-voltage row holds over the operating range, and a power-down
 is outside it; the stress bench powers up twice (clk held high, and the clock running), without
 a power-down, and the datasheet lists a fast power-down with the inputs applied under the limits
-of the release.
+of the release. Mended since by the clock generator's supply-collapse detector (F39): the stress
+bench's power-down (F38) reads 1.3947 V at ff_cold on the circuit before it and 1.2884 V after.
 
 **F28. The restart bench stopped at ss_cold when the idle detector fired.** With the clock made as
 vdd x min(1, sum of bursts and a held level), ngspice stopped ("timestep too small", node clk)
@@ -486,3 +487,28 @@ stops working; of the four start times only the one at clk's fall left it so (wh
 was not traced further). Fix: the bench's fall starts at clk's fall (5.4 us): 1.3947 V at
 ff_cold on the unmended circuit (`signoff sim signoff/abish.toml stress --corner ff_cold`,
 2026-12-26), F27's figure.
+
+**F39. The supply-collapse detector, first cuts (mended; F27).** The fix for F27 (a helper's,
+cells/abish_clkgen.sp): a detector holds every phase low (p1 through fb2, p2 through v; p1d
+follows p1) while VDD is below a trip that follows the logic's own limit, so no bootstrap is on
+when the logic stops, XM3 lets Cb's top plate follow vddl down, and every switch gate stays at 0
+(input switch g - vddl at most 0.83 V over a 0.5 us fall at ff_cold, against 1.394 V; private
+deck benches/blocks/powerdown.sp, `signoff sim benches/powerdown.toml powerdown`, 2026-12-26).
+Failed on the way, each on that deck at ff_cold unless named: (1) a long PMOS load (0.15/10 um,
+gate at vss) against the sensing NMOS never tripped at ff_hot: the square-law load had almost no
+current left at the NMOS's trip; an rppd load instead. (2) 1 Mohm with 10 fF on its node never
+pulled pok low in the 0.5 us fall: the resistor's own capacitance lagged by tens of ns; smaller
+R, no capacitor. (3) With 500 kohm pok fell only at VDD = 0.60 V, as the clock fell: a 15 ns
+runt on p1d half-turned on the input switch at vddl = 0.5 V, its pull-down could not pull g down,
+and over the 5 us off g crept up to 1.03 V as Cb's bottom plate leaked toward vin; 333 kohm and
+2 pF on the tap (pok at 0.64 to 0.70 V, clean turn-off). (4) A pok device in series with x's
+stack added 80 ps to p2 -> p1 at ss_cold; forcing through fb2b put 1.2906 V across the new
+pull-down at ff_cold (x's kick on fb2b); the force through fb2 with a 4 um series device costs
+29 ps. (5) The detector's resistor fed from vddl lowered vddl by 3 mV and slowed clk -> p1 by 10
+ps at ss_cold (its current through vddl's 1 kohm); fed from vdd. Left as found: the trip sits at
+VDD = 0.94 V at ss_cold (DC, the stage alone), 0.14 V under the supply's lowest operating value,
+and on a 1 us power-up ramp at ss_cold pok releases at 1.011 V; the offset bench's 40 mismatch
+seeds at ss_cold are the runs that would show a seed that trips in operation. The first power-up
+is held off until the trip: with the clock running through the ramp, the first sample within
+0.5 mV came 0.2 us later at tt and 0.4 us later at ss_cold than before (the channel benches start
+their clock 0.3 us after the ramp's end).
