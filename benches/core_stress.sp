@@ -4,7 +4,7 @@ abish core_stress: largest |Vgs|, |Vgd|, |Vds| of every MOS of the drawn core, i
 * not drawn), under the same events as benches/stress.sp (benches/stress_drive.sp): power-up
 * with clk held high (clkup = 1, the core's rows) or with the clock present before the supply
 * (clkup = 0), alternating full-scale samples, stops in track and in hold, a power-down with the
-* inputs applied and the clock running, 5 us off and a power-up again. Largest time step 2 ns,
+* inputs applied and the clock running, 5 us off and a power-up again. Largest time step 1 ns,
 * as the stress bench's.
 * abish.stress judges only the core's devices (names under xdut.xcore.).
 .include ../cells/abish_th.sp
@@ -17,7 +17,7 @@ abish core_stress: largest |Vgs|, |Vgd|, |Vds| of every MOS of the drawn core, i
 .include stress_drive.sp
 .control
 listing expand > listing.txt
-tran 0.2n $&t_end 0 2n uic
+tran 0.2n $&t_end 0 1n uic
 write stress.raw
 .endc
 .end

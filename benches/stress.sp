@@ -10,14 +10,19 @@ abish stress: largest |Vgs|, |Vgd|, |Vds| of every MOS over power-up, alternatin
 * Figure of this deck: repower_mv, |the first held sample that starts at least 2.2 us after the
 * supply is back - the sample three periods later| (+FS input), the channel's recovery from the
 * power cycle (row power_cycle).
-* Largest time step 2 ns (was 0.5 ns): at ff_cold the old events read 1.2879 V at both, the worst
-* largest figure the same to 0.1 mV, in half the time (signoff sim, 2026-12-26).
+* Largest time step tmx, 1 ns (was 0.5 ns): at ff_cold the events before the power cycle read
+* 1.2879 V at 0.5 and at 2 ns, the largest figure the same to 0.1 mV, in half the time at 2 ns;
+* but at 2 ns the clkup = 0 run stopped at ss_cold ("timestep too small", node clk, at 2.94 us,
+* during the supply ramp with the clock at 1.32 V: design review V6, docs/failures.md F40), and at
+* 1 ns it ran through (signoff sim, 2026-12-26).
 .include ../cells/abish_th.sp
 .include fixture.sp
 .include stress_drive.sp
+.param tmx = 1n
+.csparam tmx = {tmx}
 .control
 listing expand > listing.txt
-tran 0.2n $&t_end 0 2n uic
+tran 0.2n $&t_end 0 $&tmx uic
 write stress.raw
 let vd = v(voutp) - v(voutn)
 meas tran rp_first find vd at=$&t_rp
