@@ -512,3 +512,31 @@ seeds at ss_cold are the runs that would show a seed that trips in operation. Th
 is held off until the trip: with the clock running through the ramp, the first sample within
 0.5 mV came 0.2 us later at tt and 0.4 us later at ss_cold than before (the channel benches start
 their clock 0.3 us after the ramp's end).
+
+**F40. ngspice stops with "timestep too small" at a 10 ns largest step (open; design review V6).**
+Decks outside the project stopped at clock edges and at the idle detector's flip with a 10 ns
+largest step. Reproduced by two helpers (signoff sim, 2026-12-26): the restart bench at
+`--at tmx=10e-9` stopped at ss_cold at 1.5 us on the circuit before the receiver of F37; with
+it, it ran through at tt (0.0015 mV), ss_cold (0.0015 mV), ss_hot (0.0162 mV) and fs, 1.32 V,
+125 C (0.0114 mV), and stopped at ff_cold (27.16 us) and ff_hot (27.12 us), both at the idle
+detector's flip; with the clock from a behavioural source (vdd x a unit pulse) it ran through at
+ff_hot (0.0572 mV) and ff_cold (0.0006 mV). With ngspice's default options (trap, reltol 1e-3,
+abstol 1e-12) it stopped at ordinary clock falls: ff_cold at 2.206 us and ff_hot at 1.805 us at
+10 ns, ff_hot also at 5 ns. The stress bench's clkup = 0 run stopped the same way at a 2 ns step
+at ss_cold (2.94 us, during the supply ramp; it runs at 1 ns, benches/stress.sp). Cause, as far
+as it was traced: with `set ngdebug` every stop reads "non-convergence, node clk is nan": a Newton
+iterate runs away (the rppd model warns of internal voltages above its 9.9e9 V bound, on
+resistors across the OTA and bias), becomes NaN, and every smaller step retries from it; "clk"
+is only the first free node in ngspice's order (vdd, vddq and ckdrv are held by sources). Where
+it strikes follows no node, block or tolerance. Tried, each still stopping somewhere (a helper's
+copies, one change at a time): capacitance on clk (200 fF), on the pin (150 fF MIM), on the
+receiver's inner nodes, on the idle Schmitt's inner nodes (5 fF) and on nidle; an ideal 8 kohm
+in place of the pin's rppd, the rppd reversed, its body on vddl, every rppd replaced by an ideal
+R and C; a behavioural receiver; the idle Schmitt replaced by three inverters; the clock
+generator's MOS capacitors as MIM; a 50 kohm rppd inside the idle Schmitt; 1 Gohm to ground on
+every node of one block; solver options (itl4 100, trap, gmin 1e-10, vntol 1e-3, reltol 1e-3,
+abstol 1e-9 or 1e-12, pivrel, pivtol, rshunt 1e9, KLU). Some let one case through and moved the
+stop to another. No fix in the circuit; the project's benches run at 5 ns (restart) and 1 ns
+(every other channel bench) with its options (gear, reltol 1e-4, abstol 1e-13), where every run
+went through; the datasheet states that step and those options for an integrator's run. Open
+in signoff/pending (sim_step).

@@ -67,5 +67,5 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | V3 (serious) | a power-down with the inputs applied left 1.41 V on the input switch's gate devices (F27) | a supply-collapse detector in the clock generator holds every phase low below a trip that follows the logic's limit, so no bootstrap is on when the logic stops (docs/failures.md F27, F39); the bootstrap cell is unchanged | the stress bench's power cycle (benches/stress_drive.sp: VDD to 0 in 0.5 us, clock falling with it, and in 1 us, clock staying at 1.32 V; 5 us off; power-up again; its fall from clk's fall, F38): rows device_voltage_budget and device_voltage_budget_clocked (1.30 V) and power_cycle, power_cycle_clocked (first sample 2.2 us after the supply is back, 0.5 mV) at every corner (signoff run); benches/blocks/powerdown.sp for start times and fall times (a helper's runs, F39) | see README |
 | V4 (serious) | a clock before the supply put 1.3212 V across the clock receiver's pass device | the pass device's gate on a node held at vddl by 500 kohm and lifted from the pin by a PMOS diode while the supply is down (cells/abish_rx.sp; the pin then feeds vddl with 1.6 to 5.0 uA, stated in its header; docs/failures.md F37) | the stress bench's clkup = 0 run: clock 0..1.32 V and inputs present for 2 us before the supply, and through the power cycle (row device_voltage_budget_clocked, every corner, signoff run); VIH/VIL by benches/blocks/rx.sp (a helper's runs) | see README |
 | V5 (serious) | the held common mode drifts at ff_hot over a long hold | none in this release: it goes with the second sample rate, whose longest hold (1.6 us) it limits | none yet | open (signoff/pending, second_rate) |
-| V6 (serious) | ngspice stops ("timestep too small") at the clock pin's edges and the idle detector's flip with a 10 ns largest step | V6_FIX | V6_RUN | V6_STATE |
+| V6 (serious) | ngspice stops ("timestep too small") at the clock pin's edges and the idle detector's flip with a 10 ns largest step | none found in the circuit: the stop is a Newton iterate turning NaN (the rppd model's internal voltages running away), which ngspice retries from at every smaller step; a clock pin receiver that is safe before the supply (F37) let every 10 ns case of the first 4 us through, and the idle detector's flip at ff still stops (docs/failures.md F40, with each attempt) | the restart bench at tmx = 10 ns at the five corners and with a behavioural clock at ff_hot and ff_cold (helpers' signoff sim runs, 2026-12-26): through at tt, ss_cold, ss_hot, fs 1.32 V 125 C and with the behavioural clock; stopped at ff_cold and ff_hot | open (signoff/pending, sim_step); the datasheet states the step and options with which every run went through |
 | V7 (serious) | SFDR margin: 75.98 dB at ss_hot, the OTA's gain at the swing ends 50.7 dB against 68 | none in this release (the later work on margin) | the sfdr rows (signoff run) | open: see README, budgets missed |
