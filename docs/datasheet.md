@@ -32,8 +32,8 @@ plates, vocm = VDD/2 for the output).
 |---|---|---|---|
 | vinp, vinn | in | 0.55 V common mode, 1.0 Vppd differential full scale (0.30 to 0.80 V a side) | driven through the source's 500 ohm a side; each p1d fall draws about 0.1 pC a side (see Interface timing) |
 | voutp, voutn | out | common mode vocm = VDD/2 (0.6 V at 1.2 V); held differential = sampled input | load: the next stage's 1 pF a side; valid in hold, see Interface timing |
-| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
-| vdd | supply | 1.08 to 1.32 V | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
+| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 3 nA from the pin, up to about 0.2 uA from vddl at ff_hot), the charge of each edge (75 to 100 fC at 1.32 V). The pin may be driven before the supply is up: at 1.32 V with VDD = 0 it feeds vddl with 1.6 to 5.0 uA. A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
+| vdd | supply | 1.08 to 1.32 V; may be switched off and on with the inputs and the clock present (see Interface timing, power events) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
 | vss | ground | 0 V | substrate ties to vss throughout the drawn core |
 
 ## Operating range
@@ -73,12 +73,24 @@ mid-points.
   2 ns before the hold ends) and is valid from then until the output-valid time after clk's
   fall: **the next stage samples on clk's falling edge**.
 - Start-up: the bias reaches its working current within 5 % 20 us after the supply reaches
-  1.08 V on 1 us and 1 ms ramps (row startup, worst 2.4 % at ff_hot on the 1 ms ramp). With the
-  clock running from 0.3 us after a 1 us supply ramp, every held sample from 0.5 us (tt), 0.7 us
-  (ss_cold) and 0.9 us (ff_hot) after the ramp's end on is within 0.5 mV of its settled value
-  (the `restart` bench's wake-up); at ss_hot, outside that bench's corners, from 1.9 us (a
-  `signoff sim` run on 2026-12-26, before the OTA's tail mirror was widened, docs/failures.md
-  F35). Allow 2 us of running clock after the supply is up before the first sample is used.
+  1.08 V on 1 us and 1 ms ramps (row startup). With the clock running from 0.3 us after a 1 us
+  supply ramp, every held sample is within 0.5 mV of its settled value from 0.5 us (tt), 0.7 us
+  (ss_cold), 0.5 us (ff_cold), 0.9 us (ff_hot) and 1.9 us (ss_hot) after the ramp's end on, and
+  within 0.01 mV from 1.1, 1.3, 0.5, 1.5 and 2.7 us (`make wake`, docs/wake.md; the channel
+  benches start their records there plus a margin). Allow 2.2 us of running clock after the
+  supply is up before the first sample is used.
+- Power events: the supply may be switched off with the inputs and the clock present. Below a
+  trip that follows the logic's own limit (VDD of 0.94 V at ss_cold, 0.80 V at tt and ss_hot,
+  0.75 V at ff_cold, 0.60 V at ff_hot: the detector stage alone, DC; in the channel at ff_cold it
+  fell at 0.64 to 0.70 V in a 0.5 us fall) the clock generator holds every phase low, so every
+  switch is off and no device voltage exceeds the budget while the supply falls, stays off and
+  returns (stress bench: 0.5 us and 1 us falls, 5 us off; rows device_voltage_budget,
+  device_voltage_budget_clocked); the first held sample 2.2 us after the supply is back is
+  within 0.5 mV of the settled value (rows power_cycle, power_cycle_clocked). While the supply
+  is below the trip the channel does not sample (on the way up it starts sampling at about 1.01
+  V at ss_cold on a 1 us ramp). The clock may run before the supply is up: with clk at 1.32 V
+  and VDD at 0 the clock pin feeds vddl through the receiver with 1.6 uA (ss_cold) to 5.0 uA
+  (ff_hot); nothing flows while clk is low.
 - Idle: the clock may stop in either phase for any time. Stopped low, the channel tracks and
   the CMFB's keeper holds the output common mode at vocm. Stopped high, the channel holds for
   the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
@@ -218,21 +230,26 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 
 ## Limits of this release
 
-- A power-down with the clock running and the inputs applied leaves the input switch on with its
-  bootstrap capacitor charged: with the supply at 0 its gate devices held 1.41 V at ff_cold in a
-  0.5 us power-down (docs/failures.md F27). The device-voltage rows hold over the operating
-  range; no bench in CI powers the supply down, and a power-down with the clock stopped (in
-  track the input switch is on as well) was not simulated.
+- The supply-collapse detector trips at VDD = 0.94 V at ss_cold (DC, the stage alone), 0.14 V
+  under the lowest operating supply; its margin under mismatch is shown only by the offset
+  bench's 40 seeds at ss_cold (each seed samples, so none tripped), not by a run of its own.
+  A power-down with the clock stopped was not simulated.
+- Simulation: with a 10 ns largest time step ngspice stops ("timestep too small") at the idle
+  detector's flip at ff_cold and ff_hot, and with ngspice's default options (trap, reltol 1e-3,
+  abstol 1e-12) at ordinary clock edges; the cause is a Newton iterate turning NaN, not found
+  in the circuit (docs/failures.md F40). Every run of this project went through with `.options
+  method=gear reltol=1e-4 abstol=1e-13` and a largest step of 1 ns (5 ns for long clock stops):
+  use those in a top-level run.
 - A clock stopped high is a hold for the idle time only (2.4 to 4.5 us): the channel then returns
   to track and the held value is lost; a next stage must read within the idle time of clk's rise
   when the clock may stop high.
 - Device voltage has 12 mV of margin to its 1.30 V design budget at the named corners (1.288 V at
   ff_cold, `stress`); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
   CI, docs/crossings.md).
-- The loop deck's hold operating point at ss_cold is reached only by ngspice's transient
-  fallback, in a state with the outputs at 0.438 V: the stability row's ss_cold figure (84.91
-  deg) is read there, and the model bench stops on it (docs/failures.md F36; in
-  signoff/pending); the ss_cold model figures are from an earlier run and say so.
+- The loop and model decks' hold operating point at ff_hot sits 39 mV above the channel's
+  transient hold (output CM 0.7252 against 0.6859 V; leakage through x's DC path): the
+  stability rows there are read on it (docs/failures.md F36; in signoff/pending). At ss_cold the
+  decks reach the hold state through a settled 1 ms transient fallback.
 - The noise split misses its budgets (hold phase against 135 uV, total against 160 uV); the rows
   (200 uVrms at ss_hot and ff_hot) are met.
 - Supply current exceeds 1.2 mA at ff_hot; the specification holds it at tt only.
