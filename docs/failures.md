@@ -540,3 +540,15 @@ stop to another. No fix in the circuit; the project's benches run at 5 ns (resta
 (every other channel bench) with its options (gear, reltol 1e-4, abstol 1e-13), where every run
 went through; the datasheet states that step and those options for an integrator's run. Open
 in signoff/pending (sim_step).
+
+**F41. The new clock receiver broke the loop deck's operating point at ff_cold.** After F37's
+receiver came in, `make model-all` stopped at ff_cold (the hold deck: "Transient op failed,
+timestep too small", then "trouble with node xrx.a"), and the loop bench at ff_cold did the same
+in hold (`signoff sim signoff/abish.toml loop --corner ff_cold`, 2026-12-26), where Newton had
+converged before. Two copies of the project, each with one cell of the release before (the
+receiver, or the clock generator), showed the cause: the old receiver with the new clock
+generator converged (82.31 deg), the new receiver with the old clock generator failed. Cause: the
+receiver's gate node g sits on 500 kohm and a PMOS diode, with the pin's side a behind 8 kohm:
+from ngspice's initial guess neither Newton nor its stepping finds them. Fix: the loop deck (and
+the inner-loop and model decks, which read its circuit) sets a to clk's level and g to vddl in
+its nodeset; the fallback then finishes (output CM 0.6544 V at ff_cold, as before).
