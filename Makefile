@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet wake wake-doc
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet wake wake-doc model-doc
 
 setup:
 	bash .ci/setup
@@ -77,7 +77,11 @@ model-all: layout
 	@mkdir -p build/model; for c in $(MODEL_CORNERS); do \
 	  (signoff sim signoff/abish.toml model --corner $$c --out build/model/$$c -j 1 \
 	    > build/model/$$c.log 2>&1; echo $$? > build/model/$$c.rc) & done; wait; \
-	  status=0; { echo "# The error and noise model at every corner"; echo; \
+	  $(MAKE) --no-print-directory model-doc
+
+# docs/model.md from the runs of `make model-all` in build/model/
+model-doc:
+	@status=0; { echo "# The error and noise model at every corner"; echo; \
 	    echo "Made by \`make model-all\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes'):"; \
 	    echo "\`signoff sim signoff/abish.toml model --corner C\` for each corner (benches/model.py; the core"; \
 	    echo "extracted, the other blocks schematic; figures from the model). Each run's notes and figures, as printed:"; \
