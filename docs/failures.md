@@ -551,4 +551,12 @@ generator converged (82.31 deg), the new receiver with the old clock generator f
 receiver's gate node g sits on 500 kohm and a PMOS diode, with the pin's side a behind 8 kohm:
 from ngspice's initial guess neither Newton nor its stepping finds them. Fix: the loop deck (and
 the inner-loop and model decks, which read its circuit) sets a to clk's level and g to vddl in
-its nodeset; the fallback then finishes (output CM 0.6544 V at ff_cold, as before).
+its nodeset; the fallback then finishes (output CM 0.6544 V at ff_cold, as before; the loop
+and inner-loop benches at ff_cold met their rows with it, signoff sim, 2026-12-26). Not mended:
+the model bench at ff_cold (outside its rows' corners) still stops, now at its hold deck's DC
+sweep, whose own operating point ngspice's fallback did not find ("timestep too small", node
+xrx.a), even when the sweep was split to start at 0 V (a trial, not kept: the fallback found
+the point for the deck's `op` and noise run and not, a moment later, for the sweep's first point:
+F40's runaway iterate). Also tried: the receiver's b, sb and ck in the nodeset as well (the loop
+deck's fallback then failed once at ff_cold). `make model-all` before the nodeset
+(docs/model.md) shows the stop; open in signoff/pending (model_ff_cold).
