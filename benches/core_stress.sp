@@ -2,8 +2,8 @@ abish core_stress: largest |Vgs|, |Vgd|, |Vds| of every MOS of the drawn core, i
 * The drawn core (abish_core, extracted when its layout exists: signoff supplies it) in the
 * channel top cells/abish_th.sp, with the other blocks from their schematics in cells/ (they are
 * not drawn), under the same events as benches/stress.sp (benches/stress_drive.sp): power-up
-* with clk held high (clkup = 1, the core's rows) or with the clock present before the supply
-* (clkup = 0), alternating full-scale samples, stops in track and in hold, a power-down with the
+* with clk held high (clkup = 1, the core's rows) or with the clock running (clkup = 0),
+* alternating full-scale samples, stops in track and in hold, a power-down with the
 * inputs applied and the clock running, 5 us off and a power-up again. Largest time step 1 ns,
 * as the stress bench's.
 * abish.stress judges only the core's devices (names under xdut.xcore.).

@@ -111,11 +111,6 @@ Vtidle xclk.tidle 0 0
 * nodes, whose names follow its input stage)
 .nodeset v(p1)={0.95*vdd*trk} v(p1d)={0.95*vdd*trk} v(p1b)={0.95*vdd*(1-trk)} v(p1db)={0.95*vdd*(1-trk)}
 .nodeset v(p2)={0.95*vdd*(1-trk)} v(p2b)={0.95*vdd*trk}
-* and the clock receiver's pin-side nodes: with the receiver's gate node g (500 kohm to vddl and a
-* PMOS diode from the pin side a, cells/abish_rx.sp) the hold operating point at ff_cold no
-* longer converged, and the transient fallback stopped ("timestep too small", node xrx.a); with a
-* at clk's level and g at vddl it converges through the fallback (docs/failures.md F41)
-.nodeset v(xrx.a)={vdd*(1-trk)} v(xrx.g)={0.957*vdd}
 .control
 * Operating point (docs/failures.md F30, F36). At ss_cold in hold Newton, gmin stepping and source
 * stepping all fail and ngspice falls back to a transient from the state source stepping left.

@@ -1,6 +1,6 @@
 abish stress: largest |Vgs|, |Vgd|, |Vds| of every MOS over power-up, alternating full scale, stops in both phases and a power cycle
 * Whole channel on transistors, under the events of benches/stress_drive.sp: power-up with clk
-* held high (clkup = 1, the default) or with the clock present before the supply (clkup = 0),
+* held high (clkup = 1, the default) or with the clock running (clkup = 0),
 * then full-scale samples alternating in sign, a stop in track and a stop in hold after the clock
 * has run, and a power-down with the inputs applied and the clock running (VDD to 0 in 0.5 us with
 * clkup = 1, in 1 us with clkup = 0), 5 us off and a power-up again. Every node is saved;
@@ -12,9 +12,9 @@ abish stress: largest |Vgs|, |Vgd|, |Vds| of every MOS over power-up, alternatin
 * power cycle (row power_cycle).
 * Largest time step tmx, 1 ns (was 0.5 ns): at ff_cold the events before the power cycle read
 * 1.2879 V at 0.5 and at 2 ns, the largest figure the same to 0.1 mV, in half the time at 2 ns;
-* but at 2 ns the clkup = 0 run stopped at ss_cold ("timestep too small", node clk, at 2.94 us,
-* during the supply ramp with the clock at 1.32 V: design review V6, docs/failures.md F40), and at
-* 1 ns it ran through (signoff sim, 2026-12-26).
+* but at 2 ns the clkup = 0 run, then with a clock at 1.32 V before the supply, stopped at ss_cold
+* ("timestep too small", node clk, at 2.94 us, during the supply ramp: design review V6,
+* docs/failures.md F40), and at 1 ns it ran through (signoff sim, 2026-12-26).
 .include ../cells/abish_th.sp
 .include fixture.sp
 .include stress_drive.sp

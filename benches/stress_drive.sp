@@ -2,17 +2,16 @@
 * own): the supply, clock and input events under which the device voltages are read. Its .control
 * block runs before the including deck's: it sets the supply's events (the fixture's Vdd) and the
 * times that deck uses (t_end, and t_rp, t_rs for the reading after the power cycle).
-* Rising edges of the running clock at t_k = 0.3u + k*200n (clk high = hold, 100 ns). Times below
-* are for clkup = 1; with clkup = 0 every event after the first power-up comes tlate = 2 us later.
+* Rising edges of the running clock at t_k = 0.3u + k*200n (clk high = hold, 100 ns).
 *   clkup = 1 (default): the clock comes from logic on the same supply (0..v(vdd)) and is held
 *                   HIGH through the ramp (0 to 1 us) until 2.55 us (power-up in hold; the clock
 *                   generator forces track once clk has been high for its idle time); the clock
 *                   starts on a high plateau, so its first fall is at 2.6 us
-*   clkup = 0:      the clock BEFORE the supply: it comes from logic already powered (0..1.32 V,
-*                   the top of the pin's range, at every corner) and runs from t = 0, with the
-*                   inputs applied, while VDD stays at 0 for 2 us; VDD then ramps (2 to 3 us)
-*                   with the clock running (power-up while clocked). That logic stays powered
-*                   through the power cycle below: the clock keeps swinging 1.32 V
+*   clkup = 0:      the clock RUNS from t = 0, through the ramp (power-up while clocked)
+* (The clock before the supply, a clock swinging 1.32 V while VDD is 0, and a clock that stays at
+* 1.32 V while the supply falls are not events of this bench: with them the clock receiver's pass
+* device holds the pin's level against vddl = 0, 1.3212 and 1.3577 V at ff_cold; open, design
+* review V4, docs/failures.md F37.)
 *   2.7 to 3.4 us   samples t_12..t_15, full scale alternating in sign (the input flips 5 ns into
 *                   each track phase); +FS before
 *   3.45 to 4.05 us a stop in TRACK (clk low) after the clock has run; rises again at t_19 = 4.1 us
@@ -20,42 +19,34 @@
 *   4.9 to 5.3 us   samples t_23, t_24 after the stops; the inputs stay at +FS from 5.2 us
 *   5.4 us          POWER-DOWN with the inputs applied (+FS: 0.80 / 0.30 V) and the clock running,
 *                   from clk's fall (the input switches close as the supply starts to fall):
-*                   VDD falls from its corner's value to 0 in tfall (0.5 us with clkup = 1, the
-*                   clock's high level falling with it; 1 us with clkup = 0, the clock staying at
-*                   1.32 V), stays at 0 for 5 us, ramps up again in 1 us with the clock running
+*                   VDD falls from its corner's value to 0 in tfall (0.5 us with clkup = 1, 1 us
+*                   with clkup = 0), the clock's high level with it, stays at 0 for 5 us, ramps
+*                   up again in 1 us with the clock running
 *   then            the first hold that starts at least 2.2 us after that ramp's end, and the hold
 *                   three periods later (the settled value): stress.sp prints repower_mv
 .param clkup = 1
-.param tlate = {2u * (1 - clkup)}
 .param tfall = {clkup > 0.5 ? 0.5u : 1u}
-.param tdn = {tlate + 5.4u}
-* the clock's high level: the supply (clkup = 1) or 1.32 V logic (clkup = 0)
-.param cklo = {clkup > 0.5 ? 1 : 0}
+.param tdn = 5.4u
 Vckr ckr 0 PULSE(0 1 0.3u 0.5n 0.5n 99.5n 200n)
-Ven en 0 PWL(0 {1 - clkup} {tlate + 2.55u} {1 - clkup} {tlate + 2.5505u} 1 {tlate + 3.45u} 1 {tlate + 3.4505u} 0
-+ {tlate + 4.05u} 0 {tlate + 4.0505u} 1 {tlate + 4.35u} 1 {tlate + 4.3505u} 0 {tlate + 4.75u} 0 {tlate + 4.7505u} 1)
-Vhi hi 0 PWL(0 1 {tlate + 3.45u} 1 {tlate + 3.4505u} 0 {tlate + 4.35u} 0 {tlate + 4.3505u} 1 {tlate + 4.75u} 1 {tlate + 4.7505u} 0)
-Bck ckdrv 0 V = ({cklo} * v(vdd) + (1 - {cklo}) * 1.32) * (v(ckr)*v(en) + v(hi)*(1 - v(en)))
+Ven en 0 PWL(0 {1 - clkup} 2.55u {1 - clkup} 2.5505u 1 3.45u 1 3.4505u 0
++ 4.05u 0 4.0505u 1 4.35u 1 4.3505u 0 4.75u 0 4.7505u 1)
+Vhi hi 0 PWL(0 1 3.45u 1 3.4505u 0 4.35u 0 4.3505u 1 4.75u 1 4.7505u 0)
+Bck ckdrv 0 V = v(vdd) * (v(ckr)*v(en) + v(hi)*(1 - v(en)))
 * inputs: +FS, then the sign flips 5 ns into every track phase (period 400 ns: alternate
 * samples) from 2.605 us on, seven times (the last -FS sample at t_24); +FS from 5.205 us on
-Vsp srcp 0 PULSE(0.80 0.30 {tlate + 2.605u} 0.5n 0.5n 199.5n 400n 7)
-Vsn srcn 0 PULSE(0.30 0.80 {tlate + 2.605u} 0.5n 0.5n 199.5n 400n 7)
-.csparam tlate = {tlate}
+Vsp srcp 0 PULSE(0.80 0.30 2.605u 0.5n 0.5n 199.5n 400n 7)
+Vsn srcn 0 PULSE(0.30 0.80 2.605u 0.5n 0.5n 199.5n 400n 7)
 .csparam tfall = {tfall}
 .csparam tdn = {tdn}
 .csparam vnom = {vdd}
 .control
-* the supply: 0 until tlate, ramp 1 us, power-down at tdn over tfall, off 5 us, ramp 1 us
-let t_up = tlate + 1e-6
+* the supply: ramp 1 us, power-down at tdn over tfall, off 5 us, ramp 1 us
+let t_up = 1e-6
 let t_dn = tdn
 let t_off = tdn + tfall
 let t_on = t_off + 5e-6
 let t_back = t_on + 1e-6
-if tlate > 0
-  alter @vdd[pwl] = [ 0 0 $&tlate 0 $&t_up $&vnom $&t_dn $&vnom $&t_off 0 $&t_on 0 $&t_back $&vnom ]
-else
-  alter @vdd[pwl] = [ 0 0 $&t_up $&vnom $&t_dn $&vnom $&t_off 0 $&t_on 0 $&t_back $&vnom ]
-end
+alter @vdd[pwl] = [ 0 0 $&t_up $&vnom $&t_dn $&vnom $&t_off 0 $&t_on 0 $&t_back $&vnom ]
 * after the power cycle: the first clock rise at least 2.2 us after the ramp's end, read 2 ns
 * before that hold ends (t_rp), and three periods later (t_rs, the settled value)
 let k_rp = ceil((t_back + 2.2e-6 - 0.3e-6) / 200e-9)

@@ -32,8 +32,8 @@ plates, vocm = VDD/2 for the output).
 |---|---|---|---|
 | vinp, vinn | in | 0.55 V common mode, 1.0 Vppd differential full scale (0.30 to 0.80 V a side) | driven through the source's 500 ohm a side; each p1d fall draws about 0.1 pC a side (see Interface timing) |
 | voutp, voutn | out | common mode vocm = VDD/2 (0.6 V at 1.2 V); held differential = sampled input | load: the next stage's 1 pF a side; valid in hold, see Interface timing |
-| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 3 nA from the pin, up to about 0.2 uA from vddl at ff_hot), the charge of each edge (75 to 100 fC at 1.32 V). The pin may be driven before the supply is up: at 1.32 V with VDD = 0 it feeds vddl with 1.6 to 5.0 uA. A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
-| vdd | supply | 1.08 to 1.32 V; may be switched off and on with the inputs and the clock present (see Interface timing, power events) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
+| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). Do not drive the pin high while VDD is below its range: a clock at 1.32 V with VDD = 0 puts 1.3212 V across the receiver's pass device (ff_cold; see Limits). A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
+| vdd | supply | 1.08 to 1.32 V; may be switched off and on with the inputs applied and a clock on the same supply (see Interface timing, power events) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
 | vss | ground | 0 V | substrate ties to vss throughout the drawn core |
 
 ## Operating range
@@ -88,9 +88,8 @@ mid-points.
   device_voltage_budget_clocked); the first held sample 2.2 us after the supply is back is
   within 0.5 mV of the settled value (rows power_cycle, power_cycle_clocked). While the supply
   is below the trip the channel does not sample (on the way up it starts sampling at about 1.01
-  V at ss_cold on a 1 us ramp). The clock may run before the supply is up: with clk at 1.32 V
-  and VDD at 0 the clock pin feeds vddl through the receiver with 1.6 uA (ss_cold) to 5.0 uA
-  (ff_hot); nothing flows while clk is low.
+  V at ss_cold on a 1 us ramp). The benches' clock comes from logic on the same supply: it falls
+  and rises with VDD. A clock that stays high while VDD is off is not covered (see Limits).
 - Idle: the clock may stop in either phase for any time. Stopped low, the channel tracks and
   the CMFB's keeper holds the output common mode at vocm. Stopped high, the channel holds for
   the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
@@ -230,6 +229,11 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 
 ## Limits of this release
 
+- A clock pin driven high while VDD is 0 (a clock before the supply, or one that stays up while
+  the supply is switched off) puts the pin's level across the receiver's pass device: 1.3212 V
+  at ff_cold with a 1.32 V clock, 1.3577 V with the clock staying at 1.32 V while the supply
+  falls, over the 1.32 V limit (docs/failures.md F37). A receiver that is safe there broke the
+  operating point of the loop decks and was taken out (F41); open.
 - The supply-collapse detector trips at VDD = 0.94 V at ss_cold (DC, the stage alone), 0.14 V
   under the lowest operating supply; its margin under mismatch is shown only by the offset
   bench's 40 seeds at ss_cold (each seed samples, so none tripped), not by a run of its own.

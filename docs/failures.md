@@ -462,21 +462,23 @@ which moves every corner's loop and model figures and needs their whole re-run. 
 no row reads it: in the model's hold step at ss_cold the output was still 21.8 mV off at 89 ns
 (slew 12 V/us, against 43 to 68 V/us at the other corners); cause not found.
 
-**F37. A clock before the supply put 1.3212 V across the clock receiver's pass device (mended).**
+**F37. A clock before the supply puts 1.3212 V across the clock receiver's pass device (open).**
 With clk swinging 0 to 1.32 V while VDD was still 0 (the bench's clock runs whether or not the
 channel is powered), abish_rx's pass device XMPS, gated by vddl = 0, held the pin's level: 1.3212
-V Vds at ff_cold, 1.3206 V Vgs at ff_hot (design review, V4; reproduced by the stress bench's new
-clkup = 0 run: `signoff sim signoff/abish.toml stress --corner ff_cold --at clkup=0`, 2026-12-26,
-1.3212 V on XMPS at 301 ns). Cause: the gate sat on vddl, which is 0 without the supply. Fix (a
-helper's, cells/abish_rx.sp): the gate on a node g held at vddl by 500 kohm of rppd and lifted
-from the pin by a PMOS diode while the supply is down, so gate and drain share the pin's level;
-the pin then feeds vddl with 1.6 uA (ss_cold) to 5.0 uA (ff_hot) while it is high and VDD is 0
-(stated in the cell's header), nothing while the supply is up. Worst in the channel 1.2893 V at
-ff_cold (a private deck with the event; 1.2894 V in the stress bench). Tried and dropped: a
-second pass device in series gated by vddl (the rising delay at ss_cold went from 0.83 to 1.02
-ns), two diodes in series (1.287 V on XMPS at ff_cold, too close to the budget). VIH and VIL
-moved by 0.6 mV at most; the sampling sensitivity at ss_cold fell from 3.41 to 1.96 ps/mV (g's
-kick through the pass device's gate speeds the rising edge).
+V Vds at ff_cold, 1.3206 V Vgs at ff_hot (design review, V4; reproduced by a first form of the
+stress bench's clkup = 0 run: `signoff sim signoff/abish.toml stress --corner ff_cold --at
+clkup=0`, 2026-12-26, 1.3212 V on XMPS at 301 ns; with the clock staying at 1.32 V while the
+supply fell, 1.3577 V on XMPS). Cause: the gate sits on vddl, which is 0 without the supply.
+Attempt 1 (a helper's, cells/abish_rx.sp): the gate on a node g held at vddl by 500 kohm of
+rppd and lifted from the pin by a PMOS diode while the supply is down, so gate and drain share
+the pin's level; worst in the channel 1.2893 V at ff_cold, VIH/VIL within 0.6 mV, the pin
+feeding vddl with 1.6 to 5.0 uA while high with VDD = 0. It broke the operating point of the
+loop, inner-loop and model decks (F41) and was taken out again. Attempt 2: the same with g on 100
+kohm: the inner-loop deck at tt converged, but the loop deck in track at ff_cold and ss_hot did
+not (F41). Attempt 3 (the helper's, on the block deck): a second pass device in series gated by
+vddl slowed the rising delay at ss_cold from 0.83 to 1.02 ns; two diodes in series left 1.287 V
+on XMPS at ff_cold; not taken further. Open, in signoff/pending (clock_before_supply): the stress
+bench's events keep the clock on the supply (it falls with it), so no CI run shows the event.
 
 **F38. The stress bench's first power-down missed F27's state.** Its first form let the supply
 fall from mid-hold (5.35 us, clk high): 1.2879 V at ff_cold, the events before it unchanged. A
@@ -516,14 +518,15 @@ their clock 0.3 us after the ramp's end).
 **F40. ngspice stops with "timestep too small" at a 10 ns largest step (open; design review V6).**
 Decks outside the project stopped at clock edges and at the idle detector's flip with a 10 ns
 largest step. Reproduced by two helpers (signoff sim, 2026-12-26): the restart bench at
-`--at tmx=10e-9` stopped at ss_cold at 1.5 us on the circuit before the receiver of F37; with
-it, it ran through at tt (0.0015 mV), ss_cold (0.0015 mV), ss_hot (0.0162 mV) and fs, 1.32 V,
-125 C (0.0114 mV), and stopped at ff_cold (27.16 us) and ff_hot (27.12 us), both at the idle
-detector's flip; with the clock from a behavioural source (vdd x a unit pulse) it ran through at
-ff_hot (0.0572 mV) and ff_cold (0.0006 mV). With ngspice's default options (trap, reltol 1e-3,
+`--at tmx=10e-9` stopped at ss_cold at 1.5 us with the receiver of this release; with F37's
+first receiver (since taken out, F41) it ran through at tt (0.0015 mV), ss_cold (0.0015 mV),
+ss_hot (0.0162 mV) and fs, 1.32 V, 125 C (0.0114 mV), and stopped at ff_cold (27.16 us) and
+ff_hot (27.12 us), both at the idle detector's flip; with the clock from a behavioural source
+(vdd x a unit pulse) it ran through at ff_hot (0.0572 mV) and ff_cold (0.0006 mV). With ngspice's default options (trap, reltol 1e-3,
 abstol 1e-12) it stopped at ordinary clock falls: ff_cold at 2.206 us and ff_hot at 1.805 us at
-10 ns, ff_hot also at 5 ns. The stress bench's clkup = 0 run stopped the same way at a 2 ns step
-at ss_cold (2.94 us, during the supply ramp; it runs at 1 ns, benches/stress.sp). Cause, as far
+10 ns, ff_hot also at 5 ns. A first form of the stress bench's clkup = 0 run (the clock before
+the supply) stopped the same way at a 2 ns step at ss_cold (2.94 us, during the supply ramp; the
+bench runs at 1 ns, benches/stress.sp). Cause, as far
 as it was traced: with `set ngdebug` every stop reads "non-convergence, node clk is nan": a Newton
 iterate runs away (the rppd model warns of internal voltages above its 9.9e9 V bound, on
 resistors across the OTA and bias), becomes NaN, and every smaller step retries from it; "clk"
@@ -541,22 +544,18 @@ stop to another. No fix in the circuit; the project's benches run at 5 ns (resta
 went through; the datasheet states that step and those options for an integrator's run. Open
 in signoff/pending (sim_step).
 
-**F41. The new clock receiver broke the loop deck's operating point at ff_cold.** After F37's
-receiver came in, `make model-all` stopped at ff_cold (the hold deck: "Transient op failed,
-timestep too small", then "trouble with node xrx.a"), and the loop bench at ff_cold did the same
-in hold (`signoff sim signoff/abish.toml loop --corner ff_cold`, 2026-12-26), where Newton had
-converged before. Two copies of the project, each with one cell of the release before (the
-receiver, or the clock generator), showed the cause: the old receiver with the new clock
-generator converged (82.31 deg), the new receiver with the old clock generator failed. Cause: the
-receiver's gate node g sits on 500 kohm and a PMOS diode, with the pin's side a behind 8 kohm:
-from ngspice's initial guess neither Newton nor its stepping finds them. Fix: the loop deck (and
-the inner-loop and model decks, which read its circuit) sets a to clk's level and g to vddl in
-its nodeset; the fallback then finishes (output CM 0.6544 V at ff_cold, as before; the loop
-and inner-loop benches at ff_cold met their rows with it, signoff sim, 2026-12-26). Not mended:
-the model bench at ff_cold (outside its rows' corners) still stops, now at its hold deck's DC
-sweep, whose own operating point ngspice's fallback did not find ("timestep too small", node
-xrx.a), even when the sweep was split to start at 0 V (a trial, not kept: the fallback found
-the point for the deck's `op` and noise run and not, a moment later, for the sweep's first point:
-F40's runaway iterate). Also tried: the receiver's b, sb and ck in the nodeset as well (the loop
-deck's fallback then failed once at ff_cold). `make model-all` before the nodeset
-(docs/model.md) shows the stop; open in signoff/pending (model_ff_cold).
+**F41. The new clock receiver broke the loop decks' operating point (receiver taken out).** After
+F37's receiver came in, `make model-all` stopped at ff_cold (the hold deck: "Transient op failed,
+timestep too small", then "trouble with node xrx.a"), and the CI run of 84dbf41 (stopped by hand
+once this was seen) found the loop bench's operating point lost at ff_cold in hold and at ss_hot
+in track, where Newton or the settled fallback had found it before. Two copies of the project,
+each with one cell of the release before, showed the cause: the old receiver with the new clock
+generator converged (82.31 deg at ff_cold), the new receiver with the old clock generator
+failed. Tried (signoff sim, 2026-12-26): the receiver's pin-side node and g in the loop deck's
+nodeset (the loop bench then ran at all five corners, but the inner-loop deck failed at tt in
+hold and ss_cold in track, and the model's hold deck at ff_cold at its DC sweep, also when the
+sweep was split to start at 0 V); b, sb and ck in the nodeset as well (the loop deck's fallback
+failed once more at ff_cold); g on 100 kohm in place of 500 kohm, with and without the nodeset
+(the loop deck in track at ff_cold and ss_hot, or the inner-loop deck at ss_cold in track,
+still failed). Each stop is F40's runaway iterate, at node xrx.a. Fix: the receiver of the
+release before is back, and V4 is open (F37).
