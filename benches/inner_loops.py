@@ -119,7 +119,18 @@ def channel_circuit(track=False):
         raise BenchError(f"{path}: expected one 'Xota ... abish_ota' line, found {swapped}")
     if phased != 1:
         raise BenchError(f"{path}: expected one '{PHASE_LINE}' line, found {phased}")
+    if not track:
+        body.append(DETECTOR_NODESET)
     return body
+
+
+# In hold, the clock generator's supply-collapse detector's nodes as the supply holds them (ptap
+# 0.75 vddl, sdet low, pok high): with the detector in, this deck's hold operating point at
+# ff_cold was found neither by Newton nor by either form of the fallback, and with these nodesets
+# Newton converged (docs/failures.md F42). In track the same nodesets lost loop.sp's operating
+# point at ff_cold, so they are set in hold only, and here only.
+DETECTOR_NODESET = (".nodeset v(xclk.ptap)={0.718*vdd} v(xclk.sdet)=0 v(xclk.pk1)={0.957*vdd} "
+                    "v(xclk.pk2)=0 v(xclk.pok)={0.957*vdd}")
 
 
 def track_phase(argv):
@@ -144,6 +155,13 @@ alterparam main = 0
 * Newton, gmin and source stepping fail (hold at ss_cold)
 optran 1 1 1 400n 1m 0
 op
+set op_vout = "x$&v(voutp)"
+strcmp op_none "$op_vout" "x"
+if $op_none = 0
+  echo "# the first fallback found no operating point; again with a 20 us source ramp"
+  optran 1 1 1 400n 1m 20u
+  op
+end
 echo "# operating point: clk $&v(clk) p1 $&v(p1) p2 $&v(p2) voutp $&v(voutp) voutn $&v(voutn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
 let op_out_cm = (v(voutp) + v(voutn))/2
 echo "op_out_cm_v = $&op_out_cm"

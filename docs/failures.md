@@ -559,3 +559,24 @@ failed once more at ff_cold); g on 100 kohm in place of 500 kohm, with and witho
 (the loop deck in track at ff_cold and ss_hot, or the inner-loop deck at ss_cold in track,
 still failed). Each stop is F40's runaway iterate, at node xrx.a. Fix: the receiver of the
 release before is back, and V4 is open (F37).
+
+**F42. With the supply-collapse detector in, the loop decks' operating point went astray again.**
+The CI run of ec71c33 (stopped by hand once seen) lost the loop bench's operating point in track
+at ss_cold: the settled fallback of F36 itself stopped ("timestep too small", node xrx.a), and
+its log showed Newton failing at most corners where it had converged before (the model's hold
+deck at tt and ss_hot used the fallback six times). Tried, each on the loop or inner-loop deck
+(signoff sim, 2026-12-26): the fallback with its sources ramped over 20 us (optran's last
+argument) in place of none: track at ss_cold then ran through, hold at ss_hot and the inner-loop
+deck in track at ss_cold stopped; each form, no ramp or 20 us, was kept where it ran through
+(the first form ran through wherever the second did not, except the inner-loop deck in hold at
+ff_cold, where both stopped); the detector's five nodes set as the supply holds them, in the
+nodeset (ptap 0.75 vddl, sdet low, pok high): at ss_cold in track the fallback still stopped
+without the retry below. Cause: the detector's sense stage and three inverters add a high-gain
+path from ptap to the phase logic's forcing inputs, from which Newton, starting at ngspice's
+guess, does not find the supply-good state; where the fallback then runs, F40's runaway iterate
+can stop it. Fix: where the fallback without a ramp finds no point (no voutp after `op`), the
+loop, inner-loop and model hold decks try it again with the 20 us ramp (in track at ss_cold that
+ran through: 97.81 deg); and the inner-loop deck in hold sets the detector's nodes in its
+nodeset, with which it converged by Newton alone at ff_cold (111.5 deg). In the loop deck the
+same nodesets lost track at ff_cold (both forms of the fallback stopped), so they stand in the
+inner-loop deck's hold alone.
