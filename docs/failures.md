@@ -576,7 +576,8 @@ path from ptap to the phase logic's forcing inputs, from which Newton, starting 
 guess, does not find the supply-good state; where the fallback then runs, F40's runaway iterate
 can stop it. Fix: where the fallback without a ramp finds no point (no voutp after `op`), the
 loop, inner-loop and model hold decks try it again with the 20 us ramp (in track at ss_cold that
-ran through: 97.81 deg); and the inner-loop deck in hold sets the detector's nodes in its
-nodeset, with which it converged by Newton alone at ff_cold (111.5 deg). In the loop deck the
-same nodesets lost track at ff_cold (both forms of the fallback stopped), so they stand in the
-inner-loop deck's hold alone.
+ran through: 97.81 deg); and where the inner-loop deck still has no operating point, it runs
+once more with the detector's nodes in its nodeset, with which it converged by Newton alone in
+hold at ff_cold (111.5 deg). Set always, those nodesets lost track at ff_cold in the loop deck
+and hold at ss_hot in the inner-loop deck (the CI run of 870cfb7, stopped by hand), so they are
+the inner-loop deck's last resort only.
