@@ -96,7 +96,7 @@ def probed_ota(lines):
 PHASE_LINE = ".param trk = 0"
 
 
-def channel_circuit(track=False, detector_nodeset=False):
+def channel_circuit(track=False):
     """benches/loop.sp from its second line up to .control, with the probed OTA in place and,
     in track, its phase parameter set to 1 (clk held low)."""
     path = os.path.join(ROOT, "benches", "loop.sp")
@@ -119,18 +119,7 @@ def channel_circuit(track=False, detector_nodeset=False):
         raise BenchError(f"{path}: expected one 'Xota ... abish_ota' line, found {swapped}")
     if phased != 1:
         raise BenchError(f"{path}: expected one '{PHASE_LINE}' line, found {phased}")
-    if detector_nodeset:
-        body.append(DETECTOR_NODESET)
     return body
-
-
-# The clock generator's supply-collapse detector's nodes as the supply holds them (ptap 0.75
-# vddl, sdet low, pok high), for a second run of the deck where the first found no operating
-# point: with the detector in, the hold operating point at ff_cold was found neither by Newton nor
-# by either form of the fallback, and with these nodesets Newton converged; set always, they lost
-# the point in hold at ss_hot (docs/failures.md F42).
-DETECTOR_NODESET = (".nodeset v(xclk.ptap)={0.718*vdd} v(xclk.sdet)=0 v(xclk.pk1)={0.957*vdd} "
-                    "v(xclk.pk2)=0 v(xclk.pok)={0.957*vdd}")
 
 
 def track_phase(argv):
@@ -155,13 +144,6 @@ alterparam main = 0
 * Newton, gmin and source stepping fail (hold at ss_cold)
 optran 1 1 1 400n 1m 0
 op
-set op_vout = "x$&v(voutp)"
-strcmp op_none "$op_vout" "x"
-if $op_none = 0
-  echo "# the first fallback found no operating point; again with a 20 us source ramp"
-  optran 1 1 1 400n 1m 20u
-  op
-end
 echo "# operating point: clk $&v(clk) p1 $&v(p1) p2 $&v(p2) voutp $&v(voutp) voutn $&v(voutn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
 let op_out_cm = (v(voutp) + v(voutn))/2
 echo "op_out_cm_v = $&op_out_cm"
@@ -213,7 +195,7 @@ def principal_margin(pm):
     return 180.0 - ((180.0 - pm) % 360.0)
 
 
-def build_deck(track=False, detector_nodeset=False):
+def build_deck(track=False):
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     with open(netlist) as fh:
@@ -224,7 +206,7 @@ def build_deck(track=False, detector_nodeset=False):
     for cell in OTHER_CELLS:
         deck.append(f".include {os.path.join(ROOT, 'cells', cell + '.sp')}")
     deck += probed_ota(ota)
-    deck += channel_circuit(track, detector_nodeset)
+    deck += channel_circuit(track)
     return "\n".join(deck) + "\n" + CONTROL
 
 
@@ -242,18 +224,6 @@ def main(argv=None):
             fh.write(run.stdout + run.stderr)
         if run.returncode != 0:
             raise BenchError(f"ngspice exited {run.returncode} (see inner_loops.log)")
-        if not re.search(r"^rep_pm_deg = \S+$", run.stdout, re.M):
-            # no operating point (docs/failures.md F42): once more with the detector's nodesets
-            print("# no operating point in the first run (inner_loops.log); again with the "
-                  "supply-collapse detector's nodes set (inner_loops_det.sp)")
-            deck = os.path.join(rundir, "inner_loops_det.sp")
-            with open(deck, "w") as fh:
-                fh.write(build_deck(track, detector_nodeset=True))
-            run = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True)
-            with open(os.path.join(rundir, "inner_loops_det.log"), "w") as fh:
-                fh.write(run.stdout + run.stderr)
-            if run.returncode != 0:
-                raise BenchError(f"ngspice exited {run.returncode} (see inner_loops_det.log)")
         figures = {}
         for line in run.stdout.splitlines():
             m = re.match(r"^(s1cm_pm_deg|rep_pm_deg|op_out_cm_v) = (\S+)$", line.strip())

@@ -119,12 +119,8 @@ Vtidle xclk.tidle 0 0
 * constants, after the output CM has settled (0.5365 V from 100 us on); on this deck at ss_cold
 * it ends with x 0.3 mV from the point Newton converges to when started from that state with
 * every node set (0.2588 against 0.2585 V; trial, 2026-12-26). ngspice keeps the setting through
-* each reset, so the four ac runs' operating points are the same. Started from the state that
-* source stepping left, the fallback itself stopped in track at ss_cold ("timestep too small",
-* node xrx.a) once the clock generator's supply-collapse detector was in, and with its sources
-* ramped over 20 us it stopped in hold at ss_hot (docs/failures.md F41): where the first form finds
-* no point, the second is tried. Where it runs (hold at ss_cold before the detector came in;
-* since then also where Newton fails at other corners, printed as notes by signoff): the loop bench
+* each reset, so the four ac runs' operating points are the same. It runs only where the
+* operating point fails (hold at ss_cold; track and the other corners converge): the loop bench
 * at ss_cold took 1 min 43 s for both phases, against 1 min 0 s with the 10 us fallback
 * (2026-12-26, one run beside another). x_dc_mv (hold only) is x less its DC path's target: on a
 * settled point only leakage through the 100 Mohm (2.3 mV at ss_cold, 7.0 at tt). op_out_cm_v
@@ -141,15 +137,6 @@ Vtidle xclk.tidle 0 0
 * output CM follows, 39 mV over the transient hold's; open, docs/failures.md F36)
 optran 1 1 1 400n 1m 0
 op
-* no voutp: the fallback found no operating point; again with its sources ramped over 20 us,
-* which then also serves the ac runs below
-set op_vout = "x$&v(voutp)"
-strcmp op_none "$op_vout" "x"
-if $op_none = 0
-  echo "# the first fallback found no operating point; again with a 20 us source ramp"
-  optran 1 1 1 400n 1m 20u
-  op
-end
 echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) vocm $&v(vocm) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
 let op_out_cm = (v(voutp) + v(voutn))/2
 echo "op_out_cm_v = $&op_out_cm"

@@ -251,7 +251,7 @@ def main():
          f"sigma {sig * 1e3:.3f} mV, seeds {SEED}/{SEED + 1}): SNDR {sndr:.2f} dB, SFDR {sfdr4k:.2f} dB")
     for deck in mb.OP_FALLBACKS:
         note(f"{deck}: its operating point converged only by ngspice's transient fallback, run 1 ms "
-             f"(optran 1 1 1 400n 1m 20u, settled: benches/loop.sp, docs/failures.md F36; ngspice said "
+             f"(optran 1 1 1 400n 1m 0, settled: benches/loop.sp, docs/failures.md F36; ngspice said "
              f"it finished successfully)")
     with open(os.path.join(rundir, "model_table.md"), "w") as fh:
         fh.write("\n".join(notes) + "\n")

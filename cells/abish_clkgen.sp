@@ -29,12 +29,7 @@
 * Ports: ck p1 p1b p1d p1db p2 p2b vddl vdd vss
 * Budget: about 0.05 mA dynamic together with the bootstraps; the vddl rail with its static load
 * draws 50 uA at 1.2 V. The idle detector adds no static current: its timer charges only while
-* ck is high (to vddl, then nothing flows) and is cut from vddl while ck is low. The
-* supply-collapse detector draws 3 to 4 uA from vdd (its 333 kohm), the only static current it adds.
-* Supply collapse (design review V3): while VDD is below the detector's trip (0.7 V at ff_cold in a
-* 0.5 us fall) the phases are held all off (p1, p1d, p2 low), so no bootstrap is on when the
-* logic dies; the trip lies well below the 1.08 V operating minimum and the detector is off the
-* sampling path (clk -> p1 and p1 -> p1d unchanged within 2 ps at ss_cold, timing bench).
+* ck is high (to vddl, then nothing flows) and is cut from vddl while ck is low.
 * Loads sized for (whole channel with the extracted core at tt, charge through each driver over
 * an edge / vddl, wire loads included): p1 0.29 pF, p1b 0.22 pF, p1d 0.14 pF, p1db 0.03 pF,
 * p2 0.17 pF, p2b 0.07 pF.
@@ -43,47 +38,10 @@
 * --- local rail vddl
 * series rppd: 1 kOhm (3.85 sq), 4 um wide for the 40 uA average and the current pulses
 XRL vdd vddl vss rppd w=4u l=15.4u b=0
-* static load: 22.8 kOhm (88 sq); the ratio 22.8k/23.8k sets vddl to 0.958 x VDD at any corner.
-* Split 1:3 (XRLDA over XRLDB): the tap ptap = 0.75 vddl feeds the supply-collapse detector below
-XRLDA vddl ptap vss rppd w=0.5u l=10.98u b=0
-XRLDB ptap vss vss rppd w=0.5u l=32.92u b=0
+* static load: 22.8 kOhm (88 sq); the ratio 22.8k/23.8k sets vddl to 0.958 x VDD at any corner
+XRLD vddl vss vss rppd w=0.5u l=43.9u b=0
 * decoupling 10 pF (82 x 82 um): an 80 fF phase edge dips vddl by about 10 mV
 XCL vddl vss cap_cmim w=82u l=82u
-
-* --- supply-collapse detector (design review V3, docs/failures.md F27): pok is high while VDD is
-* well above the logic's limit and falls as the supply collapses; while pok is low the phases
-* are forced to the all-off state (p1, p1d, p2 low: fb2 held high, so x high, and v held high),
-* so the four bootstraps are off, Cb's top plate follows vddl down through XM3, and no switch
-* gate is left at vin + Vcb when the logic dies (a supply switched off with the inputs applied).
-* On power-up pok holds that state until the supply passes the trip.
-* Trip: the NMOS stack XMPD1/XMPD2 (gate on ptap = 0.75 vddl) against 333 kohm of rppd to vdd;
-* it flips where ptap reaches the stack's threshold, so the trip follows the devices' threshold
-* as the logic's limit does: VDD of 0.94 V (ss_cold), 0.80 V (tt, ss_hot), 0.75 V (ff_cold),
-* 0.60 V (ff_hot) (DC sweep of the stage alone, sdet at vddl/2, ideal vddl = 0.957 VDD,
-* 2026-12-26). In the channel (benches/blocks/powerdown.sp, ff_cold) pok fell at VDD 0.64 to
-* 0.70 V in a 0.5 us fall, 0.70 to 0.75 V in a 1 us fall, and rose at 0.81 V on the 1 us ramp.
-* At ss_cold, VDD = 1.08 V, ptap sits 0.095 V above its trip level; XCPT (2 pF on ptap, 4.3 kohm
-* source: 9 ns) halves vddl's 0.1 V sag at a clock edge there and delays ptap by under 20 mV of
-* a 2.6 V/us fall. A stack of two 0.3u devices: less mismatch than one minimum device.
-* Static current: the 333 kohm with sdet at vss, 2.8 to 4.4 uA from vdd (sine bench: +2.6 uA at
-* ss_hot, +4.0 uA at ff_cold), not through vddl's 1 kohm (from vddl it lowered vddl by 3 mV and
-* slowed clk -> p1 by 10 ps at ss_cold); nothing else (the tap is the vddl load's own current).
-* sdet swings to vdd, 4 % over vddl, into XMPK1P's gate only (it keeps that PMOS off).
-* 1 Mohm (1.2 to 1.4 uA) and 500 kohm tripped too late in a 0.5 us fall (VDD 0.60 V at ff_cold
-* with 500 kohm, 0.1 V below its DC trip): the resistor's own capacitance made sdet lag.
-XMPD1 sdet ptap sdm vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPD2 sdm ptap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 333 kohm: 1282 squares of 0.5 um
-XRPD vdd sdet vss rppd w=0.5u l=641u b=0
-XCPT ptap vss cap_cmim w=36.5u l=36.5u
-* three inverters square the slow sdet into pok (high = supply good; low, it forces p1 low
-* through fb2 and p2 low through v, below)
-XMPK1N pk1 sdet vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPK1P pk1 sdet vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMPK2N pk2 pk1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPK2P pk2 pk1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPK3N pok pk2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPK3P pok pk2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 
 * --- first stage: ckb = NAND(ck, nidle). ck comes from abish_rx (0..vddl, in phase with the
 * clk pin); nidle is high except after a clock stopped high for T_idle (below). The gate is
@@ -185,11 +143,8 @@ XMDAP u ckb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 XMDAN ud ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRDA u ud vss rppd w=0.5u l=46.3u b=0
 XCDA u vss cap_cmim w=8.2u l=8.2u
-XMDBN v u vdn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDBN v u vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMDBP v u vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
-* pok holds v high (n2 low, p2 low) while low; v's fall is off the p2 path (above)
-XMDBN2 vdn pok vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMDBP2 v pok vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * --- NOR B: n2 = NOR(v, fb1) starts phase 2 (p2 = n2 after two inversions)
 XMNB1 n2 v vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -253,16 +208,8 @@ XMF2AN f2a p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMF2AP f2a p2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 XRF2 f2a f2r vss rppd w=0.5u l=15.4u b=0
 XCF2 f2r vss cap_cmim w=8.2u l=8.2u
-XMF2BN fb2 f2r fbn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMF2BN fb2 f2r vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMF2BP fb2 f2r vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1
-* supply collapse (pok low): XMF2BF holds fb2 high, so fb2b low, x high and p1 low whatever ckb
-* does, and XMF2BS opens fb2's pull-down. Here and not in x's stack: a pok device in series with
-* XMXN1/XMXN2 added 80 ps to p2's fall -> p1's rise at ss_cold (timing bench, 3.70 against
-* 3.62 ns, budget 4 ns); nor on fb2b, whose pull-up then held it less well against x's kick
-* (1.2906 V across the new pull-down at ff_cold, powerdown bench). XMF2BS, about seven times
-* XMF2BN's width: at 2u it added 40 ps to p2 -> p1 at ss_cold (3.66 ns).
-XMF2BS fbn pok vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMF2BF fb2 pok vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
 * fb2b = NOT fb2 for the NAND: 1u/2u holds fb2b against the kick of x through XMXN1/XMXP2
 XMF2CN fb2b fb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMF2CP fb2b fb2 vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1

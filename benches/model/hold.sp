@@ -11,15 +11,6 @@ CIRCUIT
 * Newton, gmin and source stepping fail (ss_cold)
 optran 1 1 1 400n 1m 0
 op
-* no voutp: the fallback found no operating point; again with its sources ramped over 20 us, which
-* then also serves the analyses below (as benches/loop.sp)
-set op_vout = "x$&v(voutp)"
-strcmp op_none "$op_vout" "x"
-if $op_none = 0
-  echo "# the first fallback found no operating point; again with a 20 us source ramp"
-  optran 1 1 1 400n 1m 20u
-  op
-end
 echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vocm $&v(vocm)"
 let vout_cm_v = (v(voutp) + v(voutn))/2
 let vocm_v = v(vocm)
