@@ -33,7 +33,7 @@ plates, vocm = VDD/2 for the output).
 | vinp, vinn | in | 0.55 V common mode, 1.0 Vppd differential full scale (0.30 to 0.80 V a side) | driven through the source's 500 ohm a side; each p1d fall draws about 0.1 pC a side (see Interface timing) |
 | voutp, voutn | out | common mode vocm = VDD/2 (0.6 V at 1.2 V); held differential = sampled input | load: the next stage's 1 pF a side; valid in hold, see Interface timing |
 | clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). Do not drive the pin high while VDD is below its range: a clock at 1.32 V with VDD = 0 puts 1.3212 V across the receiver's pass device (ff_cold; see Limits). A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
-| vdd | supply | 1.08 to 1.32 V; may be switched off and on with the inputs applied and a clock on the same supply (see Interface timing, power events) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
+| vdd | supply | 1.08 to 1.32 V (a fast power-down with the inputs applied is not covered: see Limits) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
 | vss | ground | 0 V | substrate ties to vss throughout the drawn core |
 
 ## Operating range
@@ -79,17 +79,9 @@ mid-points.
   within 0.01 mV from 1.1, 1.3, 0.5, 1.5 and 2.7 us (`make wake`, docs/wake.md; the channel
   benches start their records there plus a margin). Allow 2.2 us of running clock after the
   supply is up before the first sample is used.
-- Power events: the supply may be switched off with the inputs and the clock present. Below a
-  trip that follows the logic's own limit (VDD of 0.94 V at ss_cold, 0.80 V at tt and ss_hot,
-  0.75 V at ff_cold, 0.60 V at ff_hot: the detector stage alone, DC; in the channel at ff_cold it
-  fell at 0.64 to 0.70 V in a 0.5 us fall) the clock generator holds every phase low, so every
-  switch is off and no device voltage exceeds the budget while the supply falls, stays off and
-  returns (stress bench: 0.5 us and 1 us falls, 5 us off; rows device_voltage_budget,
-  device_voltage_budget_clocked); the first held sample 2.2 us after the supply is back is
-  within 0.5 mV of the settled value (rows power_cycle, power_cycle_clocked). While the supply
-  is below the trip the channel does not sample (on the way up it starts sampling at about 1.01
-  V at ss_cold on a 1 us ramp). The benches' clock comes from logic on the same supply: it falls
-  and rises with VDD. A clock that stays high while VDD is off is not covered (see Limits).
+- Power events: a supply switched off with the inputs applied is not covered: a fall to 0 in
+  0.5 us with the clock running leaves the input switch on with its bootstrap capacitor charged,
+  1.3947 V on its gate devices at ff_cold (see Limits).
 - Idle: the clock may stop in either phase for any time. Stopped low, the channel tracks and
   the CMFB's keeper holds the output common mode at vocm. Stopped high, the channel holds for
   the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
@@ -234,10 +226,10 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
   at ff_cold with a 1.32 V clock, 1.3577 V with the clock staying at 1.32 V while the supply
   falls, over the 1.32 V limit (docs/failures.md F37). A receiver that is safe there broke the
   operating point of the loop decks and was taken out (F41); open.
-- The supply-collapse detector trips at VDD = 0.94 V at ss_cold (DC, the stage alone), 0.14 V
-  under the lowest operating supply; its margin under mismatch is shown only by the offset
-  bench's 40 seeds at ss_cold (each seed samples, so none tripped), not by a run of its own.
-  A power-down with the clock stopped was not simulated.
+- A power-down with the clock running and the inputs applied leaves the input switch on with its
+  bootstrap capacitor charged: with the supply at 0 its gate devices hold 1.3947 V at ff_cold in a
+  0.5 us fall (docs/failures.md F27, F38). A supply-collapse detector that fixed it was taken out
+  again (F39, F42); no bench in CI powers the supply down.
 - Simulation: with a 10 ns largest time step ngspice stops ("timestep too small") at the idle
   detector's flip at ff_cold and ff_hot, and with ngspice's default options (trap, reltol 1e-3,
   abstol 1e-12) at ordinary clock edges; the cause is a Newton iterate turning NaN, not found

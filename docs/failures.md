@@ -284,8 +284,9 @@ switch off or discharges Cb but leakage, which at -40 C takes far longer than th
 mended: the specification's device-voltage row holds over the operating range, and a power-down
 is outside it; the stress bench powers up twice (clk held high, and the clock running), without
 a power-down, and the datasheet lists a fast power-down with the inputs applied under the limits
-of the release. Mended since by the clock generator's supply-collapse detector (F39): the stress
-bench's power-down (F38) reads 1.3947 V at ff_cold on the circuit before it and 1.2884 V after.
+of the release. Tried since: a supply-collapse detector in the clock generator (F39), which
+took the event's stress to 1.2884 V at ff_cold (the stress bench's power-down, F38) but was taken
+out again (F42); open, in signoff/pending (power_down).
 
 **F28. The restart bench stopped at ss_cold when the idle detector fired.** With the clock made as
 vdd x min(1, sum of bursts and a held level), ngspice stopped ("timestep too small", node clk)
@@ -488,9 +489,10 @@ others. Cause: F27's state needs the input switch on, with its Cb charged, when 
 stops working; of the four start times only the one at clk's fall left it so (why that one alone
 was not traced further). Fix: the bench's fall starts at clk's fall (5.4 us): 1.3947 V at
 ff_cold on the unmended circuit (`signoff sim signoff/abish.toml stress --corner ff_cold`,
-2026-12-26), F27's figure.
+2026-12-26), F27's figure. The power cycle left the stress bench again with the detector (F42);
+benches/blocks/powerdown.sp (benches/powerdown.toml, outside CI) keeps the event.
 
-**F39. The supply-collapse detector, first cuts (mended; F27).** The fix for F27 (a helper's,
+**F39. The supply-collapse detector, first cuts (taken out, F42).** The fix tried for F27 (a helper's,
 cells/abish_clkgen.sp): a detector holds every phase low (p1 through fb2, p2 through v; p1d
 follows p1) while VDD is below a trip that follows the logic's own limit, so no bootstrap is on
 when the logic stops, XM3 lets Cb's top plate follow vddl down, and every switch gate stays at 0
@@ -580,4 +582,13 @@ ran through: 97.81 deg); and where the inner-loop deck still has no operating po
 once more with the detector's nodes in its nodeset, with which it converged by Newton alone in
 hold at ff_cold (111.5 deg). Set always, those nodesets lost track at ff_cold in the loop deck
 and hold at ss_hot in the inner-loop deck (the CI run of 870cfb7, stopped by hand), so they are
-the inner-loop deck's last resort only.
+the inner-loop deck's last resort only. Then the restart bench stopped at tt at 0.706 us, inside
+the supply ramp ("timestep too small", node clk; the same CI run of 870cfb7), where the
+detector releases the phases. With three decks running into F40's runaway at the detector and
+no time left in this release for a fourth CI run, the detector was taken out: the clock
+generator, the bootstrap cell's header and the stress benches are as released before (the stress
+bench without the power cycle, whose 0.5 us fall reads 1.3947 V at ff_cold without the detector),
+the loop decks as F36 first mended them (the settled fallback alone, which ran through at every
+corner on that circuit). V3 stays open (signoff/pending, power_down); next: a detector whose
+release is not an abrupt flip inside the supply ramp, and its decks run at every corner before
+it goes in.

@@ -62,9 +62,9 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | R3 (serious) | the noise row's corner is not the noise's worst corner | the OTA's output load 3 pF a side (was 1.5) and Rz 1 kohm; the model's split showed the cause to be the MIM corner (bcs at ff), not the wider loop (docs/failures.md F29) | project row noise_fast (<= 200 uVrms at ff_hot, model bench, signoff run); `make model-all` at all five corners (docs/model.md) | met: see docs/results.md and docs/model.md |
 | R4 (serious) | the clock pin drew 33 uA and tied its threshold to VDD | cells/abish_rx.sp: RC, an NMOS pass device gated by vddl, a Schmitt inverter and a keeper on vddl; no static current, no device over vddl; VIH/VIL in its header (docs/failures.md F31 to F34) | `timing_swing` bench (clk swinging 1.08 V at VDD 1.32 V, ff_hot; 1.32 V at VDD 1.08 V, ss_cold): project rows swing_function_* (<= 5 mV) and swing_sampling_sensitivity_* (<= 8 ps/mV), pin current printed (signoff run); VIH/VIL from benches/blocks/rx.sp at each corner (helper's run, 2026-12-26) | met: see README's table and docs/results.md |
 | R5 (serious) | the CM loop and the OTA's inner loops were shown stable in hold only | benches/loop.sp and benches/inner_loops.py run with clk held low as well (trk = 1), with each phase's own DC paths (docs/failures.md F30) | project rows cm_stability_track, stage1_cm_stability_track, replica_stability_track (>= 45 deg, every corner, signoff run) | met: see README's table and docs/results.md |
-| V1 (serious) | no room in CI for the modes: 185 of the 200 CPU-minutes spent, most decks simulating 2 to 4 us of start-up before their record | every channel bench's record starts at the channel's wake-up plus a margin: sine, track, step, timing and timing_swing 1.4 us earlier (first reading at hold 12 or 13, within 0.01 mV of the settled value at ss_hot, the slowest corner to wake), the offset bench reads holds 5 and 6 (was 9 to 12), the clock generator's block bench 4 us (was 6); the stress bench at a 2 ns largest step (was 0.5 ns; same figure at ff_cold) | benches/wake.sp, `make wake` (docs/wake.md: every hold after the ramp, five corners); each changed bench at its worst corner before and after (signoff sim, 2026-12-26; figures in docs/results.md, "Run time"); the minutes per bench before and after in the README (CI run) | see README's table and docs/results.md: run time |
+| V1 (serious) | no room in CI for the modes: 185 of the 200 CPU-minutes spent, most decks simulating 2 to 4 us of start-up before their record | every channel bench's record starts at the channel's wake-up plus a margin: sine, track, step, timing and timing_swing 1.4 us earlier (first reading at hold 12 or 13, within 0.01 mV of the settled value at ss_hot, the slowest corner to wake), the offset bench reads holds 5 and 6 (was 9 to 12), the clock generator's block bench 4 us (was 6) | benches/wake.sp, `make wake` (docs/wake.md: every hold after the ramp, five corners); each changed bench at its worst corner before and after (signoff sim, 2026-12-26; docs/results.md, "Run time"); the minutes per bench before and after in the README (CI run) | see README: run time |
 | V2 (serious) | the loop deck's hold state at ss_cold came from an unsettled transient fallback (outputs 0.438 V); the model stopped there | a settled fallback (`optran 1 1 1 400n 1m 0`) in the loop, inner-loop and model decks, each printing its output CM (op_out_cm_v) beside the transient hold's (the sine bench's hold_cm_v) (docs/failures.md F36) | loop and inner_loops at all five corners, both phases (signoff run); the model bench at all five corners (`signoff sim`, 2026-12-26, a helper's runs; docs/failures.md F36) | ss_cold handled, pending row loop_op_ss_cold closed; at ff_hot the converged hold point sits 39 mV above the transient hold (signoff/pending, loop_op_ff_hot) |
-| V3 (serious) | a power-down with the inputs applied left 1.41 V on the input switch's gate devices (F27) | a supply-collapse detector in the clock generator holds every phase low below a trip that follows the logic's limit, so no bootstrap is on when the logic stops (docs/failures.md F27, F39); the bootstrap cell is unchanged | the stress bench's power cycle (benches/stress_drive.sp: VDD to 0 in 0.5 us, clock falling with it, and in 1 us, clock staying at 1.32 V; 5 us off; power-up again; its fall from clk's fall, F38): rows device_voltage_budget and device_voltage_budget_clocked (1.30 V) and power_cycle, power_cycle_clocked (first sample 2.2 us after the supply is back, 0.5 mV) at every corner (signoff run); benches/blocks/powerdown.sp for start times and fall times (a helper's runs, F39) | see README's table and docs/results.md |
+| V3 (serious) | a power-down with the inputs applied left 1.41 V on the input switch's gate devices (F27) | tried: a supply-collapse detector in the clock generator holding every phase low below a trip that follows the logic's limit (1.2884 V at ff_cold, docs/failures.md F39); taken out, since with it the loop decks' operating point and the restart bench at tt ran into ngspice's runaway iterate (F42) | the event: a first form of the stress bench's power cycle (VDD to 0 in 0.5 and 1 us with the clock running, 5 us off; its fall from clk's fall, F38): 1.3947 V at ff_cold without the detector; benches/blocks/powerdown.sp (outside CI) | open (signoff/pending, power_down) |
 | V4 (serious) | a clock before the supply put 1.3212 V across the clock receiver's pass device | tried: the pass device's gate on a node held at vddl by 500 kohm (then 100 kohm) and lifted from the pin by a PMOS diode while the supply is down: safe (1.2893 V at ff_cold), but the loop decks' operating point was lost with it, so it was taken out (docs/failures.md F37, F41) | a first form of the stress bench's clkup = 0 run (clock 0..1.32 V for 2 us before the supply): 1.3212 V on XMPS at ff_cold; the helpers' private decks (signoff sim, 2026-12-26) | open (signoff/pending, clock_before_supply); the stress bench's clock falls and rises with the supply |
 | V5 (serious) | the held common mode drifts at ff_hot over a long hold | none in this release: it goes with the second sample rate, whose longest hold (1.6 us) it limits | none yet | open (signoff/pending, second_rate) |
 | V6 (serious) | ngspice stops ("timestep too small") at the clock pin's edges and the idle detector's flip with a 10 ns largest step | none found in the circuit: the stop is a Newton iterate turning NaN (the rppd model's internal voltages running away), which ngspice retries from at every smaller step; F37's first receiver let every 10 ns case of the first 4 us through, and the idle detector's flip at ff still stopped (docs/failures.md F40, with each attempt) | the restart bench at tmx = 10 ns (helpers' signoff sim runs, 2026-12-26): with this release's receiver it stopped at ss_cold at 1.5 us; with F37's first receiver it ran through at tt, ss_cold, ss_hot, fs 1.32 V 125 C and with a behavioural clock at ff_hot and ff_cold, and stopped at ff_cold and ff_hot | open (signoff/pending, sim_step); the datasheet states the step and options with which every run went through |
