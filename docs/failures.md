@@ -527,8 +527,8 @@ ff_hot (27.12 us), both at the idle detector's flip; with the clock from a behav
 (vdd x a unit pulse) it ran through at ff_hot (0.0572 mV) and ff_cold (0.0006 mV). With ngspice's default options (trap, reltol 1e-3,
 abstol 1e-12) it stopped at ordinary clock falls: ff_cold at 2.206 us and ff_hot at 1.805 us at
 10 ns, ff_hot also at 5 ns. A first form of the stress bench's clkup = 0 run (the clock before
-the supply) stopped the same way at a 2 ns step at ss_cold (2.94 us, during the supply ramp; the
-bench runs at 1 ns, benches/stress.sp). Cause, as far
+the supply) stopped the same way at a 2 ns step at ss_cold (2.94 us, during the supply ramp; at
+1 ns it ran through; the stress bench is back at its 0.5 ns with the power events out, F42). Cause, as far
 as it was traced: with `set ngdebug` every stop reads "non-convergence, node clk is nan": a Newton
 iterate runs away (the rppd model warns of internal voltages above its 9.9e9 V bound, on
 resistors across the OTA and bias), becomes NaN, and every smaller step retries from it; "clk"
@@ -541,8 +541,8 @@ R and C; a behavioural receiver; the idle Schmitt replaced by three inverters; t
 generator's MOS capacitors as MIM; a 50 kohm rppd inside the idle Schmitt; 1 Gohm to ground on
 every node of one block; solver options (itl4 100, trap, gmin 1e-10, vntol 1e-3, reltol 1e-3,
 abstol 1e-9 or 1e-12, pivrel, pivtol, rshunt 1e9, KLU). Some let one case through and moved the
-stop to another. No fix in the circuit; the project's benches run at 5 ns (restart) and 1 ns
-(every other channel bench) with its options (gear, reltol 1e-4, abstol 1e-13), where every run
+stop to another. No fix in the circuit; the project's benches run at 5 ns (restart), 1 ns (the
+other channel benches) and 0.5 ns (stress) with its options (gear, reltol 1e-4, abstol 1e-13), where every run
 went through; the datasheet states that step and those options for an integrator's run. Open
 in signoff/pending (sim_step).
 
