@@ -8,19 +8,14 @@ differential voltage, loaded by the next stage's 1 pF per side, valid on clk's f
 sampling switches are Abo-Gray bootstrapped NMOS switches with their protection devices, so that
 no gate-source, gate-drain or drain-source voltage exceeds 1.32 V at any corner.
 
-State: every row of the specification is met at the five named corners with the core drawn
-and extracted (layout/core.py; the other blocks on their schematics), and the Python error and
-noise model (abish/model.py) makes the noise rows; the datasheet is docs/datasheet.md. This
-release adds what a chip that idles between bursts needs: the clock may stop in either phase
-for any time and restart (a keeper in the CMFB holds the output common mode while the clock is
-stopped in track; the clock generator returns to track by itself after a clock stopped high),
-the clock pin has a receiver with no static current, the device voltage has its 1.30 V design
-margin as a row, every feedback loop is shown stable in track as well as hold, and the model's
-noise is within its limit at every corner where it runs. The rows are in the table below with
-the CI run that made them. signoff/pending lists the later work not built (the input mux, its
-sequencer logic, the second sample rate) and one open item: the loop deck's hold operating point
-at ss_cold is reached only by ngspice's transient fallback, on which the stability row's ss_cold
-figure rests and at which the model bench stops (docs/failures.md F36).
+State: every row of the specification is met at the five named corners with the core drawn and
+extracted (layout/core.py; the other blocks on their schematics), and the Python error and noise
+model (abish/model.py) makes the noise rows. The clock may stop in either phase for any time. This
+release starts every bench's record at the channel's wake-up (CI's spec runs 146 CPU-minutes against
+185) and finds the loop decks' hold state at every corner; the power events of the design
+review (a supply switched off with the inputs applied, a clock before the supply) are open. The
+datasheet is docs/datasheet.md; the results in detail, with every corner, are docs/results.md. Not built yet (signoff/pending): the input mux, its sequencer logic and the
+second sample rate; open: see "Open items" below.
 
 ## Block diagram
 
@@ -65,238 +60,122 @@ the keeper's bias (F24, F25); the clock generator's first port ck, the receiver'
 
 ## Results
 
-Every figure in this section comes from one run unless it names another: `.ci/run` on a clean
-clone of commit 10d0354 (2026-12-26, 1870 s wall, 8 cores), which ran `signoff run
-signoff/abish.toml` (verdict SIGNOFF PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS).
-Its reports are build/signoff/abish/ and build/signoff/abish_core/ (spec/table.md, values.csv);
-the table is typed from them by `python3 docs/results.py`. The commits after 10d0354 change the
-documents, comment lines in the headers of cells/abish_clkgen.sp and cells/abish_th.sp (the idle
-time), signoff/pending, the ripple configuration's time-out and the Makefile's outside-CI
-idle-long and idle-doc targets; `.ci/run` was not run again on them.
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 9d400f1
+(2026-12-26, 1507 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict
+SIGNOFF PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF
+PASS). Its reports are build/signoff/abish/ and build/signoff/abish_core/;
+the table is typed from their values.csv by `python3 docs/results.py --short` (docs/results.md
+has every corner's figure). The commits after 9d400f1 change documents only.
 
-Source: in the abish rows, the drawn core is simulated extracted (signoff's `netlists/` folder
-of the run holds abish_core's extracted netlist) and the other blocks on their schematics;
-signoff's values.csv calls such a row "schematic", since some of its cells are. The abish_core
-rows ("layout") are the extracted core alone, driven by the channel's other blocks. The rows
-below `sndr_model` are the project's own (signoff/abish.toml, signoff/abish_core.toml); the
-worst margin is the distance to the limit at the worst corner, positive when met. The rows
-noise, noise_fast, model_sfdr and sndr_model come from the model (benches/model.py; its
-parameters from block simulations with the core extracted, at the row's corner); model_sfdr
-compares it with the transistors' SFDR from the model bench's own sine run. The datasheet
-(docs/datasheet.md) gives the same run's figures with the pins, timing and the model's split
-against the budgets.
+Source: in the abish rows the drawn core is simulated extracted and the other blocks on their
+schematics (signoff's values.csv calls such a row "schematic", since some of its cells are); the
+abish_core rows ("layout") are the extracted core alone. noise, noise_fast, model_sfdr and
+sndr_model come from the model (benches/model.py). The rows below sndr_model are the project's
+own (signoff/abish.toml, signoff/abish_core.toml). The worst margin is the distance to the limit
+at the worst corner, positive when met.
 
-| row | limit | worst figure | unit | every corner | netlist | worst margin |
-|---|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.3127 at tt | mV | tt: 0.3127 | schematic | 4.687 |
-| function | <= 5 | 0.9463 at ss_hot | mV | tt: 0.3127, ss_cold: 0.2633, ss_hot: 0.9463, ff_cold: 0.2686, ff_hot: 0.8238 | schematic | 4.054 |
-| sfdr | >= 62 | 75.98 at ss_hot | dB | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | schematic | 13.98 |
-| settling | <= 0.5 | 0.0061 at ss_hot | mV | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.0061, ff_cold: 0.0028, ff_hot: 0.0023 | schematic | 0.4939 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.126, sigma 0.696: -1.962 to +2.213 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.787 |
-| startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic | 2.636 |
-| noise | <= 200 | 176.3 at ss_hot | uVrms | ss_hot: 176.3 | schematic | 23.66 |
-| supply_current | <= 1.2 | 0.7501 at tt | mA | tt: 0.7501 | schematic | 0.4499 |
-| device_voltage | <= 1.32 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0321 |
-| stability | >= 60 | 74.76 at ss_hot | deg | tt: 83.88, ss_cold: 84.91, ss_hot: 74.76, ff_cold: 82.31, ff_hot: 77.81 | schematic | 14.76 |
-| cm_stability | >= 45 | 106.3 at ff_cold | deg | tt: 107.8, ss_cold: 108.6, ss_hot: 113.8, ff_cold: 106.3, ff_hot: 118.2 | schematic | 61.3 |
-| model_sfdr | <= 3 | 0.818 at tt | dB | tt: 0.818 | schematic | 2.182 |
-| sfdr_stretch | >= 66 (stretch) | 75.98 at ss_hot | dB | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | schematic | 9.979 |
-| sndr_model | >= 58 (stretch) | 65.62 at ss_hot | dB | ss_hot: 65.62 | schematic | 7.625 |
-| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0121 |
-| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | tt clkup=0: 1.175, ss_cold clkup=0: 1.076, ss_hot clkup=0: 1.058, ff_cold clkup=0: 1.288, ff_hot clkup=0: 1.283 | schematic | 0.0121 |
-| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | tt trk=1: 97.16, ss_cold trk=1: 97.8, ss_hot trk=1: 99.95, ff_cold trk=1: 94.08, ff_hot trk=1: 97.79 | schematic | 49.08 |
-| stage1_cm_stability | >= 45 | 84.18 at ff_hot | deg | tt: 107.9, ss_cold: 110, ss_hot: 90.22, ff_cold: 111.5, ff_hot: 84.18 | schematic | 39.18 |
-| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.3, ss_hot: 93.78, ff_cold: 90.38, ff_hot: 91.1 | schematic | 45.38 |
-| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
-| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
-| startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 1.089, tt tramp=0.001: 1.089, ss_cold tramp=1e-06: 0.6001, ss_cold tramp=0.001: 0.6001, ss_hot tramp=1e-06: 0.6081, ss_hot tramp=0.001: 0.6081, ff_cold tramp=1e-06: 1.405, ff_cold tramp=0.001: 1.405, ff_hot tramp=1e-06: 3.359, ff_hot tramp=0.001: 3.359 | schematic | 6.641 |
-| vddl_static_drop | >= 30 | 46.71 at ss_hot | mV | tt: 51.98, ss_cold: 46.76, ss_hot: 46.71, ff_cold: 57.3, ff_hot: 57.78 | schematic | 16.71 |
-| output_valid | >= 1.5 | 3.632 at ff_cold | ns | tt: 4.706, ss_cold: 6.934, ss_hot: 6.363, ff_cold: 3.632, ff_hot: 3.789 | schematic | 2.132 |
-| sampling_sensitivity | <= 8 | 3.415 at ss_cold | ps/mV | tt: 0.8479, ss_cold: 3.415, ss_hot: 1.762, ff_cold: 0.383, ff_hot: 0.3237 | schematic | 4.585 |
-| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7322 | schematic | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2213 | schematic | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2725 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2725 | schematic | 7.728 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 3.469 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 3.469 | schematic | 4.531 |
-| p1d_after_p1 | >= 0.3 | 0.5321 at ff_hot | ns | tt: 0.7634, ss_cold: 1.242, ss_hot: 1.133, ff_cold: 0.5357, ff_hot: 0.5321 | schematic | 0.2321 |
-| p1d_after_p1_max | <= 1.5 | 1.304 at ss_cold | ns | tt: 0.7851, ss_cold: 1.304, ss_hot: 1.175, ff_cold: 0.5474, ff_hot: 0.5412 | schematic | 0.1962 |
-| gap_p1d_p2 | >= 1 | 1.358 at ff_cold | ns | tt: 1.999, ss_cold: 3.495, ss_hot: 3.046, ff_cold: 1.358, ff_hot: 1.385 | schematic | 0.3576 |
-| gap_p1d_p2_max | <= 4 | 3.688 at ss_cold | ns | tt: 2.054, ss_cold: 3.688, ss_hot: 3.165, ff_cold: 1.383, ff_hot: 1.405 | schematic | 0.3119 |
-| gap_p2_p1 | >= 1 | 1.366 at ff_cold | ns | tt: 1.992, ss_cold: 3.432, ss_hot: 3.052, ff_cold: 1.366, ff_hot: 1.422 | schematic | 0.366 |
-| gap_p2_p1_max | <= 4 | 3.62 at ss_cold | ns | tt: 2.049, ss_cold: 3.62, ss_hot: 3.172, ff_cold: 1.393, ff_hot: 1.444 | schematic | 0.38 |
-| gate_edge_fastest | >= 0.2 | 0.2494 at ff_cold | ns | tt: 0.3295, ss_cold: 0.4507, ss_hot: 0.4481, ff_cold: 0.2494, ff_hot: 0.2606 | schematic | 0.04944 |
-| gate_edge_slowest | <= 1 | 0.9069 at ss_cold | ns | tt: 0.6437, ss_cold: 0.9069, ss_hot: 0.8861, ff_cold: 0.4849, ff_hot: 0.5108 | schematic | 0.0931 |
-| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | ff_hot: 190.3 | schematic | 9.707 |
-| restart | <= 0.5 | 0.0595 at ff_hot | mV | tt: 0.0027, ss_cold: 0.0046, ff_hot: 0.0595 | schematic | 0.4405 |
-| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | tt: 1.175, ss_cold: 1.116, ff_hot: 1.283 | schematic | 0.0172 |
-| core_device_voltage | <= 1.32 | 1.283 at ff_hot | V | tt: 1.167, ss_cold: 1.07, ff_hot: 1.283 | layout | 0.0372 |
-| lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
-| wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
+| row | limit | worst figure | unit | netlist | worst margin |
+|---|---|---|---|---|---|
+| function_tt | <= 5 | 0.3127 at tt | mV | schematic | 4.687 |
+| function | <= 5 | 0.9507 at ss_hot | mV | schematic | 4.049 |
+| sfdr | >= 62 | 76.01 at ss_hot | dB | schematic | 14.01 |
+| settling | <= 0.5 | 0.006 at ss_hot | mV | schematic | 0.494 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.124, sigma 0.697: -1.966 to +2.213 | mV | schematic | 6.787 |
+| startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | schematic | 2.636 |
+| noise | <= 200 | 176.3 at ss_hot | uVrms | schematic | 23.66 |
+| supply_current | <= 1.2 | 0.7501 at tt | mA | schematic | 0.4499 |
+| device_voltage | <= 1.32 | 1.288 at ff_cold | V | schematic | 0.0321 |
+| stability | >= 60 | 74.76 at ss_hot | deg | schematic | 14.76 |
+| cm_stability | >= 45 | 106.3 at ff_cold | deg | schematic | 61.3 |
+| model_sfdr | <= 3 | 0.923 at tt | dB | schematic | 2.077 |
+| sfdr_stretch | >= 66 (stretch) | 76.01 at ss_hot | dB | schematic | 10.01 |
+| sndr_model | >= 58 (stretch) | 65.62 at ss_hot | dB | schematic | 7.616 |
+| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | schematic | 0.0121 |
+| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | schematic | 0.0121 |
+| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | schematic | 49.08 |
+| stage1_cm_stability | >= 45 | 84.18 at ff_hot | deg | schematic | 39.18 |
+| replica_stability | >= 45 | 90.38 at ff_cold | deg | schematic | 45.38 |
+| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | schematic | 66.01 |
+| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | schematic | 44.69 |
+| startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | schematic | 6.641 |
+| vddl_static_drop | >= 30 | 46.71 at ss_hot | mV | schematic | 16.71 |
+| output_valid | >= 1.5 | 3.634 at ff_cold | ns | schematic | 2.134 |
+| sampling_sensitivity | <= 8 | 3.384 at ss_cold | ps/mV | schematic | 4.616 |
+| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.244 at ff_hot vclk=1.08 | ps/mV | schematic | 7.756 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 3.473 at ss_cold vclk=1.32 | ps/mV | schematic | 4.527 |
+| p1d_after_p1 | >= 0.3 | 0.5321 at ff_hot | ns | schematic | 0.2321 |
+| p1d_after_p1_max | <= 1.5 | 1.304 at ss_cold | ns | schematic | 0.1964 |
+| gap_p1d_p2 | >= 1 | 1.358 at ff_cold | ns | schematic | 0.3577 |
+| gap_p1d_p2_max | <= 4 | 3.687 at ss_cold | ns | schematic | 0.313 |
+| gap_p2_p1 | >= 1 | 1.367 at ff_cold | ns | schematic | 0.3668 |
+| gap_p2_p1_max | <= 4 | 3.621 at ss_cold | ns | schematic | 0.3791 |
+| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | schematic | 0.05001 |
+| gate_edge_slowest | <= 1 | 0.9068 at ss_cold | ns | schematic | 0.09317 |
+| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | schematic | 9.707 |
+| restart | <= 0.5 | 0.0595 at ff_hot | mV | schematic | 0.4405 |
+| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | schematic | 0.0172 |
+| core_device_voltage | <= 1.32 | 1.283 at ff_hot | V | layout | 0.0372 |
+| lu_b_margin | >= 0 | 11.07 at ff_hot | um | layout | 11.07 |
+| wide_space_margin | >= 0 | 0.06 at ff_hot | um | layout | 0.06 |
 
-Netlists of build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota, abish_rx.
-Netlists of build/signoff/abish_core: extracted abish_core; schematic none.
+Netlists of /work/ci-clone/build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota, abish_rx.
+Netlists of /work/ci-clone/build/signoff/abish_core: extracted abish_core; schematic none.
 
-### Idle, restart and the pins
+Run time, CPU-minutes of spec runs by bench (.ci/run's own count: each run from its deck to its
+log's last line). Before: the review's CI run of d2cc957 (design review, "Review of the idle
+release", V1; startup, loop and inner_loops together 4.8 there); after: the run above.
 
-- The clock may stop in either phase for any time. Stopped low, the channel tracks: the CMFB's
-  keeper (cells/abish_cmfb.sp) holds the output common mode at vocm. Stopped high, the hold lasts
-  the idle time, 3.15 us at tt, 4.47 us at ss_cold, 2.43 us at ff_hot (`restart` bench: the
-  clock's last rise to p2's fall; tt, ss_cold, ff_hot), after which the clock generator's idle
-  detector (an rppd/MIM timer reset while the clock is low) returns the channel to track: a hold
-  never outlasts that time, and a next stage that may meet a stopped clock reads within it.
-- Restart (row `restart`, <= 0.5 mV): the clock stopped 20 us in track and 20 us in hold with
-  full-scale inputs that change during the stop; the first held sample after each restart against
-  the fifth: 0.0027 mV at tt, 0.0046 mV at ss_cold, 0.0595 mV at ff_hot (the worse of the two
-  stops; in track 0.0013, 0.0036 and 0.0595 mV, in hold 0.0027, 0.0046 and 0.0558 mV). The same
-  bench's largest device voltage (row restart_device_voltage, <= 1.30 V): 1.175 V at tt, 1.116 V
-  at ss_cold, 1.283 V at ff_hot.
-- Wake-up: after a clock restart the first sample is already within 0.5 mV (row restart). After
-  the supply ramp (1 us, the clock running from 0.3 us after it), every sample from the second
-  (t_1, 0.5 us after the ramp's end) at tt, the third (0.7 us) at ss_cold and the fourth (0.9 us)
-  at ff_hot is within 0.5 mV of the settled value (restart bench); at ss_hot, outside the bench's
-  corners, the ninth (1.9 us; `signoff sim signoff/abish.toml restart --corner ss_hot`,
-  2026-12-26, on the circuit before F35's change). A channel bench can start its record there; the
-  offset bench reads its holds from 2.2 us after the ramp (was 4.2 us; its 40 seeds are the
-  largest share of CI's time), the other benches keep 4.2 us.
-- Device voltage over power-up with clk held high and with the clock running, full-scale samples
-  alternating in sign, and a stop in each phase after the clock has run (`stress`,
-  benches/stress_drive.sp): 1.288 V at ff_cold (Vds of the clock generator's XMDAN at the clock's
-  fall after the stop in hold) and 1.283 V at ff_hot (an extracted device of the core), the same
-  within 0.5 mV after a power-up with the clock running (rows device_voltage 1.32 V and
-  device_voltage_budget, device_voltage_budget_clocked 1.30 V); the drawn core alone 1.283 V at
-  ff_hot (core_stress).
-- Clock pin (cells/abish_rx.sp): no static current. VIH 0.33 to 0.41 V and VIL 0.25 to 0.30 V over
-  the five corners (block bench benches/blocks/rx.sp, a slow ramp of the pin, run once while the
-  receiver was designed, 2026-12-26), so a clock from any logic swinging below 0.2 V and above
-  0.45 V is taken, at any VDD in range. In the `timing_swing` bench: with clk swinging 1.08 V at
-  VDD = 1.32 V (ff_hot) the held output is 0.73 mV from its input and the sampling instant moves
-  0.27 ps/mV; with clk swinging 1.32 V at VDD = 1.08 V (ss_cold) 0.22 mV and 3.47 ps/mV (rows
-  swing_function_* <= 5 mV, swing_sampling_sensitivity_* <= 8 ps/mV). The pin draws 0.10 to 0.18
-  uA on average (its edges' charge, partly returned at each fall), 133 to 151 uA at the edges'
-  peak, and 0.0003 nA (ss_cold) to 147 nA (ff_hot, leakage back into a pin 0.24 V below the
-  receiver's rail) held high, 0.07 to 10 nA held low; the former divider drew 33 uA held high at
-  1.32 V. The sampling instant now passes the receiver: clk's mid-rise to p1's mid-fall 0.74
-  (ff_cold) to 1.50 (ss_cold) ns, moving 0.32 (ff_hot) to 3.41 (ss_cold) ps per mV of VDD (row
-  sampling_sensitivity, <= 8; 0.12 to 0.86 with the former divider, docs/failures.md F34).
-- Loops in track (project rows `cm_stability_track`, `stage1_cm_stability_track`,
-  `replica_stability_track`, each >= 45 deg at every corner, the loop benches with clk held low):
-  in the table. In track no differential loop is closed (S3 holds x).
-- Noise at every corner: the model reads 176.3 uVrms at ss_hot (row noise) and 190.3 uVrms at
-  ff_hot (row noise_fast), 144.2 at tt (this run); at ff_cold and ss_cold see docs/model.md (`make
-  model-all`; the model bench stops at ss_cold, docs/failures.md F36).
+| bench | runs | CPU-minutes before | CPU-minutes after |
+|---|---|---|---|
+| offset | 40 | 52.5 | 26.9 |
+| sine | 5 | 37.8 | 35.1 |
+| model | 3 | 18.1 | 16.4 |
+| stress | 10 | 16.8 | 16.7 |
+| track | 5 | 13.4 | 12.1 |
+| step | 5 | 13.2 | 10.3 |
+| clkgen | 5 | 9.0 | 6.3 |
+| timing | 5 | 9.0 | 7.0 |
+| restart | 3 | 6.4 | 6.6 |
+| timing_swing | 2 | 4.0 | 3.0 |
+| startup | 10 | 4.8 with the two below | 0.7 |
+| loop | 10 |  | 2.6 |
+| inner_loops | 10 |  | 2.6 |
+| all spec runs of abish | 113 | 185 | 146.3 |
 
-Interface timing (the `timing` bench, whole channel with the extracted core, DC +FS input):
-- sampling instant: p1's mid-fall 0.74 ns (ff_cold) to 1.50 ns (ss_cold) after clk's mid-rise
-  (0.49 to 0.83 ns before the clock receiver); it moves by 0.32 to 3.41 ps per mV of VDD (row
-  sampling_sensitivity, at most 8 ps/mV);
-- output valid: the held differential output stays within 0.1 mV of its value at clk's mid-fall
-  until 3.63 ns (ff_cold) to 6.93 ns (ss_cold) after it (row output_valid, at least 1.5 ns);
-  then S4's turn-off, with p2 falling 3.37 to 6.40 ns after clk's mid-fall, moves it (the
-  receiver's delay on clk's fall, 1.25 to 2 ns, widened the window). The next stage samples on
-  clk's falling edge. The bench reads the +FS level; the turn-off's disturbance is largest at
-  full scale;
-- the phase budgets (rows p1d_after_p1 to gate_edge_slowest) are met at every corner; from
-  their figures and clk's 100 ns halves, track (p1 high) lasts about 96 ns and hold (p2 high)
-  about 99 ns at tt;
-- input kickback: at each p1d fall the input switch draws 0.099 to 0.113 pC from the + source
-  and 0.081 to 0.088 pC from the - source (0.80 / 0.30 V behind 500 ohm), and the input node
-  dips by 42 mV (ss_cold) to 101 mV (ff_cold) for about 0.5 ns. Before XM9 was narrowed
-  (docs/failures.md F18) these were 0.54 to 0.73 pC and 233 to 460 mV.
+## Pins
 
-Worst device voltage: 1.2879 V at ff_cold (Vds of the clock generator's XMDAN, `stress`, at the
-clock's fall after the stop in hold), 12 mV under the 1.30 V design budget (rows device_voltage,
-device_voltage_budget, device_voltage_budget_clocked) and 32 mV under the 1.32 V limit; 1.2828
-V at ff_hot (Vgd/Vgs of an extracted device of the core); the core alone reads 1.283 V at
-ff_hot (`core_stress`). The release's 1.3148 V on the CMFB's refresh switches after a stopped
-clock (docs/failures.md F24) is gone: the keeper holds the output common mode while the clock
-is stopped. The channel's planted fault (the OTA's summing nodes swapped,
-tests/faults/swapped_summing_nodes.patch) fails function_tt: caught (check faults: pass). The
-model's planted fault (the OTA's Miller capacitors cut from 42.4 to 30 um square, 2.7 to 1.35
-pF, tests/faults/ota_cc_cut.patch; the OTA stays schematic, so the model bench characterises the
-patched netlist) fails the noise row at ss_hot: caught (check faults: pass). The core's planted
-layout fault (a Via4 left out under each Cb, tests/faults/layout_missing_cb_via.patch, drawn by
-`make layout` in the fault's copy) fails LVS: caught (check faults: pass).
+| pin | level | notes |
+|---|---|---|
+| vinp, vinn | 0.30 to 0.80 V a side (1.0 Vppd differential around 0.55 V), through the source's 500 ohm | each p1d fall draws about 0.1 pC a side |
+| voutp, voutn | common mode VDD/2; held differential = sampled input | 1 pF a side (the next stage); valid from the end of the hold until the output-valid time after clk's fall |
+| clk | 0 to at most 1.32 V at any VDD in range; VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V | low = track, high = hold; 5 MHz; no static current; a clock held high for the idle time (2.4 to 4.5 us) returns the channel to track; not to be driven high while VDD is off (open item V4) |
+| vdd | 1.08 to 1.32 V | one supply; a fast power-down with the inputs applied is not covered (open item V3) |
+| vss | 0 V | |
 
-Drawn core: DRC 0 errors, LVS match, extraction (signoff's drc, lvs, pex checks in the same run);
-area 19682 um2 (signoff's figure; the script's bounding box is 147.8 x 134.1 um); layout/rules.py
-on the GDS: every N+ area within 8.93 um of a substrate tie (LU.b margin 11.07 um against 20 um),
-the closest line beside a wide line 0.06 um over its rule.
+Levels, timing and the power events in full: docs/datasheet.md ("Pins", "Interface timing").
 
-![abish_core as drawn by layout/core.py](docs/layout.png)
+## Open items
 
-The core: one bootstrap cell drawn once and placed four times (input switches outside, S4
-switches inside, the N pair mirrored about the centre line), each under its own 30 x 30 um Cb
-with a P+ guard ring; the 2 x 4 Cs units common-centroid (ABBA / BAAB) in a ring of dummy units,
-x on TopMetal2 and plate a on Metal3/Metal4 beneath; S3 beside the array centre with S5 below
-it; substrate ties along every row. Extracted, x carries 57.2 fF (xp) and 56.8 fF (xn) to
-ground and 17 fF between them (summed from the extracted netlist, once, while drawing).
-
-Outside CI, recorded (failures too):
-- the clock stopped for 1 ms in track and in hold, at ff_hot and at fs, 1.32 V, 125 C (`make
-  idle-long`, docs/idle.md): the first sample after each restart within 0.119 mV (ff_hot) and
-  0.145 mV (fs) of the settled value, the largest device voltage 1.2828 and 1.2855 V, the idle
-  time 2.43 and 2.37 us (before the OTA's tail mirror was widened, the hold stop at fs had run the
-  outputs to the rail: 1.321 V, docs/failures.md F35);
-- the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md, last section; `signoff sim
-  benches/crossings.toml stress`): 1.2853, 1.2832 and 1.2855 V at most, under the 1.30 V budget
-  (1.3095 V at fs before the OTA's tail mirror was widened, docs/failures.md F35);
-- the model at every corner: `make model-all` (docs/model.md): noise 144.2 (tt), 176.3 (ss_hot),
-  136.8 (ff_cold), 190.3 uVrms (ff_hot), model SFDR within 0.8 dB of the CI run's transistors at
-  tt and 0.1 to 0.7 dB at ss_hot, ff_cold and ff_hot, SNDR 65.3 to 68.2 dB; the bench stops at
-  ss_cold (docs/failures.md F36), where a helper's run on the OTA of F29, before the keeper, read
-  118.3 uVrms;
-- supply ripple: `make ripple`, 10 mV of 1 MHz ripple on VDD: SFDR 78.3 dB at ss_cold and 87.0 dB
-  at tt (91.5 and 98.1 dB without ripple in the CI run; 70.3 and 81.6 dB on the release's circuit)
-  (docs/ripple.md); the row's 62 dB is met;
-- the restart bench at ss_hot (outside its corners, before F35's change, 2026-12-26): first
-  samples after the stops 0.001 and 0.0018 mV off, wake-up 1.9 us after the supply ramp, idle time
-  not printed then;
-- earlier records not re-run on this release's circuit, each named with the commit it ran on: the
-  crossings of the block benches and of the channel's track, step, stress, timing and loop benches
-  (`make crossings` on 9e471d1, docs/crossings.md); settling over 8 mismatch seeds at ss_cold
-  (0.0024 to 0.0039 mV, 2026-12-25); the transistors' SFDR at reltol 1e-5 (100.00 dB at tt,
-  docs/failures.md F23); extracted against schematic run time (sine 1.23, offset 1.18).
-
-Budgets of the plan that are missed (no limit row; the rows they feed are met):
-- noise split at ss_hot (the model bench of the CI run): hold phase 157.6 uV against 135, total
-  176.3 uV against 160 (row 200); at ff_hot 167.6 and 190.3 uV (row noise_fast 200); at tt 124.4
-  and 144.2 uV, within both (docs/failures.md F21, F29);
-- OTA gain over the swing: 50.7 dB at the swing ends at ss_hot and 65.9 dB at tt in the hold
-  loop (model bench) against 68 dB; its distortion term, -77.8 dBc at ss_hot, meets its -76 dBc;
-- bias line sensitivity 12.3 %/V at ss_hot and 11.4 %/V at ff_hot against 10 %/V (startup
-  bench of the CI run, printed beside its row);
-- OTA slew about 43 V/us differential at tt and ss_hot in the model bench's hold deck (30 V/us at
-  ss_cold in a helper's run on the OTA of F29) against 40 V/us a side; the settling row reads
-  0.0061 mV at worst;
-- CMFB switch Ron near 0.55 V at ss_cold far above 20 kohm (docs/failures.md F2): the CMFB
-  converges more slowly, the settling row is met;
-- sampling sensitivity 3.41 ps/mV at ss_cold against the receiver's own aim of 3 (row 8), and
-  the restart bench's run time, 2.8 to 3.1 min a corner with four runs sharing the machine, against its 2 min budget (its 20 us stops
-  at a 5 ns step, docs/failures.md F28).
-
-Switches (block bench benches/blocks/switch_ron.sp, on vddl as the clock generator makes it,
-not an ideal VDD - 40 mV): at the crossings (docs/crossings.md) the bootstrapped switch reads
-25.6 to 58.5 ohm over 0.3 to 0.8 V (spread 2.9 to 11.5 ohm), S4 at most 61.3 ohm, S3 79.7 to
-233 ohm, S5 at most 1.64 kohm, and the sampling time constant 1.22 to 1.58 ns; at ss_hot, the
-Ron budget's corner, the bootstrapped switch reads at most 61.6 ohm (`signoff sim`, 2026-12-25).
-
-Run time (the same CI run, 8 cores): 1870 s wall in all (the 30 min aim is missed by 70 s);
-abish's spec check 1596 s (113 runs, 188.2 CPU-minutes) and its planted faults 233 s;
-abish_core's whole run beside it (check spec 360 s, 6 runs, 8.9 CPU-minutes; DRC, LVS and
-extraction 21 to 23 s each): 197 CPU-minutes of runs in all, under the 200 of the plan. The
-longest runs: the model bench at tt 629 s (with its own sine run), the sine runs 424 to 504 s
-with eight runs sharing the machine (the sine bench's time-out is 12 min: in the CI run of
-e79aea6 three sine runs were cut at 8 min and the clock generator's block bench, then 17.5 us at
-a 40 ps step, took 323 s a corner; it is back to 6 us), the model at ss_hot and ff_hot 247 and
-221 s, the track runs 172 to 193 s. The offset bench reads its four holds from 2.2 us after the
-supply ramp (was 4.2 us), a third shorter a seed.
-
-signoff's notes on that run, beside the verdict: the two stretch rows met (sfdr_stretch 75.979
-dB at ss_hot, sndr_model 65.625 dB), the rows' reasons (which corner the specification sets or
-the project chose), the cells simulated from their schematics, the project's own commands
-(model, inner_loops, rules), and that the loop bench's operating point converged only by
-ngspice's transient fallback (at ss_cold, hold: docs/failures.md F36, in signoff/pending); for
-the core: wire resistance extracted only where asked, density and antenna rules not run,
-core_stress's kit devices that are in no layout, mismatch not simulated.
+signoff/pending lists each, with its reason; CI prints it.
+- Not built (the specification's later work): the input mux with its zero channel, the
+  sequencer logic abish_seq with its bench and flow, the second sample rate.
+- power_down (design review V3): a supply falling to 0 in 0.5 us with the inputs applied and the
+  clock running leaves 1.3947 V on the input switch's gate devices at ff_cold. A supply-collapse
+  detector in the clock generator fixed it (1.2884 V) but made the loop decks and the restart
+  bench stop in ngspice, and was taken out (docs/failures.md F27, F38, F39, F42).
+- clock_before_supply (V4): a clock at 1.32 V while VDD is 0 puts 1.3212 V across the clock
+  receiver's pass device at ff_cold; a receiver safe there broke the loop decks' operating point
+  and was taken out (F37, F41).
+- sim_step (V6): with a 10 ns largest step, or with ngspice's default options, ngspice can stop
+  ("timestep too small": a Newton iterate turning NaN); no cause was found in the circuit (F40).
+  Every run here used `.options method=gear reltol=1e-4 abstol=1e-13` and 1 ns (5 ns for long
+  clock stops).
+- loop_op_ff_hot (V2): at ff_hot the loop decks' converged hold point sits 39 mV above the
+  channel's transient hold (F36).
+- With later work, no pending row: the held common mode's drift over a long hold (V5) and the
+  SFDR margin (V7). Budgets of the plan that are missed: docs/results.md.
 
 ## Commands
 
@@ -314,36 +193,25 @@ bench prints its SFDR and supply current, then its 64 held samples.
 passes the tests: the pytest cases of the product code and the layout rules, the drawn core
 (`make layout`), then `signoff run` on both configurations in signoff/ side by side (abish, the
 channel; abish_core, the drawn core), then the list of what is not met or not built yet
-(signoff/pending). `.ci/run` calls it and prints the wall time and the run times.
+(signoff/pending). `.ci/run` calls it and prints the wall time and the run times by bench.
 
 The project needs `signoff`, the sign-off command installed on the machine: it runs the benches
 at every corner, the drawn core's DRC, LVS and extraction, and the planted faults, and holds each
 figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
-ranges, docs/crossings.md), `make ripple` (the sine record with 10 mV of 1 MHz ripple on VDD,
-docs/ripple.md), `make idle-long` (the restart bench with 1 ms stops at ff_hot and at fs, 1.32
-V, 125 C, docs/idle.md), `make model-all` (the model bench at all five corners, docs/model.md),
-`make datasheet` (the datasheet's plots and figures, docs/datasheet/, from the folders of the
-last `make signoff` or `make test`), `make layout-png` (docs/layout.png).
+Outside CI (each writes its page under docs/): `make wake` (every hold after the supply ramp,
+docs/wake.md), `make model-all` (the model at all five corners, docs/model.md), `make idle-long`
+(1 ms clock stops, docs/idle.md), `make crossings` (docs/crossings.md), `make ripple`
+(docs/ripple.md), `make datasheet` (docs/datasheet/), `make layout-png` (docs/layout.png).
 
-## Layout of the repository
+## Repository
 
-- cells/: one hand-written SPICE subcircuit a block; sizes carry their reasons beside them.
-- layout/: core.py draws abish_core (klayout.db and the kit's PCells), rules.py measures LU.b
-  and the wide-metal spacing on it, png.py renders docs/layout.png.
-- benches/: the channel's ngspice decks (track, sine, step, offset, startup, stress, loop,
-  timing, timing_swing, restart, core_stress, ripple), benches/fixture.sp (supply ramp, source
-  impedance, clock resistor, next-stage loads), benches/stress_drive.sp (the stress benches'
-  supply, clock and input events), benches/inner_loops.py (the OTA's inner loops);
-  benches/blocks/: the block benches; benches/crossings.toml and ripple.toml: configurations
-  outside CI; benches/model.py, the model bench (a command bench), with its block simulations
-  in benches/model_blocks.py and their decks in benches/model/.
-- abish/: product code called by the benches' post scripts (FFT, settling, offset, device
-  stress, clock-phase timing, waveform readers) and the error and noise model (model.py); tests/: their pytest cases, inputs in
-  tests/cases/ (written by tests/cases/make_cases.py), the planted faults in tests/faults/.
-- signoff/: abish.limits.toml and abish_core.limits.toml (equal copies of the locked limits),
-  abish.toml and abish_core.toml (benches, cells, faults, the project's own rows), pending.
-- docs/: failures.md (each design failure met, its cause and fix), review.md (the review
-  table), crossings.md, ripple.md, results.py (types the results table), layout.png.
+cells/ (one hand-written SPICE subcircuit a block), layout/ (core.py draws abish_core with
+klayout.db and the kit's PCells; rules.py measures LU.b and the wide-metal spacing), benches/
+(the channel's ngspice decks, benches/fixture.sp and stress_drive.sp, the model bench and its
+block decks, block benches in benches/blocks/, configurations outside CI), abish/ (product code:
+FFT, settling, offset, device stress, clock-phase timing, waveform readers, the error and noise
+model), tests/ (pytest cases, inputs in tests/cases/, planted faults in tests/faults/), signoff/
+(the locked limits' copies, the configurations, pending), docs/ (datasheet.md, results.md,
+failures.md, review.md and the pages made outside CI).

@@ -1,0 +1,304 @@
+# ABISH: results in detail
+
+The CI run that the README names: `.ci/run` on a clean clone of commit 9d400f1 (2026-12-26,
+1507 s wall, 8 cores); signoff verdicts SIGNOFF PASS (abish) and SIGNOFF
+PASS (abish_core). Every row at every corner, typed by `python3
+docs/results.py` from that run's values.csv:
+
+| row | limit | worst figure | unit | every corner | netlist | worst margin |
+|---|---|---|---|---|---|---|
+| function_tt | <= 5 | 0.3127 at tt | mV | tt: 0.3127 | schematic | 4.687 |
+| function | <= 5 | 0.9507 at ss_hot | mV | tt: 0.3127, ss_cold: 0.2633, ss_hot: 0.9507, ff_cold: 0.2692, ff_hot: 0.8238 | schematic | 4.049 |
+| sfdr | >= 62 | 76.01 at ss_hot | dB | tt: 98.04, ss_cold: 91.44, ss_hot: 76.01, ff_cold: 104.6, ff_hot: 83.3 | schematic | 14.01 |
+| settling | <= 0.5 | 0.006 at ss_hot | mV | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.006, ff_cold: 0.0026, ff_hot: 0.0023 | schematic | 0.494 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.124, sigma 0.697: -1.966 to +2.213 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.787 |
+| startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic | 2.636 |
+| noise | <= 200 | 176.3 at ss_hot | uVrms | ss_hot: 176.3 | schematic | 23.66 |
+| supply_current | <= 1.2 | 0.7501 at tt | mA | tt: 0.7501 | schematic | 0.4499 |
+| device_voltage | <= 1.32 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0321 |
+| stability | >= 60 | 74.76 at ss_hot | deg | tt: 83.88, ss_cold: 86.86, ss_hot: 74.76, ff_cold: 82.31, ff_hot: 77.81 | schematic | 14.76 |
+| cm_stability | >= 45 | 106.3 at ff_cold | deg | tt: 107.8, ss_cold: 108.7, ss_hot: 113.8, ff_cold: 106.3, ff_hot: 118.2 | schematic | 61.3 |
+| model_sfdr | <= 3 | 0.923 at tt | dB | tt: 0.923 | schematic | 2.077 |
+| sfdr_stretch | >= 66 (stretch) | 76.01 at ss_hot | dB | tt: 98.04, ss_cold: 91.44, ss_hot: 76.01, ff_cold: 104.6, ff_hot: 83.3 | schematic | 10.01 |
+| sndr_model | >= 58 (stretch) | 65.62 at ss_hot | dB | ss_hot: 65.62 | schematic | 7.616 |
+| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0121 |
+| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | tt clkup=0: 1.175, ss_cold clkup=0: 1.076, ss_hot clkup=0: 1.058, ff_cold clkup=0: 1.288, ff_hot clkup=0: 1.283 | schematic | 0.0121 |
+| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | tt trk=1: 97.16, ss_cold trk=1: 97.8, ss_hot trk=1: 99.95, ff_cold trk=1: 94.08, ff_hot trk=1: 97.79 | schematic | 49.08 |
+| stage1_cm_stability | >= 45 | 84.18 at ff_hot | deg | tt: 107.9, ss_cold: 105.6, ss_hot: 90.22, ff_cold: 111.5, ff_hot: 84.18 | schematic | 39.18 |
+| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.31, ss_hot: 93.78, ff_cold: 90.38, ff_hot: 91.1 | schematic | 45.38 |
+| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
+| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
+| startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 1.089, tt tramp=0.001: 1.089, ss_cold tramp=1e-06: 0.6001, ss_cold tramp=0.001: 0.6001, ss_hot tramp=1e-06: 0.6081, ss_hot tramp=0.001: 0.6081, ff_cold tramp=1e-06: 1.405, ff_cold tramp=0.001: 1.405, ff_hot tramp=1e-06: 3.359, ff_hot tramp=0.001: 3.359 | schematic | 6.641 |
+| vddl_static_drop | >= 30 | 46.71 at ss_hot | mV | tt: 51.98, ss_cold: 46.76, ss_hot: 46.71, ff_cold: 57.3, ff_hot: 57.78 | schematic | 16.71 |
+| output_valid | >= 1.5 | 3.634 at ff_cold | ns | tt: 4.707, ss_cold: 6.934, ss_hot: 6.365, ff_cold: 3.634, ff_hot: 3.789 | schematic | 2.134 |
+| sampling_sensitivity | <= 8 | 3.384 at ss_cold | ps/mV | tt: 0.8497, ss_cold: 3.384, ss_hot: 1.821, ff_cold: 0.3633, ff_hot: 0.318 | schematic | 4.616 |
+| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7322 | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2213 | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.244 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.244 | schematic | 7.756 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 3.473 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 3.473 | schematic | 4.527 |
+| p1d_after_p1 | >= 0.3 | 0.5321 at ff_hot | ns | tt: 0.7634, ss_cold: 1.242, ss_hot: 1.133, ff_cold: 0.5357, ff_hot: 0.5321 | schematic | 0.2321 |
+| p1d_after_p1_max | <= 1.5 | 1.304 at ss_cold | ns | tt: 0.7853, ss_cold: 1.304, ss_hot: 1.175, ff_cold: 0.5473, ff_hot: 0.5412 | schematic | 0.1964 |
+| gap_p1d_p2 | >= 1 | 1.358 at ff_cold | ns | tt: 1.999, ss_cold: 3.495, ss_hot: 3.046, ff_cold: 1.358, ff_hot: 1.385 | schematic | 0.3577 |
+| gap_p1d_p2_max | <= 4 | 3.687 at ss_cold | ns | tt: 2.054, ss_cold: 3.687, ss_hot: 3.164, ff_cold: 1.383, ff_hot: 1.405 | schematic | 0.313 |
+| gap_p2_p1 | >= 1 | 1.367 at ff_cold | ns | tt: 1.992, ss_cold: 3.429, ss_hot: 3.051, ff_cold: 1.367, ff_hot: 1.422 | schematic | 0.3668 |
+| gap_p2_p1_max | <= 4 | 3.621 at ss_cold | ns | tt: 2.049, ss_cold: 3.621, ss_hot: 3.172, ff_cold: 1.393, ff_hot: 1.444 | schematic | 0.3791 |
+| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | tt: 0.3294, ss_cold: 0.4503, ss_hot: 0.4526, ff_cold: 0.25, ff_hot: 0.2606 | schematic | 0.05001 |
+| gate_edge_slowest | <= 1 | 0.9068 at ss_cold | ns | tt: 0.6438, ss_cold: 0.9068, ss_hot: 0.8861, ff_cold: 0.485, ff_hot: 0.5108 | schematic | 0.09317 |
+| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | ff_hot: 190.3 | schematic | 9.707 |
+| restart | <= 0.5 | 0.0595 at ff_hot | mV | tt: 0.0027, ss_cold: 0.0046, ff_hot: 0.0595 | schematic | 0.4405 |
+| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | tt: 1.175, ss_cold: 1.116, ff_hot: 1.283 | schematic | 0.0172 |
+| core_device_voltage | <= 1.32 | 1.283 at ff_hot | V | tt: 1.167, ss_cold: 1.07, ff_hot: 1.283 | layout | 0.0372 |
+| lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
+| wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
+
+Netlists of /work/ci-clone/build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota, abish_rx.
+Netlists of /work/ci-clone/build/signoff/abish_core: extracted abish_core; schematic none.
+
+## Run time
+
+| bench | runs | CPU-minutes before | CPU-minutes after |
+|---|---|---|---|
+| offset | 40 | 52.5 | 26.9 |
+| sine | 5 | 37.8 | 35.1 |
+| model | 3 | 18.1 | 16.4 |
+| stress | 10 | 16.8 | 16.7 |
+| track | 5 | 13.4 | 12.1 |
+| step | 5 | 13.2 | 10.3 |
+| clkgen | 5 | 9.0 | 6.3 |
+| timing | 5 | 9.0 | 7.0 |
+| restart | 3 | 6.4 | 6.6 |
+| timing_swing | 2 | 4.0 | 3.0 |
+| startup | 10 | 4.8 with the two below | 0.7 |
+| loop | 10 |  | 2.6 |
+| inner_loops | 10 |  | 2.6 |
+| all spec runs of abish | 113 | 185 | 146.3 |
+
+signoff's check times and the longest runs of that run, as .ci/run printed them:
+
+```
+  check lock: pass, 0 s
+  check logic: n/a, 0 s
+  check liberty: n/a, 0 s
+  check arcs: n/a, 0 s
+  check reference: n/a, 0 s
+  check spec: pass, 1262 s
+  check rebuilt: n/a, 0 s
+  check goals: n/a, 0 s
+  check faults: pass, 209 s
+  run spec/model/tt/command.log: 577 s
+  run spec/sine/ss_cold/run.sp: 460 s
+  run spec/sine/tt/run.sp: 437 s
+  run spec/sine/ss_hot/run.sp: 422 s
+  run spec/sine/ff_cold/run.sp: 408 s
+  run spec/sine/ff_hot/run.sp: 379 s
+  run spec/model/ss_hot/command.log: 215 s
+  run spec/model/ff_hot/command.log: 193 s
+  run spec/track/ff_cold/run.sp: 158 s
+  run spec/track/ss_cold/run.sp: 157 s
+  run spec/track/tt/run.sp: 150 s
+  run spec/restart/ss_cold/run.sp: 141 s
+  check lock: pass, 0 s
+  check drc: pass, 18 s
+  check lvs: pass, 14 s
+  check pex: pass, 14 s
+  check lef: n/a, 0 s
+  check spec: pass, 390 s
+  check rebuilt: n/a, 0 s
+  check goals: n/a, 0 s
+  check faults: pass, 3 s
+  run spec/core_stress/tt/run.sp: 229 s
+  run spec/core_stress/ss_cold/run.sp: 118 s
+  run spec/core_stress/ff_hot/run.sp: 108 s
+  run spec/rules/ss_cold/command.log: 101 s
+  run spec/rules/tt/command.log: 23 s
+  run spec/rules/ff_hot/command.log: 20 s
+```
+
+## What this release changed, and the runs that show it
+
+- Records start at the channel's wake-up plus a margin (design review V1). `make wake`
+  (docs/wake.md, benches/wake.sp: every hold after the supply ramp, -FS held from t = 0, the
+  circuit of this release) puts the first hold within 0.01 mV of the settled value 1.1 us (tt),
+  1.3 us (ss_cold), 2.7 us (ss_hot), 0.5 us (ff_cold) and 1.5 us (ff_hot) after the ramp's end.
+  sine, track, step, timing and timing_swing therefore start 1.4 us earlier (first reading at
+  hold 12 or 13), the offset bench reads holds 5 and 6 (was 9 to 12), the clock generator's block
+  bench runs 4 us (was 6). Each changed bench at its worst corner, before against after
+  (`signoff sim signoff/abish.toml BENCH --corner C`, schematic with the core extracted,
+  2026-12-26, on the circuit of this release): track at ss_hot 0.9463 against 0.9507 mV (the
+  first level's reading moved 0.0044 mV; bar 0.01 mV); sine at ss_hot 75.979 against 76.011 dB
+  (bar 0.1 dB); step at ss_hot 0.0061 against 0.0060 mV; timing at ss_cold sampling sensitivity
+  3.415 against 3.384 ps/mV, output valid 6.934 against 6.934 ns, p1 -> p1d 1.304 against 1.304
+  ns; timing at ff_cold gate edge 0.2494 against 0.2500 ns; timing_swing at ss_cold (vclk 1.32 V)
+  0.2213 against 0.2213 mV and 3.469 against 3.473 ps/mV; clkgen at ss_hot 46.71 against 46.71
+  mV; offset at ss_cold, three seeds read from one run of the old deck: holds 5 and 6 against
+  holds 9 to 12 -1.0211 / -1.0185, +0.0755 / +0.0786, -0.5061 / -0.5048 mV (bar 0.02 mV a seed).
+  A larger step was tried and not kept: track at ss_hot took 169, 160 and 159 s at 1, 2 and 5 ns
+  (the step is set by the edges, not the bound).
+- The loop decks reach the hold state at every corner (V2): the settled transient fallback
+  (docs/failures.md F36); the pending row loop_op_ss_cold is closed; each deck prints its output
+  CM (op_out_cm_v) and the sine bench the transient hold's (hold_cm_v): see the CI run's logs.
+  A helper ran the model bench at all five corners on this circuit with the fallback (signoff
+  sim, 2026-12-26; F36's table): noise 144.2 (tt), 118.8 (ss_cold), 176.3 (ss_hot), 136.8
+  (ff_cold), 190.3 uVrms (ff_hot). docs/model.md is still `make model-all` of the release before
+  (it stops at ss_cold); it was not re-run on this release's final circuit.
+- Power events (V3, V4) and the simulation step (V6): open; the attempts and why they were taken
+  out are docs/failures.md F37 to F42.
+
+## From the release before
+
+The paragraphs below come from the README of the release before and name its CI run (commit
+10d0354) unless they name another; this release changed the record starts, the loop decks'
+operating point and no cell (docs/failures.md F36 to F42), so they were not re-run.
+
+### Idle, restart and the pins
+
+- The clock may stop in either phase for any time. Stopped low, the channel tracks: the CMFB's
+  keeper (cells/abish_cmfb.sp) holds the output common mode at vocm. Stopped high, the hold lasts
+  the idle time, 3.15 us at tt, 4.47 us at ss_cold, 2.43 us at ff_hot (`restart` bench: the
+  clock's last rise to p2's fall; tt, ss_cold, ff_hot), after which the clock generator's idle
+  detector (an rppd/MIM timer reset while the clock is low) returns the channel to track: a hold
+  never outlasts that time, and a next stage that may meet a stopped clock reads within it.
+- Restart (row `restart`, <= 0.5 mV): the clock stopped 20 us in track and 20 us in hold with
+  full-scale inputs that change during the stop; the first held sample after each restart against
+  the fifth: 0.0027 mV at tt, 0.0046 mV at ss_cold, 0.0595 mV at ff_hot (the worse of the two
+  stops; in track 0.0013, 0.0036 and 0.0595 mV, in hold 0.0027, 0.0046 and 0.0558 mV). The same
+  bench's largest device voltage (row restart_device_voltage, <= 1.30 V): 1.175 V at tt, 1.116 V
+  at ss_cold, 1.283 V at ff_hot.
+- Device voltage over power-up with clk held high and with the clock running, full-scale samples
+  alternating in sign, and a stop in each phase after the clock has run (`stress`,
+  benches/stress_drive.sp): 1.288 V at ff_cold (Vds of the clock generator's XMDAN at the clock's
+  fall after the stop in hold) and 1.283 V at ff_hot (an extracted device of the core), the same
+  within 0.5 mV after a power-up with the clock running (rows device_voltage 1.32 V and
+  device_voltage_budget, device_voltage_budget_clocked 1.30 V); the drawn core alone 1.283 V at
+  ff_hot (core_stress).
+- Clock pin (cells/abish_rx.sp): no static current. VIH 0.33 to 0.41 V and VIL 0.25 to 0.30 V over
+  the five corners (block bench benches/blocks/rx.sp, a slow ramp of the pin, run once while the
+  receiver was designed, 2026-12-26), so a clock from any logic swinging below 0.2 V and above
+  0.45 V is taken, at any VDD in range. In the `timing_swing` bench: with clk swinging 1.08 V at
+  VDD = 1.32 V (ff_hot) the held output is 0.73 mV from its input and the sampling instant moves
+  0.27 ps/mV; with clk swinging 1.32 V at VDD = 1.08 V (ss_cold) 0.22 mV and 3.47 ps/mV (rows
+  swing_function_* <= 5 mV, swing_sampling_sensitivity_* <= 8 ps/mV). The pin draws 0.10 to 0.18
+  uA on average (its edges' charge, partly returned at each fall), 133 to 151 uA at the edges'
+  peak, and 0.0003 nA (ss_cold) to 147 nA (ff_hot, leakage back into a pin 0.24 V below the
+  receiver's rail) held high, 0.07 to 10 nA held low; the former divider drew 33 uA held high at
+  1.32 V. The sampling instant now passes the receiver: clk's mid-rise to p1's mid-fall 0.74
+  (ff_cold) to 1.50 (ss_cold) ns, moving 0.32 (ff_hot) to 3.41 (ss_cold) ps per mV of VDD (row
+  sampling_sensitivity, <= 8; 0.12 to 0.86 with the former divider, docs/failures.md F34).
+- Loops in track (project rows `cm_stability_track`, `stage1_cm_stability_track`,
+  `replica_stability_track`, each >= 45 deg at every corner, the loop benches with clk held low):
+  in the table. In track no differential loop is closed (S3 holds x).
+- Noise at every corner: the model reads 176.3 uVrms at ss_hot (row noise) and 190.3 uVrms at
+  ff_hot (row noise_fast), 144.2 at tt (this run); at ff_cold and ss_cold see docs/model.md (`make
+  model-all`; the model bench stops at ss_cold, docs/failures.md F36).
+
+
+Interface timing (the `timing` bench, whole channel with the extracted core, DC +FS input):
+- sampling instant: p1's mid-fall 0.74 ns (ff_cold) to 1.50 ns (ss_cold) after clk's mid-rise
+  (0.49 to 0.83 ns before the clock receiver); it moves by 0.32 to 3.41 ps per mV of VDD (row
+  sampling_sensitivity, at most 8 ps/mV);
+- output valid: the held differential output stays within 0.1 mV of its value at clk's mid-fall
+  until 3.63 ns (ff_cold) to 6.93 ns (ss_cold) after it (row output_valid, at least 1.5 ns);
+  then S4's turn-off, with p2 falling 3.37 to 6.40 ns after clk's mid-fall, moves it (the
+  receiver's delay on clk's fall, 1.25 to 2 ns, widened the window). The next stage samples on
+  clk's falling edge. The bench reads the +FS level; the turn-off's disturbance is largest at
+  full scale;
+- the phase budgets (rows p1d_after_p1 to gate_edge_slowest) are met at every corner; from
+  their figures and clk's 100 ns halves, track (p1 high) lasts about 96 ns and hold (p2 high)
+  about 99 ns at tt;
+- input kickback: at each p1d fall the input switch draws 0.099 to 0.113 pC from the + source
+  and 0.081 to 0.088 pC from the - source (0.80 / 0.30 V behind 500 ohm), and the input node
+  dips by 42 mV (ss_cold) to 101 mV (ff_cold) for about 0.5 ns. Before XM9 was narrowed
+  (docs/failures.md F18) these were 0.54 to 0.73 pC and 233 to 460 mV.
+
+
+Worst device voltage: 1.2879 V at ff_cold (Vds of the clock generator's XMDAN, `stress`, at the
+clock's fall after the stop in hold), 12 mV under the 1.30 V design budget (rows device_voltage,
+device_voltage_budget, device_voltage_budget_clocked) and 32 mV under the 1.32 V limit; 1.2828
+V at ff_hot (Vgd/Vgs of an extracted device of the core); the core alone reads 1.283 V at
+ff_hot (`core_stress`). The release's 1.3148 V on the CMFB's refresh switches after a stopped
+clock (docs/failures.md F24) is gone: the keeper holds the output common mode while the clock
+is stopped. The channel's planted fault (the OTA's summing nodes swapped,
+tests/faults/swapped_summing_nodes.patch) fails function_tt: caught (check faults: pass). The
+model's planted fault (the OTA's Miller capacitors cut from 42.4 to 30 um square, 2.7 to 1.35
+pF, tests/faults/ota_cc_cut.patch; the OTA stays schematic, so the model bench characterises the
+patched netlist) fails the noise row at ss_hot: caught (check faults: pass). The core's planted
+layout fault (a Via4 left out under each Cb, tests/faults/layout_missing_cb_via.patch, drawn by
+`make layout` in the fault's copy) fails LVS: caught (check faults: pass).
+
+
+Drawn core: DRC 0 errors, LVS match, extraction (signoff's drc, lvs, pex checks in the same run);
+area 19682 um2 (signoff's figure; the script's bounding box is 147.8 x 134.1 um); layout/rules.py
+on the GDS: every N+ area within 8.93 um of a substrate tie (LU.b margin 11.07 um against 20 um),
+the closest line beside a wide line 0.06 um over its rule.
+
+![abish_core as drawn by layout/core.py](docs/layout.png)
+
+The core: one bootstrap cell drawn once and placed four times (input switches outside, S4
+switches inside, the N pair mirrored about the centre line), each under its own 30 x 30 um Cb
+with a P+ guard ring; the 2 x 4 Cs units common-centroid (ABBA / BAAB) in a ring of dummy units,
+x on TopMetal2 and plate a on Metal3/Metal4 beneath; S3 beside the array centre with S5 below
+it; substrate ties along every row. Extracted, x carries 57.2 fF (xp) and 56.8 fF (xn) to
+ground and 17 fF between them (summed from the extracted netlist, once, while drawing).
+
+
+Outside CI, recorded (failures too):
+- the clock stopped for 1 ms in track and in hold, at ff_hot and at fs, 1.32 V, 125 C (`make
+  idle-long`, docs/idle.md): the first sample after each restart within 0.119 mV (ff_hot) and
+  0.145 mV (fs) of the settled value, the largest device voltage 1.2828 and 1.2855 V, the idle
+  time 2.43 and 2.37 us (before the OTA's tail mirror was widened, the hold stop at fs had run the
+  outputs to the rail: 1.321 V, docs/failures.md F35);
+- the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md, last section; `signoff sim
+  benches/crossings.toml stress`): 1.2853, 1.2832 and 1.2855 V at most, under the 1.30 V budget
+  (1.3095 V at fs before the OTA's tail mirror was widened, docs/failures.md F35);
+- the model at every corner: `make model-all` (docs/model.md): noise 144.2 (tt), 176.3 (ss_hot),
+  136.8 (ff_cold), 190.3 uVrms (ff_hot), model SFDR within 0.8 dB of the CI run's transistors at
+  tt and 0.1 to 0.7 dB at ss_hot, ff_cold and ff_hot, SNDR 65.3 to 68.2 dB; the bench stops at
+  ss_cold (docs/failures.md F36), where a helper's run on the OTA of F29, before the keeper, read
+  118.3 uVrms;
+- supply ripple: `make ripple`, 10 mV of 1 MHz ripple on VDD: SFDR 78.3 dB at ss_cold and 87.0 dB
+  at tt (91.5 and 98.1 dB without ripple in the CI run; 70.3 and 81.6 dB on the release's circuit)
+  (docs/ripple.md); the row's 62 dB is met;
+- the restart bench at ss_hot (outside its corners, before F35's change, 2026-12-26): first
+  samples after the stops 0.001 and 0.0018 mV off, wake-up 1.9 us after the supply ramp, idle time
+  not printed then;
+- earlier records not re-run on this release's circuit, each named with the commit it ran on: the
+  crossings of the block benches and of the channel's track, step, stress, timing and loop benches
+  (`make crossings` on 9e471d1, docs/crossings.md); settling over 8 mismatch seeds at ss_cold
+  (0.0024 to 0.0039 mV, 2026-12-25); the transistors' SFDR at reltol 1e-5 (100.00 dB at tt,
+  docs/failures.md F23); extracted against schematic run time (sine 1.23, offset 1.18).
+
+
+Budgets of the plan that are missed (no limit row; the rows they feed are met):
+- noise split at ss_hot (the model bench of the CI run): hold phase 157.6 uV against 135, total
+  176.3 uV against 160 (row 200); at ff_hot 167.6 and 190.3 uV (row noise_fast 200); at tt 124.4
+  and 144.2 uV, within both (docs/failures.md F21, F29);
+- OTA gain over the swing: 50.7 dB at the swing ends at ss_hot and 65.9 dB at tt in the hold
+  loop (model bench) against 68 dB; its distortion term, -77.8 dBc at ss_hot, meets its -76 dBc;
+- bias line sensitivity 12.3 %/V at ss_hot and 11.4 %/V at ff_hot against 10 %/V (startup
+  bench of the CI run, printed beside its row);
+- OTA slew about 43 V/us differential at tt and ss_hot in the model bench's hold deck (30 V/us at
+  ss_cold in a helper's run on the OTA of F29) against 40 V/us a side; the settling row reads
+  0.0061 mV at worst;
+- CMFB switch Ron near 0.55 V at ss_cold far above 20 kohm (docs/failures.md F2): the CMFB
+  converges more slowly, the settling row is met;
+- sampling sensitivity 3.41 ps/mV at ss_cold against the receiver's own aim of 3 (row 8), and
+  the restart bench's run time, 2.8 to 3.1 min a corner with four runs sharing the machine, against its 2 min budget (its 20 us stops
+  at a 5 ns step, docs/failures.md F28).
+
+
+Switches (block bench benches/blocks/switch_ron.sp, on vddl as the clock generator makes it,
+not an ideal VDD - 40 mV): at the crossings (docs/crossings.md) the bootstrapped switch reads
+25.6 to 58.5 ohm over 0.3 to 0.8 V (spread 2.9 to 11.5 ohm), S4 at most 61.3 ohm, S3 79.7 to
+233 ohm, S5 at most 1.64 kohm, and the sampling time constant 1.22 to 1.58 ns; at ss_hot, the
+Ron budget's corner, the bootstrapped switch reads at most 61.6 ohm (`signoff sim`, 2026-12-25).
+
+
+signoff's notes on that run, beside the verdict: the two stretch rows met (sfdr_stretch 75.979
+dB at ss_hot, sndr_model 65.625 dB), the rows' reasons (which corner the specification sets or
+the project chose), the cells simulated from their schematics, the project's own commands
+(model, inner_loops, rules), and that the loop bench's operating point converged only by
+ngspice's transient fallback (at ss_cold, hold: docs/failures.md F36, in signoff/pending); for
+the core: wire resistance extracted only where asked, density and antenna rules not run,
+core_stress's kit devices that are in no layout, mismatch not simulated.
+
+
