@@ -25,10 +25,11 @@ simulation or a measurement is missing.
 """
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import holdop  # noqa: E402
 OTHER_CELLS = ["abish_rx", "abish_clkgen", "abish_bias", "abish_core", "abish_bootstrap", "abish_cmfb"]
 
 # (loop, driven node, gate node, parameter, expected number of gates moved)
@@ -140,8 +141,7 @@ CONTROL = """.param s1 = 0 rp = 0
 .control
 set num_threads = 1
 alterparam main = 0
-* the settled transient fallback of benches/loop.sp (docs/failures.md F36): used only where
-* Newton, gmin and source stepping fail (hold at ss_cold)
+* set by benches/holdop.py for each of its steps
 optran 1 1 1 400n 1m 0
 op
 echo "# operating point: clk $&v(clk) p1 $&v(p1) p2 $&v(p2) voutp $&v(voutp) voutn $&v(voutn) cmfb $&v(cmfb) vbcm $&v(vbcm)"
@@ -216,24 +216,19 @@ def main(argv=None):
         track = track_phase(argv)
         print(f"# phase: {'track' if track else 'hold'}")
         rundir = env("SIGNOFF_DIR")
-        deck = os.path.join(rundir, "inner_loops.sp")
-        with open(deck, "w") as fh:
-            fh.write(build_deck(track))
-        run = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True)
+        # the operating point in up to three steps (benches/holdop.py); the deck and logs are
+        # inner_loops.sp, inner_loops_1.log and so on
+        text, step = holdop.run(build_deck(track), rundir, "inner_loops")
+        print(f"# operating point: step {step} (benches/holdop.py)")
         with open(os.path.join(rundir, "inner_loops.log"), "w") as fh:
-            fh.write(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise BenchError(f"ngspice exited {run.returncode} (see inner_loops.log)")
+            fh.write(text)
         figures = {}
-        for line in run.stdout.splitlines():
+        for line in text.splitlines():
             m = re.match(r"^(s1cm_pm_deg|rep_pm_deg|op_out_cm_v) = (\S+)$", line.strip())
             if m:
                 figures[m.group(1)] = float(m.group(2))
             elif line.startswith("# "):
                 print(line)
-        if "Transient op started" in run.stdout + run.stderr:
-            print("# the operating point came from ngspice's transient fallback, run 1 ms (settled: "
-                  "benches/loop.sp, docs/failures.md F36)")
         if "op_out_cm_v" in figures:
             print(f"op_out_cm_v = {figures['op_out_cm_v']:.5f}")
         for name in ("s1cm_pm_deg", "rep_pm_deg"):
@@ -246,7 +241,7 @@ def main(argv=None):
             if wrapped != pm:
                 print(f"# {name}: {pm:.2f} deg read from the continuous phase, {wrapped:.2f} deg as a margin")
             print(f"{name} = {wrapped:.2f}")
-    except (BenchError, OSError, ValueError) as e:
+    except (BenchError, holdop.HoldOpError, OSError, ValueError) as e:
         print(f"inner_loops: {e}", file=sys.stderr)
         return 1
     return 0

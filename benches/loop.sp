@@ -4,7 +4,8 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * input switches drive plate a, S5 shorts the outputs, the OTA's XMRS shorts stage 1 and the
 * CMFB's refresh caps sit beside its sense caps on cmfb). Loaded by the next stage's 1 pF per side.
 * In track no differential loop is closed (x is held by S3, the outputs are shorted): only the
-* CM loop is measured there. signoff sets trk by a row's `at`; the default is hold.
+* CM loop is measured there. signoff sets trk by a row's `at` (benches/holdop.py, which runs this
+* deck, sets this deck's trk line from it); the default is hold.
 * The loop is broken at each OTA output by Tian's
 * method: a series voltage source from the OTA output (ota_op) to the channel output (voutp) and a
 * shunt current source into ota_op, both driven differentially (DM) or in common (CM).
@@ -23,11 +24,17 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * x to plate a shifted by the charge Cs holds at the sampled input 0.55 V +- sd/2 (vcmi - 0.55 V
 * at sd = 0, as here); Cb of each S4 bootstrap to vddl; cmfb to the level the SC CMFB settles to
 * (vbcm + output CM - vocm). Without them the hold operating point has floating nodes. Their
-* values are set against leakage and corner: x 100 Mohm (corner with the 2.6 pF on x about
-* 600 Hz; about 60 pA of leakage on x moves it 6 mV), cmfb 10 Mohm (the output PMOS gates'
-* 1.5 pF: corner about 11 kHz, CM only, three decades below the CM loop's unity gain). At
-* 1 Gohm the output PMOS gates' tunnelling current (about 0.14 nA) held cmfb near vbcm and put
-* the output CM of the operating point at 0.46 V in place of vocm = 0.6 V (tt).
+* values are set against leakage and corner, each with one value for the operating point and
+* another (ac=) for the ac and noise runs: x 1 Mohm at DC (about 300 pA of leakage on x at ff_hot
+* moves it 0.3 mV; 100 Mohm left it 30 mV over its target, F36) and 100 Mohm in the ac runs
+* (corner with the 2.6 pF on x about 600 Hz, as released); Cb 10 Mohm at DC, 1 Gohm in the ac
+* runs; cmfb 10 Mohm (the output PMOS gates' 1.5 pF: corner about 11 kHz, CM only, three decades
+* below the CM loop's unity gain). At 1 Gohm the output PMOS gates' tunnelling current (about
+* 0.14 nA) held cmfb near vbcm and put the output CM of the operating point at 0.46 V in place of
+* vocm = 0.6 V (tt); at 1 Mohm the output CM at ff_hot fell from 0.7252 to 0.6607 V and the CM
+* margin there from 114.8 to 103.2 deg (signoff sim, 2026-12-26), so cmfb keeps 10 Mohm in both.
+* The smaller DC values also let the power-up of benches/holdop.py's second step settle x and Cb
+* within its 15 us (x: 1 Mohm x 2.6 pF, 2.6 us).
 * Track: S3 drives x and the input switches drive plate a; the input bootstraps are on, so their
 * Cb floats as S4's does in hold: each gets the same 1 Gohm path to vddl. A bootstrap that is off
 * has its Cb driven (XM3 holds the top plate at vddl, XM4 the bottom plate at ground), so its
@@ -83,19 +90,19 @@ Iip 0 ota_op DC 0 AC {main*(1 - sv)}
 Iin 0 ota_on DC 0 AC {main*(1 - sv)*cm}
 * DC paths; sd is the sampled differential input they stand for (0 here; benches/model.py sweeps it)
 Vsd sd 0 0
-Rdxp xp xpd r={trk > 0.5 ? 1e15 : 100Meg} noisy=0
+Rdxp xp xpd r={trk > 0.5 ? 1e15 : 1Meg} ac={trk > 0.5 ? 1e15 : 100Meg} noisy=0
 Bdxp xpd 0 V = v(xcore.ap) + v(vcmi) - 0.55 - v(sd)/2
-Rdxn xn xnd r={trk > 0.5 ? 1e15 : 100Meg} noisy=0
+Rdxn xn xnd r={trk > 0.5 ? 1e15 : 1Meg} ac={trk > 0.5 ? 1e15 : 100Meg} noisy=0
 Bdxn xnd 0 V = v(xcore.an) + v(vcmi) - 0.55 + v(sd)/2
 * Cb of S4's bootstraps (on in hold) and of the input switches' (on in track), each path opened
 * (1e15 ohm) in the phase where its bootstrap is off
-Rdbp xcore.xs4p.top dbp r={trk > 0.5 ? 1e15 : 1G} noisy=0
+Rdbp xcore.xs4p.top dbp r={trk > 0.5 ? 1e15 : 10Meg} ac={trk > 0.5 ? 1e15 : 1G} noisy=0
 Bdbp dbp 0 V = v(xcore.xs4p.bot) + v(vddl)
-Rdbn xcore.xs4n.top dbn r={trk > 0.5 ? 1e15 : 1G} noisy=0
+Rdbn xcore.xs4n.top dbn r={trk > 0.5 ? 1e15 : 10Meg} ac={trk > 0.5 ? 1e15 : 1G} noisy=0
 Bdbn dbn 0 V = v(xcore.xs4n.bot) + v(vddl)
-Rdip xcore.xsip.top dip r={trk > 0.5 ? 1G : 1e15} noisy=0
+Rdip xcore.xsip.top dip r={trk > 0.5 ? 10Meg : 1e15} ac={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdip dip 0 V = v(xcore.xsip.bot) + v(vddl)
-Rdin xcore.xsin.top din r={trk > 0.5 ? 1G : 1e15} noisy=0
+Rdin xcore.xsin.top din r={trk > 0.5 ? 10Meg : 1e15} ac={trk > 0.5 ? 1G : 1e15} noisy=0
 Bdin din 0 V = v(xcore.xsin.bot) + v(vddl)
 Rdcm cmfb dcm r={trk > 0.5 ? 1e15 : 10Meg} noisy=0
 Bdcm dcm 0 V = v(vbcm) + (v(voutp) + v(voutn))/2 - v(vocm)
@@ -112,29 +119,24 @@ Vtidle xclk.tidle 0 0
 .nodeset v(p1)={0.95*vdd*trk} v(p1d)={0.95*vdd*trk} v(p1b)={0.95*vdd*(1-trk)} v(p1db)={0.95*vdd*(1-trk)}
 .nodeset v(p2)={0.95*vdd*(1-trk)} v(p2b)={0.95*vdd*trk}
 .control
-* Operating point (docs/failures.md F30, F36). At ss_cold in hold Newton, gmin stepping and source
-* stepping all fail and ngspice falls back to a transient from the state source stepping left.
-* Its default 10 us ended unsettled (outputs at 0.438 V, x at 0.199 V: x's DC path is 100 Mohm x
-* 2.6 pF, 260 us). This fallback runs 1 ms in steps of at most 400 ns: about four of x's time
-* constants, after the output CM has settled (0.5365 V from 100 us on); on this deck at ss_cold
-* it ends with x 0.3 mV from the point Newton converges to when started from that state with
-* every node set (0.2588 against 0.2585 V; trial, 2026-12-26). ngspice keeps the setting through
-* each reset, so the four ac runs' operating points are the same. It runs only where the
-* operating point fails (hold at ss_cold; track and the other corners converge): the loop bench
-* at ss_cold took 1 min 43 s for both phases, against 1 min 0 s with the 10 us fallback
-* (2026-12-26, one run beside another). x_dc_mv (hold only) is x less its DC path's target: on a
-* settled point only leakage through the 100 Mohm (2.3 mV at ss_cold, 7.0 at tt). op_out_cm_v
-* is the output CM, beside the channel's transient hold (a private channel deck by a helper:
-* inputs at 0.55 V, read 98 ns into hold 24, signoff sim, 2026-12-26; the sine bench prints the
-* same, hold_cm_v, at every corner of each CI run):
-*   corner    transient hold: output CM, x    this deck's hold op: output CM, x, x_dc_mv
+* Operating point (docs/failures.md F30, F36, F43). signoff runs this deck through
+* benches/holdop.py, which sets the optran line below for each of its three steps: Newton from
+* ngspice's start; Newton from the end of a 15 us power-up of this circuit (every node set); the
+* settled transient fallback, 1 ms in steps of at most 400 ns (F36). It keeps the first that finds
+* the point without ngspice's transient fallback and prints which. ngspice keeps the setting
+* through each reset, so the four ac runs' operating points are the same. x_dc_mv (hold only) is x
+* less its DC path's target: leakage through the 1 Mohm. op_out_cm_v is the output CM, beside the
+* channel's transient hold (a private channel deck by a helper: inputs at 0.55 V, read 98 ns into
+* hold 24, signoff sim, 2026-12-26; the sine bench prints the same, hold_cm_v, at every corner of
+* each CI run) and this deck's hold operating point as released (x on 100 Mohm at DC):
+*   corner    transient hold: output CM, x    hold op as released: output CM, x, x_dc_mv
 *   tt        0.6117 V, 0.3568 V                0.5938 V, 0.3508 V, 7.0
 *   ss_cold   0.5430 V, 0.2625 V                0.5366 V, 0.2588 V, 2.3 (settled fallback)
 *   ss_hot    0.5408 V, 0.2607 V                0.5376 V, 0.2618 V, 4.2
 *   ff_cold   0.6741 V, 0.4445 V                0.6544 V, 0.4438 V, 9.4
 *   ff_hot    0.6859 V, 0.4555 V                0.7252 V, 0.5351 V, 29.9
-* (ff_hot: about 300 pA of leakage through x's 100 Mohm lifts x 30 mV over its target and the
-* output CM follows, 39 mV over the transient hold's; open, docs/failures.md F36)
+* (ff_hot: with x on 1 Mohm at DC the output CM is 0.7245 V: not x's leakage but cmfb's DC path
+* sets the 39 mV between the op and the transient hold there; open, docs/failures.md F36)
 optran 1 1 1 400n 1m 0
 op
 echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) vocm $&v(vocm) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vbcm $&v(vbcm)"

@@ -249,6 +249,8 @@ def main():
             fh.write(f"{k},{10 * math.log10(max(pk, 1e-300) / p[C4K]):.3f}\n")
     note(f"{N4K}-point model record with noise and mismatch (Ron sigma {sig_ron * 100:.2f} % a side, offset "
          f"sigma {sig * 1e3:.3f} mV, seeds {SEED}/{SEED + 1}): SNDR {sndr:.2f} dB, SFDR {sfdr4k:.2f} dB")
+    for deck, step in mb.OP_STEPS:
+        note(f"{deck}: operating point from step {step} (benches/holdop.py)")
     for deck in mb.OP_FALLBACKS:
         note(f"{deck}: its operating point converged only by ngspice's transient fallback, run 1 ms "
              f"(optran 1 1 1 400n 1m 0, settled: benches/loop.sp, docs/failures.md F36; ngspice said "

@@ -26,6 +26,7 @@ class BenchError(Exception):
 
 
 OP_FALLBACKS = []        # decks whose operating point came from ngspice's transient fallback
+OP_STEPS = []            # (deck, step of benches/holdop.py that found its operating point)
 
 
 def env(name):
@@ -45,6 +46,25 @@ def run_ngspice(deck_path, log_name):
         raise BenchError(f"ngspice exited {run.returncode} on {os.path.basename(deck_path)} (see {log_name})")
     judge_output(run.stdout + run.stderr, os.path.basename(deck_path), log_name)
     return run.stdout
+
+
+def run_held(deck_path, log_name):
+    """A deck of the channel held in a phase, its operating point found in up to three steps
+    (benches/holdop.py); the step that found it is kept in OP_STEPS."""
+    import holdop
+    rundir = os.path.dirname(deck_path)
+    name = os.path.splitext(os.path.basename(deck_path))[0]
+    with open(deck_path) as fh:
+        deck = fh.read()
+    try:
+        text, step = holdop.run(deck, rundir, name)
+    except holdop.HoldOpError as e:
+        raise BenchError(str(e))
+    with open(os.path.join(rundir, log_name), "w") as fh:
+        fh.write(text)
+    judge_output(text, os.path.basename(deck_path), log_name)
+    OP_STEPS.append((os.path.basename(deck_path), step))
+    return text
 
 
 def judge_output(text, deck, log_name):
@@ -347,7 +367,7 @@ def run_hold(rundir, netlist, step=0.25):
     deck = write(rundir, "hold.sp", deck_text("benches/model/hold.sp", {
         "SIGNOFF_HEADER": env("SIGNOFF_HEADER"), "SIGNOFF_NETLIST": env("SIGNOFF_NETLIST"),
         "CIRCUIT": flatten_core_refs("\n".join(circuit), net_names(subckt(netlist, "abish_core")))}))
-    stdout = run_ngspice(deck, "hold.log")
+    stdout = run_held(deck, "hold.log")
     res = figures(stdout, ["vout_cm_v", "vocm_v", "pm_deg", "f_u_hz", "beta_hold", "t_low_db"], "hold.sp")
     res["noise"] = noise_table(stdout)
     try:
@@ -482,7 +502,7 @@ def run_offset(rundir, netlist, temp_c):
         "SIGNOFF_HEADER": env("SIGNOFF_HEADER"), "SIGNOFF_NETLIST": env("SIGNOFF_NETLIST"),
         "PROBED": "\n".join(lines),
         "CIRCUIT": flatten_core_refs("\n".join(circuit), net_names(subckt(netlist, "abish_core")))}))
-    stdout = run_ngspice(deck, "hold_offset.log")
+    stdout = run_held(deck, "hold_offset.log")
     table = noise_table(stdout)
     kt = 1.380649e-23 * (temp_c + 273.15)
     band = 0.2

@@ -7,8 +7,7 @@ abish model, hold: the channel held in hold on transistors, for noise, gain over
 .include SIGNOFF_NETLIST
 CIRCUIT
 .control
-* the settled transient fallback of benches/loop.sp (docs/failures.md F36): used only where
-* Newton, gmin and source stepping fail (ss_cold)
+* set by benches/holdop.py for each of its steps (the operating point of the held channel)
 optran 1 1 1 400n 1m 0
 op
 echo "# operating point: voutp $&v(voutp) voutn $&v(voutn) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vocm $&v(vocm)"

@@ -13,8 +13,7 @@ abish model, offset sensitivities: each OTA device's gate shift to the held outp
 PROBED
 CIRCUIT
 .control
-* the settled transient fallback of benches/loop.sp (docs/failures.md F36): used only where
-* Newton, gmin and source stepping fail (ss_cold)
+* set by benches/holdop.py for each of its steps (the operating point of the held channel)
 optran 1 1 1 400n 1m 0
 noise v(voutp,voutn) vsd lin 5 0.9 1.1 1
 setplot noise2
