@@ -17,6 +17,12 @@
 * bench (benches/blocks/switch_stress.sp, ideal 50 ohm clock) reads up to 1.307 to 1.312 V,
 * XM4's Vgd as the bottom plate dips about 40 mV below ground when g is released, within the
 * 1.32 V limit but over this budget; in the channel the core's devices stay at 1.2915 V (ff_cold).
+* Power-down (design review V3, docs/failures.md F27): with no supply nothing in this cell turns
+* the switch off or discharges Cb, so a switch left on when the logic dies keeps g at vin + Vcb
+* against vddl = 0 (1.394 V at ff_cold, supply 1.32 -> 0 V in 0.5 us with the inputs at +FS,
+* benches/blocks/powerdown.sp). The cell relies on abish_clkgen's supply-collapse detector, which
+* holds every phase low while the supply falls through its trip: the switch is then turned off
+* while the logic still works and stays off.
 * Turn-off order (the reliability point): XM4 grounds the bottom plate at once, while the
 * gate pull-down (XM7/XM10) waits for pd = NOR(ck, delayed ck). The top plate thus falls from
 * vin + k*vddl to about k*vddl before g is released, and XM3 (top-plate charging PMOS, gate on g)

@@ -29,7 +29,13 @@
 * Ports: ck p1 p1b p1d p1db p2 p2b vddl vdd vss
 * Budget: about 0.05 mA dynamic together with the bootstraps; the vddl rail with its static load
 * draws 50 uA at 1.2 V. The idle detector adds no static current: its timer charges only while
-* ck is high (to vddl, then nothing flows) and is cut from vddl while ck is low.
+* ck is high (to vddl, then nothing flows) and is cut from vddl while ck is low. The
+* supply-collapse detector draws 2.8 to 4.4 uA from vdd (its 333 kohm), the only static current
+* it adds.
+* Supply collapse (design review V3): while VDD falls below the detector's trip (0.94 V ss_cold
+* to 0.65 V ff_hot, DC) the phases are held all off (p1, p1d, p2 low), so no bootstrap is on when
+* the logic dies; on a power-up from 0 the detector does nothing (its force is armed by vslow,
+* which lags the ramp), so the phases come up with the supply as before.
 * Loads sized for (whole channel with the extracted core at tt, charge through each driver over
 * an edge / vddl, wire loads included): p1 0.29 pF, p1b 0.22 pF, p1d 0.14 pF, p1db 0.03 pF,
 * p2 0.17 pF, p2b 0.07 pF.
@@ -38,10 +44,61 @@
 * --- local rail vddl
 * series rppd: 1 kOhm (3.85 sq), 4 um wide for the 40 uA average and the current pulses
 XRL vdd vddl vss rppd w=4u l=15.4u b=0
-* static load: 22.8 kOhm (88 sq); the ratio 22.8k/23.8k sets vddl to 0.958 x VDD at any corner
-XRLD vddl vss vss rppd w=0.5u l=43.9u b=0
+* static load: 22.8 kOhm (88 sq); the ratio 22.8k/23.8k sets vddl to 0.958 x VDD at any corner.
+* Split 1:3 (XRLDA over XRLDB): the tap ptap = 0.75 vddl feeds the supply-collapse detector below
+XRLDA vddl ptap vss rppd w=0.5u l=10.98u b=0
+XRLDB ptap vss vss rppd w=0.5u l=32.92u b=0
 * decoupling 10 pF (82 x 82 um): an 80 fF phase edge dips vddl by about 10 mV
 XCL vddl vss cap_cmim w=82u l=82u
+
+* --- supply-collapse detector (design review V3, docs/failures.md F27): while VDD collapses, both
+* phases are held off, so no bootstrap is on when the logic dies with the inputs applied (Cb's
+* charge would ride on the input: 1.394 V on the input bootstrap's gate devices at ff_cold).
+* Level: the NMOS stack XMPD1/XMPD2 (gate on ptap) against 333 kohm of rppd from vdd; its drain
+* sdet sits near ground while the supply is good and rises toward vdd as ptap falls below the
+* stack's threshold, so the trip follows the NMOS threshold as the logic's limit does. sdet drives
+* XMFK1 and XMFK2, which pull the non-overlap feedback's RC nodes f1r and f2r low: each feedback
+* then reports the other phase on (fb1 high blocks p2 in NOR B, fb2 high blocks p1 through fb2b
+* and x), so p1, p1d and p2 fall through the normal logic and stay low.
+* Falls only: XMFQ1/XMFQ2 in series with them take their gate from vslow, vddl through 500 kohm
+* into 2 pF (about 1.4 us as simulated). On a power-up from 0 vslow lags the 1 us ramp (0.22 to
+* 0.28 V at tt, 0.27 to 0.32 V at ss_cold, 0.10 to 0.15 V at ff_hot while sdet falls, restart
+* bench), so the force stays open and the phases come up with the supply as they did without the
+* detector: no release inside the ramp (the first form, which held
+* the phases off until the trip and then let them go, stopped ngspice there: F42, and so did a
+* one-stage form of this detector without XMFQ, restart bench at tt, 0.72 us). In operation vslow
+* sits at vddl (no current flows in its resistor); in a fall it lags the supply, so the force acts.
+* No regenerative loop, no inverter: sdet and vslow move with the supply (tens of ns, 1.4 us) and
+* drive only the two slow RC nodes. Every node has a DC path (vslow through its resistor, fk1/fk2
+* through XMFQ, sdet through XRPD and the stack).
+* Trip (DC, the stage alone with an ideal vddl = 0.957 VDD and vslow at 1.0 V,
+* benches/blocks/pok_trip.sp, `signoff sim benches/powerdown.toml pok_trip`, 2026-12-26): the
+* force starts (f1r 10 mV down) at VDD = 0.936 V (ss_cold), 0.808 (tt), 0.832 (ss_hot), 0.759
+* (ff_cold), 0.646 (ff_hot), and holds the phases off (f1r below vddl/2) from 0.856, 0.672,
+* 0.673, 0.609 V down (at ff_hot only partly in DC; leakage discharges Cb there). At VDD = 1.08 V,
+* ss_cold, sdet sits at 86 mV and f1r moves by 9 nV. Mismatch, 40 seeds at ss_cold (the row
+* pok_trip_start_mismatch of benches/powerdown.toml): the start at 0.943 V mean, sigma 25 mV,
+* 1.010 V at most, mean + 3 sigma 1.017 V; at 1.08 V sdet 0.143 V at most and f1r still within
+* 0.1 uV. Static current: 2.8 to 4.4 uA from vdd through XRPD (vslow's resistor carries none).
+* In operation (restart bench, clock running, vddl sagging to 0.927 V at the edges at ss_cold)
+* sdet peaks at 0.185 V (ss_cold), 0.052 V (tt), 0.048 V (ff_hot); fk1 never moves.
+* In the channel (benches/blocks/powerdown.sp, fall from clk's fall at 2.6 us, vslow 0.82 to
+* 1.14 V then) both feedbacks are held from VDD = 0.59 V (ff_cold), 0.80 (ss_cold), 0.64 (tt),
+* 0.63 (ss_hot), 0.44 (ff_hot) in a 0.5 us fall, 0.65, 0.84, 0.69, 0.72 V in a 1 us fall; the
+* last phase pulse ends at VDD = 0.56 V at the lowest (ff_cold, 0.5 us).
+XMPD1 sdet ptap sdm vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPD2 sdm ptap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 333 kohm: 1282 squares of 0.5 um (1 Mohm and 500 kohm lagged the fall by tens of ns, F39);
+* from vdd, not vddl (through vddl's 1 kohm it lowered vddl and slowed clk -> p1, F39)
+XRPD vdd sdet vss rppd w=0.5u l=641u b=0
+* XCPT, 2 pF on ptap (4.1 kohm source: 8 ns): vddl's sag at the clock edges reaches the tap at
+* about half (restart bench, ss_cold: vddl 0.927 to 1.035 V, ptap 0.726 to 0.772 V)
+XCPT ptap vss cap_cmim w=36.5u l=36.5u
+* vslow: 500 kohm (1923 squares of 0.5 um) from vddl into 2 pF. From vddl, not vdd: XMFQ's gate at
+* VDD put 1.1999 V on its Vgd at tt (restart bench; 1.32 V at ff, over the 1.30 V budget); no DC
+* current flows in it, so vddl does not move
+XRSL vddl vslow vss rppd w=0.5u l=961.5u b=0
+XCSL vslow vss cap_cmim w=36.5u l=36.5u
 
 * --- first stage: ckb = NAND(ck, nidle). ck comes from abish_rx (0..vddl, in phase with the
 * clk pin); nidle is high except after a clock stopped high for T_idle (below). The gate is
@@ -197,19 +254,31 @@ XRP2BP vddl p2bop vss rppd w=2u l=5.8u b=0
 * --- non-overlap feedback: each phase pin, through an inverter (so the pin sees only a gate), an
 * RC (8 kOhm, 100 fF: about 0.55 ns) and a second inverter, blocks the other phase until this one
 * is low (with 11 kOhm and the former 1u/2.2u p2 driver, p1d -> p2 was 4.3 ns at ss_cold in the
-* channel with the drawn core).
+* channel with the drawn core). XCF1/XCF2 trimmed from 8.2 to 8.12 um (about 2 fF less) for the
+* drain of XMFK1/XMFK2 (below), which with 8.2 um added 34 ps to p1d -> p2 and 41 ps to p2 -> p1
+* at ss_cold (clkgen bench, 3.697 against 3.663 ns and 3.546 against 3.505 ns); 7.95 um took
+* 78 and 64 ps off instead.
 XMF1AN f1a p1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMF1AP f1a p1d vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 XRF1 f1a f1r vss rppd w=0.5u l=15.4u b=0
-XCF1 f1r vss cap_cmim w=8.2u l=8.2u
+XCF1 f1r vss cap_cmim w=8.12u l=8.12u
 XMF1BN fb1 f1r vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMF1BP fb1 f1r vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1
+* XMFK1 (gate sdet) and XMFQ1 (gate vslow): the supply-collapse force on f1r (fb1 high, p2 held
+* low); 4u beats the 8 kohm and f1a's PMOS with sdet a few hundred mV over its threshold (DC at
+* ss_cold: 1u never took f below 0.5 vddl, 2u from VDD = 0.82 V, 4u from 0.87 V). XMFK1 at f1r's end: off in operation, its drain the only load
+XMFK1 f1r sdet fk1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMFQ1 fk1 vslow vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMF2AN f2a p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMF2AP f2a p2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 XRF2 f2a f2r vss rppd w=0.5u l=15.4u b=0
-XCF2 f2r vss cap_cmim w=8.2u l=8.2u
+XCF2 f2r vss cap_cmim w=8.12u l=8.12u
 XMF2BN fb2 f2r vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMF2BP fb2 f2r vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1
+* XMFK2/XMFQ2: the same on f2r (fb2 high, fb2b low, x high: p1 and p1d held low); a node fk of
+* its own (one shared fk linked f1r to f2r through the two XMFK while sdet is high in a ramp)
+XMFK2 f2r sdet fk2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMFQ2 fk2 vslow vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * fb2b = NOT fb2 for the NAND: 1u/2u holds fb2b against the kick of x through XMXN1/XMXP2
 XMF2CN fb2b fb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMF2CP fb2b fb2 vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
