@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet wake wake-doc model-doc
+.PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet wake wake-doc model-doc power power-doc
 
 setup:
 	bash .ci/setup
@@ -111,6 +111,31 @@ wake-doc:
 	      if grep -q '^wake_us = ' $$log 2>/dev/null; then grep -h -E '^"?# held|^wake_us = ' $$log | tr -d '"'; \
 	      else echo "the run failed (signoff sim exit $$(cat build/wake/$$c.rc 2>/dev/null)); see build/wake/$$c.log"; status=1; fi; \
 	      echo '```'; done; } > docs/wake.md; cat docs/wake.md; exit $$status
+
+# the power cycle of design review V3 (benches/blocks/powerdown.sp, outside CI): a fall from clk's
+# fall (2.6 us) in 0.5 us and in 1 us, 5 us off, a power-up again, at the five corners
+POWER_RUNS = $(foreach c,$(WAKE_CORNERS),$(c)_0.5u $(c)_1u)
+power: layout
+	@mkdir -p build/power; printf '%s\n' $(POWER_RUNS) | xargs -P 4 -I{} sh -c \
+	  'r={}; signoff sim benches/powerdown.toml powerdown --corner $${r%_*} --at tdown=2.6u --at tfall=$${r##*_} \
+	    --out build/power/{} -j 1 > build/power/{}.log 2>&1; echo $$? > build/power/{}.rc'; \
+	  $(MAKE) --no-print-directory power-doc
+
+# docs/power.md from the runs of `make power` in build/power/; a run counts when it printed vmax_v
+power-doc:
+	@status=0; { echo "# The channel through a power cycle"; echo; \
+	    echo "Written by \`make power-doc\` on $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes') from the runs in build/power/"; \
+	    echo "(\`make power\` makes them): \`signoff sim benches/powerdown.toml powerdown --corner C --at tdown=2.6u --at tfall=F\`"; \
+	    echo "(benches/blocks/powerdown.sp: the whole channel, the core extracted, +FS held, the clock"; \
+	    echo "running; VDD falls to 0 in F from clk's fall at 2.6 us, stays off 5 us, ramps up in 1 us). The"; \
+	    echo "figures each run printed: vmax_v the largest device voltage over the run, wake1_us and wake2_us"; \
+	    echo "the time after each ramp's end from which every held sample is within 0.5 mV of the last,"; \
+	    echo "first2_mv the first held sample after the second ramp against the last (see the deck's header)."; \
+	    echo; echo '```'; \
+	    for r in $(POWER_RUNS); do log=build/power/$$r.log; \
+	      if grep -q 'vmax_v=' $$log 2>/dev/null; then grep -h -E '^powerdown ' $$log; \
+	      else echo "$$r: the run failed (signoff sim exit $$(cat build/power/$$r.rc 2>/dev/null)); see $$log"; status=1; fi; \
+	    done; echo '```'; } > docs/power.md; cat docs/power.md; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -286,7 +286,8 @@ is outside it; the stress bench powers up twice (clk held high, and the clock ru
 a power-down, and the datasheet lists a fast power-down with the inputs applied under the limits
 of the release. Tried since: a supply-collapse detector in the clock generator (F39), which
 took the event's stress to 1.2884 V at ff_cold (the stress bench's power-down, F38) but was taken
-out again (F42); open, in signoff/pending (power_down).
+out again (F42). Mended by F44's detector: the stress bench's power cycle reads 1.2899 V at
+ff_cold, as in normal operation (F45).
 
 **F28. The restart bench stopped at ss_cold when the idle detector fired.** With the clock made as
 vdd x min(1, sum of bursts and a held level), ngspice stopped ("timestep too small", node clk)
@@ -478,8 +479,8 @@ loop, inner-loop and model decks (F41) and was taken out again. Attempt 2: the s
 kohm: the inner-loop deck at tt converged, but the loop deck in track at ff_cold and ss_hot did
 not (F41). Attempt 3 (the helper's, on the block deck): a second pass device in series gated by
 vddl slowed the rising delay at ss_cold from 0.83 to 1.02 ns; two diodes in series left 1.287 V
-on XMPS at ff_cold; not taken further. Open, in signoff/pending (clock_before_supply): the stress
-bench's events keep the clock on the supply (it falls with it), so no CI run shows the event.
+on XMPS at ff_cold; not taken further. Mended by F45 (the same receiver with an NMOS diode) with
+F43 (the decks' operating point); the stress bench's clkup = 0 run holds the event.
 
 **F38. The stress bench's first power-down missed F27's state.** Its first form let the supply
 fall from mid-hold (5.35 us, clk high): 1.2879 V at ff_cold, the events before it unchanged. A
@@ -589,6 +590,87 @@ no time left in this release for a fourth CI run, the detector was taken out: th
 generator, the bootstrap cell's header and the stress benches are as released before (the stress
 bench without the power cycle, whose 0.5 us fall reads 1.3947 V at ff_cold without the detector),
 the loop decks as F36 first mended them (the settled fallback alone, which ran through at every
-corner on that circuit). V3 stays open (signoff/pending, power_down); next: a detector whose
-release is not an abrupt flip inside the supply ramp, and its decks run at every corner before
-it goes in.
+corner on that circuit). V3 stayed open then; mended by F44 (a detector with no release inside the ramp) and F43 (the
+decks' operating point in three steps).
+
+**F43. The loop decks' hold operating point: which corner's Newton fails moves with every change
+of the clock cells, and S4's Cb sat half discharged at ss_hot (mended: benches/holdop.py).** With
+the F37 receiver and the F39 detector back in a copy (2026-12-26), the loop and inner-loop decks of
+F36's form lost their operating point in hold at ss_cold and in track at ss_hot (the loop deck) and
+in track at ss_cold (the inner-loop deck): Newton, gmin and source stepping failed and the 1 ms
+fallback stopped ("timestep too small", node xrx.a). Tried on those three decks, op alone: the
+fallback with a 2 us source ramp and 20 ns steps (the loop deck's two ran through, the inner-loop
+deck stopped); with 5 ns steps to 30 us (x 2.6 mV short of settled). What found all three: a
+power-up of the deck's own circuit first (supply and clk ramped over 1 us, run to 15 us at a 2 ns
+largest step, as the channel benches start), every node's end voltage given as a nodeset, then
+Newton (outputs 0.536556 V in hold at ss_cold against 0.5366 V from the settled fallback). The
+power-up at a 5 ns step stopped at ss_cold at 0.93 us, and with x on 100 Mohm at DC (x not settled
+in 15 us) Newton from its end failed at tt. Fix: benches/holdop.py runs every loop, inner-loop and
+model hold deck in up to three steps (Newton from ngspice's start; Newton from the power-up; the
+settled fallback) and keeps the first that finds the point without ngspice's transient fallback;
+the loop bench runs through it as a command. The DC paths got one value for the operating point
+and another (ngspice's ac=) for the ac and noise runs: x 1 Mohm at DC, 100 Mohm in ac as released;
+Cb 10 Mohm at DC, 1 Gohm in ac. On the way this showed why the hold margin was lowest at ss_hot:
+through the released 1 Gohm path, gate leakage held S4's Cb at 0.50 V in the operating point in
+place of about 1.01 V (its gate at 1.04 V against 1.55 V; vddl 1.032 V), so S4's on-resistance, and
+its pole in the feedback path, were those of a half-charged bootstrap, which the channel never
+has: Cb is charged again in every track and loses little in a 100 ns hold. With Cb at its level
+the hold margin at ss_hot reads 85.08 deg against 74.76 (`signoff sim signoff/abish.toml loop
+--corner ss_hot`, 2026-12-26). With the copy's receiver and detector, all ten loop runs and all
+ten inner-loop runs (five corners, hold and track) found their point: nine in the first step,
+eleven in the second, none in the third; with this release's receiver and detector (F44, F45)
+thirteen in the first and seven in the second (signoff sim, 2026-12-26).
+
+**F44. The supply-collapse detector, second form (in: cells/abish_clkgen.sp; by a helper).** F39's
+detector held the phases off below its trip and released them inside every power-up ramp,
+where ngspice's runaway iterate (F40) stopped the restart bench at tt (F42). The second form has
+no inverter and no feedback: the tap ptap = 0.75 vddl on an NMOS stack against 333 kohm (sdet),
+two NMOS that pull the non-overlap feedback's slow RC nodes f1r and f2r low (each feedback then
+reports the other phase on, so p1, p1d and p2 fall through the normal logic), each in series with
+an NMOS gated by vslow, vddl through 500 kohm into 2 pF, which lags a power-up ramp so that the
+force stays open and nothing is released inside the ramp. Failed on the way (a helper's runs,
+signoff sim, 2026-12-26): (1) one stage without the vslow device stopped the restart bench at tt
+at 0.7206 us, as fb1/fb2 began to flip at VDD = 0.865 V (F40 at a release inside the ramp); (2)
+vslow fed from vdd put 1.1999 V on XMFQ's Vgd at tt (1.32 V at ff): fed from vddl; (3) that form
+with the feedback's MIM still at 8.2 um stopped the restart bench at tt at 27.83 us, at the idle
+detector's flip (F40); with 8.12 um it ran through at tt, ss_cold and ff_hot; (4) XMFK's drain
+added 34 and 41 ps to p1d -> p2 and p2 -> p1 at ss_cold: the feedback MIM trimmed from 8.2 to
+8.12 um (7.95 um overshot by 78 and 64 ps). Figures (benches/blocks/powerdown.sp, fall from clk's
+fall at 2.6 us, benches/powerdown.toml, signoff sim, 2026-12-26): ff_cold 0.5 us fall 1.3940 ->
+1.2879 V (the collapsed state 1.394 -> 1.058 V), tt 1.342 -> 1.175 V, ss_hot 1.2547 -> 1.0583 V;
+the 1 us fall and ss_cold, ff_hot unchanged (1.2829 V at ff_hot, where leakage already
+discharges Cb). Trip (DC, the stage alone, benches/blocks/pok_trip.sp): the force starts at VDD
+= 0.936 V (ss_cold) to 0.646 V (ff_hot); under mismatch (40 seeds at ss_cold) at 1.017 V mean +
+3 sigma, over the helper's own 1.0 V design limit (signoff/pending, pok_trip_mismatch) and 63 mV
+under the supply's minimum; in operation (restart bench, clock running) sdet peaks at 0.185 V at
+ss_cold and the force never moves. Static current 2.8 to 4.4 uA from vdd (sine bench at tt:
+idd 0.7501 -> 0.7534 mA). Not covered: a fall within about 1.5 us of a fast power-up (vslow not
+yet armed); on a slow (ms) power-up vslow follows the supply and the force holds the phases off
+until the trip, like a power-on reset. The first held sample after the supply is back is the
+channel's wake-up after a ramp, unchanged by the detector (signoff/pending,
+power_cycle_first_sample).
+
+**F45. The clock before the supply: F37's receiver with an NMOS diode, and the power events in the
+stress bench (in; by a helper).** F37's receiver (XMPS's gate on g, 500 kohm to vddl, lifted from
+the pin while the supply is down) came back with an NMOS diode (gate and drain on a, source g)
+in place of the PMOS one: with c268ce3's PMOS diode the loop deck in track at ff_cold and the
+inner-loop deck in track at ss_cold lost their operating point again at node xrx.a (F41, with
+the release's clock generator; signoff sim, 2026-12-26); with the NMOS diode both converged (a
+p+ / n-well junction between a and the weakly held g is the suspected cause; not proven). With
+F43's three steps every loop deck finds its point with this receiver and F44's detector. The
+receiver alone (benches/blocks/rx_supply.sp, the pin clocked 0..1.32 V while VDD goes 0 -> 1.32
+-> 0 V): worst with VDD below 0.6 V 1.1510 V (ss_cold, XMPS's Vds), against 1.3213 V with the gate
+on vddl; the pin feeds vddl 1.2 to 4.2 uA while it is high with VDD = 0; VIH/VIL within 0.6 mV;
+rising delay 0.62 ns at ss_cold against 0.83 (sampling sensitivity 2.04 against 3.38 ps/mV).
+The stress bench's events (benches/stress_drive.sp): clkup = 1 adds a power-down at clk's fall
+(5.4 us, 0.5 us fall, the clock on the supply), 5 us off, a power-up and 0.5 us of clock; clkup =
+0 has the clock (0..1.32 V) and the inputs from t = 0 with VDD at 0 for 1 us, a 1 us power-down
+at clk's fall with the clock still at 1.32 V, 5 us off, a power-up; the stops are clkup = 1's
+only. Failed on the way: (1) at a 2 ns largest step the clkup = 0 run stopped at ss_cold at 2.936
+us in the ramp with F39's detector (F40): 1 ns, which ran through in all ten runs (1.5 ns saved
+7 %); (2) the 1 us fall never reaches F27's state (1.2892 to 1.2895 V without the detector at
+ff_cold, in six placements of the fall; cause not traced): the 0.5 us fall of the clkup = 1 run
+is the event that tests the detector. The bench shows both faults it guards: without the
+detector the clkup = 1 run at ff_cold reads 1.3947 V (xcore.x102), with the release's receiver
+the clkup = 0 run 1.3254 V (XMPS). With both in, every corner at or under 1.2899 V (ff_cold,
+clkup = 1; `signoff sim signoff/abish.toml stress --corner C`, 2026-12-26).
