@@ -9,13 +9,11 @@ sampling switches are Abo-Gray bootstrapped NMOS switches with their protection 
 no gate-source, gate-drain or drain-source voltage exceeds 1.32 V at any corner.
 
 State: every row of the specification is met at the five named corners with the core drawn and
-extracted (layout/core.py; the other blocks on their schematics), and the Python error and noise
-model (abish/model.py) makes the noise rows. The clock may stop in either phase for any time. This
-release starts every bench's record at the channel's wake-up (CI's spec runs 146 CPU-minutes against
-185) and finds the loop decks' hold state at every corner; the power events of the design
-review (a supply switched off with the inputs applied, a clock before the supply) are open. The
-datasheet is docs/datasheet.md; the results in detail, with every corner, are docs/results.md. Not built yet (signoff/pending): the input mux, its sequencer logic and the
-second sample rate; open: see "Open items" below.
+extracted (layout/core.py; the other blocks on their schematics); the Python error and noise
+model (abish/model.py) makes the noise rows. The clock may stop in either phase for any time, the
+supply may fall to 0 with the inputs and the clock applied, and the clock may run before the
+supply. The datasheet is docs/datasheet.md, every corner's figure docs/results.md. Not built yet
+(signoff/pending): the input mux, its sequencer logic and the second sample rate.
 
 ## Block diagram
 
@@ -33,16 +31,11 @@ second sample rate; open: see "Open items" below.
                                                 abish_bias --> ibias, vcmi, vocm
 ```
 
-Track (clk low; p1, p1d high): each Cs holds the input on plate a and vcmi = VDD/4 on plate x;
-the OTA's stage-1 outputs are shorted (XMRS), so the OTA keeps no memory of the last hold, and
-the CMFB's keeper (a 0.16 uA continuous-time amplifier) holds the output common mode at vocm
-while the clock does not run. p1 falls first, so S3 fixes the charge on x before the input
-switch opens (bottom-plate sampling); p1d falls later. Hold (p2 high): S4, a second
-bootstrapped switch, flips plate a onto the OTA output, and the OTA drives x to virtual ground:
-the output is the sampled input. A clock that stays high longer than the idle time (2.4 us at
-ff_hot to 4.3 us at ss_cold) is taken as stopped: the clock generator returns to track, the
-idle state. The clock logic and bootstrap charging run from vddl, a local rail about 4.3 %
-below VDD; the clock pin reaches it through abish_rx, which draws no static current.
+Track (clk low): each Cs holds the input on plate a and vcmi on plate x; p1 falls before p1d
+(bottom-plate sampling). Hold (p2): S4 flips plate a onto the OTA output and the OTA drives x to
+virtual ground. A clock held high past the idle time (2.4 to 4.5 us) returns the channel to track;
+a collapsing supply holds every phase off. Clock logic and bootstrap charging run from vddl,
+about 4.3 % below VDD.
 
 | cell | file | ports | job |
 |---|---|---|---|
@@ -54,9 +47,7 @@ below VDD; the clock pin reaches it through abish_rx, which draws no static curr
 | abish_rx | cells/abish_rx.sp | pin ck vddl vdd vss | clock-pin receiver onto vddl: RC edge filter, NMOS pass device gated by vddl, Schmitt inverter, keeper; no static current |
 | abish_clkgen | cells/abish_clkgen.sp | ck p1 p1b p1d p1db p2 p2b vddl vdd vss | non-overlapping phases and complements; vddl; the idle detector |
 
-Ports that differ from the architecture's list (Architecture, "Blocks, one file each in
-cells/"): the OTA's p1, added for the stage-1 reset (docs/failures.md F15); the CMFB's ibias,
-the keeper's bias (F24, F25); the clock generator's first port ck, the receiver's output.
+Ports beyond the architecture's list: docs/datasheet.md ("What it is").
 
 ## Results
 
@@ -150,8 +141,8 @@ release", V1; startup, loop and inner_loops together 4.8 there); after: the run 
 |---|---|---|
 | vinp, vinn | 0.30 to 0.80 V a side (1.0 Vppd differential around 0.55 V), through the source's 500 ohm | each p1d fall draws about 0.1 pC a side |
 | voutp, voutn | common mode VDD/2; held differential = sampled input | 1 pF a side (the next stage); valid from the end of the hold until the output-valid time after clk's fall |
-| clk | 0 to at most 1.32 V at any VDD in range; VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V | low = track, high = hold; 5 MHz; no static current; a clock held high for the idle time (2.4 to 4.5 us) returns the channel to track; not to be driven high while VDD is off (open item V4) |
-| vdd | 1.08 to 1.32 V | one supply; a fast power-down with the inputs applied is not covered (open item V3) |
+| clk | 0 to 1.32 V at any VDD, also while VDD is 0; VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V | low = track, high = hold; 5 MHz; no static current with the supply up (1.2 to 4.2 uA into the chip while high with VDD = 0); held high past the idle time, the channel returns to track |
+| vdd | 1.08 to 1.32 V | one supply; may fall to 0 with the inputs and clock applied (a detector holds the phases off) |
 | vss | 0 V | |
 
 Levels, timing and the power events in full: docs/datasheet.md ("Pins", "Interface timing").
@@ -161,21 +152,18 @@ Levels, timing and the power events in full: docs/datasheet.md ("Pins", "Interfa
 signoff/pending lists each, with its reason; CI prints it.
 - Not built (the specification's later work): the input mux with its zero channel, the
   sequencer logic abish_seq with its bench and flow, the second sample rate.
-- power_down (design review V3): a supply falling to 0 in 0.5 us with the inputs applied and the
-  clock running leaves 1.3947 V on the input switch's gate devices at ff_cold. A supply-collapse
-  detector in the clock generator fixed it (1.2884 V) but made the loop decks and the restart
-  bench stop in ngspice, and was taken out (docs/failures.md F27, F38, F39, F42).
-- clock_before_supply (V4): a clock at 1.32 V while VDD is 0 puts 1.3212 V across the clock
-  receiver's pass device at ff_cold; a receiver safe there broke the loop decks' operating point
-  and was taken out (F37, F41).
-- sim_step (V6): with a 10 ns largest step, or with ngspice's default options, ngspice can stop
-  ("timestep too small": a Newton iterate turning NaN); no cause was found in the circuit (F40).
-  Every run here used `.options method=gear reltol=1e-4 abstol=1e-13` and 1 ns (5 ns for long
-  clock stops).
-- loop_op_ff_hot (V2): at ff_hot the loop decks' converged hold point sits 39 mV above the
-  channel's transient hold (F36).
+- abish:faults:ota_cc_cut: the planted Cc fault no longer fails the noise row at ss_hot (190.5
+  against 200 uVrms) now that the hold decks hold S4's Cb at its level (docs/failures.md F43); it
+  fails noise_fast at ff_hot (228.9 uVrms). This row makes abish's verdict SIGNOFF OPEN.
+- sim_step (V6): with a 10 ns largest step, or ngspice's default options, ngspice can stop
+  ("timestep too small": a Newton iterate turning NaN; F40). Every run here used `.options
+  method=gear reltol=1e-4 abstol=1e-13` and 1 ns (5 ns for long clock stops).
+- loop_op_ff_hot (V2): at ff_hot the loop decks' hold point has its output CM 39 mV above the
+  transient hold (cmfb's DC path in those decks; F36, F43).
+- power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the
+  channel's wake-up; the detector's trip under mismatch sits 63 mV under 1.08 V (F44).
 - With later work, no pending row: the held common mode's drift over a long hold (V5) and the
-  SFDR margin (V7). Budgets of the plan that are missed: docs/results.md.
+  SFDR margin (V7).
 
 ## Commands
 
@@ -198,10 +186,10 @@ channel; abish_core, the drawn core), then the list of what is not met or not bu
 The project needs `signoff`, the sign-off command installed on the machine: it runs the benches
 at every corner, the drawn core's DRC, LVS and extraction, and the planted faults, and holds each
 figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+SIGNOFF OPEN means that everything that failed is on the pending list; it is not signed off.
 
 Outside CI (each writes its page under docs/): `make wake` (every hold after the supply ramp,
-docs/wake.md), `make model-all` (the model at all five corners, docs/model.md), `make idle-long`
+docs/wake.md), `make power` (the power cycle at five corners, docs/power.md), `make model-all` (the model at all five corners, docs/model.md), `make idle-long`
 (1 ms clock stops, docs/idle.md), `make crossings` (docs/crossings.md), `make ripple`
 (docs/ripple.md), `make datasheet` (docs/datasheet/), `make layout-png` (docs/layout.png).
 

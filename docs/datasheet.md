@@ -24,7 +24,11 @@ with unity gain, for the next stage's 1 pF sampling capacitor a side. A beta-mul
 and a transistor-level non-overlapping clock generator, behind a clock-pin receiver with no static
 current, are part of the IP; a keeper in the CMFB and an idle detector in the clock generator
 keep every node defined when the clock stops. It needs one supply, one clock and no reference: its common-mode levels come from VDD (vcmi = VDD/4 for the bottom
-plates, vocm = VDD/2 for the output).
+plates, vocm = VDD/2 for the output). A supply-collapse detector in the clock generator holds every
+phase off while the supply falls, and the receiver stands a clock on its pin before the supply.
+Ports that differ from the architecture's list (Architecture, "Blocks, one file each in cells/"):
+the OTA's p1, added for the stage-1 reset (docs/failures.md F15); the CMFB's ibias, the keeper's
+bias (F24, F25); the clock generator's first port ck, the receiver's output.
 
 ## Pins
 
@@ -32,8 +36,8 @@ plates, vocm = VDD/2 for the output).
 |---|---|---|---|
 | vinp, vinn | in | 0.55 V common mode, 1.0 Vppd differential full scale (0.30 to 0.80 V a side) | driven through the source's 500 ohm a side; each p1d fall draws about 0.1 pC a side (see Interface timing) |
 | voutp, voutn | out | common mode vocm = VDD/2 (0.6 V at 1.2 V); held differential = sampled input | load: the next stage's 1 pF a side; valid in hold, see Interface timing |
-| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (85 to 100 fC at 1.32 V). Do not drive the pin high while VDD is below its range: a clock at 1.32 V with VDD = 0 puts 1.3212 V across the receiver's pass device (ff_cold; see Limits). A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
-| vdd | supply | 1.08 to 1.32 V (a fast power-down with the inputs applied is not covered: see Limits) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD |
+| clk | in | 0 to at most 1.32 V at any VDD in range (a clock from 1.08 V logic at VDD = 1.32 V, or from 1.32 V logic at VDD = 1.08 V), 5 MHz, 50 % duty, edges 0.5 ns (benches); VIH 0.33 to 0.41 V, VIL 0.25 to 0.30 V over the corners | low: track; high: hold. Receiver abish_rx: no static current with the supply up (leakage only: under 2 nA at tt and ss_cold, up to about 0.2 uA at ff_hot), the charge of each edge (75 to 100 fC at 1.32 V). The pin may be driven (0 to 1.32 V) while VDD is 0 or ramping: with the pin high and VDD = 0 the pin feeds the internal rail vddl 1.2 (ss_cold) to 4.2 uA (ff_hot) through the receiver (benches/blocks/rx_supply.sp, schematic, 2026-12-26). A clock held high longer than the idle time (2.4 to 4.5 us) returns the channel to track |
+| vdd | supply | 1.08 to 1.32 V; may fall to 0 at any time with the inputs and the clock applied (see Power events) | one supply for every block; clock logic and bootstrap charging on an internal rail vddl about 4.3 % below VDD; the supply-collapse detector draws 2.8 to 4.4 uA |
 | vss | ground | 0 V | substrate ties to vss throughout the drawn core |
 
 ## Operating range
@@ -79,9 +83,21 @@ mid-points.
   within 0.01 mV from 1.1, 1.3, 0.5, 1.5 and 2.7 us (`make wake`, docs/wake.md; the channel
   benches start their records there plus a margin). Allow 2.2 us of running clock after the
   supply is up before the first sample is used.
-- Power events: a supply switched off with the inputs applied is not covered: a fall to 0 in
-  0.5 us with the clock running leaves the input switch on with its bootstrap capacitor charged,
-  1.3947 V on its gate devices at ff_cold (see Limits).
+- Power events: the supply may fall to 0 at any time with the inputs and the clock applied, and
+  the clock may run before the supply. While the supply falls through the detector's trip (0.94
+  V at ss_cold to 0.65 V at ff_hot, DC) the clock generator holds every phase off, so no
+  sampling switch is left on when the logic stops. In the stress bench's power-down (0.5 us from
+  clk's fall, +FS held, the clock running, 5 us off, power-up again) and its clock-before-supply
+  run (the clock 0..1.32 V and the inputs from t = 0, VDD 0 for 1 us, then a 1 us power-down
+  with the clock still at 1.32 V) no device exceeds 1.2899 V (ff_cold; CI run, README). Through
+  the power cycle at the five corners and both fall times (docs/power.md, benches/blocks/
+  powerdown.sp, schematic with the core extracted, 2026-12-26) the largest device voltage is
+  1.2894 V (ff_cold), and after the second ramp every held sample is within 0.5 mV of the settled
+  value from 0.1 to 0.3 us (ff, tt), 0.5 us (ss_cold) and 1.9 us (ss_hot), as after the first
+  power-up; the first sample after the ramp is the channel's wake-up, up to 486 mV off at ss_cold
+  (allow the 2.2 us of running clock above). Not covered: a fall within about 1.5 us of a fast
+  power-up's end (the detector's force is armed by a 1.4 us lag); a slow (ms) power-up holds the
+  phases off until the trip, as a power-on reset.
 - Idle: the clock may stop in either phase for any time. Stopped low, the channel tracks and
   the CMFB's keeper holds the output common mode at vocm. Stopped high, the channel holds for
   the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
@@ -221,15 +237,10 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 
 ## Limits of this release
 
-- A clock pin driven high while VDD is 0 (a clock before the supply, or one that stays up while
-  the supply is switched off) puts the pin's level across the receiver's pass device: 1.3212 V
-  at ff_cold with a 1.32 V clock, 1.3577 V with the clock staying at 1.32 V while the supply
-  falls, over the 1.32 V limit (docs/failures.md F37). A receiver that is safe there broke the
-  operating point of the loop decks and was taken out (F41); open.
-- A power-down with the clock running and the inputs applied leaves the input switch on with its
-  bootstrap capacitor charged: with the supply at 0 its gate devices hold 1.3947 V at ff_cold in a
-  0.5 us fall (docs/failures.md F27, F38). A supply-collapse detector that fixed it was taken out
-  again (F39, F42); no bench in CI powers the supply down.
+- Power cycle: the first held sample after the supply is back is the channel's wake-up (as after
+  any supply ramp), not the settled value (signoff/pending, power_cycle_first_sample). The
+  detector's start under mismatch, 1.017 V mean + 3 sigma at ss_cold on 40 seeds, is 63 mV under
+  the supply's minimum (over the design check's own 1.0 V; signoff/pending, pok_trip_mismatch).
 - Simulation: with a 10 ns largest time step ngspice stops ("timestep too small") at the idle
   detector's flip at ff_cold and ff_hot, and with ngspice's default options (trap, reltol 1e-3,
   abstol 1e-12) at ordinary clock edges; the cause is a Newton iterate turning NaN, not found
@@ -242,10 +253,10 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 - Device voltage has 12 mV of margin to its 1.30 V design budget at the named corners (1.288 V at
   ff_cold, `stress`); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
   CI, docs/crossings.md).
-- The loop and model decks' hold operating point at ff_hot sits 39 mV above the channel's
-  transient hold (output CM 0.7252 against 0.6859 V; leakage through x's DC path): the
-  stability rows there are read on it (docs/failures.md F36; in signoff/pending). At ss_cold the
-  decks reach the hold state through a settled 1 ms transient fallback.
+- The loop and model decks' hold operating point at ff_hot has its output CM 39 mV above the
+  channel's transient hold (0.7245 against 0.6859 V), set by cmfb's DC path in those decks
+  (docs/failures.md F36, F43; in signoff/pending); the stability rows there are read on it. The
+  decks find the hold state in up to three steps (benches/holdop.py); each says which.
 - The noise split misses its budgets (hold phase against 135 uV, total against 160 uV); the rows
   (200 uVrms at ss_hot and ff_hot) are met.
 - Supply current exceeds 1.2 mA at ff_hot; the specification holds it at tt only.
