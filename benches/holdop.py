@@ -9,11 +9,12 @@ every corner, and which corner fails moves with any change in the clock receiver
 the operating point without ngspice's transient fallback is kept:
 
   1. the deck as written: Newton, then gmin and source stepping (its optran line is set to
-     OPTRAN_NEWTON, whose 1 ns transient is never kept: a log that shows it goes to step 2);
+     OPTRAN_NEWTON, whose 1 ns transient is never kept: a log that shows it goes to step 2), tried
+     first on the operating point alone, then with the deck's analyses;
   2. a power-up first, as the channel benches start: the deck's circuit with the supply (and
      clk, which follows it or stays at 0) ramped from 0 over 1 us and run to 15 us at a 2 ns
      largest step, every node's voltage at its end written as a .nodeset (in place of the deck's
-     own), then the deck again as in step 1;
+     own), then the operating point alone and the deck again as in step 1;
   3. ngspice's settled transient fallback (OPTRAN_SETTLED, 1 ms: docs/failures.md F36), the
      deck's own nodesets back.
 The bench says in a '# ' line which step found the point. A deck whose three steps all fail, or
@@ -142,15 +143,29 @@ def power_up_nodesets(circuit, rundir, name):
     return lines
 
 
+def attempt(circuit, control, rundir, name, step):
+    """One step's Newton: first the operating point alone (a probe: where it fails, ngspice's
+    stepping is not repeated for each analysis of the deck, which at ss_cold took the model's hold
+    deck 10 minutes), then the whole deck. Returns its log text, or None."""
+    path = os.path.join(rundir, f"{name}.sp")
+    with open(path, "w") as fh:
+        fh.write(circuit + f".control\n{OPTRAN_NEWTON}\nop\n.endc\n.end\n")
+    code, text = ngspice(path, os.path.join(rundir, f"{name}_{step}_op.log"))
+    if not clean(code, text):
+        return None
+    with open(path, "w") as fh:
+        fh.write(circuit + with_optran(control, OPTRAN_NEWTON))
+    code, text = ngspice(path, os.path.join(rundir, f"{name}_{step}.log"))
+    return text if clean(code, text) else None
+
+
 def run(deck, rundir, name):
     """Run DECK (an ngspice deck's text) in RUNDIR in up to three steps; returns (log text, step)."""
     circuit, control = split(deck)
-    path = os.path.join(rundir, f"{name}.sp")
+    with_optran(control, OPTRAN_NEWTON)  # the deck's control must hold one optran line
     # step 1
-    with open(path, "w") as fh:
-        fh.write(circuit + with_optran(control, OPTRAN_NEWTON))
-    code, text = ngspice(path, os.path.join(rundir, f"{name}_1.log"))
-    if clean(code, text):
+    text = attempt(circuit, control, rundir, name, 1)
+    if text is not None:
         return text, "1 (Newton from ngspice's start)"
     # step 2
     nodesets = power_up_nodesets(circuit, rundir, name)
@@ -158,19 +173,18 @@ def run(deck, rundir, name):
         inc = os.path.join(rundir, f"{name}_nodeset.inc")
         with open(inc, "w") as fh:
             fh.write("\n".join(nodesets) + "\n")
-        with open(path, "w") as fh:
-            fh.write(without_nodesets(circuit) + f"\n.include {inc}\n" + with_optran(control, OPTRAN_NEWTON))
-        code, text = ngspice(path, os.path.join(rundir, f"{name}_2.log"))
-        if clean(code, text):
+        text = attempt(without_nodesets(circuit) + f"\n.include {inc}\n", control, rundir, name, 2)
+        if text is not None:
             return text, f"2 (Newton from a {T_END} power-up's end, {len(nodesets)} nodesets)"
     # step 3
+    path = os.path.join(rundir, f"{name}.sp")
     with open(path, "w") as fh:
         fh.write(circuit + with_optran(control, OPTRAN_SETTLED))
     code, text = ngspice(path, os.path.join(rundir, f"{name}_3.log"))
     if code == 0 and not BAD.search(text):
         return text, "3 (ngspice's settled transient fallback, 1 ms)"
-    raise HoldOpError(f"{name}: no operating point in three steps (see {name}_1.log, {name}_2.log or "
-                      f"{name}_powerup.log, {name}_3.log in {rundir})")
+    raise HoldOpError(f"{name}: no operating point in three steps (see {name}_1_op.log, {name}_powerup.log, "
+                      f"{name}_2_op.log, {name}_3.log in {rundir})")
 
 
 def env(name):

@@ -90,24 +90,28 @@ def stand_in(h, monkeypatch, outcomes):
 
 def test_step_one_kept_when_newton_finds_the_point(tmp_path, monkeypatch):
     h = load()
-    decks = stand_in(h, monkeypatch, [(0, "op_out_cm_v = 0.6\n")])
+    decks = stand_in(h, monkeypatch, [(0, "op_out_cm_v = 0.6\n"), (0, "op_out_cm_v = 0.6\n")])
     text, step = h.run(DECK, str(tmp_path), "loop")
-    assert step.startswith("1") and len(decks) == 1 and h.OPTRAN_NEWTON in decks[0]
+    assert step.startswith("1") and len(decks) == 2
+    # the probe holds the operating point alone; then the whole deck
+    assert "echo" not in decks[0] and h.OPTRAN_NEWTON in decks[0]
+    assert "echo" in decks[1] and h.OPTRAN_NEWTON in decks[1]
 
 
-def test_step_two_from_the_power_up_where_newton_fails(tmp_path, monkeypatch):
+def test_a_failed_probe_skips_the_deck_and_goes_to_the_power_up(tmp_path, monkeypatch):
     h = load()
     decks = stand_in(h, monkeypatch, [(0, "Note: Transient op started\n"), (0, "power-up"),
-                                      (0, "op_out_cm_v = 0.6\n")])
+                                      (0, "ok"), (0, "op_out_cm_v = 0.6\n")])
     monkeypatch.setattr(h, "read_raw", lambda path: {"time": [0, 1], "v(xp)": [0.1, 0.35],
                                                      "v(vdd)": [0, 1.2], "i(vdd)": [0, 0]})
     monkeypatch.setattr(h.os, "remove", lambda path: None)
     text, step = h.run(DECK, str(tmp_path), "loop")
-    assert step.startswith("2")
+    assert step.startswith("2") and len(decks) == 4
     assert "PWL(0 0 1u {vdd})" in decks[1] and "tran 1u 15u 0 2n uic" in decks[1]
     with open(tmp_path / "loop_nodeset.inc") as fh:
         assert fh.read() == ".nodeset v(xp)=0.35\n"
-    assert ".include" in decks[2] and ".nodeset v(p1)" not in decks[2]
+    assert ".include" in decks[2] and ".nodeset v(p1)" not in decks[2] and "echo" not in decks[2]
+    assert ".include" in decks[3] and "echo" in decks[3]
 
 
 def test_step_three_then_failure(tmp_path, monkeypatch):

@@ -619,7 +619,12 @@ the hold margin at ss_hot reads 85.08 deg against 74.76 (`signoff sim signoff/ab
 --corner ss_hot`, 2026-12-26). With the copy's receiver and detector, all ten loop runs and all
 ten inner-loop runs (five corners, hold and track) found their point: nine in the first step,
 eleven in the second, none in the third; with this release's receiver and detector (F44, F45)
-thirteen in the first and seven in the second (signoff sim, 2026-12-26).
+thirteen in the first and seven in the second (signoff sim, 2026-12-26). Then `make model-all`
+stopped at ss_cold on the bench's 15 minute limit: where Newton fails, ngspice repeats its gmin
+and source stepping for every analysis of the deck, and the model's hold deck (an op, a noise
+run, a DC sweep, four ac runs and a transient) spent 10.5 minutes in the first step before
+moving on. Fix: each step first runs the operating point alone, and the whole deck only where
+that converged.
 
 **F44. The supply-collapse detector, second form (in: cells/abish_clkgen.sp; by a helper).** F39's
 detector held the phases off below its trip and released them inside every power-up ramp,

@@ -1,6 +1,6 @@
 # The channel through a power cycle
 
-Written by `make power-doc` on 374c20d from the runs in build/power/
+Written by `make power-doc` on 5a5345c with local changes from the runs in build/power/
 (`make power` makes them): `signoff sim benches/powerdown.toml powerdown --corner C --at tdown=2.6u --at tfall=F`
 (benches/blocks/powerdown.sp: the whole channel, the core extracted, +FS held, the clock
 running; VDD falls to 0 in F from clk's fall at 2.6 us, stays off 5 us, ramps up in 1 us). The
