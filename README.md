@@ -27,7 +27,7 @@ supply. The datasheet is docs/datasheet.md, every corner's figure docs/results.m
                     |   bootstrap S4 (p2) <--- voutn                |     +---------+
                     |   S5 (p1): voutp <-> voutn                    |         ^ cmfb
                     +-----------------------------------------------+   abish_cmfb (p1, p2; keeper in track)
- clk o--> abish_rx --ck--> abish_clkgen (idle detector) --> p1, p1d, p2, complements, vddl
+ clk o--> abish_rx --ck--> abish_clkgen (idle, supply-collapse) --> p1, p1d, p2, complements, vddl
                                                 abish_bias --> ibias, vcmi, vocm
 ```
 
@@ -37,103 +37,101 @@ virtual ground. A clock held high past the idle time (2.4 to 4.5 us) returns the
 a collapsing supply holds every phase off. Clock logic and bootstrap charging run from vddl,
 about 4.3 % below VDD.
 
-| cell | file | ports | job |
-|---|---|---|---|
-| abish_th | cells/abish_th.sp | vinp vinn voutp voutn clk vdd vss | channel top, included by every deck; wire-load estimates on the nets between blocks |
-| abish_core | cells/abish_core.sp | vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd vss | four bootstrapped switches (cells/abish_bootstrap.sp), Cs = 4 x 0.5 pF MIM units a side, S3, S5; drawn by layout/core.py |
-| abish_ota | cells/abish_ota.sp | inp inn outp outn cmfb vbcm ibias p1 vdd vss | two-stage Miller OTA, PMOS input pair, nulling resistors, vbcm replica, stage-1 reset on p1 |
-| abish_cmfb | cells/abish_cmfb.sp | outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss | switched-capacitor common-mode feedback, and its keeper for a stopped clock |
-| abish_bias | cells/abish_bias.sp | ibias vcmi vocm vdd vss | beta multiplier on rppd with static start-up; vcmi, vocm |
-| abish_rx | cells/abish_rx.sp | pin ck vddl vdd vss | clock-pin receiver onto vddl: RC edge filter, NMOS pass device gated by vddl, Schmitt inverter, keeper; no static current |
-| abish_clkgen | cells/abish_clkgen.sp | ck p1 p1b p1d p1db p2 p2b vddl vdd vss | non-overlapping phases and complements; vddl; the idle detector |
+| cell (cells/) | ports | job |
+|---|---|---|
+| abish_th | vinp vinn voutp voutn clk vdd vss | channel top; wire-load estimates between blocks |
+| abish_core | vinp vinn xp xn voutp voutn vcmi p1 p1b p1d p1db p2 p2b vddl vdd vss | four bootstraps (abish_bootstrap), Cs 4 x 0.5 pF a side, S3, S5; drawn by layout/core.py |
+| abish_ota | inp inn outp outn cmfb vbcm ibias p1 vdd vss | two-stage Miller OTA, stage-1 reset on p1 |
+| abish_cmfb | outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss | SC common-mode feedback, keeper for a stopped clock |
+| abish_bias | ibias vcmi vocm vdd vss | beta multiplier, vcmi, vocm |
+| abish_rx | pin ck vddl vdd vss | clock receiver onto vddl, no static current, safe before the supply |
+| abish_clkgen | ck p1 p1b p1d p1db p2 p2b vddl vdd vss | phases, vddl, idle and supply-collapse detectors |
 
 Ports beyond the architecture's list: docs/datasheet.md ("What it is").
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 9d400f1
-(2026-12-26, 1507 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict
-SIGNOFF PASS) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF
-PASS). Its reports are build/signoff/abish/ and build/signoff/abish_core/;
-the table is typed from their values.csv by `python3 docs/results.py --short` (docs/results.md
-has every corner's figure). The commits after 9d400f1 change documents only.
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit ecf9d21
+(2026-12-26, 1632 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
+OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see Open
+items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed from
+their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's figure).
+The commits after ecf9d21 change documents only.
 
-Source: in the abish rows the drawn core is simulated extracted and the other blocks on their
-schematics (signoff's values.csv calls such a row "schematic", since some of its cells are); the
-abish_core rows ("layout") are the extracted core alone. noise, noise_fast, model_sfdr and
-sndr_model come from the model (benches/model.py). The rows below sndr_model are the project's
-own (signoff/abish.toml, signoff/abish_core.toml). The worst margin is the distance to the limit
-at the worst corner, positive when met.
+Source: abish rows simulate the drawn core extracted and the other blocks on their schematics
+(signoff's "schematic"); abish_core rows ("layout") the extracted core alone; noise, noise_fast,
+model_sfdr and sndr_model come from the model. Rows below sndr_model are the project's own.
 
 | row | limit | worst figure | unit | netlist | worst margin |
 |---|---|---|---|---|---|
-| function_tt | <= 5 | 0.3127 at tt | mV | schematic | 4.687 |
-| function | <= 5 | 0.9507 at ss_hot | mV | schematic | 4.049 |
-| sfdr | >= 62 | 76.01 at ss_hot | dB | schematic | 14.01 |
+| function_tt | <= 5 | 0.3122 at tt | mV | schematic | 4.688 |
+| function | <= 5 | 0.9502 at ss_hot | mV | schematic | 4.05 |
+| sfdr | >= 62 | 76.12 at ss_hot | dB | schematic | 14.12 |
 | settling | <= 0.5 | 0.006 at ss_hot | mV | schematic | 0.494 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.124, sigma 0.697: -1.966 to +2.213 | mV | schematic | 6.787 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.067, sigma 0.804: -2.344 to +2.478 | mV | schematic | 6.522 |
 | startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | schematic | 2.636 |
-| noise | <= 200 | 176.3 at ss_hot | uVrms | schematic | 23.66 |
-| supply_current | <= 1.2 | 0.7501 at tt | mA | schematic | 0.4499 |
-| device_voltage | <= 1.32 | 1.288 at ff_cold | V | schematic | 0.0321 |
-| stability | >= 60 | 74.76 at ss_hot | deg | schematic | 14.76 |
-| cm_stability | >= 45 | 106.3 at ff_cold | deg | schematic | 61.3 |
-| model_sfdr | <= 3 | 0.923 at tt | dB | schematic | 2.077 |
-| sfdr_stretch | >= 66 (stretch) | 76.01 at ss_hot | dB | schematic | 10.01 |
-| sndr_model | >= 58 (stretch) | 65.62 at ss_hot | dB | schematic | 7.616 |
-| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | schematic | 0.0121 |
-| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | schematic | 0.0121 |
-| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | schematic | 49.08 |
-| stage1_cm_stability | >= 45 | 84.18 at ff_hot | deg | schematic | 39.18 |
+| noise | <= 200 | 156 at ss_hot | uVrms | schematic | 44 |
+| supply_current | <= 1.2 | 0.7533 at tt | mA | schematic | 0.4467 |
+| device_voltage | <= 1.32 | 1.29 at ff_cold | V | schematic | 0.0301 |
+| stability | >= 60 | 81.19 at ff_hot | deg | schematic | 21.19 |
+| cm_stability | >= 45 | 106.2 at ff_cold | deg | schematic | 61.24 |
+| model_sfdr | <= 3 | 0.905 at tt | dB | schematic | 2.095 |
+| sfdr_stretch | >= 66 (stretch) | 76.12 at ss_hot | dB | schematic | 10.12 |
+| sndr_model | >= 58 (stretch) | 66.58 at ss_hot | dB | schematic | 8.578 |
+| device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | schematic | 0.0101 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | schematic | 0.0108 |
+| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | schematic | 49.09 |
+| stage1_cm_stability | >= 45 | 91.7 at ss_hot | deg | schematic | 46.7 |
 | replica_stability | >= 45 | 90.38 at ff_cold | deg | schematic | 45.38 |
 | stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | schematic | 66.01 |
 | replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | schematic | 44.69 |
 | startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | schematic | 6.641 |
-| vddl_static_drop | >= 30 | 46.71 at ss_hot | mV | schematic | 16.71 |
-| output_valid | >= 1.5 | 3.634 at ff_cold | ns | schematic | 2.134 |
-| sampling_sensitivity | <= 8 | 3.384 at ss_cold | ps/mV | schematic | 4.616 |
-| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | schematic | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | schematic | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.244 at ff_hot vclk=1.08 | ps/mV | schematic | 7.756 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 3.473 at ss_cold vclk=1.32 | ps/mV | schematic | 4.527 |
-| p1d_after_p1 | >= 0.3 | 0.5321 at ff_hot | ns | schematic | 0.2321 |
-| p1d_after_p1_max | <= 1.5 | 1.304 at ss_cold | ns | schematic | 0.1964 |
-| gap_p1d_p2 | >= 1 | 1.358 at ff_cold | ns | schematic | 0.3577 |
-| gap_p1d_p2_max | <= 4 | 3.687 at ss_cold | ns | schematic | 0.313 |
-| gap_p2_p1 | >= 1 | 1.367 at ff_cold | ns | schematic | 0.3668 |
-| gap_p2_p1_max | <= 4 | 3.621 at ss_cold | ns | schematic | 0.3791 |
-| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | schematic | 0.05001 |
-| gate_edge_slowest | <= 1 | 0.9068 at ss_cold | ns | schematic | 0.09317 |
-| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | schematic | 9.707 |
-| restart | <= 0.5 | 0.0595 at ff_hot | mV | schematic | 0.4405 |
-| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | schematic | 0.0172 |
-| core_device_voltage | <= 1.32 | 1.283 at ff_hot | V | layout | 0.0372 |
+| vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | schematic | 16.63 |
+| output_valid | >= 1.5 | 3.613 at ff_cold | ns | schematic | 2.113 |
+| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | schematic | 5.963 |
+| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | schematic | 7.734 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | schematic | 5.897 |
+| p1d_after_p1 | >= 0.3 | 0.5323 at ff_hot | ns | schematic | 0.2323 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | schematic | 0.1944 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | schematic | 0.3645 |
+| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | schematic | 0.3068 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | schematic | 0.3705 |
+| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | schematic | 0.3767 |
+| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | schematic | 0.05005 |
+| gate_edge_slowest | <= 1 | 0.9034 at ss_cold | ns | schematic | 0.09657 |
+| noise_fast | <= 200 | 184 at ff_hot | uVrms | schematic | 15.96 |
+| restart | <= 0.5 | 0.0573 at ff_hot | mV | schematic | 0.4427 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | schematic | 0.0152 |
+| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | layout | 0.0352 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | layout | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | layout | 0.06 |
 
-Netlists of /work/ci-clone/build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota, abish_rx.
-Netlists of /work/ci-clone/build/signoff/abish_core: extracted abish_core; schematic none.
-
 Run time, CPU-minutes of spec runs by bench (.ci/run's own count: each run from its deck to its
-log's last line). Before: the review's CI run of d2cc957 (design review, "Review of the idle
-release", V1; startup, loop and inner_loops together 4.8 there); after: the run above.
+log's last line). Before: the CI run of 9d400f1 (the release before); after: the run above.
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| offset | 40 | 52.5 | 26.9 |
-| sine | 5 | 37.8 | 35.1 |
-| model | 3 | 18.1 | 16.4 |
-| stress | 10 | 16.8 | 16.7 |
-| track | 5 | 13.4 | 12.1 |
-| step | 5 | 13.2 | 10.3 |
-| clkgen | 5 | 9.0 | 6.3 |
-| timing | 5 | 9.0 | 7.0 |
-| restart | 3 | 6.4 | 6.6 |
-| timing_swing | 2 | 4.0 | 3.0 |
-| startup | 10 | 4.8 with the two below | 0.7 |
-| loop | 10 |  | 2.6 |
-| inner_loops | 10 |  | 2.6 |
-| all spec runs of abish | 113 | 185 | 146.3 |
+| sine | 5 | 35.1 | 32.8 |
+| offset | 40 | 26.9 | 31.5 |
+| stress | 10 | 16.7 | 21.3 |
+| model | 3 | 16.4 | 18.6 |
+| track | 5 | 12.1 | 9.8 |
+| step | 5 | 10.3 | 9.3 |
+| restart | 3 | 6.6 | 6.8 |
+| clkgen | 5 | 6.3 | 6.7 |
+| timing | 5 | 7.0 | 6.6 |
+| loop | 10 | 2.6 | 3.8 |
+| timing_swing | 2 | 3.0 | 2.9 |
+| inner_loops | 10 | 2.6 | 2.6 |
+| startup | 10 | 0.7 | 0.7 |
+| all spec runs of abish | 113 | 146.3 | 153.5 |
+
+The stress bench gained the power events (and runs at 1 ns, was 0.5 ns); the other channel
+benches' decks did not change, and their times moved both ways with the new cells and the
+machine's load (track 12.1 to 9.8, offset 26.9 to 31.5; not traced further). 153.5 CPU-minutes is 3.5 over the 150 that the design review
+set for this release, and 1632 s of wall time 132 s over its 25 minutes (signoff/pending, ci_time).
 
 ## Pins
 
@@ -162,6 +160,7 @@ signoff/pending lists each, with its reason; CI prints it.
   transient hold (cmfb's DC path in those decks; F36, F43).
 - power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the
   channel's wake-up; the detector's trip under mismatch sits 63 mV under 1.08 V (F44).
+- ci_time: CI's spec runs took 153.5 CPU-minutes and 1632 s against the review's 150 and 25 min.
 - With later work, no pending row: the held common mode's drift over a long hold (V5) and the
   SFDR margin (V7).
 
@@ -188,10 +187,9 @@ at every corner, the drawn core's DRC, LVS and extraction, and the planted fault
 figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list; it is not signed off.
 
-Outside CI (each writes its page under docs/): `make wake` (every hold after the supply ramp,
-docs/wake.md), `make power` (the power cycle at five corners, docs/power.md), `make model-all` (the model at all five corners, docs/model.md), `make idle-long`
-(1 ms clock stops, docs/idle.md), `make crossings` (docs/crossings.md), `make ripple`
-(docs/ripple.md), `make datasheet` (docs/datasheet/), `make layout-png` (docs/layout.png).
+Outside CI (each writes its page under docs/): `make wake` (docs/wake.md), `make power` (the
+power cycle, docs/power.md), `make model-all` (docs/model.md), `make idle-long` (docs/idle.md),
+`make crossings`, `make ripple`, `make datasheet` (docs/datasheet/), `make layout-png`.
 
 ## Repository
 

@@ -7,8 +7,9 @@ Where the figures come from. Every figure below names its source: **extracted** 
 extracted from layout/core.py's GDS, the other blocks on their schematics: every channel bench),
 **layout** (the extracted core alone), **model** (abish/model.py fitted by the model bench from
 block simulations at the same corner, with the core extracted), or a block bench on a schematic.
-Unless a line names another run, the run is `.ci/run` on a clean clone of commit 10d0354
-(2026-12-26, 1870 s wall): `signoff run signoff/abish.toml` (verdict SIGNOFF PASS) and
+Unless a line names another run, the run is `.ci/run` on a clean clone of commit ecf9d21
+(2026-12-26, 1632 s wall): `signoff run signoff/abish.toml` (verdict SIGNOFF OPEN: every row met;
+of the three planted faults one is a listed miss, signoff/pending) and
 `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Every row at every corner,
 as that run wrote it, and the model bench's tables are in
 [docs/datasheet/figures.md](datasheet/figures.md), made with the plots below by
@@ -54,21 +55,21 @@ bias (F24, F25); the clock generator's first port ck, the receiver's output.
 
 ## Interface timing
 
-Figures from the `timing` bench (whole channel, extracted core, DC +FS input, the supply 10 mV
-below and above the corner's) and the phase rows; clk's edges are 0.5 ns, times from their
+Figures from the `timing` bench of the CI run (whole channel, extracted core, DC +FS input, the
+supply 10 mV below and above the corner's) and the phase rows; clk's edges are 0.5 ns, times from their
 mid-points.
 
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit (row) |
 |---|---|---|---|---|---|---|
-| sampling instant: clk's mid-rise to p1's mid-fall (ns) | 0.98 to 1.00 | 1.43 to 1.50 | 1.40 to 1.44 | 0.74 | 0.84 | |
-| its supply sensitivity (ps/mV) | 0.85 | 3.41 | 1.76 | 0.38 | 0.32 | <= 8 (sampling_sensitivity) |
-| p1d after p1 (ns) | 0.76 to 0.79 | 1.24 to 1.30 | 1.13 to 1.18 | 0.54 to 0.55 | 0.53 to 0.54 | 0.3 to 1.5 |
-| p2 (hold) after p1d (ns) | 2.00 to 2.05 | 3.50 to 3.69 | 3.05 to 3.16 | 1.36 to 1.38 | 1.39 to 1.41 | 1 to 4 |
-| output valid: after clk's mid-fall, the held output stays within 0.1 mV until (ns) | 4.71 | 6.93 | 6.36 | 3.63 | 3.79 | >= 1.5 (output_valid) |
-| p2's fall after clk's mid-fall (ns) | 4.32 to 4.38 | 6.21 to 6.40 | 5.75 to 5.87 | 3.37 to 3.40 | 3.56 to 3.59 | |
-| p1 (track) after p2 (ns) | 1.99 to 2.05 | 3.43 to 3.62 | 3.05 to 3.17 | 1.37 to 1.39 | 1.42 to 1.44 | 1 to 4 |
-| input kickback at p1d's fall, + / - side (pC) | 0.113 / 0.088 | 0.099 / 0.083 | 0.103 / 0.084 | 0.113 / 0.084 | 0.110 / 0.081 | |
-| dip of the input node behind 500 ohm (mV, about 0.5 ns) | 73 | 42 | 44 | 101 | 83 | |
+| sampling instant: clk's mid-rise to p1's mid-fall (ns) | 0.91 to 0.92 | 1.23 to 1.27 | 1.29 to 1.32 | 0.69 | 0.78 to 0.79 |  |
+| its supply sensitivity (ps/mV) | 0.71 | 2.04 | 1.55 | 0.33 | 0.29 | <= 8 (sampling_sensitivity) |
+| p1d after p1 (ns) | 0.76 to 0.79 | 1.24 to 1.31 | 1.13 to 1.18 | 0.54 to 0.55 | 0.53 to 0.54 | 0.3 to 1.5 |
+| p2 (hold) after p1d (ns) | 2.01 to 2.06 | 3.50 to 3.69 | 3.05 to 3.17 | 1.36 to 1.39 | 1.39 to 1.41 | 1 to 4 |
+| output valid: after clk's mid-fall, the held output stays within 0.1 mV until (ns) | 4.71 | 6.93 | 6.40 | 3.61 | 3.80 | >= 1.5 (output_valid) |
+| p2's fall after clk's mid-fall (ns) | 4.32 to 4.38 | 6.21 to 6.41 | 5.79 to 5.91 | 3.35 to 3.38 | 3.58 to 3.60 |  |
+| p1 (track) after p2 (ns) | 2.00 to 2.05 | 3.43 to 3.62 | 3.06 to 3.18 | 1.37 to 1.40 | 1.43 to 1.45 | 1 to 4 |
+| input kickback at p1d's fall, + / - side (pC) | 0.114 / 0.088 | 0.099 / 0.084 | 0.103 / 0.084 | 0.114 / 0.084 | 0.111 / 0.081 |  |
+| dip of the input node behind 500 ohm (mV, about 0.5 ns) | 74 | 43 | 44 | 101 | 83 |  |
 
 - Track and hold: clk low is track (p1, p1d high: each Cs holds the input on plate a and vcmi on
   plate x); clk's rise samples (p1 falls first, then p1d: bottom-plate sampling); clk high is
@@ -103,7 +104,7 @@ mid-points.
   the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
   restart bench), then returns to track by itself; the held value is then lost.
 - Restart: after a stop of 20 us in track or in hold, with the input changed during the stop,
-  the first held sample is within 0.0027 mV (tt), 0.0046 mV (ss_cold), 0.0595 mV (ff_hot) of the
+  the first held sample is within 0.0026 mV (tt), 0.0044 mV (ss_cold), 0.0573 mV (ff_hot) of the
   settled value (row restart, <= 0.5 mV); after 1 ms stops at ff_hot and at fs, 1.32 V, 125 C
   see docs/idle.md (`make idle-long`, outside CI).
 
@@ -115,40 +116,40 @@ budgets, inner loops, layout rules). Source: see the top of this page.
 
 | row | what | limit | worst | every corner | source | margin |
 |---|---|---|---|---|---|---|
-| function_tt | the main function at tt: worst abs(held - input) of five DC levels | <= 5 mV | 0.3127 at tt | tt: 0.3127 | extracted | 4.687 |
-| function | the same at every corner | <= 5 mV | 0.9463 at ss_hot | tt: 0.3127, ss_cold: 0.2633, ss_hot: 0.9463, ff_cold: 0.2686, ff_hot: 0.8238 | extracted | 4.054 |
-| sfdr | SFDR, 31 cycles in a 64-point coherent record, 1.0 Vppd | >= 62 dB | 75.98 at ss_hot | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | extracted | 13.98 |
-| settling | held-value error after a full-scale step | <= 0.5 mV | 0.0061 at ss_hot | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.0061, ff_cold: 0.0028, ff_hot: 0.0023 | extracted | 0.4939 |
-| offset | differential output offset with pedestal, untrimmed, 1.08 V, slow, -40 C | 3 sigma within >= -9 and <= 9 mV | mean +0.126, sigma 0.696: -1.962 to +2.213 | ss_cold, 3sigma of 40 samples | extracted (40 seeds) | 6.787 |
+| function_tt | the main function at tt: worst abs(held - input) of five DC levels | <= 5 mV | 0.3122 at tt | tt: 0.3122 | extracted | 4.688 |
+| function | the same at every corner | <= 5 mV | 0.9502 at ss_hot | tt: 0.3122, ss_cold: 0.2629, ss_hot: 0.9502, ff_cold: 0.2691, ff_hot: 0.8232 | extracted | 4.05 |
+| sfdr | SFDR, 31 cycles in a 64-point coherent record, 1.0 Vppd | >= 62 dB | 76.12 at ss_hot | tt: 97.96, ss_cold: 91.04, ss_hot: 76.12, ff_cold: 104.4, ff_hot: 83.37 | extracted | 14.12 |
+| settling | held-value error after a full-scale step | <= 0.5 mV | 0.006 at ss_hot | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.006, ff_cold: 0.0015, ff_hot: 0.0023 | extracted | 0.494 |
+| offset | differential output offset with pedestal, untrimmed, 1.08 V, slow, -40 C | 3 sigma within >= -9 and <= 9 mV | mean +0.067, sigma 0.804: -2.344 to +2.478 | ss_cold, 3sigma of 40 samples | extracted (40 seeds) | 6.522 |
 | startup | bias current 20 us after the supply reaches 1.08 V, 1 us and 1 ms ramps | <= 5 % | 2.364 at ff_hot tramp=0.001 | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic (bias block) | 2.636 |
-| noise | output noise at 125 C, slow corner: .noise of the hold configuration and kT/C | <= 200 uVrms | 176.3 at ss_hot | ss_hot: 176.3 | model | 23.66 |
-| supply_current | supply current at 1.2 V, 27 C | <= 1.2 mA | 0.7501 at tt | tt: 0.7501 | extracted | 0.4499 |
-| device_voltage | largest gate-source, gate-drain or drain-source voltage of any device | <= 1.32 V | 1.288 at ff_cold | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | extracted | 0.0321 |
-| stability | phase margin of the differential hold loop | >= 60 deg | 74.76 at ss_hot | tt: 83.88, ss_cold: 84.91, ss_hot: 74.76, ff_cold: 82.31, ff_hot: 77.81 | extracted | 14.76 |
-| cm_stability | phase margin of the output CM loop | >= 45 deg | 106.3 at ff_cold | tt: 107.8, ss_cold: 108.6, ss_hot: 113.8, ff_cold: 106.3, ff_hot: 118.2 | extracted | 61.3 |
-| model_sfdr | model's SFDR against the transistors' at tt | <= 3 dB | 0.818 at tt | tt: 0.818 | model against extracted | 2.182 |
-| sfdr_stretch | stretch: SFDR at the worst corner | >= 66 dB (stretch) | 75.98 at ss_hot | tt: 98.14, ss_cold: 91.52, ss_hot: 75.98, ff_cold: 104.7, ff_hot: 83.31 | extracted | 9.979 |
-| sndr_model | stretch: SNDR of the model with noise and mismatch, 4096 points | >= 58 dB (stretch) | 65.62 at ss_hot | ss_hot: 65.62 | model | 7.625 |
+| noise | output noise at 125 C, slow corner: .noise of the hold configuration and kT/C | <= 200 uVrms | 156 at ss_hot | ss_hot: 156 | model | 44 |
+| supply_current | supply current at 1.2 V, 27 C | <= 1.2 mA | 0.7533 at tt | tt: 0.7533 | extracted | 0.4467 |
+| device_voltage | largest gate-source, gate-drain or drain-source voltage of any device | <= 1.32 V | 1.29 at ff_cold | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | extracted | 0.0301 |
+| stability | phase margin of the differential hold loop | >= 60 deg | 81.19 at ff_hot | tt: 84.19, ss_cold: 87.29, ss_hot: 85.08, ff_cold: 82.67, ff_hot: 81.19 | extracted | 21.19 |
+| cm_stability | phase margin of the output CM loop | >= 45 deg | 106.2 at ff_cold | tt: 107.7, ss_cold: 108.6, ss_hot: 113.5, ff_cold: 106.2, ff_hot: 115 | extracted | 61.24 |
+| model_sfdr | model's SFDR against the transistors' at tt | <= 3 dB | 0.905 at tt | tt: 0.905 | model against extracted | 2.095 |
+| sfdr_stretch | stretch: SFDR at the worst corner | >= 66 (stretch) dB | 76.12 at ss_hot | tt: 97.96, ss_cold: 91.04, ss_hot: 76.12, ff_cold: 104.4, ff_hot: 83.37 | extracted | 10.12 |
+| sndr_model | stretch: SNDR of the model with noise and mismatch, 4096 points | >= 58 (stretch) dB | 66.58 at ss_hot | ss_hot: 66.58 | model | 8.578 |
 
 The project's rows that this release added or moved (signoff/abish.toml; the same run; every
 project row is in [docs/datasheet/figures.md](datasheet/figures.md)):
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0121 |
-| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | tt clkup=0: 1.175, ss_cold clkup=0: 1.076, ss_hot clkup=0: 1.058, ff_cold clkup=0: 1.288, ff_hot clkup=0: 1.283 | schematic | 0.0121 |
-| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | tt trk=1: 97.16, ss_cold trk=1: 97.8, ss_hot trk=1: 99.95, ff_cold trk=1: 94.08, ff_hot trk=1: 97.79 | schematic | 49.08 |
+| device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0101 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.177, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.284 | schematic | 0.0108 |
+| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | tt trk=1: 97.17, ss_cold trk=1: 97.81, ss_hot trk=1: 99.96, ff_cold trk=1: 94.09, ff_hot trk=1: 97.79 | schematic | 49.09 |
 | stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
 | replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
-| output_valid | >= 1.5 | 3.632 at ff_cold | ns | tt: 4.706, ss_cold: 6.934, ss_hot: 6.363, ff_cold: 3.632, ff_hot: 3.789 | schematic | 2.132 |
-| sampling_sensitivity | <= 8 | 3.415 at ss_cold | ps/mV | tt: 0.8479, ss_cold: 3.415, ss_hot: 1.762, ff_cold: 0.383, ff_hot: 0.3237 | schematic | 4.585 |
-| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7322 | schematic | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2213 | schematic | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2725 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2725 | schematic | 7.728 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 3.469 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 3.469 | schematic | 4.531 |
-| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | ff_hot: 190.3 | schematic | 9.707 |
-| restart | <= 0.5 | 0.0595 at ff_hot | mV | tt: 0.0027, ss_cold: 0.0046, ff_hot: 0.0595 | schematic | 0.4405 |
-| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | tt: 1.175, ss_cold: 1.116, ff_hot: 1.283 | schematic | 0.0172 |
+| output_valid | >= 1.5 | 3.613 at ff_cold | ns | tt: 4.71, ss_cold: 6.933, ss_hot: 6.397, ff_cold: 3.613, ff_hot: 3.802 | schematic | 2.113 |
+| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | tt: 0.7068, ss_cold: 2.037, ss_hot: 1.548, ff_cold: 0.3285, ff_hot: 0.2944 | schematic | 5.963 |
+| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7316 | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2207 | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2658 | schematic | 7.734 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.103 | schematic | 5.897 |
+| noise_fast | <= 200 | 184 at ff_hot | uVrms | ff_hot: 184 | schematic | 15.96 |
+| restart | <= 0.5 | 0.0573 at ff_hot | mV | tt: 0.0026, ss_cold: 0.0044, ff_hot: 0.0573 | schematic | 0.4427 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.177, ss_cold: 1.116, ff_hot: 1.285 | schematic | 0.0152 |
 
 ## Error budget against the model's split
 
@@ -160,61 +161,63 @@ closed, and the offset from the kit's mismatch coefficients over each OTA device
 
 | budget (Architecture, "Budgets") | budget | model at tt | model at ss_hot |
 |---|---|---|---|
-| **SFDR** (row >= 62 dB at every corner) | 70 dB at the worst corner | 98.96 dB (transistors 98.14) | 76.71 dB (transistors 75.98) |
-| OTA gain over the swing (in phase) | <= -76 dBc | -102.2 dBc | -77.8 dBc |
-| slewing and settling (in phase) | <= -86 dBc | -178.6 dBc | -156.9 dBc |
-| static residual of the sampler: injection, MIM, junctions (in phase) | <= -86 dBc (injection), -90 (MIM and junctions) | -131.6 dBc | -126.9 dBc |
-| the channel's static transfer beyond the sampler and the OTA's DC sweep (in phase; not split further) | under the static budget, -86 dBc | -109.6 dBc | -95.0 dBc |
-| Ron(vin) tracking (quadrature) | <= -78 dBc | -110.6 dBc | -103.9 dBc |
-| split total (in phase linearly, quadrature in power) | -70 dBc | -98.8 dBc | -76.6 dBc |
-| **noise** (rows <= 200 uVrms at ss_hot and at ff_hot) | 160 uVrms | 144.2 uVrms | **176.3 uVrms** (budget missed, row met) |
+| **SFDR** (row >= 62 dB at every corner) | 70 dB at the worst corner | 98.86 dB (transistors 97.96) | 76.56 dB (transistors 76.12) |
+| OTA gain over the swing (in phase) | <= -76 dBc | -102.1 dBc | -77.5 dBc |
+| slewing and settling (in phase) | <= -86 dBc | -178.8 dBc | -154.1 dBc |
+| static residual of the sampler: injection, MIM, junctions (in phase) | <= -86 dBc (injection), -90 (MIM and junctions) | -130.8 dBc | -127.6 dBc |
+| the channel's static transfer beyond the sampler and the OTA's DC sweep (in phase; not split further) | under the static budget, -86 dBc | -109.8 dBc | -96.1 dBc |
+| Ron(vin) tracking (quadrature) | <= -78 dBc | -109.5 dBc | -102.6 dBc |
+| split total (in phase linearly, quadrature in power) | -70 dBc | -98.7 dBc | -76.5 dBc |
+| **noise** (rows <= 200 uVrms at ss_hot and at ff_hot) | 160 uVrms | 143.8 uVrms | 156.0 uVrms |
 | sampled charge on x, 2kT/(beta Cs) | 81 uV | 72.9 uV (Cs 2.012 pF, beta 0.775) | 79.2 uV (Cs 2.213 pF, beta 0.793) |
-| hold phase, OTA and switches (.noise, loop closed, 1 kHz to 10 GHz) | 135 uV | 124.4 uV | **157.6 uV** |
-| **offset** (row 3 sigma within +-9 mV at ss_cold) | abs(mean) + 3 sigma <= 6.5 mV | 2.01 mV | 1.86 mV |
+| hold phase, OTA and switches (.noise, loop closed, 1 kHz to 10 GHz) | 135 uV | 123.9 uV | 134.4 uV |
+| **offset** (row 3 sigma within +-9 mV at ss_cold) | abs(mean) + 3 sigma <= 6.5 mV | 2.01 mV | 1.87 mV |
 | OTA, sigma at the output | 1.3 mV | 0.661 mV | 0.617 mV |
 | S3 injection mismatch, sigma | 0.7 mV | 0.009 mV | 0.008 mV |
 | CMFB and S5 feedthrough | 0.5 mV | not modelled | not modelled |
 | mean | 0.8 mV | 0.026 mV | 0.013 mV |
-| **SNDR** of the model, 4096 points, noise and mismatch (stretch row >= 58 dB at ss_hot) | | 67.77 dB | 65.62 dB |
+| **SNDR** of the model, 4096 points, noise and mismatch (stretch row >= 58 dB at ss_hot) | | 67.79 dB | 66.58 dB |
 
-Bold figures miss their budget. Where the split misses, the row it feeds is met: the hold
-phase's noise sets the noise row's total at 176.3 uVrms against 200 at ss_hot and 190.3 uVrms at
-ff_hot (row noise_fast; hold phase 167.6 uV, sampled charge 90.0 uV with the MIM's bcs Cs of
-1.813 pF). docs/failures.md F21 and F29 record the OTA's attempts for noise; the circuit here has
-3 pF of output load a side and Rz 1 kohm. The OTA gain over the swing, the largest distortion
-term at ss_hot, stays within its -76 dBc. The OTA's own DC gain at the swing ends reads 50.7 dB
-at ss_hot and 65.9 dB at tt in the hold loop (budget 68 dB), which is why that term grows from tt
-to ss_hot. The offset measured on the transistors (40 seeds at ss_cold) is mean +0.126 mV, sigma
-0.696 mV. The same table at every corner: docs/model.md.
+Bold figures miss their budget. The model's figures are those of the CI run's model bench at tt and
+ss_hot. With the hold decks' S4 Cb at its level (docs/failures.md F43) the hold phase's noise at
+ss_hot meets its budget (134.4 against 135 uV) and the total its 160 uV; at ff_hot (row noise_fast)
+the total is 184.0 uVrms against 200 (hold phase 160.5 uV, sampled charge 90.1 uV with the MIM's
+bcs Cs of 1.813 pF), over both budgets. docs/failures.md F21 and F29 record the OTA's attempts for
+noise; the circuit here has 3 pF of output load a side and Rz 1 kohm. The OTA gain over the
+swing, the largest distortion term at ss_hot, stays within its -76 dBc. The OTA's own DC gain at
+the swing ends reads 50.5 dB at ss_hot and 65.8 dB at tt in the hold loop (budget 68 dB), which
+is why that term grows from tt to ss_hot. The offset measured on the transistors (40 seeds at
+ss_cold) is mean +0.067 mV, sigma 0.804 mV. The same table at every corner: docs/model.md.
 
 The plan's other budgets, each from the run that measures it:
 
 | budget (Architecture, "Budgets") | budget | figure | source |
 |---|---|---|---|
-| settling error | 0.1 mV | 0.0061 mV at ss_hot, the worst corner (row 0.5) | step bench, extracted |
-| beta x GBW of the hold loop, its time constant | >= 25 MHz, tau <= 6.4 ns | 32.0 MHz, 4.97 ns at tt; 27.6 MHz, 5.76 ns at ss_hot | model bench's hold deck |
-| loop phase margin; CM loop | 65 deg; 55 deg | 74.76 deg at ss_hot; 106.3 deg at ff_cold (rows 60, 45); in track the CM loop 94.1 deg at ff_cold, the OTA's stage-1 CM loop 111.0 and its replica loop 89.7 deg (rows 45) | loop and inner_loops benches, extracted, both phases |
-| supply current at 1.2 V | 0.8 mA | 0.750 mA (row 1.2) | sine bench at tt, extracted |
+| settling error | 0.1 mV | 0.0060 mV at ss_hot, the worst corner (row 0.5) | step bench, extracted |
+| beta x GBW of the hold loop, its time constant | >= 25 MHz, tau <= 6.4 ns | 32.0 MHz, 4.97 ns at tt; 27.4 MHz, 5.81 ns at ss_hot | model bench's hold deck |
+| loop phase margin; CM loop | 65 deg; 55 deg | 81.19 deg at ff_hot; 106.2 deg at ff_cold (rows 60, 45); in track the CM loop 94.1 deg at ff_cold, the OTA's stage-1 CM loop 111.0 and its replica loop 89.7 deg (rows 45) | loop and inner_loops benches, extracted, both phases |
+| supply current at 1.2 V | 0.8 mA | 0.753 mA (row 1.2) | sine bench at tt, extracted |
 | bias start-up | 0.5 % at 4 us after a 1 us ramp; line sensitivity 10 %/V | not read at 4 us; at 20 us (the row's time) 0 % on the 1 us ramp at every corner; **12.3 %/V** at ss_hot, **11.4 %/V** at ff_hot | startup bench, schematic |
-| device voltage | 1.30 V | 1.2879 V at ff_cold (rows device_voltage_budget and device_voltage_budget_clocked) | stress bench, extracted |
-| OTA DC gain at the swing ends | 68 dB | **50.7 dB** at ss_hot, 65.9 dB at tt (in the hold loop) | model bench's hold deck |
+| device voltage | 1.30 V | 1.2899 V at ff_cold (rows device_voltage_budget and device_voltage_budget_clocked, with the power events) | stress bench, extracted |
+| OTA DC gain at the swing ends | 68 dB | **50.5 dB** at ss_hot, 65.8 dB at tt (in the hold loop) | model bench's hold deck |
 
-The model at every corner (`make model-all` on ada6e7c, the circuit and benches of 10d0354,
-docs/model.md; outside CI), beside the transistors' SFDR of the CI run (the sine bench at each
-corner):
+The model at every corner (`make model-all`, docs/model.md, on the circuit and benches of this
+release; its ss_cold run again with `signoff sim` after docs/failures.md F43's fix; outside CI),
+beside the transistors' SFDR of the CI run (the sine bench at each corner):
 
 | corner | model SFDR (dB) | transistors' SFDR (dB) | noise (uVrms) | offset sigma (mV) | SNDR with noise and mismatch (dB) |
 |---|---|---|---|---|---|
-| tt | 98.96 | 98.14 | 144.2 | 0.661 | 67.77 |
-| ss_cold | the model bench stops (docs/failures.md F36) | 91.52 | 118.3 (an earlier run: the OTA of F29, before the keeper) | | |
-| ss_hot | 76.71 | 75.98 | 176.3 | 0.617 | 65.63 |
-| ff_cold | 105.17 | 104.68 | 136.8 | 0.712 | 68.23 |
-| ff_hot | 83.39 | 83.31 | 190.3 | 0.687 | 65.27 |
+| tt | 98.86 | 97.96 | 143.8 | 0.661 | 67.80 |
+| ss_cold | 94.78 | 91.04 | 118.2 | 0.651 | 69.48 |
+| ss_hot | 76.56 | 76.12 | 156.0 | 0.618 | 66.58 |
+| ff_cold | 104.86 | 104.4 | 136.3 | 0.713 | 68.26 |
+| ff_hot | 83.41 | 83.37 | 184.0 | 0.690 | 65.56 |
 
-The model agrees with the transistors within 0.8 dB at every corner where it runs (the row:
-0.818 dB at tt). The noise is within 200 uVrms at every corner where the model runs (the
-specification's row at ss_hot, the project's noise_fast at ff_hot, 190.3 uVrms, the largest: the
-bcs MIM's smaller Cs raises every kT/C-like term, docs/failures.md F29).
+The model agrees with the transistors within 3.7 dB at every corner (0.9 dB at tt, the row, and
+within 0.9 dB except at ss_cold, 94.8 against 91.0 dB, both over 90). The noise is within 200
+uVrms at every corner (the specification's row at ss_hot, the project's noise_fast at ff_hot,
+184.0 uVrms, the largest: the bcs MIM's smaller Cs raises every kT/C-like term, docs/failures.md
+F29).
 
 How the model reaches its figures (abish/model.py, each equation with its reference): the
 sampling network's lag a + C_eff Ron(vin) from ramps through the sampling instant (Ron from the
@@ -231,8 +234,8 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 |---|---|---|
 | core area (abish_core: four bootstraps, Cs arrays with dummies, S3, S5) | 19682 um2 (147.8 x 134.1 um bounding box) | signoff's figure for the drawn core (`signoff run signoff/abish_core.toml`) |
 | whole channel | not drawn: the OTA, CMFB, bias and clock generator stay schematic in this release | |
-| supply current at 1.2 V, 27 C (tt) | 0.750 mA | sine bench, mean over the record, extracted |
-| supply current, other corners | 0.512 mA (ss_cold), 0.918 mA (ss_hot), 0.683 mA (ff_cold), **1.364 mA (ff_hot, 1.32 V, 125 C)** | the same bench at each corner; the row holds at tt only |
+| supply current at 1.2 V, 27 C (tt) | 0.753 mA (0.750 before the supply-collapse detector's 3 uA) | sine bench, mean over the record, extracted |
+| supply current, other corners | 0.515 mA (ss_cold), 0.921 mA (ss_hot), 0.686 mA (ff_cold), **1.368 mA (ff_hot, 1.32 V, 125 C)** | the same bench at each corner; the row holds at tt only |
 | the clock pin | no static current: 0.10 to 0.18 uA on average from the clock source (the charge of its edges), leakage held high or low 0.07 nA to 0.15 uA (the former divider: 33 uA held high at 1.32 V) | timing_swing bench (ss_cold with clk at 1.32 V, ff_hot with clk at 1.08 V) |
 
 ## Limits of this release
@@ -250,8 +253,8 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 - A clock stopped high is a hold for the idle time only (2.4 to 4.5 us): the channel then returns
   to track and the held value is lost; a next stage must read within the idle time of clk's rise
   when the clock may stop high.
-- Device voltage has 12 mV of margin to its 1.30 V design budget at the named corners (1.288 V at
-  ff_cold, `stress`); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
+- Device voltage has 10 mV of margin to its 1.30 V design budget at the named corners (1.2899 V at
+  ff_cold, `stress`, with the power events); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
   CI, docs/crossings.md).
 - The loop and model decks' hold operating point at ff_hot has its output CM 39 mV above the
   channel's transient hold (0.7245 against 0.6859 V), set by cmfb's DC path in those decks

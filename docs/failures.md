@@ -459,8 +459,10 @@ inner_loops 83 s against 43 s (one run beside another). Each deck prints op_out_
 bench prints the transient hold's, hold_cm_v, at every corner. Open (signoff/pending,
 loop_op_ff_hot): at ff_hot the decks' converged hold point sits 39 mV above the transient hold
 (output CM 0.7252 against 0.6859 V, x 0.535 against 0.456 V): about 300 pA of leakage through
-x's 100 Mohm path lifts x 30 mV over its target. Untried: a 1 to 10 Mohm path on x in hold,
-which moves every corner's loop and model figures and needs their whole re-run. Seen on the way,
+x's 100 Mohm path lifts x 30 mV over its target. Tried since (F43): x on 1 Mohm at DC (100 Mohm kept
+for the ac runs) holds x within 0.3 mV of its target and leaves the output CM at 0.7245 V, so x's
+leakage is not the cause; cmfb's DC path is (at 1 Mohm the output CM fell to 0.6607 V, 25 mV
+under the transient hold, and the CM margin from 114.8 to 103.2 deg): still open. Seen on the way,
 no row reads it: in the model's hold step at ss_cold the output was still 21.8 mV off at 89 ns
 (slew 12 V/us, against 43 to 68 V/us at the other corners); cause not found.
 

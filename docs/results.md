@@ -1,120 +1,160 @@
 # ABISH: results in detail
 
-The CI run that the README names: `.ci/run` on a clean clone of commit 9d400f1 (2026-12-26,
-1507 s wall, 8 cores); signoff verdicts SIGNOFF PASS (abish) and SIGNOFF
-PASS (abish_core). Every row at every corner, typed by `python3
-docs/results.py` from that run's values.csv:
+The CI run that the README names: `.ci/run` on a clean clone of commit ecf9d21 (2026-12-26,
+1632 s wall, 8 cores); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults check
+open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core). Every row at every
+corner, typed by `python3 docs/results.py` from that run's values.csv:
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.3127 at tt | mV | tt: 0.3127 | schematic | 4.687 |
-| function | <= 5 | 0.9507 at ss_hot | mV | tt: 0.3127, ss_cold: 0.2633, ss_hot: 0.9507, ff_cold: 0.2692, ff_hot: 0.8238 | schematic | 4.049 |
-| sfdr | >= 62 | 76.01 at ss_hot | dB | tt: 98.04, ss_cold: 91.44, ss_hot: 76.01, ff_cold: 104.6, ff_hot: 83.3 | schematic | 14.01 |
-| settling | <= 0.5 | 0.006 at ss_hot | mV | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.006, ff_cold: 0.0026, ff_hot: 0.0023 | schematic | 0.494 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.124, sigma 0.697: -1.966 to +2.213 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.787 |
+| function_tt | <= 5 | 0.3122 at tt | mV | tt: 0.3122 | schematic | 4.688 |
+| function | <= 5 | 0.9502 at ss_hot | mV | tt: 0.3122, ss_cold: 0.2629, ss_hot: 0.9502, ff_cold: 0.2691, ff_hot: 0.8232 | schematic | 4.05 |
+| sfdr | >= 62 | 76.12 at ss_hot | dB | tt: 97.96, ss_cold: 91.04, ss_hot: 76.12, ff_cold: 104.4, ff_hot: 83.37 | schematic | 14.12 |
+| settling | <= 0.5 | 0.006 at ss_hot | mV | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.006, ff_cold: 0.0015, ff_hot: 0.0023 | schematic | 0.494 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.067, sigma 0.804: -2.344 to +2.478 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.522 |
 | startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic | 2.636 |
-| noise | <= 200 | 176.3 at ss_hot | uVrms | ss_hot: 176.3 | schematic | 23.66 |
-| supply_current | <= 1.2 | 0.7501 at tt | mA | tt: 0.7501 | schematic | 0.4499 |
-| device_voltage | <= 1.32 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0321 |
-| stability | >= 60 | 74.76 at ss_hot | deg | tt: 83.88, ss_cold: 86.86, ss_hot: 74.76, ff_cold: 82.31, ff_hot: 77.81 | schematic | 14.76 |
-| cm_stability | >= 45 | 106.3 at ff_cold | deg | tt: 107.8, ss_cold: 108.7, ss_hot: 113.8, ff_cold: 106.3, ff_hot: 118.2 | schematic | 61.3 |
-| model_sfdr | <= 3 | 0.923 at tt | dB | tt: 0.923 | schematic | 2.077 |
-| sfdr_stretch | >= 66 (stretch) | 76.01 at ss_hot | dB | tt: 98.04, ss_cold: 91.44, ss_hot: 76.01, ff_cold: 104.6, ff_hot: 83.3 | schematic | 10.01 |
-| sndr_model | >= 58 (stretch) | 65.62 at ss_hot | dB | ss_hot: 65.62 | schematic | 7.616 |
-| device_voltage_budget | <= 1.3 | 1.288 at ff_cold | V | tt: 1.175, ss_cold: 1.075, ss_hot: 1.058, ff_cold: 1.288, ff_hot: 1.283 | schematic | 0.0121 |
-| device_voltage_budget_clocked | <= 1.3 | 1.288 at ff_cold clkup=0 | V | tt clkup=0: 1.175, ss_cold clkup=0: 1.076, ss_hot clkup=0: 1.058, ff_cold clkup=0: 1.288, ff_hot clkup=0: 1.283 | schematic | 0.0121 |
-| cm_stability_track | >= 45 | 94.08 at ff_cold trk=1 | deg | tt trk=1: 97.16, ss_cold trk=1: 97.8, ss_hot trk=1: 99.95, ff_cold trk=1: 94.08, ff_hot trk=1: 97.79 | schematic | 49.08 |
-| stage1_cm_stability | >= 45 | 84.18 at ff_hot | deg | tt: 107.9, ss_cold: 105.6, ss_hot: 90.22, ff_cold: 111.5, ff_hot: 84.18 | schematic | 39.18 |
-| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.31, ss_hot: 93.78, ff_cold: 90.38, ff_hot: 91.1 | schematic | 45.38 |
+| noise | <= 200 | 156 at ss_hot | uVrms | ss_hot: 156 | schematic | 44 |
+| supply_current | <= 1.2 | 0.7533 at tt | mA | tt: 0.7533 | schematic | 0.4467 |
+| device_voltage | <= 1.32 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0301 |
+| stability | >= 60 | 81.19 at ff_hot | deg | tt: 84.19, ss_cold: 87.29, ss_hot: 85.08, ff_cold: 82.67, ff_hot: 81.19 | schematic | 21.19 |
+| cm_stability | >= 45 | 106.2 at ff_cold | deg | tt: 107.7, ss_cold: 108.6, ss_hot: 113.5, ff_cold: 106.2, ff_hot: 115 | schematic | 61.24 |
+| model_sfdr | <= 3 | 0.905 at tt | dB | tt: 0.905 | schematic | 2.095 |
+| sfdr_stretch | >= 66 (stretch) | 76.12 at ss_hot | dB | tt: 97.96, ss_cold: 91.04, ss_hot: 76.12, ff_cold: 104.4, ff_hot: 83.37 | schematic | 10.12 |
+| sndr_model | >= 58 (stretch) | 66.58 at ss_hot | dB | ss_hot: 66.58 | schematic | 8.578 |
+| device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0101 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.177, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.284 | schematic | 0.0108 |
+| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | tt trk=1: 97.17, ss_cold trk=1: 97.81, ss_hot trk=1: 99.96, ff_cold trk=1: 94.09, ff_hot trk=1: 97.79 | schematic | 49.09 |
+| stage1_cm_stability | >= 45 | 91.7 at ss_hot | deg | tt: 108.4, ss_cold: 105.8, ss_hot: 91.7, ff_cold: 111.9, ff_hot: 95.14 | schematic | 46.7 |
+| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.31, ss_hot: 93.8, ff_cold: 90.38, ff_hot: 91.12 | schematic | 45.38 |
 | stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
 | replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
 | startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 1.089, tt tramp=0.001: 1.089, ss_cold tramp=1e-06: 0.6001, ss_cold tramp=0.001: 0.6001, ss_hot tramp=1e-06: 0.6081, ss_hot tramp=0.001: 0.6081, ff_cold tramp=1e-06: 1.405, ff_cold tramp=0.001: 1.405, ff_hot tramp=1e-06: 3.359, ff_hot tramp=0.001: 3.359 | schematic | 6.641 |
-| vddl_static_drop | >= 30 | 46.71 at ss_hot | mV | tt: 51.98, ss_cold: 46.76, ss_hot: 46.71, ff_cold: 57.3, ff_hot: 57.78 | schematic | 16.71 |
-| output_valid | >= 1.5 | 3.634 at ff_cold | ns | tt: 4.707, ss_cold: 6.934, ss_hot: 6.365, ff_cold: 3.634, ff_hot: 3.789 | schematic | 2.134 |
-| sampling_sensitivity | <= 8 | 3.384 at ss_cold | ps/mV | tt: 0.8497, ss_cold: 3.384, ss_hot: 1.821, ff_cold: 0.3633, ff_hot: 0.318 | schematic | 4.616 |
-| swing_function_low_clock | <= 5 | 0.7322 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7322 | schematic | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2213 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2213 | schematic | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.244 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.244 | schematic | 7.756 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 3.473 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 3.473 | schematic | 4.527 |
-| p1d_after_p1 | >= 0.3 | 0.5321 at ff_hot | ns | tt: 0.7634, ss_cold: 1.242, ss_hot: 1.133, ff_cold: 0.5357, ff_hot: 0.5321 | schematic | 0.2321 |
-| p1d_after_p1_max | <= 1.5 | 1.304 at ss_cold | ns | tt: 0.7853, ss_cold: 1.304, ss_hot: 1.175, ff_cold: 0.5473, ff_hot: 0.5412 | schematic | 0.1964 |
-| gap_p1d_p2 | >= 1 | 1.358 at ff_cold | ns | tt: 1.999, ss_cold: 3.495, ss_hot: 3.046, ff_cold: 1.358, ff_hot: 1.385 | schematic | 0.3577 |
-| gap_p1d_p2_max | <= 4 | 3.687 at ss_cold | ns | tt: 2.054, ss_cold: 3.687, ss_hot: 3.164, ff_cold: 1.383, ff_hot: 1.405 | schematic | 0.313 |
-| gap_p2_p1 | >= 1 | 1.367 at ff_cold | ns | tt: 1.992, ss_cold: 3.429, ss_hot: 3.051, ff_cold: 1.367, ff_hot: 1.422 | schematic | 0.3668 |
-| gap_p2_p1_max | <= 4 | 3.621 at ss_cold | ns | tt: 2.049, ss_cold: 3.621, ss_hot: 3.172, ff_cold: 1.393, ff_hot: 1.444 | schematic | 0.3791 |
-| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | tt: 0.3294, ss_cold: 0.4503, ss_hot: 0.4526, ff_cold: 0.25, ff_hot: 0.2606 | schematic | 0.05001 |
-| gate_edge_slowest | <= 1 | 0.9068 at ss_cold | ns | tt: 0.6438, ss_cold: 0.9068, ss_hot: 0.8861, ff_cold: 0.485, ff_hot: 0.5108 | schematic | 0.09317 |
-| noise_fast | <= 200 | 190.3 at ff_hot | uVrms | ff_hot: 190.3 | schematic | 9.707 |
-| restart | <= 0.5 | 0.0595 at ff_hot | mV | tt: 0.0027, ss_cold: 0.0046, ff_hot: 0.0595 | schematic | 0.4405 |
-| restart_device_voltage | <= 1.3 | 1.283 at ff_hot | V | tt: 1.175, ss_cold: 1.116, ff_hot: 1.283 | schematic | 0.0172 |
-| core_device_voltage | <= 1.32 | 1.283 at ff_hot | V | tt: 1.167, ss_cold: 1.07, ff_hot: 1.283 | layout | 0.0372 |
+| vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | tt: 51.76, ss_cold: 46.63, ss_hot: 46.64, ff_cold: 56.94, ff_hot: 57.57 | schematic | 16.63 |
+| output_valid | >= 1.5 | 3.613 at ff_cold | ns | tt: 4.71, ss_cold: 6.933, ss_hot: 6.397, ff_cold: 3.613, ff_hot: 3.802 | schematic | 2.113 |
+| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | tt: 0.7068, ss_cold: 2.037, ss_hot: 1.548, ff_cold: 0.3285, ff_hot: 0.2944 | schematic | 5.963 |
+| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7316 | schematic | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2207 | schematic | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2658 | schematic | 7.734 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.103 | schematic | 5.897 |
+| p1d_after_p1 | >= 0.3 | 0.5323 at ff_hot | ns | tt: 0.7637, ss_cold: 1.244, ss_hot: 1.134, ff_cold: 0.5361, ff_hot: 0.5323 | schematic | 0.2323 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | tt: 0.7858, ss_cold: 1.306, ss_hot: 1.177, ff_cold: 0.5477, ff_hot: 0.5414 | schematic | 0.1944 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | tt: 2.006, ss_cold: 3.501, ss_hot: 3.054, ff_cold: 1.365, ff_hot: 1.393 | schematic | 0.3645 |
+| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | tt: 2.062, ss_cold: 3.693, ss_hot: 3.172, ff_cold: 1.39, ff_hot: 1.414 | schematic | 0.3068 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | tt: 1.997, ss_cold: 3.43, ss_hot: 3.056, ff_cold: 1.371, ff_hot: 1.428 | schematic | 0.3705 |
+| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | tt: 2.052, ss_cold: 3.623, ss_hot: 3.177, ff_cold: 1.397, ff_hot: 1.45 | schematic | 0.3767 |
+| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | tt: 0.3296, ss_cold: 0.4486, ss_hot: 0.4474, ff_cold: 0.25, ff_hot: 0.2607 | schematic | 0.05005 |
+| gate_edge_slowest | <= 1 | 0.9034 at ss_cold | ns | tt: 0.6393, ss_cold: 0.9034, ss_hot: 0.8839, ff_cold: 0.4839, ff_hot: 0.5095 | schematic | 0.09657 |
+| noise_fast | <= 200 | 184 at ff_hot | uVrms | ff_hot: 184 | schematic | 15.96 |
+| restart | <= 0.5 | 0.0573 at ff_hot | mV | tt: 0.0026, ss_cold: 0.0044, ff_hot: 0.0573 | schematic | 0.4427 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.177, ss_cold: 1.116, ff_hot: 1.285 | schematic | 0.0152 |
+| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | tt: 1.169, ss_cold: 1.071, ff_hot: 1.285 | layout | 0.0352 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
 
-Netlists of /work/ci-clone/build/signoff/abish: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb, abish_ota, abish_rx.
-Netlists of /work/ci-clone/build/signoff/abish_core: extracted abish_core; schematic none.
+Netlists of that run: extracted abish_core; schematic abish_bias, abish_clkgen, abish_cmfb,
+abish_ota, abish_rx.
 
 ## Run time
 
+CPU-minutes of spec runs by bench, before (the CI run of 9d400f1, the release before) and after
+(the run above); the README gives the same table.
+
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| offset | 40 | 52.5 | 26.9 |
-| sine | 5 | 37.8 | 35.1 |
-| model | 3 | 18.1 | 16.4 |
-| stress | 10 | 16.8 | 16.7 |
-| track | 5 | 13.4 | 12.1 |
-| step | 5 | 13.2 | 10.3 |
-| clkgen | 5 | 9.0 | 6.3 |
-| timing | 5 | 9.0 | 7.0 |
-| restart | 3 | 6.4 | 6.6 |
-| timing_swing | 2 | 4.0 | 3.0 |
-| startup | 10 | 4.8 with the two below | 0.7 |
-| loop | 10 |  | 2.6 |
-| inner_loops | 10 |  | 2.6 |
-| all spec runs of abish | 113 | 185 | 146.3 |
+| sine | 5 | 35.1 | 32.8 |
+| offset | 40 | 26.9 | 31.5 |
+| stress | 10 | 16.7 | 21.3 |
+| model | 3 | 16.4 | 18.6 |
+| track | 5 | 12.1 | 9.8 |
+| step | 5 | 10.3 | 9.3 |
+| restart | 3 | 6.6 | 6.8 |
+| clkgen | 5 | 6.3 | 6.7 |
+| timing | 5 | 7.0 | 6.6 |
+| loop | 10 | 2.6 | 3.8 |
+| timing_swing | 2 | 3.0 | 2.9 |
+| inner_loops | 10 | 2.6 | 2.6 |
+| startup | 10 | 0.7 | 0.7 |
+| all spec runs of abish | 113 | 146.3 | 153.5 |
 
 signoff's check times and the longest runs of that run, as .ci/run printed them:
 
 ```
+== signoff check times and per-run times (s), from build/signoff/*/
   check lock: pass, 0 s
   check logic: n/a, 0 s
   check liberty: n/a, 0 s
   check arcs: n/a, 0 s
   check reference: n/a, 0 s
-  check spec: pass, 1262 s
+  check spec: pass, 1311 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: pass, 209 s
-  run spec/model/tt/command.log: 577 s
-  run spec/sine/ss_cold/run.sp: 460 s
-  run spec/sine/tt/run.sp: 437 s
-  run spec/sine/ss_hot/run.sp: 422 s
-  run spec/sine/ff_cold/run.sp: 408 s
-  run spec/sine/ff_hot/run.sp: 379 s
-  run spec/model/ss_hot/command.log: 215 s
-  run spec/model/ff_hot/command.log: 193 s
-  run spec/track/ff_cold/run.sp: 158 s
-  run spec/track/ss_cold/run.sp: 157 s
-  run spec/track/tt/run.sp: 150 s
-  run spec/restart/ss_cold/run.sp: 141 s
+  check faults: open, 292 s
+  run spec/model/tt/command.log: 596 s
+  run spec/sine/ss_cold/run.sp: 424 s
+  run spec/sine/ff_cold/run.sp: 399 s
+  run spec/sine/tt/run.sp: 393 s
+  run spec/sine/ss_hot/run.sp: 377 s
+  run spec/sine/ff_hot/run.sp: 372 s
+  run spec/model/ss_hot/command.log: 320 s
+  run spec/model/ff_hot/command.log: 201 s
+  run spec/restart/ss_cold/run.sp: 145 s
+  run spec/restart/tt/run.sp: 136 s
+  run spec/stress/ff_cold/run.sp: 134 s
+  run spec/stress/ss_cold/run.sp: 134 s
   check lock: pass, 0 s
-  check drc: pass, 18 s
-  check lvs: pass, 14 s
-  check pex: pass, 14 s
+  check drc: pass, 15 s
+  check lvs: pass, 16 s
+  check pex: pass, 16 s
   check lef: n/a, 0 s
-  check spec: pass, 390 s
+  check spec: pass, 338 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: pass, 3 s
-  run spec/core_stress/tt/run.sp: 229 s
-  run spec/core_stress/ss_cold/run.sp: 118 s
-  run spec/core_stress/ff_hot/run.sp: 108 s
-  run spec/rules/ss_cold/command.log: 101 s
-  run spec/rules/tt/command.log: 23 s
-  run spec/rules/ff_hot/command.log: 20 s
+  check faults: pass, 4 s
+  run spec/core_stress/ss_cold/run.sp: 181 s
+  run spec/core_stress/ff_hot/run.sp: 101 s
+  run spec/rules/ss_cold/command.log: 99 s
+  run spec/core_stress/tt/run.sp: 87 s
+  run spec/rules/ff_hot/command.log: 21 s
+  run spec/rules/tt/command.log: 17 s
 ```
 
 ## What this release changed, and the runs that show it
+
+- Power-down with the inputs applied (design review V3; docs/failures.md F27, F38, F44): a
+  supply-collapse detector in abish_clkgen holds every phase off while the supply falls, so no
+  bootstrap is on when the logic stops, and releases nothing inside a power-up ramp. The stress
+  bench's clkup = 1 run has the event (VDD to 0 in 0.5 us from clk's fall, +FS held, the clock
+  running, 5 us off, power-up again): rows device_voltage and device_voltage_budget above; without
+  the detector it read 1.3947 V at ff_cold (F45). Outside CI, `make power` (docs/power.md: both
+  fall times at the five corners): at most 1.2894 V, and after the second ramp every sample within
+  0.5 mV from 0.1 to 1.9 us on, as after the first (the first sample after the ramp is the
+  wake-up: signoff/pending, power_cycle_first_sample).
+- A clock before the supply (V4; F37, F41, F45): abish_rx's pass device is gated by g, which an
+  NMOS diode lifts from the pin while the supply is down. The stress bench's clkup = 0 run has the
+  clock (0..1.32 V) and the inputs from t = 0 with VDD at 0 for 1 us, and a 1 us power-down with
+  the clock still at 1.32 V: row device_voltage_budget_clocked above (with the release's receiver
+  1.3254 V on XMPS at ff_cold). The pin feeds vddl 1.2 to 4.2 uA while high with VDD = 0
+  (benches/blocks/rx_supply.sp, `signoff sim benches/rx.toml rx_supply --corner C`); VIH/VIL
+  within 0.6 mV of the release's; the receiver's rising delay fell (sampling sensitivity at
+  ss_cold in the table above).
+- The loop decks' operating point (V2; F36, F43): benches/holdop.py runs the loop, inner-loop
+  and model hold decks in up to three steps (Newton; Newton from the end of a 15 us power-up of
+  the deck's own circuit with every node set; the settled fallback); each log names the step.
+  The DC paths have one value for the operating point and another (ac=) for ac and noise: S4's
+  Cb, which gate leakage had held at 0.50 V in place of 1.01 V at ss_hot through the released
+  1 Gohm path, now sits at its level, so S4 conducts as in the channel. The hold margin at ss_hot
+  and the model's noise moved with it (stability, noise and noise_fast above; the release before:
+  74.76 deg, 176.3 and 190.3 uVrms). The planted Cc fault then no longer fails the noise row at
+  ss_hot (190.5 uVrms): a listed miss (signoff/pending), with a second entry against noise_fast
+  (228.9 uVrms at ff_hot). `make model-all` ran at all five corners (docs/model.md; its ss_cold
+  run stopped at the bench's 15 minutes and was run again with `signoff sim` after F43's fix).
+- Stress bench: 1 ns largest step (was 0.5 ns), the stops in the clkup = 1 run only; CPU time in
+  the table above.
+- Not done: the simulation step (V6, F40; signoff/pending, sim_step).
+
+## The release before (CI run of 9d400f1)
+
+What the release before changed, as its page said ("this release" there is that release):
 
 - Records start at the channel's wake-up plus a margin (design review V1). `make wake`
   (docs/wake.md, benches/wake.sp: every hold after the supply ramp, -FS held from t = 0, the
@@ -144,11 +184,11 @@ signoff's check times and the longest runs of that run, as .ci/run printed them:
 - Power events (V3, V4) and the simulation step (V6): open; the attempts and why they were taken
   out are docs/failures.md F37 to F42.
 
-## From the release before
+## From the releases before
 
-The paragraphs below come from the README of the release before and name its CI run (commit
-10d0354) unless they name another; this release changed the record starts, the loop decks'
-operating point and no cell (docs/failures.md F36 to F42), so they were not re-run.
+The paragraphs below come from the README of an earlier release and name its CI run (commit
+10d0354) unless they name another; they were not re-run on this release's cells (the clock
+receiver and generator changed: docs/failures.md F44, F45), except where a line says so.
 
 ### Idle, restart and the pins
 
