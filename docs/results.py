@@ -8,8 +8,8 @@ row: limit, worst figure and its corner, every corner's figure, the netlist the 
 from, and the worst margin (distance to the limit, positive when met). A row with samples and
 statistic "3sigma" is judged on mean -+ 3 sigma (signoff writes those two ends; per-seed
 values, where a run gives them, are reduced here). A row with no value says so. The README says
-which run the table comes from; this script only types it. --short leaves out the column of
-every corner's figure (the README's table; docs/results.md holds the whole one).
+which run the table comes from; this script only types it. --short leaves out the columns of
+every corner's figure and of the netlist (the README's table; docs/results.md holds the whole one).
 """
 import csv
 import os
@@ -68,9 +68,9 @@ def line(spec, values):
 
 
 def drop_every(table_line):
-    """The table line without its fifth column (every corner's figure)."""
+    """The table line without its fifth and sixth columns (every corner's figure, the netlist)."""
     cells = table_line[2:-2].split(" | ")
-    return "| " + " | ".join(cells[:4] + cells[5:]) + " |"
+    return "| " + " | ".join(cells[:4] + cells[6:]) + " |"
 
 
 def main(argv):
@@ -78,7 +78,7 @@ def main(argv):
     runs = [a for a in argv if a != "--short"] or ["build/signoff/abish", "build/signoff/abish_core"]
     head = "| row | limit | worst figure | unit | every corner | netlist | worst margin |"
     print(drop_every(head) if short else head)
-    print("|---|---|---|---|---|---|" if short else "|---|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|" if short else "|---|---|---|---|---|---|---|")
     for run in runs:
         name = os.path.basename(run.rstrip("/"))
         path = os.path.join(run, "spec", "values.csv")

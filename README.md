@@ -56,57 +56,59 @@ Every figure in this section comes from one run: `.ci/run` on a clean clone of c
 OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see Open
 items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed from
 their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's figure).
-The commits after ecf9d21 change documents only.
+The commits after ecf9d21 change documents, the short form of docs/results.py and
+signoff/pending (a row without a colon) only.
 
-Source: abish rows simulate the drawn core extracted and the other blocks on their schematics
-(signoff's "schematic"); abish_core rows ("layout") the extracted core alone; noise, noise_fast,
-model_sfdr and sndr_model come from the model. Rows below sndr_model are the project's own.
+Source: every row simulates the drawn core extracted and the other blocks on their schematics
+(signoff's "schematic") but the last three (abish_core's: the extracted core alone, "layout");
+noise, noise_fast, model_sfdr and sndr_model come from the model. Rows below sndr_model are the
+project's own.
 
-| row | limit | worst figure | unit | netlist | worst margin |
-|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.3122 at tt | mV | schematic | 4.688 |
-| function | <= 5 | 0.9502 at ss_hot | mV | schematic | 4.05 |
-| sfdr | >= 62 | 76.12 at ss_hot | dB | schematic | 14.12 |
-| settling | <= 0.5 | 0.006 at ss_hot | mV | schematic | 0.494 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.067, sigma 0.804: -2.344 to +2.478 | mV | schematic | 6.522 |
-| startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | schematic | 2.636 |
-| noise | <= 200 | 156 at ss_hot | uVrms | schematic | 44 |
-| supply_current | <= 1.2 | 0.7533 at tt | mA | schematic | 0.4467 |
-| device_voltage | <= 1.32 | 1.29 at ff_cold | V | schematic | 0.0301 |
-| stability | >= 60 | 81.19 at ff_hot | deg | schematic | 21.19 |
-| cm_stability | >= 45 | 106.2 at ff_cold | deg | schematic | 61.24 |
-| model_sfdr | <= 3 | 0.905 at tt | dB | schematic | 2.095 |
-| sfdr_stretch | >= 66 (stretch) | 76.12 at ss_hot | dB | schematic | 10.12 |
-| sndr_model | >= 58 (stretch) | 66.58 at ss_hot | dB | schematic | 8.578 |
-| device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | schematic | 0.0101 |
-| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | schematic | 0.0108 |
-| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | schematic | 49.09 |
-| stage1_cm_stability | >= 45 | 91.7 at ss_hot | deg | schematic | 46.7 |
-| replica_stability | >= 45 | 90.38 at ff_cold | deg | schematic | 45.38 |
-| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | schematic | 66.01 |
-| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | schematic | 44.69 |
-| startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | schematic | 6.641 |
-| vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | schematic | 16.63 |
-| output_valid | >= 1.5 | 3.613 at ff_cold | ns | schematic | 2.113 |
-| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | schematic | 5.963 |
-| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | schematic | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | schematic | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | schematic | 7.734 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | schematic | 5.897 |
-| p1d_after_p1 | >= 0.3 | 0.5323 at ff_hot | ns | schematic | 0.2323 |
-| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | schematic | 0.1944 |
-| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | schematic | 0.3645 |
-| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | schematic | 0.3068 |
-| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | schematic | 0.3705 |
-| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | schematic | 0.3767 |
-| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | schematic | 0.05005 |
-| gate_edge_slowest | <= 1 | 0.9034 at ss_cold | ns | schematic | 0.09657 |
-| noise_fast | <= 200 | 184 at ff_hot | uVrms | schematic | 15.96 |
-| restart | <= 0.5 | 0.0573 at ff_hot | mV | schematic | 0.4427 |
-| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | schematic | 0.0152 |
-| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | layout | 0.0352 |
-| lu_b_margin | >= 0 | 11.07 at ff_hot | um | layout | 11.07 |
-| wide_space_margin | >= 0 | 0.06 at ff_hot | um | layout | 0.06 |
+| row | limit | worst figure | unit | worst margin |
+|---|---|---|---|---|
+| function_tt | <= 5 | 0.3122 at tt | mV | 4.688 |
+| function | <= 5 | 0.9502 at ss_hot | mV | 4.05 |
+| sfdr | >= 62 | 76.12 at ss_hot | dB | 14.12 |
+| settling | <= 0.5 | 0.006 at ss_hot | mV | 0.494 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.067, sigma 0.804: -2.344 to +2.478 | mV | 6.522 |
+| startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | 2.636 |
+| noise | <= 200 | 156 at ss_hot | uVrms | 44 |
+| supply_current | <= 1.2 | 0.7533 at tt | mA | 0.4467 |
+| device_voltage | <= 1.32 | 1.29 at ff_cold | V | 0.0301 |
+| stability | >= 60 | 81.19 at ff_hot | deg | 21.19 |
+| cm_stability | >= 45 | 106.2 at ff_cold | deg | 61.24 |
+| model_sfdr | <= 3 | 0.905 at tt | dB | 2.095 |
+| sfdr_stretch | >= 66 (stretch) | 76.12 at ss_hot | dB | 10.12 |
+| sndr_model | >= 58 (stretch) | 66.58 at ss_hot | dB | 8.578 |
+| device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | 0.0101 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | 0.0108 |
+| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | 49.09 |
+| stage1_cm_stability | >= 45 | 91.7 at ss_hot | deg | 46.7 |
+| replica_stability | >= 45 | 90.38 at ff_cold | deg | 45.38 |
+| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | 66.01 |
+| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | 44.69 |
+| startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | 6.641 |
+| vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | 16.63 |
+| output_valid | >= 1.5 | 3.613 at ff_cold | ns | 2.113 |
+| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | 5.963 |
+| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | 4.268 |
+| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | 4.779 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | 7.734 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | 5.897 |
+| p1d_after_p1 | >= 0.3 | 0.5323 at ff_hot | ns | 0.2323 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | 0.1944 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | 0.3645 |
+| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | 0.3068 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | 0.3705 |
+| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | 0.3767 |
+| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | 0.05005 |
+| gate_edge_slowest | <= 1 | 0.9034 at ss_cold | ns | 0.09657 |
+| noise_fast | <= 200 | 184 at ff_hot | uVrms | 15.96 |
+| restart | <= 0.5 | 0.0573 at ff_hot | mV | 0.4427 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | 0.0152 |
+| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | 0.0352 |
+| lu_b_margin | >= 0 | 11.07 at ff_hot | um | 11.07 |
+| wide_space_margin | >= 0 | 0.06 at ff_hot | um | 0.06 |
 
 Run time, CPU-minutes of spec runs by bench (.ci/run's own count: each run from its deck to its
 log's last line). Before: the CI run of 9d400f1 (the release before); after: the run above.
