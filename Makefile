@@ -5,6 +5,8 @@
 # so that either works on a fresh machine.
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the commit a page outside CI was made on, and whether files beyond docs/ differed from it
+MADE_ON = $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!docs' || echo ' with local changes')
 
 .PHONY: setup channel test pytest signoff pending layout layout-png crossings ripple idle-long idle-doc model-all datasheet wake wake-doc model-doc power power-doc
 
@@ -58,7 +60,7 @@ idle-long: layout
 # signoff after its corner and parameters); a run counts when its deck printed restart_mv
 idle-doc:
 	@status=0; { echo "# The clock stopped for 1 ms in track and in hold"; echo; \
-	    echo "Made by \`make idle-long\` on $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!docs' || echo ' with local changes'):"; \
+	    echo "Made by \`make idle-long\` on $(MADE_ON):"; \
 	    echo "\`signoff sim CONFIG restart --corner C --at ts=1e-3 --at tmx=10e-9\` (benches/restart.sp with both"; \
 	    echo "stops 1 ms long; the core extracted, the other blocks schematic). Each run's figures and notes, as printed:"; \
 	    for r in $(IDLE_RUNS); do c=$${r##*:}; echo; echo "## $$c"; echo; echo '```'; \
@@ -82,7 +84,7 @@ model-all: layout
 # docs/model.md from the runs of `make model-all` in build/model/
 model-doc:
 	@status=0; { echo "# The error and noise model at every corner"; echo; \
-	    echo "Made by \`make model-all\` on $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!docs' || echo ' with local changes'):"; \
+	    echo "Made by \`make model-all\` on $(MADE_ON):"; \
 	    echo "\`signoff sim signoff/abish.toml model --corner C\` for each corner (benches/model.py; the core"; \
 	    echo "extracted, the other blocks schematic; figures from the model). Each run's notes and figures, as printed:"; \
 	    for c in $(MODEL_CORNERS); do echo; echo "## $$c"; echo; echo '```'; \
@@ -103,7 +105,7 @@ wake: layout
 # docs/wake.md from the runs of `make wake` in build/wake/; a corner counts when its deck printed wake_us
 wake-doc:
 	@status=0; { echo "# The channel's wake-up after the supply ramp"; echo; \
-	    echo "Made by \`make wake\` on $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!docs' || echo ' with local changes'):"; \
+	    echo "Made by \`make wake\` on $(MADE_ON):"; \
 	    echo "\`signoff sim benches/wake.toml wake --corner C\` (benches/wake.sp: the whole channel, the core"; \
 	    echo "extracted, -FS held from t = 0, the clock from 1.3 us). Each run's printed lines:"; \
 	    for c in $(WAKE_CORNERS); do echo; echo "## $$c"; echo; echo '```'; \
@@ -124,7 +126,7 @@ power: layout
 # docs/power.md from the runs of `make power` in build/power/; a run counts when it printed vmax_v
 power-doc:
 	@status=0; { echo "# The channel through a power cycle"; echo; \
-	    echo "Written by \`make power-doc\` on $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!docs' || echo ' with local changes') from the runs in build/power/"; \
+	    echo "Written by \`make power-doc\` on $(MADE_ON) from the runs in build/power/"; \
 	    echo "(\`make power\` makes them): \`signoff sim benches/powerdown.toml powerdown --corner C --at tdown=2.6u --at tfall=F\`"; \
 	    echo "(benches/blocks/powerdown.sp: the whole channel, the core extracted, +FS held, the clock"; \
 	    echo "running; VDD falls to 0 in F from clk's fall at 2.6 us, stays off 5 us, ramps up in 1 us). The"; \

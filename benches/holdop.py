@@ -187,13 +187,6 @@ def run(deck, rundir, name):
                       f"{name}_2_op.log, {name}_3.log in {rundir})")
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise HoldOpError(f"{name} is not set (run this through signoff)")
-    return value
-
-
 def phase(lines):
     """loop.sp's lines with its phase line set from SIGNOFF_TRK (0 hold, 1 track)."""
     value = os.environ.get("SIGNOFF_TRK", "0")
@@ -214,12 +207,12 @@ def main(argv):
             raise HoldOpError("usage: holdop.py DECK")
         with open(os.path.join(ROOT, argv[0])) as fh:
             lines = fh.read().splitlines()
-        rundir = env("SIGNOFF_DIR")
-        deck = "\n".join([lines[0], f".include {env('SIGNOFF_HEADER')}",
-                          f".include {env('SIGNOFF_NETLIST')}"] + phase(lines[1:])) + "\n"
+        rundir = mb.env("SIGNOFF_DIR")
+        deck = "\n".join([lines[0], f".include {mb.env('SIGNOFF_HEADER')}",
+                          f".include {mb.env('SIGNOFF_NETLIST')}"] + phase(lines[1:])) + "\n"
         # the deck names the core's inner nets as in the schematic (xcore.xs4p.top); in the
         # extracted core they are flat (xcore.xs4p_top), as signoff spells them for its own decks
-        with open(env("SIGNOFF_NETLIST")) as fh:
+        with open(mb.env("SIGNOFF_NETLIST")) as fh:
             core = mb.subckt(mb.joined_lines(fh.read()), "abish_core")
         deck = mb.flatten_core_refs(deck, mb.net_names(core))
         name = os.path.splitext(os.path.basename(argv[0]))[0]

@@ -36,13 +36,13 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * The smaller DC values also let the power-up of benches/holdop.py's second step settle x and Cb
 * within its 15 us (x: 1 Mohm x 2.6 pF, 2.6 us).
 * Track: S3 drives x and the input switches drive plate a; the input bootstraps are on, so their
-* Cb floats as S4's does in hold: each gets the same 1 Gohm path to vddl. A bootstrap that is off
-* has its Cb driven (XM3 holds the top plate at vddl, XM4 the bottom plate at ground), so its
-* path is opened (1e15 ohm), as is x's in track: each phase has only the paths it needs, and the
-* hold circuit is the one the released figures came from. (With the input bootstraps' paths
-* left in hold, where they carry no current, ngspice took another hold operating point at
-* ss_cold: output CM 0.435 V in place of 0.537 V, S4's Cb at 0.63 V; hold margin 82.0 deg in
-* place of 85.1.) cmfb: in hold it floats on the sense caps (the CMFB's keeper senses trp/trn,
+* Cb floats as S4's does in hold: each gets the same path to vddl (10 Mohm at DC, 1 Gohm in ac). A
+* bootstrap that is off has its Cb driven (XM3 holds the top plate at vddl, XM4 the bottom plate
+* at ground), so its path is opened (1e15 ohm), as is x's in track: each phase has only the paths
+* it needs, and the hold circuit is the one the released figures came from. (With the input
+* bootstraps' paths left in hold, where they carry no current, ngspice took another hold operating
+* point at ss_cold: output CM 0.435 V in place of 0.537 V, S4's Cb at 0.63 V; hold margin 82.0 deg
+* in place of 85.1.) cmfb: in hold it floats on the sense caps (the CMFB's keeper senses trp/trn,
 * which sit on vocm in hold, so it holds no DC information there): the 10 Mohm path. In track the
 * keeper (cells/abish_cmfb.sp) drives cmfb from the output CM sensed on trp/trn, which is the DC
 * path that the circuit has: cmfb's path is opened (1e15 ohm), so the measured CM loop is the
