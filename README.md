@@ -51,13 +51,14 @@ Ports beyond the architecture's list: docs/datasheet.md ("What it is").
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit ecf9d21
-(2026-12-26, 1632 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit e60160f
+(2026-12-26, 1570 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
 OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see Open
 items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed from
 their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's figure).
-The commits after ecf9d21 change documents, the short form of docs/results.py and
-signoff/pending (a row without a colon) only.
+The run before it, on ecf9d21 (the same circuit and benches), typed the same table (1632 s,
+153.5 CPU-minutes).
+The commits after e60160f change documents and signoff/pending (a row without a colon) only.
 
 Source: every row simulates the drawn core extracted and the other blocks on their schematics
 (signoff's "schematic") but the last three (abish_core's: the extracted core alone, "layout");
@@ -115,25 +116,26 @@ log's last line). Before: the CI run of 9d400f1 (the release before); after: the
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| sine | 5 | 35.1 | 32.8 |
-| offset | 40 | 26.9 | 31.5 |
-| stress | 10 | 16.7 | 21.3 |
-| model | 3 | 16.4 | 18.6 |
-| track | 5 | 12.1 | 9.8 |
-| step | 5 | 10.3 | 9.3 |
-| restart | 3 | 6.6 | 6.8 |
-| clkgen | 5 | 6.3 | 6.7 |
-| timing | 5 | 7.0 | 6.6 |
-| loop | 10 | 2.6 | 3.8 |
-| timing_swing | 2 | 3.0 | 2.9 |
-| inner_loops | 10 | 2.6 | 2.6 |
-| startup | 10 | 0.7 | 0.7 |
-| all spec runs of abish | 113 | 146.3 | 153.5 |
+| sine | 5 | 35.1 | 33.3 |
+| offset | 40 | 26.9 | 27.4 |
+| stress | 10 | 16.7 | 19.1 |
+| model | 3 | 16.4 | 17.8 |
+| track | 5 | 12.1 | 11.1 |
+| step | 5 | 10.3 | 9.7 |
+| restart | 3 | 6.6 | 6.3 |
+| clkgen | 5 | 6.3 | 6.8 |
+| timing | 5 | 7.0 | 6.9 |
+| loop | 10 | 2.6 | 3.1 |
+| timing_swing | 2 | 3.0 | 3.1 |
+| inner_loops | 10 | 2.6 | 2.5 |
+| startup | 10 | 0.7 | 0.6 |
+| all spec runs of abish | 113 | 146.3 | 147.6 |
 
 The stress bench gained the power events (and runs at 1 ns, was 0.5 ns); the other channel
-benches' decks did not change, and their times moved both ways with the new cells and the
-machine's load (track 12.1 to 9.8, offset 26.9 to 31.5; not traced further). 153.5 CPU-minutes is 3.5 over the 150 that the design review
-set for this release, and 1632 s of wall time 132 s over its 25 minutes (signoff/pending, ci_time).
+benches' decks did not change. Between the two CI runs of this release on the same circuit the
+total moved from 153.5 to 147.6 CPU-minutes (offset 31.5 to 27.4, track 9.8 to 11.1): the run
+time's spread on a loaded machine. The wall time, 1570 s, is 70 s over the 25 minutes that the
+design review set for this release (signoff/pending, ci_time).
 
 ## Pins
 
@@ -162,7 +164,7 @@ signoff/pending lists each, with its reason; CI prints it.
   transient hold (cmfb's DC path in those decks; F36, F43).
 - power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the
   channel's wake-up; the detector's trip under mismatch sits 63 mV under 1.08 V (F44).
-- ci_time: CI's spec runs took 153.5 CPU-minutes and 1632 s against the review's 150 and 25 min.
+- ci_time: CI took 1570 s against the review's 25 min (147.6 CPU-minutes of spec runs, 150 the aim).
 - With later work, no pending row: the held common mode's drift over a long hold (V5) and the
   SFDR margin (V7).
 

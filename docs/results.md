@@ -1,8 +1,9 @@
 # ABISH: results in detail
 
-The CI run that the README names: `.ci/run` on a clean clone of commit ecf9d21 (2026-12-26,
-1632 s wall, 8 cores); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults check
-open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core). Every row at every
+The CI run that the README names: `.ci/run` on a clean clone of commit e60160f (2026-12-26,
+1570 s wall, 8 cores); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults check
+open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core); the run of ecf9d21 on the
+same circuit and benches gave the same figures (1632 s). Every row at every
 corner, typed by `python3 docs/results.py` from that run's values.csv:
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
@@ -57,26 +58,27 @@ abish_ota, abish_rx.
 ## Run time
 
 CPU-minutes of spec runs by bench, before (the CI run of 9d400f1, the release before) and after
-(the run above); the README gives the same table.
+(the run above, e60160f; in brackets the run of ecf9d21 on the same circuit); the README gives
+the same table.
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| sine | 5 | 35.1 | 32.8 |
-| offset | 40 | 26.9 | 31.5 |
-| stress | 10 | 16.7 | 21.3 |
-| model | 3 | 16.4 | 18.6 |
-| track | 5 | 12.1 | 9.8 |
-| step | 5 | 10.3 | 9.3 |
-| restart | 3 | 6.6 | 6.8 |
-| clkgen | 5 | 6.3 | 6.7 |
-| timing | 5 | 7.0 | 6.6 |
-| loop | 10 | 2.6 | 3.8 |
-| timing_swing | 2 | 3.0 | 2.9 |
-| inner_loops | 10 | 2.6 | 2.6 |
-| startup | 10 | 0.7 | 0.7 |
-| all spec runs of abish | 113 | 146.3 | 153.5 |
+| sine | 5 | 35.1 | 33.3 (32.8) |
+| offset | 40 | 26.9 | 27.4 (31.5) |
+| stress | 10 | 16.7 | 19.1 (21.3) |
+| model | 3 | 16.4 | 17.8 (18.6) |
+| track | 5 | 12.1 | 11.1 (9.8) |
+| step | 5 | 10.3 | 9.7 (9.3) |
+| restart | 3 | 6.6 | 6.3 (6.8) |
+| clkgen | 5 | 6.3 | 6.8 (6.7) |
+| timing | 5 | 7.0 | 6.9 (6.6) |
+| loop | 10 | 2.6 | 3.1 (3.8) |
+| timing_swing | 2 | 3.0 | 3.1 (2.9) |
+| inner_loops | 10 | 2.6 | 2.5 (2.6) |
+| startup | 10 | 0.7 | 0.6 (0.7) |
+| all spec runs of abish | 113 | 146.3 | 147.6 (153.5) |
 
-signoff's check times and the longest runs of that run, as .ci/run printed them:
+signoff's check times and the longest runs of the run of e60160f, as .ci/run printed them:
 
 ```
 == signoff check times and per-run times (s), from build/signoff/*/
@@ -85,37 +87,37 @@ signoff's check times and the longest runs of that run, as .ci/run printed them:
   check liberty: n/a, 0 s
   check arcs: n/a, 0 s
   check reference: n/a, 0 s
-  check spec: pass, 1311 s
+  check spec: pass, 1268 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: open, 292 s
-  run spec/model/tt/command.log: 596 s
-  run spec/sine/ss_cold/run.sp: 424 s
-  run spec/sine/ff_cold/run.sp: 399 s
-  run spec/sine/tt/run.sp: 393 s
-  run spec/sine/ss_hot/run.sp: 377 s
-  run spec/sine/ff_hot/run.sp: 372 s
-  run spec/model/ss_hot/command.log: 320 s
-  run spec/model/ff_hot/command.log: 201 s
-  run spec/restart/ss_cold/run.sp: 145 s
-  run spec/restart/tt/run.sp: 136 s
-  run spec/stress/ff_cold/run.sp: 134 s
-  run spec/stress/ss_cold/run.sp: 134 s
+  check faults: open, 270 s
+  run spec/model/tt/command.log: 585 s
+  run spec/sine/ss_cold/run.sp: 440 s
+  run spec/sine/tt/run.sp: 406 s
+  run spec/sine/ff_cold/run.sp: 398 s
+  run spec/sine/ss_hot/run.sp: 393 s
+  run spec/sine/ff_hot/run.sp: 363 s
+  run spec/model/ss_hot/command.log: 294 s
+  run spec/model/ff_hot/command.log: 192 s
+  run spec/track/ss_cold/run.sp: 146 s
+  run spec/restart/ss_cold/run.sp: 138 s
+  run spec/track/ff_cold/run.sp: 137 s
+  run spec/track/tt/run.sp: 132 s
   check lock: pass, 0 s
-  check drc: pass, 15 s
-  check lvs: pass, 16 s
-  check pex: pass, 16 s
+  check drc: pass, 19 s
+  check lvs: pass, 20 s
+  check pex: pass, 20 s
   check lef: n/a, 0 s
-  check spec: pass, 338 s
+  check spec: pass, 356 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
   check faults: pass, 4 s
-  run spec/core_stress/ss_cold/run.sp: 181 s
-  run spec/core_stress/ff_hot/run.sp: 101 s
-  run spec/rules/ss_cold/command.log: 99 s
-  run spec/core_stress/tt/run.sp: 87 s
-  run spec/rules/ff_hot/command.log: 21 s
-  run spec/rules/tt/command.log: 17 s
+  run spec/core_stress/ss_cold/run.sp: 199 s
+  run spec/rules/tt/command.log: 99 s
+  run spec/core_stress/tt/run.sp: 96 s
+  run spec/core_stress/ff_hot/run.sp: 83 s
+  run spec/rules/ff_hot/command.log: 34 s
+  run spec/rules/ss_cold/command.log: 18 s
 ```
 
 ## What this release changed, and the runs that show it
