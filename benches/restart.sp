@@ -33,10 +33,12 @@ Vhi ck4 0 PWL(0 0 {4.8u + ts} 0 {4.8005u + ts} {vdd} {4.7995u + 2*ts} {vdd} {4.8
 Vsp srcp 0 PWL(0 0.80 {3.25u + ts/2} 0.80 {3.251u + ts/2} 0.30 {4.75u + 1.5*ts} 0.30 {4.751u + 1.5*ts} 0.80)
 Vsn srcn 0 PWL(0 0.30 {3.25u + ts/2} 0.30 {3.251u + ts/2} 0.80 {4.75u + 1.5*ts} 0.80 {4.751u + 1.5*ts} 0.30)
 * ts: the length of each stop (20 us here; 1 ms in the long-stop record outside CI, which also
-* sets the largest time step tmx: no edge falls inside a stop). tmx 5 ns: at 10 ns ngspice stopped
+* sets the largest time step tmx: no edge falls inside a stop). tmx 2 ns: at 10 ns ngspice stopped
 * ("timestep too small", node clk) on a clock edge after a long step, at tt and ff_cold, once the
-* clock pin fed the receiver's RC (docs/failures.md F28); 5 ns and 2 ns ran through.
-.param ts = 20u tmx = 5n
+* clock pin fed the receiver's RC (docs/failures.md F28); at 5 ns it stopped at the idle
+* detector's flip at ff_hot (27.12 us) with the OTA at two thirds of its first currents, and at
+* tt (27.84 us) with the keeper's bias widened besides (F40's stop; F46); 2 ns ran through.
+.param ts = 20u tmx = 2n
 .csparam ts = {ts}
 .csparam tmx = {tmx}
 .csparam vnom = {vdd}

@@ -49,7 +49,7 @@
 *   (track is the idle state: the clock generator forces it after a clock that
 *   stopped high). In hold its tail is switched off (XKS on p1), so it leaves the hold's
 *   CM loop to the sense caps alone. With the clock running it only adds, in track, its
-*   offset current (its gm of about 2 uS times its offset, plus its output conductance
+*   offset current (its gm of about 1.4 uS times its offset, plus its output conductance
 *   times its output's distance from its rest point: tens of nA at most) to the refresh
 *   caps' average current (about 1.5 uS times the CM error), which moves the output CM by
 *   a few mV.
@@ -57,7 +57,7 @@
 * Ports: outp outn cmfb vocm vbcm ibias p1 p1b p2 p2b vdd vss
 *   p1/p2 high = on for NMOS; p1b/p2b their complements for the PMOS; swing 0..vddl.
 *   ibias: the OTA's bias diode (PMOS, source on vdd, 10 uA at tt); the keeper
-*   copies it at about 1/64.
+*   copies it at about 1/96.
 *
 * Sized to: sense 0.25 pF per side (load budget), refresh 0.15 pF per side
 *   (about 40 % of the sense charge moved each period, converges in about 15 periods),
@@ -98,8 +98,8 @@ XS4N brn p2 vbcm vss sg13_lv_nmos w=0.5u l=1u ng=1
 XS4PP brp p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 XS4NP brn p2b vbcm vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
-* keeper: bias. XKB copies the OTA's diode (8u/1u, 10 uA at tt) at (1/8)/(8/1) = 1/64:
-* about 0.16 uA at tt into the diode XKD; the tail XKT repeats it. Long L: the copy's drain
+* keeper: bias. XKB copies the OTA's diode (12u/1u, 10 uA at tt) at (1/8)/(12/1) = 1/96:
+* about 0.11 uA at tt into the diode XKD; the tail XKT repeats it. Long L: the copy's drain
 * sits near 0.4 V, 0.7 to 0.9 V below its source.
 XKB kbn ibias vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XKD kbn kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
@@ -109,7 +109,7 @@ XKT kts kbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 * a cmfb level that differs from its own rest point by 0.1 to 0.2 V), which the sense caps would
 * integrate into the held output CM. Off in hold, it leaves the hold's CM loop as it was.
 XKS ktail p1 kts vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-* keeper: input pairs, 1u/2u each (weak inversion at 40 nA: gm about 1 uS each, offset
+* keeper: input pairs, 1u/2u each (weak inversion at about 27 nA: gm about 0.7 uS each, offset
 * sigma a few mV); trp and trn together against vocm on two equal devices. No input device
 * touches cmfb: with XK3/XK4's drains on cmfb (a first form) their sources floated with the tail
 * off in hold, and vdd reached cmfb through XKL1, XK1 and XK3 in series (the hold operating

@@ -159,7 +159,7 @@ signoff/pending lists each, with its reason; CI prints it.
   fails noise_fast at ff_hot (228.9 uVrms). This row makes abish's verdict SIGNOFF OPEN.
 - sim_step (V6): with a 10 ns largest step, or ngspice's default options, ngspice can stop
   ("timestep too small": a Newton iterate turning NaN; F40). Every run here used `.options
-  method=gear reltol=1e-4 abstol=1e-13` and 1 ns (5 ns for long clock stops).
+  method=gear reltol=1e-4 abstol=1e-13` and 1 ns (2 ns for long clock stops).
 - loop_op_ff_hot (V2): at ff_hot the loop decks' hold point has its output CM 39 mV above the
   transient hold (cmfb's DC path in those decks; F36, F43).
 - power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the

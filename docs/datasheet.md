@@ -245,17 +245,17 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
   detector's start under mismatch, 1.017 V mean + 3 sigma at ss_cold on 40 seeds, is 63 mV under
   the supply's minimum (over the design check's own 1.0 V; signoff/pending, pok_trip_mismatch).
 - Simulation: with a 10 ns largest time step ngspice stops ("timestep too small") at the idle
-  detector's flip at ff_cold and ff_hot, and with ngspice's default options (trap, reltol 1e-3,
+  detector's flip at ff_cold and ff_hot (at ff_hot also with 5 ns, docs/failures.md F46), and with ngspice's default options (trap, reltol 1e-3,
   abstol 1e-12) at ordinary clock edges; the cause is a Newton iterate turning NaN, not found
   in the circuit (docs/failures.md F40). Every run of this project went through with `.options
-  method=gear reltol=1e-4 abstol=1e-13` and a largest step of 1 ns (5 ns for long clock stops):
+  method=gear reltol=1e-4 abstol=1e-13` and a largest step of 1 ns (2 ns for long clock stops):
   use those in a top-level run.
 - A clock stopped high is a hold for the idle time only (2.4 to 4.5 us): the channel then returns
   to track and the held value is lost; a next stage must read within the idle time of clk's rise
   when the clock may stop high.
 - Device voltage has 10 mV of margin to its 1.30 V design budget at the named corners (1.2899 V at
-  ff_cold, `stress`, with the power events); at the crossing fs, 1.32 V, 125 C the stress bench reads 1.2852 V (outside
-  CI, docs/crossings.md).
+  ff_cold, `stress`, with the power events); at the crossings ss and fs, 1.32 V, 125 C the stress
+  bench reads 1.2868 and 1.2874 V (outside CI, docs/crossings.md).
 - The loop and model decks' hold operating point at ff_hot has its output CM 39 mV above the
   channel's transient hold (0.7245 against 0.6859 V), set by cmfb's DC path in those decks
   (docs/failures.md F36, F43; in signoff/pending); the stability rows there are read on it. The

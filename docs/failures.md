@@ -681,3 +681,53 @@ is the event that tests the detector. The bench shows both faults it guards: wit
 detector the clkup = 1 run at ff_cold reads 1.3947 V (xcore.x102), with the release's receiver
 the clkup = 0 run 1.3254 V (XMPS). With both in, every corner at or under 1.2899 V (ff_cold,
 clkup = 1; `signoff sim signoff/abish.toml stress --corner C`, 2026-12-26).
+
+## SFDR at fast devices, 1.08 V, 125 C
+
+**F46. SFDR at ff, 1.08 V, 125 C fell to 61.1 dB on a mismatch sample: the OTA's gain collapsed
+at the swing ends (mended).** The five named corners pair ff with 1.32 V only. At ff, 1.08 V,
+125 C the sine bench read 63.43 dB without mismatch and 61.12 to 64.73 dB on 10 mismatch samples
+(sample 9 under the 62 dB row; rows sfdr_ff_low_supply and sfdr_ff_low_supply_mismatch,
+`signoff sim signoff/abish.toml sine --corner ff_hot --at vdd=1.08 --samples 10`, 2026-12-27);
+the spur is the third harmonic. Cause: the beta multiplier's constant-gm current is 18.7 uA
+there (10.3 at tt), and every OTA current follows it: 390 uA in each output device against 205
+at tt. Each saturation voltage rises with it against the least supply: at the top of the swing
+(0.78 V out) XM7 had 0.30 V of Vsd against a Vdsat of 0.38 V, at the bottom (0.28 V) XM5 0.28
+against 0.30 V, and in stage 1 the pair 0.30 V against 0.23 V (its gds 43 uS, 12 at tt; stage-1
+gain 22 against 66 at tt). The OTA's open-loop gain read 54.0 dB at the centre and 43.5 dB at
++/-0.5 V out (67.4 and 65.8 at tt). Measured on a private open-loop deck (the OTA with the real
+bias block, an ideal CM servo, the DC input needed for each output read as the held error
+through beta = 0.8 and fitted to a cubic); its third-harmonic estimate, -68.1 dBc there, reads
+about 4 dB below the channel's -63.4 dBc, and ranked the attempts, with a second private deck
+for the hold loop's phase margin (the OTA and its bias, ideal 2 pF flip-around caps, the loop
+broken at the OTA's inputs by double injection):
+1. XM7 twice as wide (Vdsat 0.29 V there): gain at the ends 46.8 dB, estimate -74.8 dBc, the
+   deck's phase margin unchanged; but gm7 1.4 times larger, and the model's noise at ff_hot
+   188.6 against 184.0 uV (`signoff sim ... model --corner ff_hot` on a copy): not taken.
+2. XM5 at L = 1 um (and its 1/80 copies): no gain at the ends (-67.8 dBc): g5 falls with XM5's
+   Vgs (0.42 to 0.35 V) and the stage-1 loads XM3A/XM4A (Vdsat 0.38 V there) leave saturation
+   instead (their gds 24 to 60 uS).
+3. The output stage's current alone at two thirds (sense pair 1.5 um fingers): -72.9 dBc, but
+   gm5 falls against an unchanged gm1, and the deck's phase margin by 7 to 10 deg: not taken.
+4. Every OTA current at 0.8 (XMB0 5 fingers) with Rz 1.2 kohm: 70.7 dB in the channel without
+   mismatch (signoff sim on a copy), the deck's margin 0.4 to 1.1 deg above the released OTA's.
+5. Every OTA current at two thirds (XMB0 6 fingers, 12 um): -78.7 dBc, the gain at the ends
+   52.0 dB (57.9 at the centre), stage-1 gain 30; Rz raised from 1.0 to 1.4 kohm, since the
+   zero 1/(Cc (Rz - 1/gm5)) follows gm5 (1.0 kohm left the deck's margin 3.8 to 4.8 deg under
+   the released OTA's at the five corners, 1.4 kohm 1.3 to 2.4 deg over it). The CMFB keeper's
+   bias, a copy of XMB0 (XKB), falls with the rest, to 0.11 uA at tt (1/96 of ibias).
+Adopted: 5 (cells/abish_ota.sp). On a copy with this circuit (signoff sim, 2026-12-27) the sine
+bench at ff, 1.08 V, 125 C reads 75.36 dB without mismatch; SFDR 85.83 dB at ss_hot (76.12 in
+the last CI run) and 99.63 dB at tt (97.96); the model's noise 182.3 uV at ff_hot (184.0) and
+155.3 uV at ss_hot (156.0); settling 0.0057 mV at ss_cold (0.0031); supply current at tt 0.546
+mA (0.753). The 10 mismatch samples, run with the keeper's bias still at 0.16 uA (see below),
+read 74.25 to 76.08 dB. The CI run's figures are in the README. The output stage carries 136 uA
+a side at tt, under the 175 uA of the plan's budget (Architecture, "Budgets"; design review
+DR4), and slews 30 V/us at ss_hot in the model; the settling row, which that budget served,
+read 0.0019 to 0.0056 mV over the five corners (step bench, signoff sim, the keeper's bias still
+at 0.16 uA).
+Seen on the way: the restart bench, at its 5 ns largest step, then stopped at ff_hot at the idle
+detector's flip (27.12 us, "timestep too small" at node clk: F40's stop); with XKB widened to
+keep the keeper's 0.16 uA it ran through at ff_hot and stopped at tt (27.84 us) instead. At 2 ns
+it ran through at tt with the wider XKB (0.0027 mV) and at all three corners with XKB as it is
+(tt 0.0032, ss_cold 0.0046, ff_hot 0.055 mV). The restart bench now runs at 2 ns.
