@@ -9,8 +9,9 @@ sampling switches are Abo-Gray bootstrapped NMOS switches with their protection 
 no gate-source, gate-drain or drain-source voltage exceeds 1.32 V at any corner.
 
 State: every row of the specification is met at the five named corners with the core drawn and
-extracted (layout/core.py; the other blocks on their schematics); the Python error and noise
-model (abish/model.py) makes the noise rows. The clock may stop in either phase for any time, the
+extracted (layout/core.py; the other blocks on their schematics), and SFDR also at fast devices,
+1.08 V, 125 C on 10 mismatch samples; the Python error and noise model (abish/model.py) makes the
+noise rows. The clock may stop in either phase for any time, the
 supply may fall to 0 with the inputs and the clock applied, and the clock may run before the
 supply. The datasheet is docs/datasheet.md, every corner's figure docs/results.md. Not built yet
 (signoff/pending): the input mux, its sequencer logic and the second sample rate.
@@ -51,91 +52,89 @@ Ports beyond the architecture's list: docs/datasheet.md ("What it is").
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit e60160f
-(2026-12-26, 1570 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit f7258b4
+(2026-12-27, 4051 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
 OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see Open
 items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed from
 their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's figure).
-The run before it, on ecf9d21 (the same circuit and benches), typed the same table (1632 s,
-153.5 CPU-minutes).
-The commits after e60160f change documents and signoff/pending (a row without a colon) only.
+The commits after f7258b4 change documents and signoff/pending only.
 
 Source: every row simulates the drawn core extracted and the other blocks on their schematics
 (signoff's "schematic") but the last three (abish_core's: the extracted core alone, "layout");
 noise, noise_fast, model_sfdr and sndr_model come from the model. Rows below sndr_model are the
-project's own.
+project's own; sfdr_ff_low_supply and its mismatch row hold the specification's SFDR at fast
+devices, 1.08 V, 125 C (the mismatch row on 10 samples, its worst shown).
 
 | row | limit | worst figure | unit | worst margin |
 |---|---|---|---|---|
-| function_tt | <= 5 | 0.3122 at tt | mV | 4.688 |
-| function | <= 5 | 0.9502 at ss_hot | mV | 4.05 |
-| sfdr | >= 62 | 76.12 at ss_hot | dB | 14.12 |
-| settling | <= 0.5 | 0.006 at ss_hot | mV | 0.494 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.067, sigma 0.804: -2.344 to +2.478 | mV | 6.522 |
+| function_tt | <= 5 | 0.2787 at tt | mV | 4.721 |
+| function | <= 5 | 0.6492 at ff_hot | mV | 4.351 |
+| sfdr | >= 62 | 85.83 at ss_hot | dB | 23.83 |
+| settling | <= 0.5 | 0.0057 at ss_cold | mV | 0.4943 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.061, sigma 0.783: -2.289 to +2.411 | mV | 6.589 |
 | startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | 2.636 |
-| noise | <= 200 | 156 at ss_hot | uVrms | 44 |
-| supply_current | <= 1.2 | 0.7533 at tt | mA | 0.4467 |
+| noise | <= 200 | 155.3 at ss_hot | uVrms | 44.73 |
+| supply_current | <= 1.2 | 0.5456 at tt | mA | 0.6544 |
 | device_voltage | <= 1.32 | 1.29 at ff_cold | V | 0.0301 |
-| stability | >= 60 | 81.19 at ff_hot | deg | 21.19 |
-| cm_stability | >= 45 | 106.2 at ff_cold | deg | 61.24 |
-| model_sfdr | <= 3 | 0.905 at tt | dB | 2.095 |
-| sfdr_stretch | >= 66 (stretch) | 76.12 at ss_hot | dB | 10.12 |
-| sndr_model | >= 58 (stretch) | 66.58 at ss_hot | dB | 8.578 |
+| stability | >= 60 | 85.7 at ff_hot | deg | 25.7 |
+| cm_stability | >= 45 | 106.9 at ff_cold | deg | 61.86 |
+| model_sfdr | <= 3 | 1.918 at tt | dB | 1.082 |
+| sfdr_stretch | >= 66 (stretch) | 85.83 at ss_hot | dB | 19.83 |
+| sndr_model | >= 58 (stretch) | 67.07 at ss_hot | dB | 9.074 |
+| sfdr_ff_low_supply | >= 62 | 75.36 at ff_hot vdd=1.08 | dB | 13.36 |
+| sfdr_ff_low_supply_mismatch | >= 62 | 74.3 at ff_hot vdd=1.08 sample 3 | dB | 12.3 |
 | device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | 0.0101 |
-| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | 0.0108 |
-| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | 49.09 |
-| stage1_cm_stability | >= 45 | 91.7 at ss_hot | deg | 46.7 |
-| replica_stability | >= 45 | 90.38 at ff_cold | deg | 45.38 |
-| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | 66.01 |
-| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | 44.69 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | 0.0109 |
+| cm_stability_track | >= 45 | 95.77 at ff_cold trk=1 | deg | 50.77 |
+| stage1_cm_stability | >= 45 | 109 at ss_hot | deg | 63.99 |
+| replica_stability | >= 45 | 91.05 at ff_cold | deg | 46.05 |
+| stage1_cm_stability_track | >= 45 | 113 at ff_cold trk=1 | deg | 67.97 |
+| replica_stability_track | >= 45 | 90.65 at ff_cold trk=1 | deg | 45.65 |
 | startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | 6.641 |
 | vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | 16.63 |
-| output_valid | >= 1.5 | 3.613 at ff_cold | ns | 2.113 |
-| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | 5.963 |
-| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | 7.734 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | 5.897 |
-| p1d_after_p1 | >= 0.3 | 0.5323 at ff_hot | ns | 0.2323 |
-| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | 0.1944 |
-| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | 0.3645 |
-| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | 0.3068 |
-| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | 0.3705 |
-| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | 0.3767 |
-| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | 0.05005 |
-| gate_edge_slowest | <= 1 | 0.9034 at ss_cold | ns | 0.09657 |
-| noise_fast | <= 200 | 184 at ff_hot | uVrms | 15.96 |
-| restart | <= 0.5 | 0.0573 at ff_hot | mV | 0.4427 |
-| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | 0.0152 |
-| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | 0.0352 |
+| output_valid | >= 1.5 | 3.614 at ff_cold | ns | 2.114 |
+| sampling_sensitivity | <= 8 | 2.064 at ss_cold | ps/mV | 5.936 |
+| swing_function_low_clock | <= 5 | 0.5673 at ff_hot vclk=1.08 | mV | 4.433 |
+| swing_function_high_clock | <= 5 | 0.1868 at ss_cold vclk=1.32 | mV | 4.813 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2673 at ff_hot vclk=1.08 | ps/mV | 7.733 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.152 at ss_cold vclk=1.32 | ps/mV | 5.848 |
+| p1d_after_p1 | >= 0.3 | 0.5333 at ff_hot | ns | 0.2333 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | 0.1942 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | 0.3646 |
+| gap_p1d_p2_max | <= 4 | 3.694 at ss_cold | ns | 0.3063 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | 0.371 |
+| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | 0.3772 |
+| gate_edge_fastest | >= 0.2 | 0.249 at ff_cold | ns | 0.04904 |
+| gate_edge_slowest | <= 1 | 0.9042 at ss_cold | ns | 0.09577 |
+| noise_fast | <= 200 | 182.3 at ff_hot | uVrms | 17.74 |
+| restart | <= 0.5 | 0.055 at ff_hot | mV | 0.445 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | 0.015 |
+| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | 0.035 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | 0.06 |
 
-Run time, CPU-minutes of spec runs by bench (.ci/run's own count: each run from its deck to its
-log's last line). Before: the CI run of 9d400f1 (the release before); after: the run above.
+Run time, CPU-minutes of spec runs by bench (.ci/run's count). Before: the CI run of e60160f;
+after: the run above, on a machine where ngspice ran the same sine deck about 2.2 times slower.
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| sine | 5 | 35.1 | 33.3 |
-| offset | 40 | 26.9 | 27.4 |
-| stress | 10 | 16.7 | 19.1 |
-| model | 3 | 16.4 | 17.8 |
-| track | 5 | 12.1 | 11.1 |
-| step | 5 | 10.3 | 9.7 |
-| restart | 3 | 6.6 | 6.3 |
-| clkgen | 5 | 6.3 | 6.8 |
-| timing | 5 | 7.0 | 6.9 |
-| loop | 10 | 2.6 | 3.1 |
-| timing_swing | 2 | 3.0 | 3.1 |
-| inner_loops | 10 | 2.6 | 2.5 |
-| startup | 10 | 0.7 | 0.6 |
-| all spec runs of abish | 113 | 146.3 | 147.6 |
+| sine | 5 / 16 | 33.3 | 202.6 (the five corners 82.8, ff at 1.08 V and its 10 samples 119.8) |
+| offset | 40 | 27.4 | 68.7 |
+| stress | 10 | 19.1 | 42.1 |
+| model | 3 | 17.8 | 35.4 |
+| track | 5 | 11.1 | 25.8 |
+| step | 5 | 9.7 | 23.7 |
+| restart | 3 | 6.3 | 16.8 (2 ns largest step, was 5 ns) |
+| clkgen | 5 | 6.8 | 9.7 |
+| timing | 5 | 6.9 | 11.6 |
+| loop | 10 | 3.1 | 4.8 |
+| timing_swing | 2 | 3.1 | 5.9 |
+| inner_loops | 10 | 2.5 | 5.5 |
+| startup | 10 | 0.6 | 1.1 |
+| all spec runs of abish | 113 / 124 | 147.6 | 453.8 |
 
-The stress bench gained the power events (and runs at 1 ns, was 0.5 ns); the other channel
-benches' decks did not change. Between the two CI runs of this release on the same circuit the
-total moved from 153.5 to 147.6 CPU-minutes (offset 31.5 to 27.4, track 9.8 to 11.1): the run
-time's spread on a loaded machine. The wall time, 1570 s, is 70 s over the 25 minutes that the
-design review set for this release (signoff/pending, ci_time).
+Both are far over the review's 25 minutes and 150 CPU-minutes and the architecture's 200
+(signoff/pending, ci_time); docs/results.md has the details.
 
 ## Pins
 
@@ -154,17 +153,21 @@ Levels, timing and the power events in full: docs/datasheet.md ("Pins", "Interfa
 signoff/pending lists each, with its reason; CI prints it.
 - Not built (the specification's later work): the input mux with its zero channel, the
   sequencer logic abish_seq with its bench and flow, the second sample rate.
-- abish:faults:ota_cc_cut: the planted Cc fault no longer fails the noise row at ss_hot (190.5
+- abish:faults:ota_cc_cut: the planted Cc fault no longer fails the noise row at ss_hot (187.7
   against 200 uVrms) now that the hold decks hold S4's Cb at its level (docs/failures.md F43); it
-  fails noise_fast at ff_hot (228.9 uVrms). This row makes abish's verdict SIGNOFF OPEN.
-- sim_step (V6): with a 10 ns largest step, or ngspice's default options, ngspice can stop
-  ("timestep too small": a Newton iterate turning NaN; F40). Every run here used `.options
-  method=gear reltol=1e-4 abstol=1e-13` and 1 ns (2 ns for long clock stops).
-- loop_op_ff_hot (V2): at ff_hot the loop decks' hold point has its output CM 39 mV above the
-  transient hold (cmfb's DC path in those decks; F36, F43).
+  fails noise_fast at ff_hot (223.7 uVrms). This row makes abish's verdict SIGNOFF OPEN.
+- sim_step (V6): with a 10 ns largest step (5 ns at ff_hot's idle flip, F46), or ngspice's
+  default options, ngspice can stop ("timestep too small": a Newton iterate turning NaN; F40).
+  Every CI run uses `.options method=gear reltol=1e-4 abstol=1e-13` and 1 ns (2 ns for long
+  clock stops).
+- loop_op_ff_hot (V2): at ff_hot the loop decks' hold point has its output CM 60 mV above the
+  transient hold (39 mV before the OTA change of F46): cmfb's DC path in those decks carries the
+  CMFB keeper's leakage in hold (F36, F43).
 - power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the
   channel's wake-up; the detector's trip under mismatch sits 63 mV under 1.08 V (F44).
-- ci_time: CI took 1570 s against the review's 25 min (147.6 CPU-minutes of spec runs, 150 the aim).
+- ci_time: CI took 4051 s and 453.8 CPU-minutes of spec runs against the review's 25 min and 150
+  (the architecture's cap 200), on a machine about 2.2 times slower than the run before's (1570 s,
+  147.6), with 11 more sine runs for the SFDR rows at ff, 1.08 V, 125 C.
 - With later work, no pending row: the held common mode's drift over a long hold (V5) and the
   SFDR margin (V7).
 

@@ -716,16 +716,21 @@ broken at the OTA's inputs by double injection):
    zero 1/(Cc (Rz - 1/gm5)) follows gm5 (1.0 kohm left the deck's margin 3.8 to 4.8 deg under
    the released OTA's at the five corners, 1.4 kohm 1.3 to 2.4 deg over it). The CMFB keeper's
    bias, a copy of XMB0 (XKB), falls with the rest, to 0.11 uA at tt (1/96 of ibias).
-Adopted: 5 (cells/abish_ota.sp). On a copy with this circuit (signoff sim, 2026-12-27) the sine
-bench at ff, 1.08 V, 125 C reads 75.36 dB without mismatch; SFDR 85.83 dB at ss_hot (76.12 in
-the last CI run) and 99.63 dB at tt (97.96); the model's noise 182.3 uV at ff_hot (184.0) and
-155.3 uV at ss_hot (156.0); settling 0.0057 mV at ss_cold (0.0031); supply current at tt 0.546
-mA (0.753). The 10 mismatch samples, run with the keeper's bias still at 0.16 uA (see below),
-read 74.25 to 76.08 dB. The CI run's figures are in the README. The output stage carries 136 uA
-a side at tt, under the 175 uA of the plan's budget (Architecture, "Budgets"; design review
-DR4), and slews 30 V/us at ss_hot in the model; the settling row, which that budget served,
-read 0.0019 to 0.0056 mV over the five corners (step bench, signoff sim, the keeper's bias still
-at 0.16 uA).
+Adopted: 5 (cells/abish_ota.sp). The CI run of f7258b4 reads at ff, 1.08 V, 125 C 75.36 dB
+without mismatch and 74.30 to 76.13 dB on the same 10 samples; against the CI run of e60160f,
+SFDR 85.83 dB at ss_hot (76.12) and 99.63 dB at tt (97.96), the model's noise 182.3 uV at ff_hot
+(184.0) and 155.3 uV at ss_hot (156.0), settling 0.0015 to 0.0057 mV over the corners (at most
+0.006), supply current at tt 0.546 mA (0.753). The output stage carries 136 uA a side at tt,
+under the 175 uA of the plan's budget (Architecture, "Budgets"; design review DR4), slews 30 V/us
+at ss_hot in the model, and the hold loop's unity gain there is 22.3 MHz, under the plan's 25 MHz;
+the settling row that these budgets served is met by two orders. Moved the wrong way by the
+change: the loop decks' hold operating point at ff_hot now sits 60 mV above the transient hold
+(39 mV before; signoff/pending, loop_op_ff_hot): the transient hold moved 9 mV towards vocm, the
+op 13 mV away. An op of the CI run's loop deck with the currents into cmfb printed shows what
+its 10 Mohm DC path carries: 8.7 nA (7.4 before), the CMFB keeper's leakage with its tail off
+(XKN2 sinks 18 nA, XKL2 sources 8 nA) less XM7's gate currents (0.7 nA a side; 1.1 before, with
+cmfb 84 mV lower). A variant with XM7 narrowed to W/L 40, to keep cmfb's level, read 51 mV of gap
+(op 0.7279, transient 0.6767 V) and an estimate of -74.7 dBc at ff, 1.08 V, 125 C: not taken.
 Seen on the way: the restart bench, at its 5 ns largest step, then stopped at ff_hot at the idle
 detector's flip (27.12 us, "timestep too small" at node clk: F40's stop); with XKB widened to
 keep the keeper's 0.16 uA it ran through at ff_hot and stopped at tt (27.84 us) instead. At 2 ns

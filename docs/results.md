@@ -1,54 +1,55 @@
 # ABISH: results in detail
 
-The CI run that the README names: `.ci/run` on a clean clone of commit e60160f (2026-12-26,
-1570 s wall, 8 cores); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults check
-open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core); the run of ecf9d21 on the
-same circuit and benches gave the same figures (1632 s). Every row at every
+The CI run that the README names: `.ci/run` on a clean clone of commit f7258b4 (2026-12-27,
+4051 s wall, 8 cores); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults check
+open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core). Every row at every
 corner, typed by `python3 docs/results.py` from that run's values.csv:
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.3122 at tt | mV | tt: 0.3122 | schematic | 4.688 |
-| function | <= 5 | 0.9502 at ss_hot | mV | tt: 0.3122, ss_cold: 0.2629, ss_hot: 0.9502, ff_cold: 0.2691, ff_hot: 0.8232 | schematic | 4.05 |
-| sfdr | >= 62 | 76.12 at ss_hot | dB | tt: 97.96, ss_cold: 91.04, ss_hot: 76.12, ff_cold: 104.4, ff_hot: 83.37 | schematic | 14.12 |
-| settling | <= 0.5 | 0.006 at ss_hot | mV | tt: 0.0026, ss_cold: 0.0031, ss_hot: 0.006, ff_cold: 0.0015, ff_hot: 0.0023 | schematic | 0.494 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.067, sigma 0.804: -2.344 to +2.478 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.522 |
+| function_tt | <= 5 | 0.2787 at tt | mV | tt: 0.2787 | schematic | 4.721 |
+| function | <= 5 | 0.6492 at ff_hot | mV | tt: 0.2787, ss_cold: 0.2283, ss_hot: 0.5526, ff_cold: 0.2522, ff_hot: 0.6492 | schematic | 4.351 |
+| sfdr | >= 62 | 85.83 at ss_hot | dB | tt: 99.63, ss_cold: 91.97, ss_hot: 85.83, ff_cold: 105.9, ff_hot: 90.2 | schematic | 23.83 |
+| settling | <= 0.5 | 0.0057 at ss_cold | mV | tt: 0.0027, ss_cold: 0.0057, ss_hot: 0.0055, ff_cold: 0.0022, ff_hot: 0.0015 | schematic | 0.4943 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.061, sigma 0.783: -2.289 to +2.411 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.589 |
 | startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic | 2.636 |
-| noise | <= 200 | 156 at ss_hot | uVrms | ss_hot: 156 | schematic | 44 |
-| supply_current | <= 1.2 | 0.7533 at tt | mA | tt: 0.7533 | schematic | 0.4467 |
+| noise | <= 200 | 155.3 at ss_hot | uVrms | ss_hot: 155.3 | schematic | 44.73 |
+| supply_current | <= 1.2 | 0.5456 at tt | mA | tt: 0.5456 | schematic | 0.6544 |
 | device_voltage | <= 1.32 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0301 |
-| stability | >= 60 | 81.19 at ff_hot | deg | tt: 84.19, ss_cold: 87.29, ss_hot: 85.08, ff_cold: 82.67, ff_hot: 81.19 | schematic | 21.19 |
-| cm_stability | >= 45 | 106.2 at ff_cold | deg | tt: 107.7, ss_cold: 108.6, ss_hot: 113.5, ff_cold: 106.2, ff_hot: 115 | schematic | 61.24 |
-| model_sfdr | <= 3 | 0.905 at tt | dB | tt: 0.905 | schematic | 2.095 |
-| sfdr_stretch | >= 66 (stretch) | 76.12 at ss_hot | dB | tt: 97.96, ss_cold: 91.04, ss_hot: 76.12, ff_cold: 104.4, ff_hot: 83.37 | schematic | 10.12 |
-| sndr_model | >= 58 (stretch) | 66.58 at ss_hot | dB | ss_hot: 66.58 | schematic | 8.578 |
+| stability | >= 60 | 85.7 at ff_hot | deg | tt: 88.01, ss_cold: 91.1, ss_hot: 89.24, ff_cold: 86.11, ff_hot: 85.7 | schematic | 25.7 |
+| cm_stability | >= 45 | 106.9 at ff_cold | deg | tt: 108.1, ss_cold: 109.1, ss_hot: 110.4, ff_cold: 106.9, ff_hot: 110.3 | schematic | 61.86 |
+| model_sfdr | <= 3 | 1.918 at tt | dB | tt: 1.918 | schematic | 1.082 |
+| sfdr_stretch | >= 66 (stretch) | 85.83 at ss_hot | dB | tt: 99.63, ss_cold: 91.97, ss_hot: 85.83, ff_cold: 105.9, ff_hot: 90.2 | schematic | 19.83 |
+| sndr_model | >= 58 (stretch) | 67.07 at ss_hot | dB | ss_hot: 67.07 | schematic | 9.074 |
+| sfdr_ff_low_supply | >= 62 | 75.36 at ff_hot vdd=1.08 | dB | ff_hot vdd=1.08: 75.36 | schematic | 13.36 |
+| sfdr_ff_low_supply_mismatch | >= 62 | 74.3 at ff_hot vdd=1.08 sample 3 | dB | ff_hot vdd=1.08 sample 1: 75.2, ff_hot vdd=1.08 sample 2: 75.98, ff_hot vdd=1.08 sample 3: 74.3, ff_hot vdd=1.08 sample 4: 75.66, ff_hot vdd=1.08 sample 5: 75.89, ff_hot vdd=1.08 sample 6: 75.61, ff_hot vdd=1.08 sample 7: 75.99, ff_hot vdd=1.08 sample 8: 75.01, ff_hot vdd=1.08 sample 9: 74.41, ff_hot vdd=1.08 sample 10: 76.12 | schematic | 12.3 |
 | device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0101 |
-| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.177, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.284 | schematic | 0.0108 |
-| cm_stability_track | >= 45 | 94.09 at ff_cold trk=1 | deg | tt trk=1: 97.17, ss_cold trk=1: 97.81, ss_hot trk=1: 99.96, ff_cold trk=1: 94.09, ff_hot trk=1: 97.79 | schematic | 49.09 |
-| stage1_cm_stability | >= 45 | 91.7 at ss_hot | deg | tt: 108.4, ss_cold: 105.8, ss_hot: 91.7, ff_cold: 111.9, ff_hot: 95.14 | schematic | 46.7 |
-| replica_stability | >= 45 | 90.38 at ff_cold | deg | tt: 91.21, ss_cold: 91.31, ss_hot: 93.8, ff_cold: 90.38, ff_hot: 91.12 | schematic | 45.38 |
-| stage1_cm_stability_track | >= 45 | 111 at ff_cold trk=1 | deg | tt trk=1: 114.9, ss_cold trk=1: 114.1, ss_hot trk=1: 118.5, ff_cold trk=1: 111, ff_hot trk=1: 120.2 | schematic | 66.01 |
-| replica_stability_track | >= 45 | 89.69 at ff_cold trk=1 | deg | tt trk=1: 90.54, ss_cold trk=1: 90.6, ss_hot trk=1: 92.97, ff_cold trk=1: 89.69, ff_hot trk=1: 90.25 | schematic | 44.69 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.176, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.285 | schematic | 0.0109 |
+| cm_stability_track | >= 45 | 95.77 at ff_cold trk=1 | deg | tt trk=1: 98.79, ss_cold trk=1: 99.61, ss_hot trk=1: 101.1, ff_cold trk=1: 95.77, ff_hot trk=1: 98.73 | schematic | 50.77 |
+| stage1_cm_stability | >= 45 | 109 at ss_hot | deg | tt: 113.5, ss_cold: 110.6, ss_hot: 109, ff_cold: 115, ff_hot: 112.3 | schematic | 63.99 |
+| replica_stability | >= 45 | 91.05 at ff_cold | deg | tt: 91.82, ss_cold: 91.72, ss_hot: 92.91, ff_cold: 91.05, ff_hot: 91.83 | schematic | 46.05 |
+| stage1_cm_stability_track | >= 45 | 113 at ff_cold trk=1 | deg | tt trk=1: 116.6, ss_cold trk=1: 115.6, ss_hot trk=1: 119.6, ff_cold trk=1: 113, ff_hot trk=1: 122 | schematic | 67.97 |
+| replica_stability_track | >= 45 | 90.65 at ff_cold trk=1 | deg | tt trk=1: 91.45, ss_cold trk=1: 91.36, ss_hot trk=1: 92.46, ff_cold trk=1: 90.65, ff_hot trk=1: 91.23 | schematic | 45.65 |
 | startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 1.089, tt tramp=0.001: 1.089, ss_cold tramp=1e-06: 0.6001, ss_cold tramp=0.001: 0.6001, ss_hot tramp=1e-06: 0.6081, ss_hot tramp=0.001: 0.6081, ff_cold tramp=1e-06: 1.405, ff_cold tramp=0.001: 1.405, ff_hot tramp=1e-06: 3.359, ff_hot tramp=0.001: 3.359 | schematic | 6.641 |
 | vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | tt: 51.76, ss_cold: 46.63, ss_hot: 46.64, ff_cold: 56.94, ff_hot: 57.57 | schematic | 16.63 |
-| output_valid | >= 1.5 | 3.613 at ff_cold | ns | tt: 4.71, ss_cold: 6.933, ss_hot: 6.397, ff_cold: 3.613, ff_hot: 3.802 | schematic | 2.113 |
-| sampling_sensitivity | <= 8 | 2.037 at ss_cold | ps/mV | tt: 0.7068, ss_cold: 2.037, ss_hot: 1.548, ff_cold: 0.3285, ff_hot: 0.2944 | schematic | 5.963 |
-| swing_function_low_clock | <= 5 | 0.7316 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.7316 | schematic | 4.268 |
-| swing_function_high_clock | <= 5 | 0.2207 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.2207 | schematic | 4.779 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2658 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2658 | schematic | 7.734 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 2.103 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.103 | schematic | 5.897 |
-| p1d_after_p1 | >= 0.3 | 0.5323 at ff_hot | ns | tt: 0.7637, ss_cold: 1.244, ss_hot: 1.134, ff_cold: 0.5361, ff_hot: 0.5323 | schematic | 0.2323 |
-| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | tt: 0.7858, ss_cold: 1.306, ss_hot: 1.177, ff_cold: 0.5477, ff_hot: 0.5414 | schematic | 0.1944 |
-| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | tt: 2.006, ss_cold: 3.501, ss_hot: 3.054, ff_cold: 1.365, ff_hot: 1.393 | schematic | 0.3645 |
-| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | tt: 2.062, ss_cold: 3.693, ss_hot: 3.172, ff_cold: 1.39, ff_hot: 1.414 | schematic | 0.3068 |
-| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | tt: 1.997, ss_cold: 3.43, ss_hot: 3.056, ff_cold: 1.371, ff_hot: 1.428 | schematic | 0.3705 |
-| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | tt: 2.052, ss_cold: 3.623, ss_hot: 3.177, ff_cold: 1.397, ff_hot: 1.45 | schematic | 0.3767 |
-| gate_edge_fastest | >= 0.2 | 0.25 at ff_cold | ns | tt: 0.3296, ss_cold: 0.4486, ss_hot: 0.4474, ff_cold: 0.25, ff_hot: 0.2607 | schematic | 0.05005 |
-| gate_edge_slowest | <= 1 | 0.9034 at ss_cold | ns | tt: 0.6393, ss_cold: 0.9034, ss_hot: 0.8839, ff_cold: 0.4839, ff_hot: 0.5095 | schematic | 0.09657 |
-| noise_fast | <= 200 | 184 at ff_hot | uVrms | ff_hot: 184 | schematic | 15.96 |
-| restart | <= 0.5 | 0.0573 at ff_hot | mV | tt: 0.0026, ss_cold: 0.0044, ff_hot: 0.0573 | schematic | 0.4427 |
-| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.177, ss_cold: 1.116, ff_hot: 1.285 | schematic | 0.0152 |
-| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | tt: 1.169, ss_cold: 1.071, ff_hot: 1.285 | layout | 0.0352 |
+| output_valid | >= 1.5 | 3.614 at ff_cold | ns | tt: 4.706, ss_cold: 6.932, ss_hot: 6.401, ff_cold: 3.614, ff_hot: 3.8 | schematic | 2.114 |
+| sampling_sensitivity | <= 8 | 2.064 at ss_cold | ps/mV | tt: 0.7323, ss_cold: 2.064, ss_hot: 1.64, ff_cold: 0.3769, ff_hot: 0.3218 | schematic | 5.936 |
+| swing_function_low_clock | <= 5 | 0.5673 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.5673 | schematic | 4.433 |
+| swing_function_high_clock | <= 5 | 0.1868 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.1868 | schematic | 4.813 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2673 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2673 | schematic | 7.733 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.152 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.152 | schematic | 5.848 |
+| p1d_after_p1 | >= 0.3 | 0.5333 at ff_hot | ns | tt: 0.7643, ss_cold: 1.244, ss_hot: 1.135, ff_cold: 0.5365, ff_hot: 0.5333 | schematic | 0.2333 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | tt: 0.7862, ss_cold: 1.306, ss_hot: 1.177, ff_cold: 0.548, ff_hot: 0.5424 | schematic | 0.1942 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | tt: 2.006, ss_cold: 3.501, ss_hot: 3.054, ff_cold: 1.365, ff_hot: 1.394 | schematic | 0.3646 |
+| gap_p1d_p2_max | <= 4 | 3.694 at ss_cold | ns | tt: 2.062, ss_cold: 3.694, ss_hot: 3.172, ff_cold: 1.391, ff_hot: 1.414 | schematic | 0.3063 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | tt: 1.997, ss_cold: 3.432, ss_hot: 3.054, ff_cold: 1.371, ff_hot: 1.429 | schematic | 0.371 |
+| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | tt: 2.053, ss_cold: 3.623, ss_hot: 3.176, ff_cold: 1.398, ff_hot: 1.452 | schematic | 0.3772 |
+| gate_edge_fastest | >= 0.2 | 0.249 at ff_cold | ns | tt: 0.3292, ss_cold: 0.4487, ss_hot: 0.452, ff_cold: 0.249, ff_hot: 0.2606 | schematic | 0.04904 |
+| gate_edge_slowest | <= 1 | 0.9042 at ss_cold | ns | tt: 0.6419, ss_cold: 0.9042, ss_hot: 0.884, ff_cold: 0.4841, ff_hot: 0.5089 | schematic | 0.09577 |
+| noise_fast | <= 200 | 182.3 at ff_hot | uVrms | ff_hot: 182.3 | schematic | 17.74 |
+| restart | <= 0.5 | 0.055 at ff_hot | mV | tt: 0.0032, ss_cold: 0.0046, ff_hot: 0.055 | schematic | 0.445 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.177, ss_cold: 1.117, ff_hot: 1.285 | schematic | 0.015 |
+| core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | tt: 1.169, ss_cold: 1.07, ff_hot: 1.285 | layout | 0.035 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
 
@@ -57,70 +58,127 @@ abish_ota, abish_rx.
 
 ## Run time
 
-CPU-minutes of spec runs by bench, before (the CI run of 9d400f1, the release before) and after
-(the run above, e60160f; in brackets the run of ecf9d21 on the same circuit); the README gives
-the same table.
+CPU-minutes of spec runs by bench, before (the CI run of e60160f, the release before) and after
+(the run above, f7258b4). The two ran on different machines: on this one ngspice ran the same
+sine deck about 2.2 times slower (at tt 1005 s in the run above, 406 s in the run before, and
+909 s here on e60160f's circuit beside two other runs); the README gives the same table.
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| sine | 5 | 35.1 | 33.3 (32.8) |
-| offset | 40 | 26.9 | 27.4 (31.5) |
-| stress | 10 | 16.7 | 19.1 (21.3) |
-| model | 3 | 16.4 | 17.8 (18.6) |
-| track | 5 | 12.1 | 11.1 (9.8) |
-| step | 5 | 10.3 | 9.7 (9.3) |
-| restart | 3 | 6.6 | 6.3 (6.8) |
-| clkgen | 5 | 6.3 | 6.8 (6.7) |
-| timing | 5 | 7.0 | 6.9 (6.6) |
-| loop | 10 | 2.6 | 3.1 (3.8) |
-| timing_swing | 2 | 3.0 | 3.1 (2.9) |
-| inner_loops | 10 | 2.6 | 2.5 (2.6) |
-| startup | 10 | 0.7 | 0.6 (0.7) |
-| all spec runs of abish | 113 | 146.3 | 147.6 (153.5) |
+| sine | 5 / 16 | 33.3 | 202.6 (the five corners 82.8; ff, 1.08 V, 125 C and its 10 samples 119.8) |
+| offset | 40 | 27.4 | 68.7 |
+| stress | 10 | 19.1 | 42.1 |
+| model | 3 | 17.8 | 35.4 |
+| track | 5 | 11.1 | 25.8 |
+| step | 5 | 9.7 | 23.7 |
+| restart | 3 | 6.3 | 16.8 (2 ns largest step, was 5 ns) |
+| clkgen | 5 | 6.8 | 9.7 |
+| timing | 5 | 6.9 | 11.6 |
+| loop | 10 | 3.1 | 4.8 |
+| timing_swing | 2 | 3.1 | 5.9 |
+| inner_loops | 10 | 2.5 | 5.5 |
+| startup | 10 | 0.6 | 1.1 |
+| all spec runs of abish | 113 / 124 | 147.6 | 453.8 |
 
-signoff's check times and the longest runs of the run of e60160f, as .ci/run printed them:
+signoff's check times and the longest runs of the run of f7258b4, as .ci/run printed them:
 
 ```
 == signoff check times and per-run times (s), from build/signoff/*/
+build/signoff/abish: verdict OPEN
   check lock: pass, 0 s
   check logic: n/a, 0 s
   check liberty: n/a, 0 s
   check arcs: n/a, 0 s
   check reference: n/a, 0 s
-  check spec: pass, 1268 s
+  check spec: pass, 3566 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: open, 270 s
-  run spec/model/tt/command.log: 585 s
-  run spec/sine/ss_cold/run.sp: 440 s
-  run spec/sine/tt/run.sp: 406 s
-  run spec/sine/ff_cold/run.sp: 398 s
-  run spec/sine/ss_hot/run.sp: 393 s
-  run spec/sine/ff_hot/run.sp: 363 s
-  run spec/model/ss_hot/command.log: 294 s
-  run spec/model/ff_hot/command.log: 192 s
-  run spec/track/ss_cold/run.sp: 146 s
-  run spec/restart/ss_cold/run.sp: 138 s
-  run spec/track/ff_cold/run.sp: 137 s
-  run spec/track/tt/run.sp: 132 s
+  check faults: open, 423 s
+  run spec/model/tt/command.log: 1246 s
+  run spec/sine/ss_cold/run.sp: 1067 s
+  run spec/sine/tt/run.sp: 1005 s
+  run spec/sine/ss_hot/run.sp: 996 s
+  run spec/sine/ff_cold/run.sp: 992 s
+  run spec/sine/ff_hot/run.sp: 908 s
+  run spec/sine/ff_hot_vdd_1.08_sample_5/run.sp: 705 s
+  run spec/sine/ff_hot_vdd_1.08_sample_3/run.sp: 699 s
+  run spec/sine/ff_hot_vdd_1.08_sample_1/run.sp: 687 s
+  run spec/sine/ff_hot_vdd_1.08/run.sp: 679 s
+  run spec/sine/ff_hot_vdd_1.08_sample_2/run.sp: 669 s
+  run spec/sine/ff_hot_vdd_1.08_sample_6/run.sp: 661 s
+  124 runs, 453.8 CPU-minutes in spec runs
+  bench sine: 16 runs, 202.6 CPU-minutes
+  bench offset: 40 runs, 68.7 CPU-minutes
+  bench stress: 10 runs, 42.1 CPU-minutes
+  bench model: 3 runs, 35.4 CPU-minutes
+  bench track: 5 runs, 25.8 CPU-minutes
+  bench step: 5 runs, 23.7 CPU-minutes
+  bench restart: 3 runs, 16.8 CPU-minutes
+  bench timing: 5 runs, 11.6 CPU-minutes
+  bench clkgen: 5 runs, 9.7 CPU-minutes
+  bench timing_swing: 2 runs, 5.9 CPU-minutes
+  bench inner_loops: 10 runs, 5.5 CPU-minutes
+  bench loop: 10 runs, 4.8 CPU-minutes
+  bench startup: 10 runs, 1.1 CPU-minutes
+build/signoff/abish_core: verdict PASS
   check lock: pass, 0 s
-  check drc: pass, 19 s
-  check lvs: pass, 20 s
-  check pex: pass, 20 s
+  check drc: pass, 35 s
+  check lvs: pass, 2 s
+  check pex: pass, 2 s
   check lef: n/a, 0 s
-  check spec: pass, 356 s
+  check spec: pass, 811 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: pass, 4 s
-  run spec/core_stress/ss_cold/run.sp: 199 s
-  run spec/rules/tt/command.log: 99 s
-  run spec/core_stress/tt/run.sp: 96 s
-  run spec/core_stress/ff_hot/run.sp: 83 s
-  run spec/rules/ff_hot/command.log: 34 s
-  run spec/rules/ss_cold/command.log: 18 s
+  check faults: pass, 7 s
+  run spec/core_stress/ss_cold/run.sp: 493 s
+  run spec/core_stress/tt/run.sp: 254 s
+  run spec/core_stress/ff_hot/run.sp: 252 s
+  run spec/rules/ss_cold/command.log: 251 s
+  run spec/rules/ff_hot/command.log: 31 s
+  run spec/rules/tt/command.log: 29 s
+  6 runs, 21.8 CPU-minutes in spec runs
+  bench core_stress: 3 runs, 16.7 CPU-minutes
+  bench rules: 3 runs, 5.2 CPU-minutes
 ```
 
 ## What this release changed, and the runs that show it
+
+- SFDR at fast devices, 1.08 V, 125 C (docs/failures.md F46): two rows on the sine bench there,
+  sfdr_ff_low_supply without mismatch and sfdr_ff_low_supply_mismatch on 10 mismatch samples,
+  every sample to hold (signoff/abish.toml; the five named corners pair ff with 1.32 V only).
+  Before the repair (`signoff sim signoff/abish.toml sine --corner ff_hot --at vdd=1.08 --samples
+  10`, 2026-12-27, the circuit of e60160f): 63.43 dB without mismatch, 61.12 to 64.73 dB on the
+  samples (sample 9 under 62 dB); the spur the third harmonic of the OTA's gain compression at the
+  swing ends. The repair: every OTA current at two thirds (XMB0 six fingers in place of four) and
+  Rz 1.4 kohm (was 1.0); the run above reads 75.36 dB without mismatch and 74.30 to 76.13 dB on the
+  samples. Beside them, against the run before: SFDR at ss_hot 85.83 dB (76.12), function worst
+  0.649 mV at ff_hot (0.950 at ss_hot), noise 155.3 and 182.3 uVrms at ss_hot and ff_hot (156.0,
+  184.0), supply current at tt 0.546 mA (0.753), model_sfdr 1.92 dB (0.91). The stability rows'
+  figures are the loop bench's (benches/loop.sp, unchanged here); a private double-injection deck
+  of the OTA alone, with its bias and ideal flip-around caps, reads the hold loop's margin 1.3 to
+  2.4 deg above the release before's at the five corners (F46).
+- The planted Cc fault: noise at ss_hot 187.7 uVrms with the patch (190.5 before), still under
+  the row's 200 (signoff/pending, abish:faults:ota_cc_cut); noise_fast at ff_hot 223.7 uVrms
+  (228.9): caught.
+- loop_op_ff_hot (signoff/pending): the loop decks' hold point at ff_hot now sits 60 mV above the
+  transient hold (39 mV before): the transient hold moved 9 mV towards vocm and the op 13 mV away;
+  the gap is the CMFB keeper's leakage in hold through the decks' 10 Mohm DC path on cmfb.
+- The restart bench at a 2 ns largest step (was 5 ns): at 5 ns ngspice stopped at the idle
+  detector's flip at ff_hot with this circuit (F40's stop; F46).
+- Time-outs of the sine (30 min) and model (40 min) benches, against a hang: on this machine the
+  model's tt run took 1246 s (585 s in the run before).
+- docs/crossings.md re-run on this circuit (`python3 benches/crossings.py --jobs 5`, what `make
+  crossings` runs on two jobs; 62 runs, the loop bench's again after the keeper's bias copy,
+  widened for a while, was set back to its released width): the OTA block bench's DC gain at the
+  swing ends is 57.9 dB at ff, 1.08 V, 125 C (57.4 before) against the plan's 68 dB, and its
+  voltage-injection margin there 56.1 deg (54.8); the channel's track bench there reads 1.248 mV
+  (2.982 before).
+- docs/model.md: `make model-all` on f7258b4.
+
+## The release before (CI run of e60160f)
+
+What the release before changed, as its page said ("this release" there is that release):
+
 
 - Power-down with the inputs applied (design review V3; docs/failures.md F27, F38, F44): a
   supply-collapse detector in abish_clkgen holds every phase off while the supply falls, so no
@@ -154,9 +212,9 @@ signoff's check times and the longest runs of the run of e60160f, as .ci/run pri
   the table above.
 - Not done: the simulation step (V6, F40; signoff/pending, sim_step).
 
-## The release before (CI run of 9d400f1)
+## Two releases before (CI run of 9d400f1)
 
-What the release before changed, as its page said ("this release" there is that release):
+What that release changed, as its page said ("this release" there is that release):
 
 - Records start at the channel's wake-up plus a margin (design review V1). `make wake`
   (docs/wake.md, benches/wake.sp: every hold after the supply ramp, -FS held from t = 0, the
@@ -190,7 +248,8 @@ What the release before changed, as its page said ("this release" there is that 
 
 The paragraphs below come from the README of an earlier release and name its CI run (commit
 10d0354) unless they name another; they were not re-run on this release's cells (the clock
-receiver and generator changed: docs/failures.md F44, F45), except where a line says so.
+receiver and generator changed since, docs/failures.md F44, F45, and the OTA's currents, F46),
+except where a line says so.
 
 ### Idle, restart and the pins
 
@@ -289,9 +348,10 @@ Outside CI, recorded (failures too):
   0.145 mV (fs) of the settled value, the largest device voltage 1.2828 and 1.2855 V, the idle
   time 2.43 and 2.37 us (before the OTA's tail mirror was widened, the hold stop at fs had run the
   outputs to the rail: 1.321 V, docs/failures.md F35);
-- the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md, last section; `signoff sim
-  benches/crossings.toml stress`): 1.2853, 1.2832 and 1.2855 V at most, under the 1.30 V budget
-  (1.3095 V at fs before the OTA's tail mirror was widened, docs/failures.md F35);
+- the stress bench at ss, sf and fs, 1.32 V, 125 C (`signoff sim benches/crossings.toml stress`,
+  then a section of docs/crossings.md): 1.2853, 1.2832 and 1.2855 V at most, under the 1.30 V
+  budget (1.3095 V at fs before the OTA's tail mirror was widened, docs/failures.md F35); on
+  f7258b4's circuit, in docs/crossings.md's table, 1.2868, 1.2848 and 1.2874 V;
 - the model at every corner: `make model-all` (docs/model.md): noise 144.2 (tt), 176.3 (ss_hot),
   136.8 (ff_cold), 190.3 uVrms (ff_hot), model SFDR within 0.8 dB of the CI run's transistors at
   tt and 0.1 to 0.7 dB at ss_hot, ff_cold and ff_hot, SNDR 65.3 to 68.2 dB; the bench stops at
@@ -303,9 +363,8 @@ Outside CI, recorded (failures too):
 - the restart bench at ss_hot (outside its corners, before F35's change, 2026-12-26): first
   samples after the stops 0.001 and 0.0018 mV off, wake-up 1.9 us after the supply ramp, idle time
   not printed then;
-- earlier records not re-run on this release's circuit, each named with the commit it ran on: the
-  crossings of the block benches and of the channel's track, step, stress, timing and loop benches
-  (`make crossings` on 9e471d1, docs/crossings.md); settling over 8 mismatch seeds at ss_cold
+- earlier records not re-run on this release's circuit, each named with the commit it ran on:
+  settling over 8 mismatch seeds at ss_cold
   (0.0024 to 0.0039 mV, 2026-12-25); the transistors' SFDR at reltol 1e-5 (100.00 dB at tt,
   docs/failures.md F23); extracted against schematic run time (sine 1.23, offset 1.18).
 
