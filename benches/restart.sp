@@ -36,7 +36,7 @@ Vsn srcn 0 PWL(0 0.30 {3.25u + ts/2} 0.30 {3.251u + ts/2} 0.80 {4.75u + 1.5*ts} 
 * sets the largest time step tmx: no edge falls inside a stop). tmx 2 ns: at 10 ns ngspice stopped
 * ("timestep too small", node clk) on a clock edge after a long step, at tt and ff_cold, once the
 * clock pin fed the receiver's RC (docs/failures.md F28); at 5 ns it stopped at the idle
-* detector's flip at ff_hot (27.12 us) with the OTA at two thirds of its first currents, and at
+* detector's flip at ff_hot (27.12 us) with the OTA's currents at two thirds (F46), and at
 * tt (27.84 us) with the keeper's bias widened besides (F40's stop; F46); 2 ns ran through.
 .param ts = 20u tmx = 2n
 .csparam ts = {ts}

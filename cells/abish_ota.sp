@@ -4,8 +4,8 @@
 *   outp = A * (inp - inn).
 *   Stage 1: PMOS pair (XM1/XM2, bulk on the tail) into NMOS current-source loads,
 *   with a weak cross-coupled NMOS pair (XMXP/XMXN) that cancels part of the
-*   stage-1 output conductance (about 40 % at tt with the loads widened for the
-*   noise change, 60 % before; stage-1 gain about 1.7 x higher), and
+*   stage-1 output conductance (its gm is 0.53 of the rest of it at tt, 0.31 to 0.56
+*   over the corners; stage-1 gain about 2 x higher), and
 *   neutralisation caps (XCNP/XCNN) across the pair's gate-drain overlap.
 *   Stage 2: NMOS common source (XM5P/XM5N) with PMOS current sources (XM7P/XM7N)
 *   whose gates are the pin `cmfb`: a rise of cmfb lowers the output CM, so the
@@ -103,12 +103,12 @@ XM4B g5n vbn vss vss sg13_lv_nmos w=21u l=4u ng=12
 * onto x: +0.6 % of held error at tt.  21 um2 of MIM, top plate on the gate.
 XCNP inp g5n cap_cmim w=4.55u l=4.55u
 XCNN inn g5p cap_cmim w=4.55u l=4.55u
-* cross-coupled pair: -gm_x per side for differential signals (it was about 0.6
-* of the g5 node conductance at tt, 0.5 hot, 0.7 cold with the 40 + 18 uA loads;
-* with the loads 1.5 x wider the ratio is lower, about 0.4 at tt from the
-* operating point, which costs part of the stage-1 gain; kept well below 1 so
-* stage 1 can not latch: 0.56 at most, ff_cold, private deck), +gm_x for CM; about
-* 1.1 uA each at tt
+* cross-coupled pair: -gm_x per side for differential signals; gm_x against the
+* rest of the g5 node's conductance is 0.53 at tt, 0.54 at ss_cold, 0.41 at ss_hot,
+* 0.56 at ff_cold, 0.37 at ff_hot and 0.31 at ff, 1.08 V, 125 C (the operating point
+* of a private open-loop deck with the real bias, 2026-12-27): kept well below 1
+* so stage 1 can not latch; +gm_x for CM. Each carries about 1.1 uA at
+* tt
 XMXP g5p g5n vss vss sg13_lv_nmos w=0.7u l=2u ng=1
 XMXN g5n g5p vss vss sg13_lv_nmos w=0.7u l=2u ng=1
 * fixed-load bias: 4/6 of XMB0 = 7.0 uA at tt into the NMOS diode
