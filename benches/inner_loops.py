@@ -161,10 +161,10 @@ end
 * plots: ac1 ac2 = stage-1 CM loop (voltage, current), ac3 ac4 = replica loop; vbcm is an OTA
 * port, so its node is the top-level vbcm
 let tv_s1 = -ac1.v(xota.vbn)/ac1.v(xota.vbn_l)
-let ti_s1 = -(1 - ac2.i(v.xota.vs1cm))/ac2.i(v.xota.vs1cm)
+let ti_s1 = (1 - ac2.i(v.xota.vs1cm))/ac2.i(v.xota.vs1cm)
 let t_s1 = (tv_s1*ti_s1 - 1)/(tv_s1 + ti_s1 + 2)
 let tv_rp = -ac3.v(vbcm)/ac3.v(xota.vbcm_l)
-let ti_rp = -(1 - ac4.i(v.xota.vrep))/ac4.i(v.xota.vrep)
+let ti_rp = (1 - ac4.i(v.xota.vrep))/ac4.i(v.xota.vrep)
 let t_rp = (tv_rp*ti_rp - 1)/(tv_rp + ti_rp + 2)
 let s1_db = db(t_s1)
 let s1_ph = 180/pi*cph(t_s1)

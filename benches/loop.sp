@@ -9,8 +9,11 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * The loop is broken at each OTA output by Tian's
 * method: a series voltage source from the OTA output (ota_op) to the channel output (voutp) and a
 * shunt current source into ota_op, both driven differentially (DM) or in common (CM).
-*   Tv = -v(ota_op)/v(voutp) with the voltage source on;  Ti = -(1 - i(V))/i(V) with the current on
+*   Tv = -v(ota_op)/v(voutp) with the voltage source on;  Ti = (1 - i(V))/i(V) with the current on
+*   (of the 1 A injected into ota_op, i(V) flows on to the channel side and 1 - i(V) into the OTA)
 *   T  = (Tv*Ti - 1)/(Tv + Ti + 2);  phase margin = 180 deg + arg T at |T| = 1
+* (tests/test_loop_formula.py runs these lines, and those of benches/inner_loops.py and
+* benches/model/hold.sp, on a two-pole loop whose margin is known in closed form)
 * (Middlebrook's general result, as used by Tian et al., "Striving for small-signal stability",
 * IEEE Circuits and Devices Magazine, 2001). This deck connects the channel's blocks as
 * cells/abish_th.sp does, with the two injection points added and the wire loads copied:
@@ -163,7 +166,7 @@ reset
 ac dec 40 10 10g
 set pc = $curplot
 let tv_cm = -{$pv}.v(ota_op)/{$pv}.v(voutp)
-let ti_cm = -(1 - {$pc}.i(vip))/{$pc}.i(vip)
+let ti_cm = (1 - {$pc}.i(vip))/{$pc}.i(vip)
 let t_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
 let cm_db = db(t_cm)
 let cm_ph = 180/pi*cph(t_cm)
@@ -207,7 +210,7 @@ if $hold eq 1
   ac dec 40 1k 10g
   set pc = $curplot
   let tv_dm = -{$pv}.v(ota_op)/{$pv}.v(voutp)
-  let ti_dm = -(1 - {$pc}.i(vip))/{$pc}.i(vip)
+  let ti_dm = (1 - {$pc}.i(vip))/{$pc}.i(vip)
   let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
   let dm_db = db(t_dm)
   let dm_ph = 180/pi*cph(t_dm)

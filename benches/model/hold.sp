@@ -41,7 +41,7 @@ alter @vsd[acmag] = 0
 ac dec 40 1k 10g
 set pc = $curplot
 let tv_dm = -{$pv}.v(ota_op)/{$pv}.v(voutp)
-let ti_dm = -(1 - {$pc}.i(vip))/{$pc}.i(vip)
+let ti_dm = (1 - {$pc}.i(vip))/{$pc}.i(vip)
 let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
 let dm_db = db(t_dm)
 let dm_ph = 180/pi*cph(t_dm)
