@@ -71,7 +71,9 @@ def slew_and_tau(hold):
     """Slew rate and settling time constant of the hold loop. The series sources step the OTA
     outputs by 2 x step at 20 ns: the channel output is kicked away and the loop brings it back;
     its fastest return after the extremum is the slew rate. The linear settling time constant is
-    1/(2 pi f_u) of the loop's unity gain (its phase margin is far above 60 deg)."""
+    1/(2 pi f_u) of the loop's unity gain, a first-order estimate that holds for a well-damped
+    loop: the stability row holds the hold loop's margin at 60 deg or more at every corner, and
+    hold.sp prints the margin (pm_deg) of the same deck beside f_u."""
     t, vod = hold["step_t"], hold["step_vod"]
     win = (t > 20e-9) & (t < 60e-9)
     if win.sum() < 20:

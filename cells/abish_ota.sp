@@ -11,14 +11,18 @@
 *   whose gates are the pin `cmfb`: a rise of cmfb lowers the output CM, so the
 *   switched-capacitor CMFB (cmfb = vbcm + output CM - vocm) closes a negative loop.
 *   Miller compensation: Cc in series with a nulling resistor Rz from each
-*   stage-1 output (g5p/g5n) to the output it drives.
+*   stage-1 output (g5p/g5n) to the output it drives.  The hold loop's margin is
+*   set by the second pole, gm5 Cc/(C1 C2 + Cc (C1 + C2)) with C1 on g5 (mostly
+*   XM5's gate) and C2 the output load, against the unity gain beta*gm1/Cc, and
+*   by Rz's zero and the pole Rz*C1 beyond it: hence XM5 short (L = 1.2 um, C1
+*   about 0.4 pF) and Rz 1.6 kohm (docs/failures.md F47).
 *   Stage-1 CM: each load is a fixed part (XM3A/XM4A, 42 uA at tt, mirrored from ibias)
 *   and a controlled part (XM3B/XM4B, about 19 uA) driven from a sense pair
 *   (XM6P/XM6N, gates on g5p/g5n, drains summed) through XMP6 -> XMP7 -> XMN7.
 *   Differential signals cancel in the sense sum, so the loads stay high-impedance
 *   for them; only a third of the load current is in that loop, which keeps its
 *   gain (and so its bandwidth) below the differential one.  The loop settles
-*   where the sense devices, 1/80 copies of XM5 (same L, 1 um fingers), carry the
+*   where the sense devices, 1/80 copies of XM5 (same L, 0.6 um fingers), carry the
 *   current of XMN7: so the output-stage current is a fixed ratio (about 7.6 x the
 *   controlled load part) of the bias.
 *   vbcm: half-circuit replica.  XM6RP/XM6RN (1/80 of each XM5) sink from node
@@ -37,7 +41,8 @@
 * this cell (XCLOP/XCLON). Every term goes as kT over a MIM capacitance, not with
 * the bias: the noise is highest at ff_hot, where the MIM (bcs) holds 18 % less
 * than at ss_hot (wcs); there, every OTA current cut by 1.5 (XMB0 1.5 x wider,
-* Rz 1.0 -> 1.4 kohm) moved the model's noise from 184.0 to 182.3 uV.
+* Rz 1.0 -> 1.4 kohm) moved the model's noise from 184.0 to 182.3 uV, and XM5 at
+* L = 1.2 um with Rz 1.6 kohm (Cg5 0.41 pF in place of 1.16) to 173.8 uV.
 *
 * Headroom (why the currents are what they are): every current here is a ratio
 * of XMB0's, and the beta multiplier's constant-gm current rises with temperature
@@ -56,9 +61,10 @@
 *   p1: the track phase (0..vddl); it resets stage 1 (XMRS) while the channel tracks.
 *
 * Sized to (tt, 10.3 uA bias; the private deck's operating point): tail 123 uA,
-*   gm1 0.86 mS per side, output stage 136 uA per side (gm5 1.63 mS, gm7 1.12 mS),
-*   Cc 2.7 pF, Rz 1.4 kohm, load per side 1 pF + 0.46 pF + 0.25 pF sense cap +
-*   3.0 pF here; total 0.43 mA (0.29 mA at ss_cold, 0.80 mA at ff, 1.08 V, 125 C).
+*   gm1 0.86 mS per side, output stage 132 uA per side (gm5 1.58 mS, gm7 1.10 mS,
+*   Cg5 0.37 pF), Cc 2.7 pF, Rz 1.6 kohm, load per side 1 pF + 0.46 pF + 0.25 pF
+*   sense cap + 3.0 pF here; total 0.42 mA (0.28 mA at ss_cold, 0.80 mA at ff,
+*   1.08 V, 125 C).
 *   Input CM 0.26..0.44 V; output 0.29..0.91 V.
 *   Figures of the channel with this OTA: the README's results table (the CI run) and
 *   docs/model.md (`make model-all`: per corner the hold loop's unity gain, slew and noise,
@@ -116,19 +122,24 @@ XMP8 vbnf ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMN8 vbnf vbnf vss vss sg13_lv_nmos w=4u l=4u ng=2
 
 * ---- stage-1 CM loop ----
-* sense pair: each 1/80 of XM5 (same L, 1 um finger), 1.7 uA each at tt
-XM6P vp g5p vss vss sg13_lv_nmos w=1u l=2u ng=1
-XM6N vp g5n vss vss sg13_lv_nmos w=1u l=2u ng=1
+* sense pair: each 1/80 of XM5 (same L, one 0.6 um finger), 1.7 uA each at tt
+XM6P vp g5p vss vss sg13_lv_nmos w=0.6u l=1.2u ng=1
+XM6N vp g5n vss vss sg13_lv_nmos w=0.6u l=1.2u ng=1
 XMP6 vp vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMP7 vbn vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMN7 vbn vbn vss vss sg13_lv_nmos w=4u l=4u ng=2
 
 * ---- stage 2 ----
-* NMOS common source: 136 uA at tt, moderate inversion for a low Vdsat (0.16 V at
-* tt, 0.26 V at ff, 1.08 V, 125 C) at 0.29 V output; L = 2 um for gain; 1 um fingers,
-* the unit of XM6*/XM6R*
-XM5P outp g5p vss vss sg13_lv_nmos w=80u l=2u ng=80
-XM5N outn g5n vss vss sg13_lv_nmos w=80u l=2u ng=80
+* NMOS common source: 132 uA at tt, moderate inversion for a low Vdsat (0.16 V at
+* tt, 0.26 V at ff, 1.08 V, 125 C) at 0.29 V output; 0.6 um fingers, the unit of
+* XM6*/XM6R*. L = 1.2 um, W/L 40: its gate is most of the g5 node's capacitance C1,
+* which sets the second pole and the pole Rz*C1; at L = 2 um (W 80 um, Cg5 1.16 pF at
+* ff_hot) the hold loop read 52.9 deg at ff_hot, at 1.2 um 70.5 deg (with Rz 1.6 kohm;
+* signoff sim of the loop bench on a copy, 2026-12-27). The OTA's open-loop gain at
+* ff, 1.08 V, 125 C moved from 57.9 to 57.2 dB at the centre (52.0 to 51.5 at the
+* ends): stage 2's gain is gm5/(gds5 + gds7), and gds5 rose by 13 %
+XM5P outp g5p vss vss sg13_lv_nmos w=48u l=1.2u ng=80
+XM5N outn g5n vss vss sg13_lv_nmos w=48u l=1.2u ng=80
 * PMOS current sources, gates on cmfb: 40 x XM7R (1.5 um fingers, as XM7R).
 * W/L 60 at L = 1 um: a low gm (1.1 mS at tt) for less channel noise into the output;
 * Vdsat 0.21 V at tt and 0.32 V at ff, 1.08 V, 125 C against 0.29 V of Vsd at the
@@ -139,18 +150,17 @@ XM7P outp cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
 XM7N outn cmfb vdd vdd sg13_lv_pmos w=60u l=1u ng=40
 * Miller compensation: Cc 2.7 pF (42.4 um x 42.4 um, 1.5 fF/um2): the stage-1
 * noise goes as kT/(beta*Cc).
-* Rz 1.4 kohm (rppd 260 ohm/sq, 5.4 squares): the zero 1/(Cc (Rz - 1/gm5)) against
-* the second pole, which the 3 pF of load (below) puts low. It follows 1/gm5: with
-* the currents at two thirds gm5 fell from 2.1 to 1.6 mS at tt, and Rz went from 1.0
-* to 1.4 kohm, which left the loop's phase margin 1.3 to 2.4 deg above the release
-* before's at the five corners and at ff, 1.08 V, 125 C (1.0 kohm: 3.8 to 4.8 deg under
-* it; a private deck, the OTA with its bias and ideal 2 pF flip-around caps, the loop
-* broken at the inputs by double injection, 2026-12-27). Its own noise reaches the
-* output above the loop's unity gain, and Cg5*Rz/gm5 is the inductive part of the
-* output impedance that peaks the noise near 100 MHz: 0.4 kohm with a 1.5 pF load
-* gave 5 uV more at ff_hot.
-XRZP g5p zp vss rppd w=2u l=10.8u
-XRZN g5n zn vss rppd w=2u l=10.8u
+* Rz 1.6 kohm (rppd 260 ohm/sq, 6.15 squares): the zero 1/(Cc (Rz - 1/gm5)) against
+* the second pole, which the 3 pF of load (below) puts low; Rz = (1/gm5)(1 + (C1 +
+* C2)/Cc) would cancel it, about 2 kohm here. Taken below that, since the pole Rz*C1
+* follows Rz: with XM5 at L = 1.2 um the hold loop read 66.3 to 72.0 deg at 1.4 kohm,
+* 69.8 to 75.4 at 1.6 and 72.8 to 77.7 at 1.8 kohm over the five corners and the
+* crossings of docs/crossings.md, and the model's noise at ff_hot 173.8 uV at 1.6 kohm,
+* 176.3 at 1.8 (signoff sim on copies, 2026-12-27). Its own noise reaches the output
+* above the loop's unity gain, and Cg5*Rz/gm5 is the inductive part of the output
+* impedance that peaks the noise near 100 MHz.
+XRZP g5p zp vss rppd w=2u l=12.3u
+XRZN g5n zn vss rppd w=2u l=12.3u
 XCCP zp outp cap_cmim w=42.4u l=42.4u
 XCCN zn outn cap_cmim w=42.4u l=42.4u
 * output load, 3.0 pF per side (44.7 um x 44.7 um): the output stage's noise above
@@ -175,8 +185,8 @@ XMRS g5p p1 g5n vss sg13_lv_nmos w=4u l=1u ng=1
 * ---- vbcm replica ----
 * replica of the output stage at 1/40: a copy on both g5 nodes, PMOS on vbcm
 * (XM7R one finger of XM7: 1.5 um, L = 1 um)
-XM6RP rep g5p vss vss sg13_lv_nmos w=1u l=2u ng=1
-XM6RN rep g5n vss vss sg13_lv_nmos w=1u l=2u ng=1
+XM6RP rep g5p vss vss sg13_lv_nmos w=0.6u l=1.2u ng=1
+XM6RN rep g5n vss vss sg13_lv_nmos w=0.6u l=1.2u ng=1
 XM7R rep vbcm vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1
 * VDD/2 reference: two equal rppd (100 kohm each, 6 uA at 1.2 V)
 XRD1 vdd vref vss rppd w=0.5u l=192u

@@ -736,3 +736,39 @@ detector's flip (27.12 us, "timestep too small" at node clk: F40's stop); with X
 keep the keeper's 0.16 uA it ran through at ff_hot and stopped at tt (27.84 us) instead. At 2 ns
 it ran through at tt with the wider XKB (0.0027 mV) and at all three corners with XKB as it is
 (tt 0.0032, ss_cold 0.0046, ff_hot 0.055 mV). The restart bench now runs at 2 ns.
+
+## The hold loop's phase margin
+
+**F47. The hold loop's phase margin was 52.9 to 61.6 deg, not the 81 to 91 deg the loop benches
+printed: Tian's current ratio had its sign reversed (mended: benches, then the OTA).** The loop
+benches (benches/loop.sp, CM and DM; benches/inner_loops.py, both inner loops;
+benches/model/hold.sp) computed Ti = -(1 - i(V))/i(V). Of the current injected into the OTA side
+of the break, i(V) flows on to the channel side and 1 - i(V) into the OTA, so Ti = (1 - i(V))/i(V).
+The error is small where the OTA's output impedance is far below the load's; near the hold
+loop's unity gain it is not, and the margin read about 30 deg high. No case ran the formula on
+a loop of known margin. Now tests/test_loop_formula.py reads each bench's three lines and runs
+them on a two-pole loop (1 kohm into 1 pF) whose margin, 61.34 deg, is known in closed form; the
+lines as they were read 101.44 deg there. With the sign right the loop bench read 57.7 deg at tt,
+61.6 at ss_cold, 58.5 at ss_hot, 55.7 at ff_cold and 52.9 at ff_hot, and 53.8 to 60.6 deg at the
+crossings of docs/crossings.md (unity gain 28 to 42 MHz); the CM loop 99.9 deg and more, the
+inner loops 76.6 deg and more (signoff sim, 2026-12-27). The unity gains that the model and
+docs/model.md printed (22 to 33 MHz) came from the same reversed ratio.
+Cause of the low margin: the OTA's second pole, gm5 Cc/(C1 C2 + Cc (C1 + C2)), about 36 MHz at
+ff_hot against a unity gain of 42 MHz there; the g5 node's C1 was mostly XM5's gate (1.16 pF at
+ff_hot, W 80 um at L = 2 um), and the pole Rz*C1 lay near 90 MHz. Attempts, each the loop bench
+at the five corners and at the five crossings (`signoff sim` on copies, 2026-12-27; worst of ten):
+1. Rz 1.6 kohm (was 1.4): 54.7 deg at ff_hot.
+2. XM5 at L = 1.5 um, W 60 um, its 1/80 copies likewise: 62.1 deg at ff_hot; with Rz 1.6 kohm
+   64.8, with 1.8 kohm 66.5, with 2.0 kohm 66.8.
+3. XM5 at L = 1.2 um, W 48 um (Cg5 0.41 pF at ff_hot): 66.3 deg with Rz 1.4 kohm, 69.8 with
+   1.6 kohm, 72.8 with 1.8 kohm. The model's noise at ff_hot 173.8 uV with 1.6 kohm, 176.3 with
+   1.8 kohm, 179.6 for L = 1.5 um with 1.8 kohm (182.3 before).
+Adopted: 3 with Rz 1.6 kohm (cells/abish_ota.sp). The OTA's open-loop gain at ff, 1.08 V, 125 C
+moved from 57.9 to 57.2 dB at the centre and from 52.0 to 51.5 dB at +/-0.5 V out (the private
+open-loop deck of F46). On a copy with the change (signoff sim, 2026-12-27): the model's noise
+149.1 uV at ss_hot (155.3 before), 173.8 uV at ff_hot (182.3); SFDR 75.26 dB at ff, 1.08 V,
+125 C without mismatch (75.36), 85.71 dB at ss_hot (85.83), 101.73 dB at tt (99.63); the OTA
+block bench's voltage-injection margin at ff, 1.08 V, 125 C 67.4 deg (56.1, a miss against the
+plan's 60, in docs/crossings.md). The planted fault tests/faults/ota_cc_cut.patch (Cc at half)
+on it: 172.0 uV at ss_hot (187.7 before, the listed miss abish:faults:ota_cc_cut, 8 % lower)
+and 201.3 uV at ff_hot (223.7 before; the fault ota_cc_cut_fast still fails the noise_fast row).
