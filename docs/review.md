@@ -24,7 +24,7 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | DR1 (serious) | mid-rail switches do not conduct at ss_cold | S4 is a bootstrapped switch; S5 and the CMFB switches are NMOS with a PMOS half (a long-L NMOS alone does not conduct at 0.79 V at ss_cold: docs/failures.md F11) | benches/blocks/switch_ron.sp at ss_cold and ss_hot and at the crossings (docs/crossings.md); `function` and `offset` rows at ss_cold in signoff run | handled for the bootstrap, S3, S4, S5; the CMFB switches miss their 20 kohm Ron budget near 0.55 V at ss_cold (slower CMFB convergence only) |
 | DR2 (serious) | 1.32 V device limit has no margin at 1.32 V | vddl 4.2 % below VDD; bottom plate of Cb grounded before the gate is released; clock input stage protected | `stress` bench at all five corners (signoff run) and `core_stress` on the extracted core, each naming the worst device and terminal pair | see README's table and docs/results.md: worst device and pair |
 | DR3 (serious) | start-up row at ff measures line sensitivity | cascoded core and output; read time from the parameters; final = mean of the last 10 us | `startup` bench at all five corners and both ramps, printing line_sens_pct_per_v beside ibias_err_pct | row met; line sensitivity misses its 10 %/V budget at ss_hot and ff_hot (not a row) |
-| DR4 (serious) | OTA output stage sized for too small a load | first cut: output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF; now (docs/failures.md F21, F29, F46) Cc 2.7 pF and 3 pF of load a side inside the OTA, the currents cut to two thirds for headroom at ff, 1.08 V, 125 C: tail 123 uA, output stage 136 uA per side at tt, under the plan's 175 uA | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met |
+| DR4 (serious) | OTA output stage sized for too small a load | first cut: output stage 200 uA per side at tt, tail 118 uA, Cc 1.63 pF; now (docs/failures.md F21, F29, F46, F47) Cc 2.7 pF and 3 pF of load a side inside the OTA, the currents cut to two thirds for headroom at ff, 1.08 V, 125 C: tail 123 uA, output stage 132 uA per side at tt, under the plan's 175 uA; XM5 at L = 1.2 um and Rz 1.6 kohm for the second pole | `step` bench at all corners (signoff run); `loop` bench with the real load | settling and stability rows met |
 | DR5 (serious) | model bench cannot make two of its figures as planned | the model bench runs benches/sine.sp itself at tt (benches/model.py run_sine); the hold deck's DC paths are noiseless (noisy=0 on the 100 Mohm, 10 Mohm and 1 Gohm paths of benches/loop.sp, which the hold deck reuses), the noise integral from 1 kHz | signoff run: the model bench at tt prints transistor_sfdr_db beside model_sfdr64_db and sfdr_gap_db; its hold deck's noise table lists no DC-path resistor (noisy=0); tests/test_model.py test_sampled_charge_noise_is_2kT_over_beta_cs (the noise sum's sampled term with a known answer) | see README's table and docs/results.md: model_sfdr and noise rows |
 | DR6 (serious) | CI run time over budget | per-run caps; the fault on the short function_tt row; records from the channel's wake-up plus a margin (V1) | .ci/run prints its wall time, each check's time and the longest runs | see docs/results.md (times of the last CI run) |
 | DR7 | SFDR split added harmonics in power | in-phase terms summed linearly | the model bench's distortion table (each term alone on the 64-point record, its third harmonic against its budget; OTA gain, slewing, the sampler's static residual and the channel's static transfer beyond the blocks summed linearly, Ron(vin) tracking added in power), printed at tt and ss_hot in signoff run and at all five corners by `make model-all` (docs/model.md); tests/test_model.py checks each term's third harmonic against its closed form | see docs/results.md and docs/model.md |
@@ -52,14 +52,14 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | stale-fault | the channel's planted patch stopped applying when the channel top's lines moved, so its fault check errored | patch remade; tests/test_faults.py applies every planted patch with `patch --dry-run` (docs/failures.md F19) | pytest (make test); check faults in signoff run | handled |
 | supply-timing | the sampling instant moved 24 ps/mV with the supply at ss_cold | first a 4:1 rppd divider into three gates and the p1 driver (docs/failures.md F16; 0.86 ps/mV); since the clock receiver (abish_rx, F34) the path is the receiver, the first stage's NAND and the p1 driver: about 3.4 ps/mV at ss_cold | `timing` bench prints sampling_sens_ps_mv; project row `sampling_sensitivity` (<= 8 ps/mV, every corner, signoff run) and the clock-swing rows (timing_swing); `make ripple` (10 mV at 1 MHz on VDD, outside CI; docs/ripple.md) | met: see README's table and docs/results.md |
 | hold-op-cm | the hold configuration's operating point (loop and model decks) sat at an output CM of 0.46 V in place of vocm: gate tunnelling outweighed the 1 Gohm DC path at cmfb | DC paths 100 Mohm at x, 10 Mohm at cmfb, all noiseless (docs/failures.md F20) | the loop bench prints its operating point; the model's hold deck prints vout_cm_v beside vocm_v | output CM within 1.4 mV of vocm at tt, 10 mV at ss_hot (model bench notes) |
-| noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Cc 2.7 pF, 1.5 pF of output load a side; then, for the fast corner (R3, F29), 3 pF a side and Rz 1 kohm (1.4 kohm since F46) | the noise row at ss_hot and noise_fast at ff_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | rows met; the hold-phase budget (135 uV) is missed (docs/results.md) |
+| noise-split | the OTA's hold-phase noise (212 uV at tt, 267 at ss_hot) put the noise row 40 % over its limit | three recorded attempts at the OTA (docs/failures.md F21); the third adopted: low-gm output current sources, Cc 2.7 pF, 1.5 pF of output load a side; then, for the fast corner (R3, F29), 3 pF a side and Rz 1 kohm (1.4 kohm since F46, 1.6 kohm with XM5 at L = 1.2 um since F47) | the noise row at ss_hot and noise_fast at ff_hot in signoff run; the model bench's noise table at every corner (docs/model.md) | rows met; the hold-phase budget (135 uV) is missed (docs/results.md) |
 | margin-wrap | an inner loop's margin read 462 deg from ngspice's continuous phase | the bench takes the margin in (-180, 180] and says when it wrapped (docs/failures.md F22) | tests/test_benches.py test_inner_loop_margin_is_taken_in_its_principal_range | handled |
 | model-static | the model's static transfer came from two block benches (sampler with an ideal readout, the OTA's DC sweep with cmfb tied to an ideal CMFB's level) and missed the channel's by 2.2 dB of third harmonic, putting the model 3.5 dB from the transistors at tt | the model bench's channel bench samples a nine-level DC staircase with the whole channel; the model holds its static transfer and prints the part the blocks do not explain as its own term (docs/failures.md F23) | tests/test_model.py (a staircase the blocks explain adds no term; a cubic beyond them is its own term; a staircase too short for its fit fails; the staircase is read where the sine bench reads); the model bench at tt in signoff run (sfdr_gap_db) | see README's table and docs/results.md |
 | stopped-clock | with the clock held in track through power-up the output CM rests at 0.16 V at ff_hot, and the first clock edge puts 1.3148 V on the CMFB's PMOS refresh switches (design budget 1.30 V) | see R1: the CMFB's keeper and the clock generator's idle detector (docs/failures.md F24 to F28) | `stress` bench (power-up with clk held high and with the clock running, stops in both phases), rows device_voltage, device_voltage_budget and device_voltage_budget_clocked (signoff run) | handled: see README's table and docs/results.md |
 | records-after-redesign | docs/crossings.md and docs/ripple.md were made before the OTA of F21, and the OTA block bench printed a CM margin of 447.6 deg at a crossing | both re-run on the new OTA (2026-12-26); the loop bench added to the crossings; the block bench's margins taken in (-180, 180] | `make crossings` (then `benches/crossings.py --benches ota_ac`), `make ripple` | see README's table and docs/results.md: channel benches met at every crossing; OTA block bench misses its DC gain budget |
 | R1 (serious) | nothing defines the output common mode while the clock is stopped; stopped in hold, x and cmfb float | a keeper in the CMFB (cells/abish_cmfb.sp: a 0.11 uA CT amplifier, on in track only, senses the refresh caps' top plates against vocm and drives cmfb, so the output CM stays at vocm for as long as the clock stops in track); an idle detector in the clock generator (cells/abish_clkgen.sp: an rppd/MIM timer reset while the clock is low) forces track after a clock stopped high for 2.4 to 4.3 us, so no hold outlasts it (docs/failures.md F24 to F28) | `restart` bench, 20 us stops in track and in hold with full-scale inputs, project rows restart (<= 0.5 mV) and restart_device_voltage (<= 1.30 V) at tt, ss_cold, ff_hot (signoff run); the wake-up after the supply ramp printed by the same bench; outside CI, `make idle-long`: 1 ms stops at ff_hot and at fs, 1.32 V, 125 C (docs/idle.md) | met: see README's table and docs/results.md |
 | R2 (serious) | the stress bench is thin where the margin is thin | benches/stress_drive.sp: power-up with clk held high and (clkup = 0) with the clock running, full-scale samples alternating in sign, a stop in track and a stop in hold after the clock has run; core_stress follows; MOS capacitors on the clock generator's x and ckb, a diode in series with the keeper's XKL4 (docs/failures.md F32, and the keeper's note in cells/abish_cmfb.sp) | project rows device_voltage_budget and device_voltage_budget_clocked (<= 1.30 V, every corner, signoff run); outside CI the stress bench at ss, sf and fs, 1.32 V, 125 C (docs/crossings.md) | met: see README's table and docs/results.md |
-| R3 (serious) | the noise row's corner is not the noise's worst corner | the OTA's output load 3 pF a side (was 1.5) and Rz 1 kohm (1.4 kohm since F46); the model's split showed the cause to be the MIM corner (bcs at ff), not the wider loop (docs/failures.md F29) | project row noise_fast (<= 200 uVrms at ff_hot, model bench, signoff run); `make model-all` at all five corners (docs/model.md) | met: see docs/results.md and docs/model.md |
+| R3 (serious) | the noise row's corner is not the noise's worst corner | the OTA's output load 3 pF a side (was 1.5) and Rz 1 kohm (1.4 kohm since F46, 1.6 kohm since F47); the model's split showed the cause to be the MIM corner (bcs at ff), not the wider loop (docs/failures.md F29) | project row noise_fast (<= 200 uVrms at ff_hot, model bench, signoff run); `make model-all` at all five corners (docs/model.md) | met: see docs/results.md and docs/model.md |
 | R4 (serious) | the clock pin drew 33 uA and tied its threshold to VDD | cells/abish_rx.sp: RC, an NMOS pass device gated by vddl, a Schmitt inverter and a keeper on vddl; no static current, no device over vddl; VIH/VIL in its header (docs/failures.md F31 to F34) | `timing_swing` bench (clk swinging 1.08 V at VDD 1.32 V, ff_hot; 1.32 V at VDD 1.08 V, ss_cold): project rows swing_function_* (<= 5 mV) and swing_sampling_sensitivity_* (<= 8 ps/mV), pin current printed (signoff run); VIH/VIL from benches/blocks/rx.sp at each corner (helper's run, 2026-12-26) | met: see README's table and docs/results.md |
 | R5 (serious) | the CM loop and the OTA's inner loops were shown stable in hold only | benches/loop.sp and benches/inner_loops.py run with clk held low as well (trk = 1), with each phase's own DC paths (docs/failures.md F30) | project rows cm_stability_track, stage1_cm_stability_track, replica_stability_track (>= 45 deg, every corner, signoff run) | met: see README's table and docs/results.md |
 | V1 (serious) | no room in CI for the modes: 185 of the 200 CPU-minutes spent, most decks simulating 2 to 4 us of start-up before their record | every channel bench's record starts at the channel's wake-up plus a margin: sine, track, step, timing and timing_swing 1.4 us earlier (first reading at hold 12 or 13, within 0.01 mV of the settled value at ss_hot, the slowest corner to wake), the offset bench reads holds 5 and 6 (was 9 to 12), the clock generator's block bench 4 us (was 6) | benches/wake.sp, `make wake` (docs/wake.md: every hold after the ramp, five corners); each changed bench at its worst corner before and after (signoff sim, 2026-12-26; docs/results.md, "Run time"); the minutes per bench before and after in the README (CI run) | see README: run time |
@@ -69,4 +69,5 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | V5 (serious) | the held common mode drifts at ff_hot over a long hold | none in this release: it goes with the second sample rate, whose longest hold (1.6 us) it limits | none yet | open (signoff/pending, second_rate) |
 | V6 (serious) | ngspice stops ("timestep too small") at the clock pin's edges and the idle detector's flip with a 10 ns largest step | none found in the circuit: the stop is a Newton iterate turning NaN (the rppd model's internal voltages running away), which ngspice retries from at every smaller step; F37's first receiver let every 10 ns case of the first 4 us through, and the idle detector's flip at ff still stopped (docs/failures.md F40, with each attempt) | the restart bench at tmx = 10 ns (helpers' signoff sim runs, 2026-12-26): with this release's receiver it stopped at ss_cold at 1.5 us; with F37's first receiver it ran through at tt, ss_cold, ss_hot, fs 1.32 V 125 C and with a behavioural clock at ff_hot and ff_cold, and stopped at ff_cold and ff_hot | open (signoff/pending, sim_step); the datasheet states the step and options with which every run went through |
 | V7 (serious) | SFDR margin: 75.98 dB at ss_hot, the OTA's gain at the swing ends 50.7 dB against 68 | the OTA's currents at two thirds and Rz 1.4 kohm, for the SFDR rows at ff, 1.08 V, 125 C (docs/failures.md F46) | the sfdr rows and sfdr_ff_low_supply(_mismatch) (signoff run) | open: SFDR 85.83 dB at ss_hot and 74.30 dB at worst (ff, 1.08 V, 125 C, a mismatch sample); the OTA's gain at the swing ends 57.0 dB at ss_hot against 68 (docs/datasheet.md, budgets) |
-| sfdr-low-supply | SFDR under 62 dB with mismatch at ff, 1.08 V, 125 C (OTA gain compression) | OTA currents at two thirds, Rz 1.4 kohm (docs/failures.md F46) | rows sfdr_ff_low_supply, sfdr_ff_low_supply_mismatch (signoff run) | met: README's table |
+| sfdr-low-supply | SFDR under 62 dB with mismatch at ff, 1.08 V, 125 C (OTA gain compression) | OTA currents at two thirds, Rz 1.4 kohm (docs/failures.md F46; 1.6 kohm since F47) | rows sfdr_ff_low_supply, sfdr_ff_low_supply_mismatch (signoff run) | met: README's table |
+| loop-pm | loop benches reversed Tian's current ratio: hold-loop margin printed 81 to 91 deg, really 52.9 to 61.6 | sign corrected; XM5 L = 1.2 um, Rz 1.6 kohm (docs/failures.md F47) | tests/test_loop_formula.py; stability row (signoff run) | met: README's table |
