@@ -10,7 +10,8 @@ amplifier side. Its loop gain is known in closed form,
     T(s) = A0/(1 + s/wp1) * 1/(1 + s Ro Cl),
 so its unity-gain frequency and phase margin are known; the formulas must give both. Here the
 output resistance is a sizeable part of the load's impedance near unity gain, where a reversed
-sign of Ti (Ti = -(1 - i)/i in place of (1 - i)/i) reads a margin some degrees too high.
+sign of Ti (Ti = -(1 - i)/i in place of (1 - i)/i) reads the margin 40 deg too high (101.4 deg
+against 61.3).
 """
 import cmath
 import math
@@ -141,8 +142,8 @@ def test_bench_formula_reads_the_known_margin(tmp_path, case):
 
 
 def test_reversed_sign_of_ti_reads_a_false_margin(tmp_path):
-    # the same deck with Tian's ratio reversed: the margin it reads is off by degrees, so the
-    # case above tells the two signs apart
+    # the same deck with Tian's ratio reversed: the margin it reads is far off, so the case
+    # above tells the two signs apart
     reversed_lines = "\n".join([
         "let tv_k = -{$pv}.v(ota_op)/{$pv}.v(voutp)",
         "let ti_k = -(1 - {$pc}.i(vip))/{$pc}.i(vip)",
