@@ -52,12 +52,14 @@ Ports beyond the architecture's list: docs/datasheet.md ("What it is").
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit f7258b4
-(2026-12-27, 4051 s wall, 8 cores), which ran `signoff run signoff/abish.toml` (verdict SIGNOFF
-OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see Open
-items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed from
-their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's figure).
-The commits after f7258b4 change documents and signoff/pending only.
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 8c2ead4
+(2026-12-27, 3252 s wall, 8 cores, exit 0), which ran `signoff run signoff/abish.toml` (verdict
+SIGNOFF OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see
+Open items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed
+from their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's
+figure). The stability rows are read with Tian's current ratio at its right sign since this
+release (docs/failures.md F47; the figures of the releases before read 81 to 91 deg where the
+loop had 52.9 to 61.6). The commits after 8c2ead4 change documents and signoff/pending only.
 
 Source: every row simulates the drawn core extracted and the other blocks on their schematics
 (signoff's "schematic") but the last three (abish_core's: the extracted core alone, "layout");
@@ -67,71 +69,71 @@ devices, 1.08 V, 125 C (the mismatch row on 10 samples, its worst shown).
 
 | row | limit | worst figure | unit | worst margin |
 |---|---|---|---|---|
-| function_tt | <= 5 | 0.2787 at tt | mV | 4.721 |
-| function | <= 5 | 0.6492 at ff_hot | mV | 4.351 |
-| sfdr | >= 62 | 85.83 at ss_hot | dB | 23.83 |
-| settling | <= 0.5 | 0.0057 at ss_cold | mV | 0.4943 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.061, sigma 0.783: -2.289 to +2.411 | mV | 6.589 |
+| function_tt | <= 5 | 0.2621 at tt | mV | 4.738 |
+| function | <= 5 | 0.6712 at ff_hot | mV | 4.329 |
+| sfdr | >= 62 | 85.71 at ss_hot | dB | 23.71 |
+| settling | <= 0.5 | 0.0061 at ss_hot | mV | 0.4939 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.055, sigma 0.789: -2.312 to +2.421 | mV | 6.579 |
 | startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | 2.636 |
-| noise | <= 200 | 155.3 at ss_hot | uVrms | 44.73 |
-| supply_current | <= 1.2 | 0.5456 at tt | mA | 0.6544 |
+| noise | <= 200 | 149.1 at ss_hot | uVrms | 50.92 |
+| supply_current | <= 1.2 | 0.5379 at tt | mA | 0.6621 |
 | device_voltage | <= 1.32 | 1.29 at ff_cold | V | 0.0301 |
-| stability | >= 60 | 85.7 at ff_hot | deg | 25.7 |
-| cm_stability | >= 45 | 106.9 at ff_cold | deg | 61.86 |
-| model_sfdr | <= 3 | 1.918 at tt | dB | 1.082 |
-| sfdr_stretch | >= 66 (stretch) | 85.83 at ss_hot | dB | 19.83 |
-| sndr_model | >= 58 (stretch) | 67.07 at ss_hot | dB | 9.074 |
-| sfdr_ff_low_supply | >= 62 | 75.36 at ff_hot vdd=1.08 | dB | 13.36 |
-| sfdr_ff_low_supply_mismatch | >= 62 | 74.3 at ff_hot vdd=1.08 sample 3 | dB | 12.3 |
+| stability | >= 60 | 70.25 at ff_cold | deg | 10.25 |
+| cm_stability | >= 45 | 99.16 at ff_cold | deg | 54.16 |
+| model_sfdr | <= 3 | 1.163 at tt | dB | 1.837 |
+| sfdr_stretch | >= 66 (stretch) | 85.71 at ss_hot | dB | 19.71 |
+| sndr_model | >= 58 (stretch) | 67.42 at ss_hot | dB | 9.424 |
+| sfdr_ff_low_supply | >= 62 | 75.26 at ff_hot vdd=1.08 | dB | 13.26 |
+| sfdr_ff_low_supply_mismatch | >= 62 | 73.92 at ff_hot vdd=1.08 sample 3 | dB | 11.92 |
 | device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | 0.0101 |
-| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | 0.0109 |
-| cm_stability_track | >= 45 | 95.77 at ff_cold trk=1 | deg | 50.77 |
-| stage1_cm_stability | >= 45 | 109 at ss_hot | deg | 63.99 |
-| replica_stability | >= 45 | 91.05 at ff_cold | deg | 46.05 |
-| stage1_cm_stability_track | >= 45 | 113 at ff_cold trk=1 | deg | 67.97 |
-| replica_stability_track | >= 45 | 90.65 at ff_cold trk=1 | deg | 45.65 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | 0.0108 |
+| cm_stability_track | >= 45 | 85.54 at ff_cold trk=1 | deg | 40.54 |
+| stage1_cm_stability | >= 45 | 76.85 at ff_hot | deg | 31.85 |
+| replica_stability | >= 45 | 90.34 at ff_cold | deg | 45.34 |
+| stage1_cm_stability_track | >= 45 | 79.71 at ff_hot trk=1 | deg | 34.71 |
+| replica_stability_track | >= 45 | 89.83 at ff_cold trk=1 | deg | 44.83 |
 | startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | 6.641 |
 | vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | 16.63 |
-| output_valid | >= 1.5 | 3.614 at ff_cold | ns | 2.114 |
-| sampling_sensitivity | <= 8 | 2.064 at ss_cold | ps/mV | 5.936 |
-| swing_function_low_clock | <= 5 | 0.5673 at ff_hot vclk=1.08 | mV | 4.433 |
-| swing_function_high_clock | <= 5 | 0.1868 at ss_cold vclk=1.32 | mV | 4.813 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2673 at ff_hot vclk=1.08 | ps/mV | 7.733 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 2.152 at ss_cold vclk=1.32 | ps/mV | 5.848 |
-| p1d_after_p1 | >= 0.3 | 0.5333 at ff_hot | ns | 0.2333 |
-| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | 0.1942 |
-| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | 0.3646 |
-| gap_p1d_p2_max | <= 4 | 3.694 at ss_cold | ns | 0.3063 |
-| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | 0.371 |
-| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | 0.3772 |
-| gate_edge_fastest | >= 0.2 | 0.249 at ff_cold | ns | 0.04904 |
-| gate_edge_slowest | <= 1 | 0.9042 at ss_cold | ns | 0.09577 |
-| noise_fast | <= 200 | 182.3 at ff_hot | uVrms | 17.74 |
-| restart | <= 0.5 | 0.055 at ff_hot | mV | 0.445 |
+| output_valid | >= 1.5 | 3.611 at ff_cold | ns | 2.111 |
+| sampling_sensitivity | <= 8 | 2.083 at ss_cold | ps/mV | 5.917 |
+| swing_function_low_clock | <= 5 | 0.596 at ff_hot vclk=1.08 | mV | 4.404 |
+| swing_function_high_clock | <= 5 | 0.1278 at ss_cold vclk=1.32 | mV | 4.872 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2732 at ff_hot vclk=1.08 | ps/mV | 7.727 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.169 at ss_cold vclk=1.32 | ps/mV | 5.831 |
+| p1d_after_p1 | >= 0.3 | 0.5335 at ff_hot | ns | 0.2335 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | 0.1944 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | 0.365 |
+| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | 0.3069 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | 0.3713 |
+| gap_p2_p1_max | <= 4 | 3.621 at ss_cold | ns | 0.3789 |
+| gate_edge_fastest | >= 0.2 | 0.2489 at ff_cold | ns | 0.04888 |
+| gate_edge_slowest | <= 1 | 0.9031 at ss_cold | ns | 0.09693 |
+| noise_fast | <= 200 | 173.8 at ff_hot | uVrms | 26.2 |
+| restart | <= 0.5 | 0.0633 at ff_hot | mV | 0.4367 |
 | restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | 0.015 |
 | core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | 0.035 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | 0.06 |
 
-Run time, CPU-minutes of spec runs by bench (.ci/run's count). Before: the CI run of e60160f;
-after: the run above, on a machine where ngspice ran the same sine deck about 2.2 times slower.
+Run time, CPU-minutes of spec runs by bench (.ci/run's count). Before: the CI run of f7258b4;
+after: the run above, on the same kind of machine (no other job ran beside it).
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| sine | 5 / 16 | 33.3 | 202.6 (the five corners 82.8, ff at 1.08 V and its 10 samples 119.8) |
-| offset | 40 | 27.4 | 68.7 |
-| stress | 10 | 19.1 | 42.1 |
-| model | 3 | 17.8 | 35.4 |
-| track | 5 | 11.1 | 25.8 |
-| step | 5 | 9.7 | 23.7 |
-| restart | 3 | 6.3 | 16.8 (2 ns largest step, was 5 ns) |
-| clkgen | 5 | 6.8 | 9.7 |
-| timing | 5 | 6.9 | 11.6 |
-| loop | 10 | 3.1 | 4.8 |
-| timing_swing | 2 | 3.1 | 5.9 |
-| inner_loops | 10 | 2.5 | 5.5 |
-| startup | 10 | 0.6 | 1.1 |
-| all spec runs of abish | 113 / 124 | 147.6 | 453.8 |
+| sine | 16 | 202.6 (the five corners 82.8, ff at 1.08 V and its 10 samples 119.8) | 155.9 (51.0, 104.9) |
+| offset | 40 | 68.7 | 49.3 |
+| stress | 10 | 42.1 | 37.1 |
+| model | 3 | 35.4 | 30.8 |
+| restart | 3 | 16.8 | 16.8 |
+| track | 5 | 25.8 | 15.7 |
+| step | 5 | 23.7 | 14.5 |
+| timing | 5 | 11.6 | 11.6 |
+| clkgen | 5 | 9.7 | 9.3 |
+| loop | 10 | 4.8 | 6.3 |
+| timing_swing | 2 | 5.9 | 5.5 |
+| inner_loops | 10 | 5.5 | 3.9 |
+| startup | 10 | 1.1 | 1.1 |
+| all spec runs of abish | 124 | 453.8 | 357.7 |
 
 Both are far over the review's 25 minutes and 150 CPU-minutes and the architecture's 200
 (signoff/pending, ci_time); docs/results.md has the details.
@@ -153,21 +155,22 @@ Levels, timing and the power events in full: docs/datasheet.md ("Pins", "Interfa
 signoff/pending lists each, with its reason; CI prints it.
 - Not built (the specification's later work): the input mux with its zero channel, the
   sequencer logic abish_seq with its bench and flow, the second sample rate.
-- abish:faults:ota_cc_cut: the planted Cc fault no longer fails the noise row at ss_hot (187.7
+- abish:faults:ota_cc_cut: the planted Cc fault no longer fails the noise row at ss_hot (172.0
   against 200 uVrms) now that the hold decks hold S4's Cb at its level (docs/failures.md F43); it
-  fails noise_fast at ff_hot (223.7 uVrms). This row makes abish's verdict SIGNOFF OPEN.
+  fails noise_fast at ff_hot (201.3 uVrms). This row makes abish's verdict SIGNOFF OPEN.
 - sim_step (V6): with a 10 ns largest step (5 ns at ff_hot's idle flip, F46), or ngspice's
   default options, ngspice can stop ("timestep too small": a Newton iterate turning NaN; F40).
   Every CI run uses `.options method=gear reltol=1e-4 abstol=1e-13` and 1 ns (2 ns for long
   clock stops).
 - loop_op_ff_hot (V2): at ff_hot the loop decks' hold point has its output CM 60 mV above the
-  transient hold (39 mV before the OTA change of F46): cmfb's DC path in those decks carries the
+  transient hold (39 mV before the OTA change of F46; the stability rows there, 70.5 and 102.4
+  deg, are read on it): cmfb's DC path in those decks carries the
   CMFB keeper's leakage in hold (F36, F43).
 - power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the
   channel's wake-up; the detector's trip under mismatch sits 63 mV under 1.08 V (F44).
-- ci_time: CI took 4051 s and 453.8 CPU-minutes of spec runs against the review's 25 min and 150
-  (the architecture's cap 200), on a machine about 2.2 times slower than the run before's (1570 s,
-  147.6), with 11 more sine runs for the SFDR rows at ff, 1.08 V, 125 C.
+- ci_time: CI took 3252 s and 357.7 CPU-minutes of spec runs against the review's 25 min and 150
+  (the architecture's cap 200), on a machine about 2.2 times slower than that of the run of
+  e60160f (1570 s, 147.6), with 11 more sine runs for the SFDR rows at ff, 1.08 V, 125 C.
 - With later work, no pending row: the held common mode's drift over a long hold (V5) and the
   SFDR margin (V7).
 

@@ -7,8 +7,8 @@ Where the figures come from. Every figure below names its source: **extracted** 
 extracted from layout/core.py's GDS, the other blocks on their schematics: every channel bench),
 **layout** (the extracted core alone), **model** (abish/model.py fitted by the model bench from
 block simulations at the same corner, with the core extracted), or a block bench on a schematic.
-Unless a line names another run, the run is `.ci/run` on a clean clone of commit f7258b4
-(2026-12-27, 4051 s wall): `signoff run signoff/abish.toml` (verdict SIGNOFF OPEN: every row met;
+Unless a line names another run, the run is `.ci/run` on a clean clone of commit 8c2ead4
+(2026-12-27, 3252 s wall): `signoff run signoff/abish.toml` (verdict SIGNOFF OPEN: every row met;
 of the three planted faults one is a listed miss, signoff/pending) and
 `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Every row at every corner,
 as that run wrote it, and the model bench's tables are in
@@ -104,7 +104,7 @@ mid-points.
   the idle time, 3.15 us (tt), 4.47 us (ss_cold), 2.43 us (ff_hot) after clk's last rise (the
   restart bench), then returns to track by itself; the held value is then lost.
 - Restart: after a stop of 20 us in track or in hold, with the input changed during the stop,
-  the first held sample is within 0.0032 mV (tt), 0.0046 mV (ss_cold), 0.055 mV (ff_hot) of the
+  the first held sample is within 0.0033 mV (tt), 0.0048 mV (ss_cold), 0.0633 mV (ff_hot) of the
   settled value (row restart, <= 0.5 mV); after 1 ms stops at ff_hot and at fs, 1.32 V, 125 C
   see docs/idle.md (`make idle-long`, outside CI).
 
@@ -116,20 +116,20 @@ budgets, inner loops, layout rules). Source: see the top of this page.
 
 | row | what | limit | worst | every corner | source | margin |
 |---|---|---|---|---|---|---|
-| function_tt | the main function at tt: worst abs(held - input) of five DC levels | <= 5 mV | 0.2787 at tt | tt: 0.2787 | extracted | 4.721 |
-| function | the same at every corner | <= 5 mV | 0.6492 at ff_hot | tt: 0.2787, ss_cold: 0.2283, ss_hot: 0.5526, ff_cold: 0.2522, ff_hot: 0.6492 | extracted | 4.351 |
-| sfdr | SFDR, 31 cycles in a 64-point coherent record, 1.0 Vppd | >= 62 dB | 85.83 at ss_hot | tt: 99.63, ss_cold: 91.97, ss_hot: 85.83, ff_cold: 105.9, ff_hot: 90.2 | extracted | 23.83 |
-| settling | held-value error after a full-scale step | <= 0.5 mV | 0.0057 at ss_cold | tt: 0.0027, ss_cold: 0.0057, ss_hot: 0.0055, ff_cold: 0.0022, ff_hot: 0.0015 | extracted | 0.4943 |
-| offset | differential output offset with pedestal, untrimmed, 1.08 V, slow, -40 C | 3 sigma within >= -9 and <= 9 mV | mean +0.061, sigma 0.783: -2.289 to +2.411 | ss_cold, 3sigma of 40 samples | extracted (40 seeds) | 6.589 |
+| function_tt | the main function at tt: worst abs(held - input) of five DC levels | <= 5 mV | 0.2621 at tt | tt: 0.2621 | extracted | 4.738 |
+| function | the same at every corner | <= 5 mV | 0.6712 at ff_hot | tt: 0.2621, ss_cold: 0.1685, ss_hot: 0.5939, ff_cold: 0.2409, ff_hot: 0.6712 | extracted | 4.329 |
+| sfdr | SFDR, 31 cycles in a 64-point coherent record, 1.0 Vppd | >= 62 dB | 85.71 at ss_hot | tt: 101.7, ss_cold: 93.53, ss_hot: 85.71, ff_cold: 106.1, ff_hot: 90.85 | extracted | 23.71 |
+| settling | held-value error after a full-scale step | <= 0.5 mV | 0.0061 at ss_hot | tt: 0.0022, ss_cold: 0.0039, ss_hot: 0.0061, ff_cold: 0.0026, ff_hot: 0.0019 | extracted | 0.4939 |
+| offset | differential output offset with pedestal, untrimmed, 1.08 V, slow, -40 C | 3 sigma within >= -9 and <= 9 mV | mean +0.055, sigma 0.789: -2.312 to +2.421 | ss_cold, 3sigma of 40 samples | extracted (40 seeds) | 6.579 |
 | startup | bias current 20 us after the supply reaches 1.08 V, 1 us and 1 ms ramps | <= 5 % | 2.364 at ff_hot tramp=0.001 | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic (bias block) | 2.636 |
-| noise | output noise at 125 C, slow corner: .noise of the hold configuration and kT/C | <= 200 uVrms | 155.3 at ss_hot | ss_hot: 155.3 | model | 44.73 |
-| supply_current | supply current at 1.2 V, 27 C | <= 1.2 mA | 0.5456 at tt | tt: 0.5456 | extracted | 0.6544 |
+| noise | output noise at 125 C, slow corner: .noise of the hold configuration and kT/C | <= 200 uVrms | 149.1 at ss_hot | ss_hot: 149.1 | model | 50.92 |
+| supply_current | supply current at 1.2 V, 27 C | <= 1.2 mA | 0.5379 at tt | tt: 0.5379 | extracted | 0.6621 |
 | device_voltage | largest gate-source, gate-drain or drain-source voltage of any device | <= 1.32 V | 1.29 at ff_cold | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | extracted | 0.0301 |
-| stability | phase margin of the differential hold loop | >= 60 deg | 85.7 at ff_hot | tt: 88.01, ss_cold: 91.1, ss_hot: 89.24, ff_cold: 86.11, ff_hot: 85.7 | extracted | 25.7 |
-| cm_stability | phase margin of the output CM loop | >= 45 deg | 106.9 at ff_cold | tt: 108.1, ss_cold: 109.1, ss_hot: 110.4, ff_cold: 106.9, ff_hot: 110.3 | extracted | 61.86 |
-| model_sfdr | model's SFDR against the transistors' at tt | <= 3 dB | 1.918 at tt | tt: 1.918 | model against extracted | 1.082 |
-| sfdr_stretch | stretch: SFDR at the worst corner | >= 66 (stretch) dB | 85.83 at ss_hot | tt: 99.63, ss_cold: 91.97, ss_hot: 85.83, ff_cold: 105.9, ff_hot: 90.2 | extracted | 19.83 |
-| sndr_model | stretch: SNDR of the model with noise and mismatch, 4096 points | >= 58 (stretch) dB | 67.07 at ss_hot | ss_hot: 67.07 | model | 9.074 |
+| stability | phase margin of the differential hold loop | >= 60 deg | 70.25 at ff_cold | tt: 72.3, ss_cold: 73.75, ss_hot: 73.61, ff_cold: 70.25, ff_hot: 70.47 | extracted | 10.25 |
+| cm_stability | phase margin of the output CM loop | >= 45 deg | 99.16 at ff_cold | tt: 100.4, ss_cold: 101.5, ss_hot: 102.8, ff_cold: 99.16, ff_hot: 102.4 | extracted | 54.16 |
+| model_sfdr | model's SFDR against the transistors' at tt | <= 3 dB | 1.163 at tt | tt: 1.163 | model against extracted | 1.837 |
+| sfdr_stretch | stretch: SFDR at the worst corner | >= 66 (stretch) dB | 85.71 at ss_hot | tt: 101.7, ss_cold: 93.53, ss_hot: 85.71, ff_cold: 106.1, ff_hot: 90.85 | extracted | 19.71 |
+| sndr_model | stretch: SNDR of the model with noise and mismatch, 4096 points | >= 58 (stretch) dB | 67.42 at ss_hot | ss_hot: 67.42 | model | 9.424 |
 
 The project's rows (signoff/abish.toml; the same run): first the two that this release added,
 SFDR at fast devices, 1.08 V, 125 C without mismatch and on 10 mismatch samples (the
@@ -139,22 +139,22 @@ leave out), then those the datasheet quotes; every project row is in
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| sfdr_ff_low_supply | >= 62 | 75.36 at ff_hot vdd=1.08 | dB | ff_hot vdd=1.08: 75.36 | schematic | 13.36 |
-| sfdr_ff_low_supply_mismatch | >= 62 | 74.3 at ff_hot vdd=1.08 sample 3 | dB | ff_hot vdd=1.08 sample 1: 75.2, ff_hot vdd=1.08 sample 2: 75.98, ff_hot vdd=1.08 sample 3: 74.3, ff_hot vdd=1.08 sample 4: 75.66, ff_hot vdd=1.08 sample 5: 75.89, ff_hot vdd=1.08 sample 6: 75.61, ff_hot vdd=1.08 sample 7: 75.99, ff_hot vdd=1.08 sample 8: 75.01, ff_hot vdd=1.08 sample 9: 74.41, ff_hot vdd=1.08 sample 10: 76.12 | schematic | 12.3 |
+| sfdr_ff_low_supply | >= 62 | 75.26 at ff_hot vdd=1.08 | dB | ff_hot vdd=1.08: 75.26 | schematic | 13.26 |
+| sfdr_ff_low_supply_mismatch | >= 62 | 73.92 at ff_hot vdd=1.08 sample 3 | dB | ff_hot vdd=1.08 sample 1: 74.97, ff_hot vdd=1.08 sample 2: 75.93, ff_hot vdd=1.08 sample 3: 73.92, ff_hot vdd=1.08 sample 4: 75.49, ff_hot vdd=1.08 sample 5: 75.72, ff_hot vdd=1.08 sample 6: 75.62, ff_hot vdd=1.08 sample 7: 76.04, ff_hot vdd=1.08 sample 8: 75.17, ff_hot vdd=1.08 sample 9: 74.08, ff_hot vdd=1.08 sample 10: 75.7 | schematic | 11.92 |
 | device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0101 |
-| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.176, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.285 | schematic | 0.0109 |
-| cm_stability_track | >= 45 | 95.77 at ff_cold trk=1 | deg | tt trk=1: 98.79, ss_cold trk=1: 99.61, ss_hot trk=1: 101.1, ff_cold trk=1: 95.77, ff_hot trk=1: 98.73 | schematic | 50.77 |
-| stage1_cm_stability_track | >= 45 | 113 at ff_cold trk=1 | deg | tt trk=1: 116.6, ss_cold trk=1: 115.6, ss_hot trk=1: 119.6, ff_cold trk=1: 113, ff_hot trk=1: 122 | schematic | 67.97 |
-| replica_stability_track | >= 45 | 90.65 at ff_cold trk=1 | deg | tt trk=1: 91.45, ss_cold trk=1: 91.36, ss_hot trk=1: 92.46, ff_cold trk=1: 90.65, ff_hot trk=1: 91.23 | schematic | 45.65 |
-| output_valid | >= 1.5 | 3.614 at ff_cold | ns | tt: 4.706, ss_cold: 6.932, ss_hot: 6.401, ff_cold: 3.614, ff_hot: 3.8 | schematic | 2.114 |
-| sampling_sensitivity | <= 8 | 2.064 at ss_cold | ps/mV | tt: 0.7323, ss_cold: 2.064, ss_hot: 1.64, ff_cold: 0.3769, ff_hot: 0.3218 | schematic | 5.936 |
-| swing_function_low_clock | <= 5 | 0.5673 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.5673 | schematic | 4.433 |
-| swing_function_high_clock | <= 5 | 0.1868 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.1868 | schematic | 4.813 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2673 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2673 | schematic | 7.733 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 2.152 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.152 | schematic | 5.848 |
-| noise_fast | <= 200 | 182.3 at ff_hot | uVrms | ff_hot: 182.3 | schematic | 17.74 |
-| restart | <= 0.5 | 0.055 at ff_hot | mV | tt: 0.0032, ss_cold: 0.0046, ff_hot: 0.055 | schematic | 0.445 |
-| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.177, ss_cold: 1.117, ff_hot: 1.285 | schematic | 0.015 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.177, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.285 | schematic | 0.0108 |
+| cm_stability_track | >= 45 | 85.54 at ff_cold trk=1 | deg | tt trk=1: 89.13, ss_cold trk=1: 90.7, ss_hot trk=1: 91.73, ff_cold trk=1: 85.54, ff_hot trk=1: 88.17 | schematic | 40.54 |
+| stage1_cm_stability_track | >= 45 | 79.71 at ff_hot trk=1 | deg | tt trk=1: 81.62, ss_cold trk=1: 84.49, ss_hot trk=1: 81.67, ff_cold trk=1: 80.25, ff_hot trk=1: 79.71 | schematic | 34.71 |
+| replica_stability_track | >= 45 | 89.83 at ff_cold trk=1 | deg | tt trk=1: 90.75, ss_cold trk=1: 90.77, ss_hot trk=1: 91.84, ff_cold trk=1: 89.83, ff_hot trk=1: 90.42 | schematic | 44.83 |
+| output_valid | >= 1.5 | 3.611 at ff_cold | ns | tt: 4.706, ss_cold: 6.929, ss_hot: 6.398, ff_cold: 3.611, ff_hot: 3.799 | schematic | 2.111 |
+| sampling_sensitivity | <= 8 | 2.083 at ss_cold | ps/mV | tt: 0.7256, ss_cold: 2.083, ss_hot: 1.605, ff_cold: 0.3964, ff_hot: 0.3135 | schematic | 5.917 |
+| swing_function_low_clock | <= 5 | 0.596 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.596 | schematic | 4.404 |
+| swing_function_high_clock | <= 5 | 0.1278 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.1278 | schematic | 4.872 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2732 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2732 | schematic | 7.727 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.169 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.169 | schematic | 5.831 |
+| noise_fast | <= 200 | 173.8 at ff_hot | uVrms | ff_hot: 173.8 | schematic | 26.2 |
+| restart | <= 0.5 | 0.0633 at ff_hot | mV | tt: 0.0033, ss_cold: 0.0048, ff_hot: 0.0633 | schematic | 0.4367 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.176, ss_cold: 1.105, ff_hot: 1.285 | schematic | 0.015 |
 
 ## Error budget against the model's split
 
@@ -166,61 +166,62 @@ closed, and the offset from the kit's mismatch coefficients over each OTA device
 
 | budget (Architecture, "Budgets") | budget | model at tt | model at ss_hot |
 |---|---|---|---|
-| **SFDR** (row >= 62 dB at every corner) | 70 dB at the worst corner | 101.55 dB (transistors 99.63) | 86.89 dB (transistors 85.83) |
-| OTA gain over the swing (in phase) | <= -76 dBc | -105.8 dBc | -87.1 dBc |
-| slewing and settling (in phase) | <= -86 dBc | -142.6 dBc | -126.5 dBc |
+| **SFDR** (row >= 62 dB at every corner) | 70 dB at the worst corner | 102.89 dB (transistors 101.73) | 86.96 dB (transistors 85.71) |
+| OTA gain over the swing (in phase) | <= -76 dBc | -106.7 dBc | -87.3 dBc |
+| slewing and settling (in phase) | <= -86 dBc | -180.9 dBc | -156.9 dBc |
 | static residual of the sampler: injection, MIM, junctions (in phase) | <= -86 dBc (injection), -90 (MIM and junctions) | -130.8 dBc | -127.6 dBc |
-| the channel's static transfer beyond the sampler and the OTA's DC sweep (in phase; not split further) | under the static budget, -86 dBc | -111.7 dBc | -105.0 dBc |
+| the channel's static transfer beyond the sampler and the OTA's DC sweep (in phase; not split further) | under the static budget, -86 dBc | -114.5 dBc | -104.6 dBc |
 | Ron(vin) tracking (quadrature) | <= -78 dBc | -109.5 dBc | -102.6 dBc |
-| split total (in phase linearly, quadrature in power) | -70 dBc | -101.4 dBc | -86.7 dBc |
-| **noise** (rows <= 200 uVrms at ss_hot and at ff_hot) | 160 uVrms | 142.5 uVrms | 155.3 uVrms |
+| split total (in phase linearly, quadrature in power) | -70 dBc | -102.7 dBc | -86.8 dBc |
+| **noise** (rows <= 200 uVrms at ss_hot and at ff_hot) | 160 uVrms | 137.0 uVrms | 149.1 uVrms |
 | sampled charge on x, 2kT/(beta Cs) | 81 uV | 72.6 uV (Cs 2.012 pF, beta 0.781) | 78.8 uV (Cs 2.213 pF, beta 0.800) |
-| hold phase, OTA and switches (.noise, loop closed, 1 kHz to 10 GHz) | 135 uV | 122.6 uV | 133.8 uV |
-| **offset** (row 3 sigma within +-9 mV at ss_cold) | abs(mean) + 3 sigma <= 6.5 mV | 1.99 mV | 1.85 mV |
-| OTA, sigma at the output | 1.3 mV | 0.655 mV | 0.613 mV |
+| hold phase, OTA and switches (.noise, loop closed, 1 kHz to 10 GHz) | 135 uV | 116.2 uV | 126.5 uV |
+| **offset** (row 3 sigma within +-9 mV at ss_cold) | abs(mean) + 3 sigma <= 6.5 mV | 1.99 mV | 1.86 mV |
+| OTA, sigma at the output | 1.3 mV | 0.657 mV | 0.615 mV |
 | S3 injection mismatch, sigma | 0.7 mV | 0.009 mV | 0.008 mV |
 | CMFB and S5 feedthrough | 0.5 mV | not modelled | not modelled |
-| mean | 0.8 mV | 0.025 mV | 0.013 mV |
-| **SNDR** of the model, 4096 points, noise and mismatch (stretch row >= 58 dB at ss_hot) | | 67.88 dB | 67.07 dB |
+| mean | 0.8 mV | 0.022 mV | 0.012 mV |
+| **SNDR** of the model, 4096 points, noise and mismatch (stretch row >= 58 dB at ss_hot) | | 68.22 dB | 67.42 dB |
 
 Bold figures miss their budget. The model's figures are those of the CI run's model bench at tt and
-ss_hot. The hold phase's noise at ss_hot meets its budget (133.8 against 135 uV) and the total its
-160 uV; at ff_hot (row noise_fast) the total is 182.3 uVrms against 200 (hold phase 158.7 uV,
+ss_hot. The hold phase's noise at ss_hot meets its budget (126.5 against 135 uV) and the total its
+160 uV; at ff_hot (row noise_fast) the total is 173.8 uVrms against 200 (hold phase 148.9 uV,
 sampled charge 89.6 uV with the MIM's bcs Cs of 1.813 pF), over both budgets. docs/failures.md
-F21, F29 and F46 record the OTA's attempts for noise and for its gain at the swing ends; the
-circuit here has 3 pF of output load a side, Rz 1.4 kohm and every current at two thirds of the
-release before's. The OTA gain over the swing, the largest distortion term at ss_hot, stays
-within its -76 dBc. The OTA's own DC gain at the swing ends reads 57.0 dB at ss_hot and 67.2 dB
-at tt in the hold loop (budget 68 dB), which is why that term grows from tt to ss_hot. The offset
-measured on the transistors (40 seeds at ss_cold) is mean +0.061 mV, sigma 0.783 mV. The same
+F21, F29, F46 and F47 record the OTA's attempts for noise, for its gain at the swing ends and for
+the hold loop's margin; the circuit here has 3 pF of output load a side, every current at two
+thirds of its value before F46, XM5 at L = 1.2 um and Rz 1.6 kohm. The OTA gain over the swing,
+the largest distortion term at ss_hot, stays within its -76 dBc. The OTA's own DC gain at the
+swing ends reads 56.7 dB at ss_hot and 67.7 dB at tt in the hold loop (budget 68 dB), which is
+why that term grows from tt to ss_hot. The offset measured on the transistors (40 seeds at
+ss_cold) is mean +0.055 mV, sigma 0.789 mV. The same
 table at every corner: docs/model.md.
 
 The plan's other budgets, each from the run that measures it:
 
 | budget (Architecture, "Budgets") | budget | figure | source |
 |---|---|---|---|
-| settling error | 0.1 mV | 0.0057 mV at ss_cold, the worst corner (row 0.5) | step bench, extracted |
-| beta x GBW of the hold loop, its time constant | >= 25 MHz, tau <= 6.4 ns | 25.7 MHz, 6.20 ns at tt; **22.3 MHz, 7.14 ns** at ss_hot (the OTA's currents at two thirds, docs/failures.md F46; the settling row above is met with 0.0057 mV) | model bench's hold deck |
-| loop phase margin; CM loop | 65 deg; 55 deg | 85.7 deg at ff_hot; 106.9 deg at ff_cold (rows 60, 45); in track the CM loop 95.8 deg at ff_cold, the OTA's stage-1 CM loop 113.0 and its replica loop 90.7 deg (rows 45) | loop and inner_loops benches, extracted, both phases |
-| supply current at 1.2 V | 0.8 mA | 0.546 mA (row 1.2) | sine bench at tt, extracted |
+| settling error | 0.1 mV | 0.0061 mV at ss_hot, the worst corner (row 0.5) | step bench, extracted |
+| beta x GBW of the hold loop, its time constant | >= 25 MHz, tau <= 6.4 ns | 35.2 MHz, 4.52 ns at tt; 30.5 MHz, 5.21 ns at ss_hot (29.5 MHz, 5.39 ns at ss_cold, the least: docs/model.md) | model bench's hold deck |
+| loop phase margin; CM loop | 65 deg; 55 deg | 70.2 deg at ff_cold; 99.2 deg at ff_cold (rows 60, 45); the OTA's stage-1 CM loop 76.9 deg at ff_hot and its replica loop 90.3 deg at ff_cold; in track the CM loop 85.5 deg at ff_cold, the stage-1 CM loop 79.7 deg at ff_hot and the replica loop 89.8 deg at ff_cold (rows 45); at the crossings of docs/crossings.md the hold loop 69.8 deg and more (outside CI) | loop and inner_loops benches, extracted, both phases |
+| supply current at 1.2 V | 0.8 mA | 0.538 mA (row 1.2) | sine bench at tt, extracted |
 | bias start-up | 0.5 % at 4 us after a 1 us ramp; line sensitivity 10 %/V | not read at 4 us; at 20 us (the row's time) 0 % on the 1 us ramp at every corner; **12.3 %/V** at ss_hot, **11.4 %/V** at ff_hot | startup bench, schematic |
 | device voltage | 1.30 V | 1.2899 V at ff_cold (rows device_voltage_budget and device_voltage_budget_clocked, with the power events) | stress bench, extracted |
-| OTA DC gain at the swing ends | 68 dB | **57.0 dB** at ss_hot, **67.2 dB** at tt (in the hold loop); 52.0 dB at ff, 1.08 V, 125 C (open loop, a private deck, docs/failures.md F46) | model bench's hold deck |
+| OTA DC gain at the swing ends | 68 dB | **56.7 dB** at ss_hot, **67.7 dB** at tt (in the hold loop); 51.5 dB at ff, 1.08 V, 125 C (open loop, a private deck, docs/failures.md F46, F47) | model bench's hold deck |
 
-The model at every corner (`make model-all` on f7258b4, docs/model.md; outside CI), beside the
-transistors' SFDR of the CI run (the sine bench at each corner):
+The model at every corner (`make model-all` on e4f2bc7, the circuit of 8c2ead4, docs/model.md;
+outside CI), beside the transistors' SFDR of the CI run (the sine bench at each corner):
 
 | corner | model SFDR (dB) | transistors' SFDR (dB) | noise (uVrms) | offset sigma (mV) | SNDR with noise and mismatch (dB) |
 |---|---|---|---|---|---|
-| tt | 101.55 | 99.63 | 142.5 | 0.655 | 67.88 |
-| ss_cold | 94.72 | 91.97 | 117.3 | 0.646 | 69.55 |
-| ss_hot | 86.89 | 85.83 | 155.3 | 0.613 | 67.07 |
-| ff_cold | 104.82 | 105.92 | 134.8 | 0.702 | 68.36 |
-| ff_hot | 90.59 | 90.20 | 182.3 | 0.676 | 65.71 |
+| tt | 102.89 | 101.73 | 137.0 | 0.657 | 68.22 |
+| ss_cold | 95.47 | 93.53 | 113.4 | 0.650 | 69.85 |
+| ss_hot | 86.96 | 85.71 | 149.1 | 0.615 | 67.42 |
+| ff_cold | 105.14 | 106.09 | 129.4 | 0.704 | 68.72 |
+| ff_hot | 90.91 | 90.85 | 173.8 | 0.677 | 66.13 |
 
-The model agrees with the transistors within 2.8 dB at every corner (1.9 dB at tt, the row; the
-largest gap at ss_cold, 94.7 against 92.0 dB). The noise is within 200 uVrms at every corner (the
-specification's row at ss_hot, the project's noise_fast at ff_hot, 182.3 uVrms, the largest: the
+The model agrees with the transistors within 2.0 dB at every corner (1.2 dB at tt, the row; the
+largest gap at ss_cold, 95.5 against 93.5 dB). The noise is within 200 uVrms at every corner (the
+specification's row at ss_hot, the project's noise_fast at ff_hot, 173.8 uVrms, the largest: the
 bcs MIM's smaller Cs raises every kT/C-like term, docs/failures.md F29).
 
 How the model reaches its figures (abish/model.py, each equation with its reference): the
@@ -238,8 +239,8 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
 |---|---|---|
 | core area (abish_core: four bootstraps, Cs arrays with dummies, S3, S5) | 19682 um2 (147.8 x 134.1 um bounding box) | signoff's figure for the drawn core (`signoff run signoff/abish_core.toml`) |
 | whole channel | not drawn: the OTA, CMFB, bias and clock generator stay schematic in this release | |
-| supply current at 1.2 V, 27 C (tt) | 0.546 mA | sine bench, mean over the record, extracted |
-| supply current, other corners | 0.379 mA (ss_cold), 0.659 mA (ss_hot), 0.506 mA (ff_cold), 0.971 mA (ff_hot, 1.32 V, 125 C), 0.927 mA (ff, 1.08 V, 125 C) | the same bench at each corner; the row holds at tt only |
+| supply current at 1.2 V, 27 C (tt) | 0.538 mA | sine bench, mean over the record, extracted |
+| supply current, other corners | 0.369 mA (ss_cold), 0.650 mA (ss_hot), 0.500 mA (ff_cold), 0.965 mA (ff_hot, 1.32 V, 125 C), 0.921 mA (ff, 1.08 V, 125 C) | the same bench at each corner; the row holds at tt only |
 | the clock pin | no static current: 0.10 to 0.18 uA on average from the clock source (the charge of its edges), leakage held high or low 0.07 nA to 0.15 uA (the former divider: 33 uA held high at 1.32 V) | timing_swing bench (ss_cold with clk at 1.32 V, ff_hot with clk at 1.08 V) |
 
 ## Limits of this release
@@ -265,8 +266,7 @@ common mode); settling from the slew rate and the loop's unity gain; noise and o
   carries the CMFB keeper's leakage in hold (docs/failures.md F36, F43; in signoff/pending); the stability rows there are read on it. The
   decks find the hold state in up to three steps (benches/holdop.py); each says which.
 - The noise split misses its budgets at ff_hot (hold phase against 135 uV, total against 160 uV);
-  the rows (200 uVrms at ss_hot and ff_hot) are met. The hold loop's unity gain at ss_hot, 22.3
-  MHz, is under the plan's 25 MHz (the settling row is met).
+  the rows (200 uVrms at ss_hot and ff_hot) are met.
 - Only abish_core is drawn; the other blocks are simulated from their schematics with
   estimated wire loads. The clock generator's idle timer (1 Mohm of rppd, 3 pF) adds about
   4000 um2 when drawn.

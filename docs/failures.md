@@ -772,3 +772,7 @@ block bench's voltage-injection margin at ff, 1.08 V, 125 C 67.4 deg (56.1, a mi
 plan's 60, in docs/crossings.md). The planted fault tests/faults/ota_cc_cut.patch (Cc at half)
 on it: 172.0 uV at ss_hot (187.7 before, the listed miss abish:faults:ota_cc_cut, 8 % lower)
 and 201.3 uV at ff_hot (223.7 before; the fault ota_cc_cut_fast still fails the noise_fast row).
+The CI run of 8c2ead4 reads the same: stability 70.25 deg at ff_cold to 73.75 at ss_cold, every
+other row met, the mismatch samples at ff, 1.08 V, 125 C 73.92 to 76.04 dB (74.30 to 76.13); its
+first run, on 835c5ed, failed only because signoff took swing_function_high_clock's 0.1278 mV
+(0.1868 before) for a figure without its prefix (the timing_swing bench now lists it as printed).

@@ -1,54 +1,54 @@
 # ABISH: results in detail
 
-The CI run that the README names: `.ci/run` on a clean clone of commit f7258b4 (2026-12-27,
-4051 s wall, 8 cores); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults check
-open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core). Every row at every
+The CI run that the README names: `.ci/run` on a clean clone of commit 8c2ead4 (2026-12-27,
+3252 s wall, 8 cores, exit 0); signoff verdicts SIGNOFF OPEN (abish: every row met; the faults
+check open, with its miss on signoff/pending) and SIGNOFF PASS (abish_core). Every row at every
 corner, typed by `python3 docs/results.py` from that run's values.csv:
 
 | row | limit | worst figure | unit | every corner | netlist | worst margin |
 |---|---|---|---|---|---|---|
-| function_tt | <= 5 | 0.2787 at tt | mV | tt: 0.2787 | schematic | 4.721 |
-| function | <= 5 | 0.6492 at ff_hot | mV | tt: 0.2787, ss_cold: 0.2283, ss_hot: 0.5526, ff_cold: 0.2522, ff_hot: 0.6492 | schematic | 4.351 |
-| sfdr | >= 62 | 85.83 at ss_hot | dB | tt: 99.63, ss_cold: 91.97, ss_hot: 85.83, ff_cold: 105.9, ff_hot: 90.2 | schematic | 23.83 |
-| settling | <= 0.5 | 0.0057 at ss_cold | mV | tt: 0.0027, ss_cold: 0.0057, ss_hot: 0.0055, ff_cold: 0.0022, ff_hot: 0.0015 | schematic | 0.4943 |
-| offset | 3 sigma within >= -9 and <= 9 | mean +0.061, sigma 0.783: -2.289 to +2.411 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.589 |
+| function_tt | <= 5 | 0.2621 at tt | mV | tt: 0.2621 | schematic | 4.738 |
+| function | <= 5 | 0.6712 at ff_hot | mV | tt: 0.2621, ss_cold: 0.1685, ss_hot: 0.5939, ff_cold: 0.2409, ff_hot: 0.6712 | schematic | 4.329 |
+| sfdr | >= 62 | 85.71 at ss_hot | dB | tt: 101.7, ss_cold: 93.53, ss_hot: 85.71, ff_cold: 106.1, ff_hot: 90.85 | schematic | 23.71 |
+| settling | <= 0.5 | 0.0061 at ss_hot | mV | tt: 0.0022, ss_cold: 0.0039, ss_hot: 0.0061, ff_cold: 0.0026, ff_hot: 0.0019 | schematic | 0.4939 |
+| offset | 3 sigma within >= -9 and <= 9 | mean +0.055, sigma 0.789: -2.312 to +2.421 | mV | ss_cold, 3sigma of 40 samples | schematic | 6.579 |
 | startup | <= 5 | 2.364 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 0, tt tramp=0.001: 0.8909, ss_cold tramp=1e-06: 0, ss_cold tramp=0.001: 0, ss_hot tramp=1e-06: 0, ss_hot tramp=0.001: 0, ff_cold tramp=1e-06: 0, ff_cold tramp=0.001: 1.419, ff_hot tramp=1e-06: 0, ff_hot tramp=0.001: 2.364 | schematic | 2.636 |
-| noise | <= 200 | 155.3 at ss_hot | uVrms | ss_hot: 155.3 | schematic | 44.73 |
-| supply_current | <= 1.2 | 0.5456 at tt | mA | tt: 0.5456 | schematic | 0.6544 |
+| noise | <= 200 | 149.1 at ss_hot | uVrms | ss_hot: 149.1 | schematic | 50.92 |
+| supply_current | <= 1.2 | 0.5379 at tt | mA | tt: 0.5379 | schematic | 0.6621 |
 | device_voltage | <= 1.32 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0301 |
-| stability | >= 60 | 85.7 at ff_hot | deg | tt: 88.01, ss_cold: 91.1, ss_hot: 89.24, ff_cold: 86.11, ff_hot: 85.7 | schematic | 25.7 |
-| cm_stability | >= 45 | 106.9 at ff_cold | deg | tt: 108.1, ss_cold: 109.1, ss_hot: 110.4, ff_cold: 106.9, ff_hot: 110.3 | schematic | 61.86 |
-| model_sfdr | <= 3 | 1.918 at tt | dB | tt: 1.918 | schematic | 1.082 |
-| sfdr_stretch | >= 66 (stretch) | 85.83 at ss_hot | dB | tt: 99.63, ss_cold: 91.97, ss_hot: 85.83, ff_cold: 105.9, ff_hot: 90.2 | schematic | 19.83 |
-| sndr_model | >= 58 (stretch) | 67.07 at ss_hot | dB | ss_hot: 67.07 | schematic | 9.074 |
-| sfdr_ff_low_supply | >= 62 | 75.36 at ff_hot vdd=1.08 | dB | ff_hot vdd=1.08: 75.36 | schematic | 13.36 |
-| sfdr_ff_low_supply_mismatch | >= 62 | 74.3 at ff_hot vdd=1.08 sample 3 | dB | ff_hot vdd=1.08 sample 1: 75.2, ff_hot vdd=1.08 sample 2: 75.98, ff_hot vdd=1.08 sample 3: 74.3, ff_hot vdd=1.08 sample 4: 75.66, ff_hot vdd=1.08 sample 5: 75.89, ff_hot vdd=1.08 sample 6: 75.61, ff_hot vdd=1.08 sample 7: 75.99, ff_hot vdd=1.08 sample 8: 75.01, ff_hot vdd=1.08 sample 9: 74.41, ff_hot vdd=1.08 sample 10: 76.12 | schematic | 12.3 |
+| stability | >= 60 | 70.25 at ff_cold | deg | tt: 72.3, ss_cold: 73.75, ss_hot: 73.61, ff_cold: 70.25, ff_hot: 70.47 | schematic | 10.25 |
+| cm_stability | >= 45 | 99.16 at ff_cold | deg | tt: 100.4, ss_cold: 101.5, ss_hot: 102.8, ff_cold: 99.16, ff_hot: 102.4 | schematic | 54.16 |
+| model_sfdr | <= 3 | 1.163 at tt | dB | tt: 1.163 | schematic | 1.837 |
+| sfdr_stretch | >= 66 (stretch) | 85.71 at ss_hot | dB | tt: 101.7, ss_cold: 93.53, ss_hot: 85.71, ff_cold: 106.1, ff_hot: 90.85 | schematic | 19.71 |
+| sndr_model | >= 58 (stretch) | 67.42 at ss_hot | dB | ss_hot: 67.42 | schematic | 9.424 |
+| sfdr_ff_low_supply | >= 62 | 75.26 at ff_hot vdd=1.08 | dB | ff_hot vdd=1.08: 75.26 | schematic | 13.26 |
+| sfdr_ff_low_supply_mismatch | >= 62 | 73.92 at ff_hot vdd=1.08 sample 3 | dB | ff_hot vdd=1.08 sample 1: 74.97, ff_hot vdd=1.08 sample 2: 75.93, ff_hot vdd=1.08 sample 3: 73.92, ff_hot vdd=1.08 sample 4: 75.49, ff_hot vdd=1.08 sample 5: 75.72, ff_hot vdd=1.08 sample 6: 75.62, ff_hot vdd=1.08 sample 7: 76.04, ff_hot vdd=1.08 sample 8: 75.17, ff_hot vdd=1.08 sample 9: 74.08, ff_hot vdd=1.08 sample 10: 75.7 | schematic | 11.92 |
 | device_voltage_budget | <= 1.3 | 1.29 at ff_cold | V | tt: 1.177, ss_cold: 1.082, ss_hot: 1.061, ff_cold: 1.29, ff_hot: 1.285 | schematic | 0.0101 |
-| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.176, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.285 | schematic | 0.0109 |
-| cm_stability_track | >= 45 | 95.77 at ff_cold trk=1 | deg | tt trk=1: 98.79, ss_cold trk=1: 99.61, ss_hot trk=1: 101.1, ff_cold trk=1: 95.77, ff_hot trk=1: 98.73 | schematic | 50.77 |
-| stage1_cm_stability | >= 45 | 109 at ss_hot | deg | tt: 113.5, ss_cold: 110.6, ss_hot: 109, ff_cold: 115, ff_hot: 112.3 | schematic | 63.99 |
-| replica_stability | >= 45 | 91.05 at ff_cold | deg | tt: 91.82, ss_cold: 91.72, ss_hot: 92.91, ff_cold: 91.05, ff_hot: 91.83 | schematic | 46.05 |
-| stage1_cm_stability_track | >= 45 | 113 at ff_cold trk=1 | deg | tt trk=1: 116.6, ss_cold trk=1: 115.6, ss_hot trk=1: 119.6, ff_cold trk=1: 113, ff_hot trk=1: 122 | schematic | 67.97 |
-| replica_stability_track | >= 45 | 90.65 at ff_cold trk=1 | deg | tt trk=1: 91.45, ss_cold trk=1: 91.36, ss_hot trk=1: 92.46, ff_cold trk=1: 90.65, ff_hot trk=1: 91.23 | schematic | 45.65 |
+| device_voltage_budget_clocked | <= 1.3 | 1.289 at ff_cold clkup=0 | V | tt clkup=0: 1.177, ss_cold clkup=0: 1.152, ss_hot clkup=0: 1.062, ff_cold clkup=0: 1.289, ff_hot clkup=0: 1.285 | schematic | 0.0108 |
+| cm_stability_track | >= 45 | 85.54 at ff_cold trk=1 | deg | tt trk=1: 89.13, ss_cold trk=1: 90.7, ss_hot trk=1: 91.73, ff_cold trk=1: 85.54, ff_hot trk=1: 88.17 | schematic | 40.54 |
+| stage1_cm_stability | >= 45 | 76.85 at ff_hot | deg | tt: 81.98, ss_cold: 84.15, ss_hot: 78.8, ff_cold: 82.5, ff_hot: 76.85 | schematic | 31.85 |
+| replica_stability | >= 45 | 90.34 at ff_cold | deg | tt: 91.21, ss_cold: 91.19, ss_hot: 92.36, ff_cold: 90.34, ff_hot: 91.12 | schematic | 45.34 |
+| stage1_cm_stability_track | >= 45 | 79.71 at ff_hot trk=1 | deg | tt trk=1: 81.62, ss_cold trk=1: 84.49, ss_hot trk=1: 81.67, ff_cold trk=1: 80.25, ff_hot trk=1: 79.71 | schematic | 34.71 |
+| replica_stability_track | >= 45 | 89.83 at ff_cold trk=1 | deg | tt trk=1: 90.75, ss_cold trk=1: 90.77, ss_hot trk=1: 91.84, ff_cold trk=1: 89.83, ff_hot trk=1: 90.42 | schematic | 44.83 |
 | startup_working_current | <= 10 | 3.359 at ff_hot tramp=0.001 | % | tt tramp=1e-06: 1.089, tt tramp=0.001: 1.089, ss_cold tramp=1e-06: 0.6001, ss_cold tramp=0.001: 0.6001, ss_hot tramp=1e-06: 0.6081, ss_hot tramp=0.001: 0.6081, ff_cold tramp=1e-06: 1.405, ff_cold tramp=0.001: 1.405, ff_hot tramp=1e-06: 3.359, ff_hot tramp=0.001: 3.359 | schematic | 6.641 |
 | vddl_static_drop | >= 30 | 46.63 at ss_cold | mV | tt: 51.76, ss_cold: 46.63, ss_hot: 46.64, ff_cold: 56.94, ff_hot: 57.57 | schematic | 16.63 |
-| output_valid | >= 1.5 | 3.614 at ff_cold | ns | tt: 4.706, ss_cold: 6.932, ss_hot: 6.401, ff_cold: 3.614, ff_hot: 3.8 | schematic | 2.114 |
-| sampling_sensitivity | <= 8 | 2.064 at ss_cold | ps/mV | tt: 0.7323, ss_cold: 2.064, ss_hot: 1.64, ff_cold: 0.3769, ff_hot: 0.3218 | schematic | 5.936 |
-| swing_function_low_clock | <= 5 | 0.5673 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.5673 | schematic | 4.433 |
-| swing_function_high_clock | <= 5 | 0.1868 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.1868 | schematic | 4.813 |
-| swing_sampling_sensitivity_low_clock | <= 8 | 0.2673 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2673 | schematic | 7.733 |
-| swing_sampling_sensitivity_high_clock | <= 8 | 2.152 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.152 | schematic | 5.848 |
-| p1d_after_p1 | >= 0.3 | 0.5333 at ff_hot | ns | tt: 0.7643, ss_cold: 1.244, ss_hot: 1.135, ff_cold: 0.5365, ff_hot: 0.5333 | schematic | 0.2333 |
-| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | tt: 0.7862, ss_cold: 1.306, ss_hot: 1.177, ff_cold: 0.548, ff_hot: 0.5424 | schematic | 0.1942 |
-| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | tt: 2.006, ss_cold: 3.501, ss_hot: 3.054, ff_cold: 1.365, ff_hot: 1.394 | schematic | 0.3646 |
-| gap_p1d_p2_max | <= 4 | 3.694 at ss_cold | ns | tt: 2.062, ss_cold: 3.694, ss_hot: 3.172, ff_cold: 1.391, ff_hot: 1.414 | schematic | 0.3063 |
-| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | tt: 1.997, ss_cold: 3.432, ss_hot: 3.054, ff_cold: 1.371, ff_hot: 1.429 | schematic | 0.371 |
-| gap_p2_p1_max | <= 4 | 3.623 at ss_cold | ns | tt: 2.053, ss_cold: 3.623, ss_hot: 3.176, ff_cold: 1.398, ff_hot: 1.452 | schematic | 0.3772 |
-| gate_edge_fastest | >= 0.2 | 0.249 at ff_cold | ns | tt: 0.3292, ss_cold: 0.4487, ss_hot: 0.452, ff_cold: 0.249, ff_hot: 0.2606 | schematic | 0.04904 |
-| gate_edge_slowest | <= 1 | 0.9042 at ss_cold | ns | tt: 0.6419, ss_cold: 0.9042, ss_hot: 0.884, ff_cold: 0.4841, ff_hot: 0.5089 | schematic | 0.09577 |
-| noise_fast | <= 200 | 182.3 at ff_hot | uVrms | ff_hot: 182.3 | schematic | 17.74 |
-| restart | <= 0.5 | 0.055 at ff_hot | mV | tt: 0.0032, ss_cold: 0.0046, ff_hot: 0.055 | schematic | 0.445 |
-| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.177, ss_cold: 1.117, ff_hot: 1.285 | schematic | 0.015 |
+| output_valid | >= 1.5 | 3.611 at ff_cold | ns | tt: 4.706, ss_cold: 6.929, ss_hot: 6.398, ff_cold: 3.611, ff_hot: 3.799 | schematic | 2.111 |
+| sampling_sensitivity | <= 8 | 2.083 at ss_cold | ps/mV | tt: 0.7256, ss_cold: 2.083, ss_hot: 1.605, ff_cold: 0.3964, ff_hot: 0.3135 | schematic | 5.917 |
+| swing_function_low_clock | <= 5 | 0.596 at ff_hot vclk=1.08 | mV | ff_hot vclk=1.08: 0.596 | schematic | 4.404 |
+| swing_function_high_clock | <= 5 | 0.1278 at ss_cold vclk=1.32 | mV | ss_cold vclk=1.32: 0.1278 | schematic | 4.872 |
+| swing_sampling_sensitivity_low_clock | <= 8 | 0.2732 at ff_hot vclk=1.08 | ps/mV | ff_hot vclk=1.08: 0.2732 | schematic | 7.727 |
+| swing_sampling_sensitivity_high_clock | <= 8 | 2.169 at ss_cold vclk=1.32 | ps/mV | ss_cold vclk=1.32: 2.169 | schematic | 5.831 |
+| p1d_after_p1 | >= 0.3 | 0.5335 at ff_hot | ns | tt: 0.7643, ss_cold: 1.244, ss_hot: 1.135, ff_cold: 0.5366, ff_hot: 0.5335 | schematic | 0.2335 |
+| p1d_after_p1_max | <= 1.5 | 1.306 at ss_cold | ns | tt: 0.7868, ss_cold: 1.306, ss_hot: 1.177, ff_cold: 0.5482, ff_hot: 0.5426 | schematic | 0.1944 |
+| gap_p1d_p2 | >= 1 | 1.365 at ff_cold | ns | tt: 2.006, ss_cold: 3.501, ss_hot: 3.054, ff_cold: 1.365, ff_hot: 1.393 | schematic | 0.365 |
+| gap_p1d_p2_max | <= 4 | 3.693 at ss_cold | ns | tt: 2.061, ss_cold: 3.693, ss_hot: 3.172, ff_cold: 1.391, ff_hot: 1.414 | schematic | 0.3069 |
+| gap_p2_p1 | >= 1 | 1.371 at ff_cold | ns | tt: 1.997, ss_cold: 3.432, ss_hot: 3.055, ff_cold: 1.371, ff_hot: 1.429 | schematic | 0.3713 |
+| gap_p2_p1_max | <= 4 | 3.621 at ss_cold | ns | tt: 2.053, ss_cold: 3.621, ss_hot: 3.176, ff_cold: 1.397, ff_hot: 1.451 | schematic | 0.3789 |
+| gate_edge_fastest | >= 0.2 | 0.2489 at ff_cold | ns | tt: 0.33, ss_cold: 0.4475, ss_hot: 0.452, ff_cold: 0.2489, ff_hot: 0.26 | schematic | 0.04888 |
+| gate_edge_slowest | <= 1 | 0.9031 at ss_cold | ns | tt: 0.6417, ss_cold: 0.9031, ss_hot: 0.8839, ff_cold: 0.4847, ff_hot: 0.5093 | schematic | 0.09693 |
+| noise_fast | <= 200 | 173.8 at ff_hot | uVrms | ff_hot: 173.8 | schematic | 26.2 |
+| restart | <= 0.5 | 0.0633 at ff_hot | mV | tt: 0.0033, ss_cold: 0.0048, ff_hot: 0.0633 | schematic | 0.4367 |
+| restart_device_voltage | <= 1.3 | 1.285 at ff_hot | V | tt: 1.176, ss_cold: 1.105, ff_hot: 1.285 | schematic | 0.015 |
 | core_device_voltage | <= 1.32 | 1.285 at ff_hot | V | tt: 1.169, ss_cold: 1.07, ff_hot: 1.285 | layout | 0.035 |
 | lu_b_margin | >= 0 | 11.07 at ff_hot | um | tt: 11.07, ss_cold: 11.07, ff_hot: 11.07 | layout | 11.07 |
 | wide_space_margin | >= 0 | 0.06 at ff_hot | um | tt: 0.06, ss_cold: 0.06, ff_hot: 0.06 | layout | 0.06 |
@@ -58,29 +58,30 @@ abish_ota, abish_rx.
 
 ## Run time
 
-CPU-minutes of spec runs by bench, before (the CI run of e60160f, the release before) and after
-(the run above, f7258b4). The two ran on different machines: on this one ngspice ran the same
-sine deck about 2.2 times slower (at tt 1005 s in the run above, 406 s in the run before, and
-909 s here on e60160f's circuit beside two other runs); the README gives the same table.
+CPU-minutes of spec runs by bench, before (the CI run of f7258b4, the release before) and after
+(the run above, 8c2ead4), on the same kind of machine; the README gives the same table. Against
+the CI run of e60160f (147.6 CPU-minutes, 1570 s) this machine runs the same sine deck about 2.2
+times slower (at tt 1005 s in the run of f7258b4, 406 s in that of e60160f, and 909 s here on
+e60160f's circuit beside two other runs).
 
 | bench | runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|
-| sine | 5 / 16 | 33.3 | 202.6 (the five corners 82.8; ff, 1.08 V, 125 C and its 10 samples 119.8) |
-| offset | 40 | 27.4 | 68.7 |
-| stress | 10 | 19.1 | 42.1 |
-| model | 3 | 17.8 | 35.4 |
-| track | 5 | 11.1 | 25.8 |
-| step | 5 | 9.7 | 23.7 |
-| restart | 3 | 6.3 | 16.8 (2 ns largest step, was 5 ns) |
-| clkgen | 5 | 6.8 | 9.7 |
-| timing | 5 | 6.9 | 11.6 |
-| loop | 10 | 3.1 | 4.8 |
-| timing_swing | 2 | 3.1 | 5.9 |
-| inner_loops | 10 | 2.5 | 5.5 |
-| startup | 10 | 0.6 | 1.1 |
-| all spec runs of abish | 113 / 124 | 147.6 | 453.8 |
+| sine | 16 | 202.6 (the five corners 82.8, ff at 1.08 V and its 10 samples 119.8) | 155.9 (51.0, 104.9) |
+| offset | 40 | 68.7 | 49.3 |
+| stress | 10 | 42.1 | 37.1 |
+| model | 3 | 35.4 | 30.8 |
+| restart | 3 | 16.8 | 16.8 |
+| track | 5 | 25.8 | 15.7 |
+| step | 5 | 23.7 | 14.5 |
+| timing | 5 | 11.6 | 11.6 |
+| clkgen | 5 | 9.7 | 9.3 |
+| loop | 10 | 4.8 | 6.3 |
+| timing_swing | 2 | 5.9 | 5.5 |
+| inner_loops | 10 | 5.5 | 3.9 |
+| startup | 10 | 1.1 | 1.1 |
+| all spec runs of abish | 124 | 453.8 | 357.7 |
 
-signoff's check times and the longest runs of the run of f7258b4, as .ci/run printed them:
+signoff's check times and the longest runs of the run of 8c2ead4, as .ci/run printed them:
 
 ```
 == signoff check times and per-run times (s), from build/signoff/*/
@@ -90,58 +91,95 @@ build/signoff/abish: verdict OPEN
   check liberty: n/a, 0 s
   check arcs: n/a, 0 s
   check reference: n/a, 0 s
-  check spec: pass, 3566 s
+  check spec: pass, 2824 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: open, 423 s
-  run spec/model/tt/command.log: 1246 s
-  run spec/sine/ss_cold/run.sp: 1067 s
-  run spec/sine/tt/run.sp: 1005 s
-  run spec/sine/ss_hot/run.sp: 996 s
-  run spec/sine/ff_cold/run.sp: 992 s
-  run spec/sine/ff_hot/run.sp: 908 s
-  run spec/sine/ff_hot_vdd_1.08_sample_5/run.sp: 705 s
-  run spec/sine/ff_hot_vdd_1.08_sample_3/run.sp: 699 s
-  run spec/sine/ff_hot_vdd_1.08_sample_1/run.sp: 687 s
-  run spec/sine/ff_hot_vdd_1.08/run.sp: 679 s
-  run spec/sine/ff_hot_vdd_1.08_sample_2/run.sp: 669 s
-  run spec/sine/ff_hot_vdd_1.08_sample_6/run.sp: 661 s
-  124 runs, 453.8 CPU-minutes in spec runs
-  bench sine: 16 runs, 202.6 CPU-minutes
-  bench offset: 40 runs, 68.7 CPU-minutes
-  bench stress: 10 runs, 42.1 CPU-minutes
-  bench model: 3 runs, 35.4 CPU-minutes
-  bench track: 5 runs, 25.8 CPU-minutes
-  bench step: 5 runs, 23.7 CPU-minutes
+  check faults: open, 385 s
+  run spec/model/tt/command.log: 1068 s
+  run spec/sine/ss_cold/run.sp: 659 s
+  run spec/sine/ff_hot_vdd_1.08_sample_1/run.sp: 625 s
+  run spec/sine/ff_hot_vdd_1.08_sample_3/run.sp: 622 s
+  run spec/sine/tt/run.sp: 615 s
+  run spec/sine/ff_cold/run.sp: 612 s
+  run spec/sine/ff_hot_vdd_1.08_sample_4/run.sp: 607 s
+  run spec/sine/ff_hot_vdd_1.08_sample_5/run.sp: 604 s
+  run spec/sine/ff_hot_vdd_1.08_sample_2/run.sp: 598 s
+  run spec/sine/ss_hot/run.sp: 593 s
+  run spec/sine/ff_hot_vdd_1.08/run.sp: 593 s
+  run spec/sine/ff_hot_vdd_1.08_sample_6/run.sp: 590 s
+  124 runs, 357.7 CPU-minutes in spec runs
+  bench sine: 16 runs, 155.9 CPU-minutes
+  bench offset: 40 runs, 49.3 CPU-minutes
+  bench stress: 10 runs, 37.1 CPU-minutes
+  bench model: 3 runs, 30.8 CPU-minutes
   bench restart: 3 runs, 16.8 CPU-minutes
+  bench track: 5 runs, 15.7 CPU-minutes
+  bench step: 5 runs, 14.5 CPU-minutes
   bench timing: 5 runs, 11.6 CPU-minutes
-  bench clkgen: 5 runs, 9.7 CPU-minutes
-  bench timing_swing: 2 runs, 5.9 CPU-minutes
-  bench inner_loops: 10 runs, 5.5 CPU-minutes
-  bench loop: 10 runs, 4.8 CPU-minutes
+  bench clkgen: 5 runs, 9.3 CPU-minutes
+  bench loop: 10 runs, 6.3 CPU-minutes
+  bench timing_swing: 2 runs, 5.5 CPU-minutes
+  bench inner_loops: 10 runs, 3.9 CPU-minutes
   bench startup: 10 runs, 1.1 CPU-minutes
 build/signoff/abish_core: verdict PASS
   check lock: pass, 0 s
-  check drc: pass, 35 s
+  check drc: pass, 302 s
   check lvs: pass, 2 s
   check pex: pass, 2 s
   check lef: n/a, 0 s
-  check spec: pass, 811 s
+  check spec: pass, 504 s
   check rebuilt: n/a, 0 s
   check goals: n/a, 0 s
-  check faults: pass, 7 s
-  run spec/core_stress/ss_cold/run.sp: 493 s
-  run spec/core_stress/tt/run.sp: 254 s
-  run spec/core_stress/ff_hot/run.sp: 252 s
-  run spec/rules/ss_cold/command.log: 251 s
-  run spec/rules/ff_hot/command.log: 31 s
-  run spec/rules/tt/command.log: 29 s
-  6 runs, 21.8 CPU-minutes in spec runs
-  bench core_stress: 3 runs, 16.7 CPU-minutes
-  bench rules: 3 runs, 5.2 CPU-minutes
+  check faults: pass, 6 s
+  run spec/core_stress/tt/run.sp: 291 s
+  run spec/core_stress/ss_cold/run.sp: 155 s
+  run spec/rules/tt/command.log: 151 s
+  run spec/core_stress/ff_hot/run.sp: 128 s
+  run spec/rules/ff_hot/command.log: 46 s
+  run spec/rules/ss_cold/command.log: 26 s
+  6 runs, 13.3 CPU-minutes in spec runs
+  bench core_stress: 3 runs, 9.6 CPU-minutes
+  bench rules: 3 runs, 3.7 CPU-minutes
 ```
 
 ## What this release changed, and the runs that show it
+
+- The loop benches' current ratio (docs/failures.md F47): benches/loop.sp (CM and DM loops),
+  benches/inner_loops.py (both inner loops) and benches/model/hold.sp computed Tian's ratio as
+  Ti = -(1 - i(V))/i(V); it is (1 - i(V))/i(V). The stability figures of the releases before
+  (81 to 91 deg for the hold loop; their pages below) were read with the reversed sign. With the
+  sign right, on the circuit of f7258b4 (`signoff sim signoff/abish.toml loop inner_loops`,
+  2026-12-27), the hold loop read 57.7 deg at tt, 61.6 at ss_cold, 58.5 at ss_hot, 55.7 at ff_cold
+  and 52.9 at ff_hot, under the stability row's 60; the CM loop 99.9 deg and more in hold, 86.4 in
+  track; the inner loops 76.6 deg and more. tests/test_loop_formula.py runs each bench's three
+  lines on a two-pole loop of known margin (61.34 deg): the lines as they were read 101.44 deg.
+- The OTA (F47): XM5 at L = 1.2 um, W 48 um (was 2 um, 80 um), its 1/80 copies likewise, and
+  Rz 1.6 kohm (was 1.4): the g5 node's capacitance, mostly XM5's gate, fell from 1.16 to 0.41 pF
+  at ff_hot, which raises the second pole and the pole Rz*C1. The run above: stability 72.30 deg
+  at tt, 73.75 at ss_cold, 73.61 at ss_hot, 70.25 at ff_cold, 70.47 at ff_hot (cm_stability 99.16
+  deg and more, the inner loops 76.85 deg and more, both phases); at the crossings of docs/crossings.md 69.8 to 75.5 deg (re-run on this circuit). Beside it,
+  against the CI run of f7258b4: noise 149.1 uVrms at ss_hot (155.3) and 173.8 at ff_hot (182.3);
+  SFDR 85.71 dB at ss_hot (85.83) and 101.73 dB at tt (99.63); sfdr_ff_low_supply 75.26 dB (75.36)
+  and its mismatch samples 73.92 to 76.04 dB (74.30 to 76.13); settling 0.0061 mV at worst
+  (0.0057); supply current at tt 0.538 mA (0.546); model_sfdr 1.16 dB (1.92). The hold loop's
+  unity gain in the model: 35.2 MHz at tt, 30.5 MHz at ss_hot, 29.5 MHz at ss_cold (docs/model.md),
+  all over the plan's 25 MHz.
+- The planted Cc fault (tests/faults/ota_cc_cut.patch, regenerated for the moved Rz lines): noise
+  at ss_hot 172.0 uVrms with the patch (187.7 before), still under the row's 200 (signoff/pending,
+  abish:faults:ota_cc_cut); noise_fast at ff_hot 201.3 uVrms (223.7): caught.
+- The timing_swing bench lists function_mv as printed in its unit (as_printed), as the track,
+  step and restart benches do theirs: the first CI run of this release (commit 835c5ed) failed
+  its spec check on swing_function_high_clock, whose 0.1278 mV at ss_cold with the 1.32 V clock
+  (0.1868 before) signoff took for a figure without its prefix; every other row was met there.
+- docs/model.md (`make model-all` on e4f2bc7) and docs/crossings.md (the benches with the OTA
+  re-run on this circuit; the OTA block bench's voltage-injection margin at ff, 1.08 V, 125 C
+  67.4 deg, 56.1 before, no longer a miss; its DC gain at the swing ends 57.9 dB there against
+  the plan's 68, as before).
+
+## The release before (CI run of f7258b4)
+
+What that release changed, as its page said ("this release" there is that release; its stability
+figures were read with the reversed current ratio, see above):
 
 - SFDR at fast devices, 1.08 V, 125 C (docs/failures.md F46): two rows on the sine bench there,
   sfdr_ff_low_supply without mismatch and sfdr_ff_low_supply_mismatch on 10 mismatch samples,
@@ -175,10 +213,9 @@ build/signoff/abish_core: verdict PASS
   (2.982 before).
 - docs/model.md: `make model-all` on f7258b4.
 
-## The release before (CI run of e60160f)
+## Two releases before (CI run of e60160f)
 
-What the release before changed, as its page said ("this release" there is that release):
-
+What that release changed, as its page said ("this release" there is that release):
 
 - Power-down with the inputs applied (design review V3; docs/failures.md F27, F38, F44): a
   supply-collapse detector in abish_clkgen holds every phase off while the supply falls, so no
@@ -212,7 +249,7 @@ What the release before changed, as its page said ("this release" there is that 
   the table above.
 - Not done: the simulation step (V6, F40; signoff/pending, sim_step).
 
-## Two releases before (CI run of 9d400f1)
+## Three releases before (CI run of 9d400f1)
 
 What that release changed, as its page said ("this release" there is that release):
 

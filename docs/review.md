@@ -63,11 +63,11 @@ signoff/abish.toml, named with their corner and date. A state says only what was
 | R4 (serious) | the clock pin drew 33 uA and tied its threshold to VDD | cells/abish_rx.sp: RC, an NMOS pass device gated by vddl, a Schmitt inverter and a keeper on vddl; no static current, no device over vddl; VIH/VIL in its header (docs/failures.md F31 to F34) | `timing_swing` bench (clk swinging 1.08 V at VDD 1.32 V, ff_hot; 1.32 V at VDD 1.08 V, ss_cold): project rows swing_function_* (<= 5 mV) and swing_sampling_sensitivity_* (<= 8 ps/mV), pin current printed (signoff run); VIH/VIL from benches/blocks/rx.sp at each corner (helper's run, 2026-12-26) | met: see README's table and docs/results.md |
 | R5 (serious) | the CM loop and the OTA's inner loops were shown stable in hold only | benches/loop.sp and benches/inner_loops.py run with clk held low as well (trk = 1), with each phase's own DC paths (docs/failures.md F30) | project rows cm_stability_track, stage1_cm_stability_track, replica_stability_track (>= 45 deg, every corner, signoff run) | met: see README's table and docs/results.md |
 | V1 (serious) | no room in CI for the modes: 185 of the 200 CPU-minutes spent, most decks simulating 2 to 4 us of start-up before their record | every channel bench's record starts at the channel's wake-up plus a margin: sine, track, step, timing and timing_swing 1.4 us earlier (first reading at hold 12 or 13, within 0.01 mV of the settled value at ss_hot, the slowest corner to wake), the offset bench reads holds 5 and 6 (was 9 to 12), the clock generator's block bench 4 us (was 6) | benches/wake.sp, `make wake` (docs/wake.md: every hold after the ramp, five corners); each changed bench at its worst corner before and after (signoff sim, 2026-12-26; docs/results.md, "Run time"); the minutes per bench before and after in the README (CI run) | see README: run time |
-| V2 (serious) | the loop deck's hold state at ss_cold came from an unsettled transient fallback (outputs 0.438 V); the model stopped there | every loop, inner-loop and model hold deck runs through benches/holdop.py: Newton from ngspice's start, else Newton from the end of a 15 us power-up of the deck's own circuit (every node set), else the settled fallback (`optran 1 1 1 400n 1m 0`); the DC paths get one value for the operating point and another (ac=) for the ac and noise runs, so x and each Cb sit at their level (S4's Cb had sat at 0.50 V in place of 1.01 V at ss_hot through its 1 Gohm path, F43); each deck prints its output CM (op_out_cm_v) beside the transient hold's (the sine bench's hold_cm_v) (docs/failures.md F36, F43) | loop and inner_loops at all five corners, both phases (signoff run; the step each used in its log); tests/test_holdop.py (the order of the steps with ngspice stood in for); `make model-all` at all five corners (docs/model.md) | ss_cold handled, pending row loop_op_ss_cold closed; at ff_hot the hold point's output CM sits 39 mV above the transient hold, set by cmfb's DC path (signoff/pending, loop_op_ff_hot); the stability and noise rows moved with S4's Cb (README, docs/results.md) |
+| V2 (serious) | the loop deck's hold state at ss_cold came from an unsettled transient fallback (outputs 0.438 V); the model stopped there | every loop, inner-loop and model hold deck runs through benches/holdop.py: Newton from ngspice's start, else Newton from the end of a 15 us power-up of the deck's own circuit (every node set), else the settled fallback (`optran 1 1 1 400n 1m 0`); the DC paths get one value for the operating point and another (ac=) for the ac and noise runs, so x and each Cb sit at their level (S4's Cb had sat at 0.50 V in place of 1.01 V at ss_hot through its 1 Gohm path, F43); each deck prints its output CM (op_out_cm_v) beside the transient hold's (the sine bench's hold_cm_v) (docs/failures.md F36, F43) | loop and inner_loops at all five corners, both phases (signoff run; the step each used in its log); tests/test_holdop.py (the order of the steps with ngspice stood in for); `make model-all` at all five corners (docs/model.md) | ss_cold handled, pending row loop_op_ss_cold closed; at ff_hot the hold point's output CM sits 60 mV above the transient hold, set by cmfb's DC path (signoff/pending, loop_op_ff_hot); the stability and noise rows moved with S4's Cb (README, docs/results.md) |
 | V3 (serious) | a power-down with the inputs applied left 1.41 V on the input switch's gate devices (F27) | a supply-collapse detector in the clock generator (second form, F44): a level stage on a tap of vddl pulls the non-overlap feedback's slow RC nodes low, so the phases fall through the normal logic and stay off while the supply collapses; the force is armed by vslow, which lags a power-up, so nothing is released inside the ramp (the first form's release stopped ngspice there, F42) | the stress bench's clkup = 1 run: a 0.5 us power-down from clk's fall with +FS held, 5 us off, power-up (rows device_voltage and device_voltage_budget, every corner, signoff run; without the detector it reads 1.3947 V at ff_cold, F45); the 1 us fall in the clkup = 0 run; benches/blocks/powerdown.sp at five corners and both falls, with the wake-up after the second ramp (outside CI, docs/datasheet.md, "Power events") | met (1.2899 V at ff_cold in the runs named in docs/failures.md F45); open: the first sample after the supply is back is the channel's wake-up (signoff/pending, power_cycle_first_sample), the trip under mismatch against the helper's own 1.0 V limit (pok_trip_mismatch) |
 | V4 (serious) | a clock before the supply put 1.3212 V across the clock receiver's pass device | the pass device's gate on g, held at vddl by 500 kohm and lifted from the pin by an NMOS diode while the supply is down (F37's receiver with an NMOS diode in place of the PMOS one, whose junction lost the loop decks' operating point, F41, F45); the pin feeds vddl 1.2 to 4.2 uA while high with VDD = 0 (datasheet) | the stress bench's clkup = 0 run: the clock 0..1.32 V and the inputs from t = 0, VDD 0 for 1 us, then ramped, and a 1 us power-down with the clock still at 1.32 V (row device_voltage_budget_clocked, every corner, signoff run; with the release's receiver 1.3254 V on XMPS at ff_cold); benches/blocks/rx_supply.sp at five corners (outside CI, benches/rx.toml) | met (worst with VDD near 0: 1.1517 V, ss_cold; docs/failures.md F45) |
 | V5 (serious) | the held common mode drifts at ff_hot over a long hold | none in this release: it goes with the second sample rate, whose longest hold (1.6 us) it limits | none yet | open (signoff/pending, second_rate) |
 | V6 (serious) | ngspice stops ("timestep too small") at the clock pin's edges and the idle detector's flip with a 10 ns largest step | none found in the circuit: the stop is a Newton iterate turning NaN (the rppd model's internal voltages running away), which ngspice retries from at every smaller step; F37's first receiver let every 10 ns case of the first 4 us through, and the idle detector's flip at ff still stopped (docs/failures.md F40, with each attempt) | the restart bench at tmx = 10 ns (helpers' signoff sim runs, 2026-12-26): with this release's receiver it stopped at ss_cold at 1.5 us; with F37's first receiver it ran through at tt, ss_cold, ss_hot, fs 1.32 V 125 C and with a behavioural clock at ff_hot and ff_cold, and stopped at ff_cold and ff_hot | open (signoff/pending, sim_step); the datasheet states the step and options with which every run went through |
-| V7 (serious) | SFDR margin: 75.98 dB at ss_hot, the OTA's gain at the swing ends 50.7 dB against 68 | the OTA's currents at two thirds and Rz 1.4 kohm, for the SFDR rows at ff, 1.08 V, 125 C (docs/failures.md F46) | the sfdr rows and sfdr_ff_low_supply(_mismatch) (signoff run) | open: SFDR 85.83 dB at ss_hot and 74.30 dB at worst (ff, 1.08 V, 125 C, a mismatch sample); the OTA's gain at the swing ends 57.0 dB at ss_hot against 68 (docs/datasheet.md, budgets) |
+| V7 (serious) | SFDR margin: 75.98 dB at ss_hot, the OTA's gain at the swing ends 50.7 dB against 68 | the OTA's currents at two thirds and Rz 1.4 kohm, for the SFDR rows at ff, 1.08 V, 125 C (docs/failures.md F46) | the sfdr rows and sfdr_ff_low_supply(_mismatch) (signoff run) | open: SFDR 85.71 dB at ss_hot and 73.92 dB at worst (ff, 1.08 V, 125 C, a mismatch sample); the OTA's gain at the swing ends 56.7 dB at ss_hot against 68 (docs/datasheet.md, budgets) |
 | sfdr-low-supply | SFDR under 62 dB with mismatch at ff, 1.08 V, 125 C (OTA gain compression) | OTA currents at two thirds, Rz 1.4 kohm (docs/failures.md F46; 1.6 kohm since F47) | rows sfdr_ff_low_supply, sfdr_ff_low_supply_mismatch (signoff run) | met: README's table |
 | loop-pm | loop benches reversed Tian's current ratio: hold-loop margin printed 81 to 91 deg, really 52.9 to 61.6 | sign corrected; XM5 L = 1.2 um, Rz 1.6 kohm (docs/failures.md F47) | tests/test_loop_formula.py; stability row (signoff run) | met: README's table |
