@@ -29,7 +29,7 @@ R1, C1 = 1e6, 1.6e-12  # first pole: 99.5 kHz
 RO, CL = 1e3, 1e-12    # second pole: 159 MHz, from the output resistance into the load
 
 KNOWN_LOOP = f"""known two-pole loop, broken at the amplifier output as the loop benches break theirs
-.param sv = 1 cm = 1
+.param sv = 1
 G1 n1 0 voutp 0 {A0 / R1}
 R1 n1 0 {R1}
 C1 n1 0 {C1}
@@ -94,18 +94,16 @@ def formula(path, tag, names):
     its loop gain renamed t_k."""
     with open(os.path.join(ROOT, path)) as fh:
         text = fh.read()
-    lines = []
-    for var in (f"tv_{tag}", f"ti_{tag}", f"t_{tag}"):
+    rename = {f"{part}_{tag}": f"{part}_k" for part in ("tv", "ti", "t")}
+    out = []
+    for var, new_var in rename.items():
         found = re.findall(rf"^\s*let {var} = (.+)$", text, re.M)
         assert len(found) == 1, f"{path}: {len(found)} lines 'let {var} = ...', one expected"
-        lines.append((var, found[0].strip()))
-    out = []
-    for var, expr in lines:
+        expr = found[0].strip()
         for old, new in names.items():
             expr = expr.replace(old, new)
-        for v2, _ in lines:
-            expr = re.sub(rf"\b{v2}\b", {f"tv_{tag}": "tv_k", f"ti_{tag}": "ti_k", f"t_{tag}": "t_k"}[v2], expr)
-        new_var = {f"tv_{tag}": "tv_k", f"ti_{tag}": "ti_k", f"t_{tag}": "t_k"}[var]
+        for old, new in rename.items():
+            expr = re.sub(rf"\b{old}\b", new, expr)
         # every vector must now be one of the known loop's
         rest = re.sub(r"\{\$p[vc]\}\.(v\((ota_op|voutp)\)|i\(vip\))|\b(tv_k|ti_k|t_k)\b", "", expr)
         assert not re.search(r"[a-z_]+\.|[a-z]\(", rest), f"{path}: '{expr}' names a vector the known loop lacks"
