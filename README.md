@@ -59,7 +59,8 @@ Open items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). Th
 from their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's
 figure). The stability rows are read with Tian's current ratio at its right sign since this
 release (docs/failures.md F47; the figures of the releases before read 81 to 91 deg where the
-loop had 52.9 to 61.6). The commits after 8c2ead4 change documents and signoff/pending only.
+loop had 52.9 to 61.6). The commits after 8c2ead4 change documents, signoff/pending and, in
+eaedeca, the code of tests/test_loop_formula.py (its assertions unchanged; pytest passes).
 
 Source: every row simulates the drawn core extracted and the other blocks on their schematics
 (signoff's "schematic") but the last three (abish_core's: the extracted core alone, "layout");
