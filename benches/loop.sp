@@ -34,8 +34,9 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * runs; cmfb 10 Mohm (the output PMOS gates' 1.5 pF: corner about 11 kHz, CM only, three decades
 * below the CM loop's unity gain). At 1 Gohm the output PMOS gates' tunnelling current (about
 * 0.14 nA) held cmfb near vbcm and put the output CM of the operating point at 0.46 V in place of
-* vocm = 0.6 V (tt); at 1 Mohm the output CM at ff_hot fell from 0.7252 to 0.6607 V and the CM
-* margin there from 114.8 to 103.2 deg (signoff sim, 2026-12-26), so cmfb keeps 10 Mohm in both.
+* vocm = 0.6 V (tt); at 1 Mohm the output CM at ff_hot fell from 0.7252 to 0.6607 V (signoff sim,
+* 2026-12-26) and the corner rises to about 110 kHz, two decades below the CM loop's unity gain
+* in place of three, so cmfb keeps 10 Mohm in both.
 * The smaller DC values also let the power-up of benches/holdop.py's second step settle x and Cb
 * within its 15 us (x: 1 Mohm x 2.6 pF, 2.6 us).
 * Track: S3 drives x and the input switches drive plate a; the input bootstraps are on, so their
@@ -44,9 +45,9 @@ abish loop: phase margins of the channel's differential and common-mode loops, i
 * at ground), so its path is opened (1e15 ohm), as is x's in track: each phase has only the paths
 * it needs, and the hold circuit is the one the released figures came from. (With the input
 * bootstraps' paths left in hold, where they carry no current, ngspice took another hold operating
-* point at ss_cold: output CM 0.435 V in place of 0.537 V, S4's Cb at 0.63 V; hold margin 82.0 deg
-* in place of 85.1.) cmfb: in hold it floats on the sense caps (the CMFB's keeper senses trp/trn,
-* which sit on vocm in hold, so it holds no DC information there): the 10 Mohm path. In track the
+* point at ss_cold: output CM 0.435 V in place of 0.537 V, S4's Cb at 0.63 V.) cmfb: in hold it
+* floats on the sense caps (the CMFB's keeper senses trp/trn, which sit on vocm in hold, so it
+* holds no DC information there): the 10 Mohm path. In track the
 * keeper (cells/abish_cmfb.sp) drives cmfb from the output CM sensed on trp/trn, which is the DC
 * path that the circuit has: cmfb's path is opened (1e15 ohm), so the measured CM loop is the
 * keeper's together with the capacitive one. The refresh caps' plates and plate a are driven in
@@ -138,8 +139,9 @@ Vtidle xclk.tidle 0 0
 *   ss_hot    0.5408 V, 0.2607 V                0.5376 V, 0.2618 V, 4.2
 *   ff_cold   0.6741 V, 0.4445 V                0.6544 V, 0.4438 V, 9.4
 *   ff_hot    0.6859 V, 0.4555 V                0.7252 V, 0.5351 V, 29.9
-* (ff_hot: with x on 1 Mohm at DC the output CM is 0.7245 V: not x's leakage but cmfb's DC path
-* sets the 39 mV between the op and the transient hold there; open, docs/failures.md F36)
+* (ff_hot: with x on 1 Mohm at DC not x's leakage but cmfb's DC path sets the gap between the op
+* and the transient hold there, 60 mV in the CI run of 8c2ead4; open, signoff/pending
+* loop_op_ff_hot, docs/failures.md F36)
 optran 1 1 1 400n 1m 0
 op
 echo "# operating point: clk $&v(clk) voutp $&v(voutp) voutn $&v(voutn) vocm $&v(vocm) xp $&v(xp) xn $&v(xn) cmfb $&v(cmfb) vbcm $&v(vbcm)"

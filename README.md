@@ -57,10 +57,10 @@ Every figure in this section comes from one run: `.ci/run` on a clean clone of c
 SIGNOFF OPEN: every row met at its corners; of the three planted faults, one is a listed miss, see
 Open items) and `signoff run signoff/abish_core.toml` (verdict SIGNOFF PASS). The table is typed
 from their values.csv by `python3 docs/results.py --short` (docs/results.md has every corner's
-figure). The stability rows are read with Tian's current ratio at its right sign since this
-release (docs/failures.md F47; the figures of the releases before read 81 to 91 deg where the
-loop had 52.9 to 61.6). The commits after 8c2ead4 change documents, signoff/pending and, in
-eaedeca, the code of tests/test_loop_formula.py (its assertions unchanged; pytest passes).
+figure). The loop benches read Tian's current ratio as (1 - i)/i, each bench's lines run on a
+loop of known margin by tests/test_loop_formula.py (docs/failures.md F47). The commits after
+8c2ead4 change documents, signoff/pending, comments of benches/loop.sp and, in eaedeca, the code
+of tests/test_loop_formula.py (its assertions unchanged; pytest passes).
 
 Source: every row simulates the drawn core extracted and the other blocks on their schematics
 (signoff's "schematic") but the last three (abish_core's: the extracted core alone, "layout");
@@ -164,9 +164,8 @@ signoff/pending lists each, with its reason; CI prints it.
   Every CI run uses `.options method=gear reltol=1e-4 abstol=1e-13` and 1 ns (2 ns for long
   clock stops).
 - loop_op_ff_hot (V2): at ff_hot the loop decks' hold point has its output CM 60 mV above the
-  transient hold (39 mV before the OTA change of F46; the stability rows there, 70.5 and 102.4
-  deg, are read on it): cmfb's DC path in those decks carries the
-  CMFB keeper's leakage in hold (F36, F43).
+  transient hold (the stability rows there, 70.5 and 102.4 deg, are read on it): cmfb's DC path
+  in those decks carries the CMFB keeper's leakage in hold (F36, F43).
 - power_cycle_first_sample, pok_trip_mismatch (V3): the first sample after a power cycle is the
   channel's wake-up; the detector's trip under mismatch sits 63 mV under 1.08 V (F44).
 - ci_time: CI took 3252 s and 357.7 CPU-minutes of spec runs against the review's 25 min and 150

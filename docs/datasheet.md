@@ -47,7 +47,7 @@ bias (F24, F25); the clock generator's first port ck, the receiver's output.
 |---|---|
 | supply VDD | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
-| process corners | tt, ss, ff (sg13_lv, the kit's corner libraries); signed off at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 125 C), and outside CI at the crossings of the ranges (docs/crossings.md) |
+| process corners | tt, ss, ff (sg13_lv, the kit's corner libraries); signed off at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 125 C), and SFDR also at ff, 1.08 V, 125 C (rows sfdr_ff_low_supply, and sfdr_ff_low_supply_mismatch on 10 mismatch samples); and outside CI at the crossings of the ranges, for the benches that docs/crossings.md lists |
 | sample rate | 5 MS/s (clk 5 MHz) |
 | input | 1.0 Vppd differential around 0.55 V, source 500 ohm a side; SFDR measured with a tone at 31/64 of the sample rate (2.42 MHz, near Nyquist) |
 | output load | 1 pF a side (cap_cmim) |

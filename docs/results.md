@@ -144,15 +144,11 @@ build/signoff/abish_core: verdict PASS
 
 ## What this release changed, and the runs that show it
 
-- The loop benches' current ratio (docs/failures.md F47): benches/loop.sp (CM and DM loops),
-  benches/inner_loops.py (both inner loops) and benches/model/hold.sp computed Tian's ratio as
-  Ti = -(1 - i(V))/i(V); it is (1 - i(V))/i(V). The stability figures of the releases before
-  (81 to 91 deg for the hold loop; their pages below) were read with the reversed sign. With the
-  sign right, on the circuit of f7258b4 (`signoff sim signoff/abish.toml loop inner_loops`,
-  2026-12-27), the hold loop read 57.7 deg at tt, 61.6 at ss_cold, 58.5 at ss_hot, 55.7 at ff_cold
-  and 52.9 at ff_hot, under the stability row's 60; the CM loop 99.9 deg and more in hold, 86.4 in
-  track; the inner loops 76.6 deg and more. tests/test_loop_formula.py runs each bench's three
-  lines on a two-pole loop of known margin (61.34 deg): the lines as they were read 101.44 deg.
+- The loop benches' current ratio: benches/loop.sp (CM and DM loops), benches/inner_loops.py
+  (both inner loops) and benches/model/hold.sp compute Tian's ratio as Ti = (1 - i(V))/i(V);
+  tests/test_loop_formula.py runs each bench's three lines on a two-pole loop of known margin
+  (61.34 deg). The reversed sign that the benches had, and what the loop read on the circuit
+  before the OTA change, are docs/failures.md F47.
 - The OTA (F47): XM5 at L = 1.2 um, W 48 um (was 2 um, 80 um), its 1/80 copies likewise, and
   Rz 1.6 kohm (was 1.4): the g5 node's capacitance, mostly XM5's gate, fell from 1.16 to 0.41 pF
   at ff_hot, which raises the second pole and the pole Rz*C1. The run above: stability 72.30 deg
@@ -178,8 +174,10 @@ build/signoff/abish_core: verdict PASS
 
 ## The release before (CI run of f7258b4)
 
-What that release changed, as its page said ("this release" there is that release; its stability
-figures were read with the reversed current ratio, see above):
+What that release changed, as its page said ("this release" there is that release). In this
+section and every one below, the margins that the loop, inner-loop and model benches printed
+were read with the reversed current ratio of docs/failures.md F47 and are not the loops'
+margins; the table at the top of this page has the present circuit's:
 
 - SFDR at fast devices, 1.08 V, 125 C (docs/failures.md F46): two rows on the sine bench there,
   sfdr_ff_low_supply without mismatch and sfdr_ff_low_supply_mismatch on 10 mismatch samples,
